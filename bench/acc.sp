@@ -1,0 +1,22 @@
+vout accuracy at 0.5 and 20 mA, before trim
+vin vin 0 {vdd}
+.include $ROOT/bench/harness.inc
+.include $ROOT/bench/code.inc
+
+.param load=0.5m
+iload vout 0 {load}
+
+.control
+op
+let light = (v(vout) - 0.8) * 1000
+set light_text = "$&light"
+
+alterparam load = 20m
+.include $ROOT/bench/search.inc
+let heavy = (v(vout) - 0.8) * 1000
+
+echo "vout_err_light_mv = $light_text"
+echo "vout_err_heavy_mv = $&heavy"
+echo "heavy_code_units = $units_high"
+.endc
+.end

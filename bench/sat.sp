@@ -1,0 +1,27 @@
+headroom of M1, the buffer and the sink at 0.5 and 20 mA
+vin vin 0 {vdd}
+.include $ROOT/bench/harness.inc
+.include $ROOT/bench/code.inc
+
+.param load=0.5m
+iload vout 0 {load}
+
+.control
+op
+.include $ROOT/bench/margins.inc
+set m1_light = "$&m1"
+set buffer_light = "$&buffer"
+set sink_light = "$&sink"
+
+alterparam load = 20m
+.include $ROOT/bench/search.inc
+.include $ROOT/bench/margins.inc
+let m1 = min(m1, $m1_light)
+let buffer = min(buffer, $buffer_light)
+let sink = min(sink, $sink_light)
+
+echo "m1_margin_mv = $&m1"
+echo "buffer_margin_mv = $&buffer"
+echo "sink_margin_mv = $&sink"
+.endc
+.end

@@ -1,0 +1,23 @@
+.subckt ldo_release vin vss x pb test_mode rel rel_n
+
+* detector on X
+* a long, narrow device against 2.5 uA trips with X near 0.55 V
+xmd a x vss vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp a pb vin vin sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* test mask
+* rel = not (a or test_mode)
+xmn1 rel a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmn2 rel test_mode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp1 m a vin vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp2 rel test_mode m vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* rel_n drives all 24 array drivers
+xmn3 rel_n rel vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xmp3 rel_n rel vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* wire loads
+ca a vss 3f
+crel rel vss 10f
+creln rel_n vss 60f
+.ends

@@ -1,0 +1,153 @@
+import argparse
+import sys
+from pathlib import Path
+
+if not __package__:
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.waveform import (
+    MeasureError,
+    code_changes,
+    last_change_time,
+    read_wrdata,
+    release_to_off_delay,
+    settle_time,
+    window_max,
+    window_mean,
+    window_min,
+    window_peak_to_peak,
+)
+
+
+US = 1e-6
+NS = 1e-9
+MV = 1e-3
+MA = 1e-3
+
+SETTLE_BAND = 8 * MV
+PEAK_SPAN = 1 * US
+HOLD_SPAN = 0.5 * US
+HOLD_GAP = 0.05 * US
+RIPPLE_DELAY = 0.2 * US
+RIPPLE_SPAN = 1 * US
+RIPPLE_MINIMUM = 0.5 * US
+LOWEST_VIN = 1.08
+
+
+def pre_edge_window(edge):
+    return edge - HOLD_SPAN, edge - HOLD_GAP
+
+
+def hold_error(t, vout, vref, edge, end):
+    errors = [
+        window_mean(t, vout, *pre_edge_window(edge)) - vref,
+        window_mean(t, vout, end - HOLD_SPAN, end) - vref,
+    ]
+    return max(abs(error) for error in errors)
+
+
+def step_up(record, edge, end, vref):
+    t, vout, code = record["time"], record["vout"], record["code"]
+    before = window_mean(t, vout, *pre_edge_window(edge))
+
+    # ripple window
+    changed = last_change_time(t, code, edge, end)
+    steady = edge if changed is None else changed
+    quiet = max(steady + RIPPLE_DELAY, end - RIPPLE_SPAN)
+    if end - quiet < RIPPLE_MINIMUM:
+        raise MeasureError(
+            f"ripple window from {quiet / US:.4g} to {end / US:.4g} us is shorter than "
+            f"{RIPPLE_MINIMUM / US:.2g} us, code steady from {steady / US:.4g} us")
+
+    return [
+        ("hold_err_mv", hold_error(t, vout, vref, edge, end) / MV),
+        ("undershoot_mv", (before - window_min(t, vout, edge, edge + PEAK_SPAN)) / MV),
+        ("settle_us", settle_time(t, vout, edge, SETTLE_BAND, end) / US),
+        ("ripple_mv", window_peak_to_peak(t, vout, quiet, end) / MV),
+        ("mpa_set_ma", window_mean(t, record["impa"], end - HOLD_SPAN, end) / MA),
+        ("idle_code_changes", len(code_changes(t, code, t[0], edge))),
+    ]
+
+
+def step_down(record, edge, end, vref, vin=None):
+    t, vout, release = record["time"], record["vout"], record["release"]
+    before = window_mean(t, vout, *pre_edge_window(edge))
+
+    # release threshold
+    # The release output swings rail to rail, so its own high level stands for
+    # VIN when none is given. A level below half the lowest VIN never asserted.
+    if vin is None:
+        vin = window_max(t, release, edge, end)
+        if vin < LOWEST_VIN / 2:
+            raise MeasureError(
+                f"release never rose above {vin:.4g} V after the edge, so it never asserted")
+
+    return [
+        ("overshoot_mv", (window_max(t, vout, edge, edge + PEAK_SPAN) - before) / MV),
+        ("settle_us", settle_time(t, vout, edge, SETTLE_BAND, end) / US),
+        ("release_off_ns", release_to_off_delay(t, release, record["iarray"], vin, edge) / NS),
+        ("hold_err_mv", hold_error(t, vout, vref, edge, end) / MV),
+    ]
+
+
+def startup(record, start, end, tolerance):
+    t, vout = record["time"], record["vout"]
+    final = window_mean(t, vout, end - HOLD_SPAN, end)
+    if not final > 0:
+        raise MeasureError(f"VOUT ends at {final:.4g} V, so it never started")
+    return [
+        ("startup_us", settle_time(t, vout, start, tolerance * final, end, final=final) / US),
+    ]
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="step.py", description="Figures of a transient bench record.")
+    modes = parser.add_subparsers(dest="mode", required=True)
+
+    up = modes.add_parser("up", help="load step from 0.5 to 20 mA")
+    down = modes.add_parser("down", help="load step from 20 to 0.5 mA")
+    for mode in (up, down):
+        mode.add_argument("file", help="wrdata record")
+        mode.add_argument("--edge", type=float, required=True, help="start of the load edge, s")
+        mode.add_argument("--end", type=float, help="end of the record used, s (default: last row)")
+        mode.add_argument("--vref", type=float, default=0.8, help="target VOUT, V")
+    down.add_argument("--vin", type=float, help="VIN, V (default: the release output's high level)")
+
+    rise = modes.add_parser("startup", help="start-up from a VIN ramp")
+    rise.add_argument("file", help="wrdata record")
+    rise.add_argument("--start", type=float, help="start of the VIN ramp, s (default: first row)")
+    rise.add_argument("--end", type=float, help="end of the record used, s (default: last row)")
+    rise.add_argument("--tolerance", type=float, default=0.02, help="band as a fraction of final VOUT")
+    return parser.parse_args(argv)
+
+
+def measure(arguments):
+    columns = {"up": ("vout", "impa", "code"), "down": ("vout", "release", "iarray"), "startup": ("vout",)}
+    record = read_wrdata(arguments.file, columns[arguments.mode])
+    t = record["time"]
+    end = t[-1] if arguments.end is None else arguments.end
+
+    if arguments.mode == "up":
+        return step_up(record, arguments.edge, end, arguments.vref)
+    if arguments.mode == "down":
+        return step_down(record, arguments.edge, end, arguments.vref, arguments.vin)
+    start = t[0] if arguments.start is None else arguments.start
+    return startup(record, start, end, arguments.tolerance)
+
+
+def main(argv=None):
+    arguments = parse(argv)
+    try:
+        figures = measure(arguments)
+    except MeasureError as error:
+        print(f"step.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        text = str(value) if isinstance(value, int) else f"{value:.5g}"
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+`timescale 1ns/1ps
+
+module wavdrop_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        release_in,
+    input  logic        freeze,
+    input  logic        force_in,
+    input  logic        test_mode,
+    input  logic        cmp_hi,
+    input  logic        cmp_lo,
+    input  logic        cmp_i,
+    input  logic [8:0]  force_code,
+    output logic [15:0] fine_on,
+    output logic [7:0]  coarse_on,
+    output logic        thr_hi_sel,
+    output logic [8:0]  code
+);
+
+    localparam logic [3:0] COARSE_MAX = 4'd8;
+    localparam logic [4:0] FINE_MAX = 5'd16;
+    localparam logic [4:0] FINE_AFTER_CARRY = 5'd7;
+    localparam logic [4:0] FINE_AFTER_BORROW = 5'd9;
+    localparam logic [5:0] BLOCK_CYCLES = 6'd32;
+
+    logic [3:0] coarse;
+    logic [4:0] fine;
+    logic [1:0] release_sync;
+    logic       release_hold;
+    logic       reset_done;
+    logic [5:0] block_count;
+    logic       above_hi;
+    logic       above_hi_now;
+    logic       force_armed;
+    logic       test_mode_last;
+    logic       test_mode_fall;
+    logic       clear_now;
+    logic       add_allowed;
+    logic [3:0] force_coarse;
+    logic [4:0] force_fine;
+
+    // release and reset clear
+    // The code flops clear at once while rst_n is low or release_in is high.
+    // The synchroniser holds the clear for two falling edges after either ends.
+    // Test mode masks the release detector, so a forced full code can be held
+    // with VOUT driven from outside.
+    wire clear_async = !rst_n || (release_in && !test_mode);
+
+    always_ff @(negedge clk or posedge clear_async) begin
+        if (clear_async)
+            release_sync <= 2'b11;
+        else
+            release_sync <= {release_sync[0], 1'b0};
+    end
+
+    assign release_hold = release_sync[1];
+
+    // reset_done keeps the end of a reset from starting the release block
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_done <= 1'b0;
+        else if (!release_hold)
+            reset_done <= 1'b1;
+    end
+
+    // coarse block after release
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            block_count <= '0;
+        else if (release_hold && reset_done)
+            block_count <= BLOCK_CYCLES;
+        else if (block_count != '0)
+            block_count <= block_count - 6'd1;
+    end
+
+    // force edge arming
+    // A force that a clear interrupted must be seen low once before it loads again.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            force_armed <= 1'b0;
+        else if (release_hold)
+            force_armed <= !force_in;
+        else if (!force_in)
+            force_armed <= 1'b1;
+    end
+
+    // test mode exit
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            test_mode_last <= 1'b0;
+        else
+            test_mode_last <= test_mode;
+    end
+
+    assign test_mode_fall = test_mode_last && !test_mode;
+
+    // current flag and threshold
+    // The evaluation just made counts as the last one. Against I_lo only a
+    // result below I_lo says anything about I_hi.
+    always_comb begin
+        if (thr_hi_sel)
+            above_hi_now = cmp_i;
+        else
+            above_hi_now = cmp_i && above_hi;
+    end
+
+    // The threshold stays on the one that tripped and alternates otherwise,
+    // which leaves it equal to the last cmp_i.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            above_hi <= 1'b0;
+            thr_hi_sel <= 1'b1;
+        end else begin
+            above_hi <= above_hi_now;
+            thr_hi_sel <= cmp_i;
+        end
+    end
+
+    // force code clamp
+    assign force_coarse = (force_code[8:5] > COARSE_MAX) ? COARSE_MAX : force_code[8:5];
+    assign force_fine = (force_code[4:0] > FINE_MAX) ? FINE_MAX : force_code[4:0];
+
+    // code update
+    assign clear_now = release_hold || test_mode_fall;
+    assign add_allowed = above_hi_now && block_count == '0 && coarse != COARSE_MAX;
+
+    always_ff @(negedge clk or posedge clear_async) begin
+        if (clear_async) begin
+            coarse <= '0;
+            fine <= '0;
+        end else if (clear_now) begin
+            coarse <= '0;
+            fine <= '0;
+        end else if (force_in && force_armed) begin
+            coarse <= force_coarse;
+            fine <= force_fine;
+        end else if (freeze) begin
+            coarse <= coarse;
+            fine <= fine;
+        end else if (cmp_hi) begin
+            if (coarse != '0)
+                coarse <= coarse - 4'd1;
+            else if (fine != '0)
+                fine <= fine - 5'd1;
+        end else if (cmp_lo && add_allowed) begin
+            coarse <= coarse + 4'd1;
+        end else if (thr_hi_sel && cmp_i) begin
+            if (fine != FINE_MAX)
+                fine <= fine + 5'd1;
+            else if (coarse != COARSE_MAX) begin
+                coarse <= coarse + 4'd1;
+                fine <= FINE_AFTER_CARRY;
+            end
+        end else if (!thr_hi_sel && !cmp_i) begin
+            if (fine != '0)
+                fine <= fine - 5'd1;
+            else if (coarse != '0) begin
+                coarse <= coarse - 4'd1;
+                fine <= FINE_AFTER_BORROW;
+            end
+        end
+    end
+
+    // thermometer decode
+    always_comb begin
+        for (int k = 0; k < 16; k++)
+            fine_on[k] = fine > k;
+        for (int k = 0; k < 8; k++)
+            coarse_on[k] = coarse > k;
+    end
+
+    assign code = {coarse, fine};
+
+endmodule

@@ -1,0 +1,448 @@
+`timescale 1ns/1ps
+
+module wavdrop_ctrl_check;
+
+    localparam int BELOW_LO = 0;
+    localparam int IN_ZONE = 1;
+    localparam int ABOVE_HI = 2;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        release_in = 1'b0;
+    logic        freeze = 1'b0;
+    logic        force_in = 1'b0;
+    logic        test_mode = 1'b0;
+    logic [8:0]  force_code = '0;
+    logic        cmp_hi = 1'b0;
+    logic        cmp_lo = 1'b0;
+    logic        cmp_i = 1'b0;
+    logic [15:0] fine_on;
+    logic [7:0]  coarse_on;
+    logic        thr_hi_sel;
+    logic [8:0]  code;
+
+    int failures = 0;
+    int mpa_level = IN_ZONE;
+    logic vout_high = 1'b0;
+    logic vout_low = 1'b0;
+    int expected_coarse;
+    int expected_fine;
+    logic expected_thr;
+
+    wavdrop_ctrl dut (
+        .clk(clk),
+        .rst_n(rst_n),
+        .release_in(release_in),
+        .freeze(freeze),
+        .force_in(force_in),
+        .test_mode(test_mode),
+        .force_code(force_code),
+        .cmp_hi(cmp_hi),
+        .cmp_lo(cmp_lo),
+        .cmp_i(cmp_i),
+        .fine_on(fine_on),
+        .coarse_on(coarse_on),
+        .thr_hi_sel(thr_hi_sel),
+        .code(code)
+    );
+
+    // 20 MHz clock
+    always #25 clk = !clk;
+
+    // comparator stand-ins
+    // They evaluate just after the rising edge and hold, as the StrongARM latches do.
+    always @(posedge clk) begin
+        #1;
+        cmp_hi = vout_high;
+        cmp_lo = vout_low;
+        if (thr_hi_sel)
+            cmp_i = mpa_level == ABOVE_HI;
+        else
+            cmp_i = mpa_level != BELOW_LO;
+    end
+
+    // checks
+    task automatic check(input int coarse, input int fine, input string label);
+        logic [15:0] fine_expected;
+        logic [7:0] coarse_expected;
+        for (int k = 0; k < 16; k++)
+            fine_expected[k] = fine > k;
+        for (int k = 0; k < 8; k++)
+            coarse_expected[k] = coarse > k;
+        // Icarus gets $isunknown wrong on a concatenation, so the xor reduction is used.
+        if ((^{fine_on, coarse_on, thr_hi_sel, code}) === 1'bx) begin
+            failures++;
+            $display("FAIL %s: unknown output code=%b fine_on=%b coarse_on=%b thr=%b",
+                     label, code, fine_on, coarse_on, thr_hi_sel);
+        end else if (code !== {coarse[3:0], fine[4:0]} || fine_on !== fine_expected
+                     || coarse_on !== coarse_expected) begin
+            failures++;
+            $display("FAIL %s: code %0d/%0d, expected %0d/%0d (fine_on=%b coarse_on=%b)",
+                     label, code[8:5], code[4:0], coarse, fine, fine_on, coarse_on);
+        end
+    endtask
+
+    task automatic check_thr(input logic value, input string label);
+        if (thr_hi_sel !== value) begin
+            failures++;
+            $display("FAIL %s: thr_hi_sel=%b, expected %b", label, thr_hi_sel, value);
+        end
+    endtask
+
+    // one falling edge, then inputs may change
+    task automatic cycle();
+        @(negedge clk);
+        #2;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) cycle();
+    endtask
+
+    // one fine step up with carry and saturation
+    task automatic step_up_expected();
+        if (expected_fine < 16)
+            expected_fine++;
+        else if (expected_coarse < 8) begin
+            expected_coarse++;
+            expected_fine = 7;
+        end
+    endtask
+
+    task automatic reset_controller();
+        rst_n = 1'b0;
+        #5;
+        rst_n = 1'b1;
+        cycles(2);
+    endtask
+
+    task automatic load(input int coarse, input int fine);
+        force_code = {coarse[3:0], fine[4:0]};
+        force_in = 1'b1;
+        cycle();
+        force_in = 1'b0;
+    endtask
+
+    task automatic release_pulse();
+        #3;
+        release_in = 1'b1;
+        #3;
+        release_in = 1'b0;
+    endtask
+
+    initial begin
+        // reset
+        #1;
+        rst_n = 1'b0;
+        #9;
+        check(0, 0, "reset asserted before any clock");
+        check_thr(1'b1, "reset threshold");
+        mpa_level = ABOVE_HI;
+        @(negedge clk);
+        #2;
+        rst_n = 1'b1;
+        cycle();
+        check(0, 0, "first edge after reset held clear");
+        cycle();
+        check(0, 0, "second edge after reset held clear");
+
+        // fine up slewing
+        for (int k = 1; k <= 16; k++) begin
+            cycle();
+            check(0, k, $sformatf("fine up to %0d", k));
+            check_thr(1'b1, "threshold stays on I_hi while above it");
+        end
+
+        // carry at fine 16
+        cycle();
+        check(1, 7, "carry to 1/7");
+        cycle();
+        check(1, 8, "fine up after carry");
+
+        // fine down slewing and borrow at fine 0
+        mpa_level = BELOW_LO;
+        cycle();
+        check(1, 8, "no step on the edge that moves to I_lo");
+        check_thr(1'b0, "threshold moves to I_lo");
+        for (int k = 7; k >= 0; k--) begin
+            cycle();
+            check(1, k, $sformatf("fine down to %0d", k));
+            check_thr(1'b0, "threshold stays on I_lo while below it");
+        end
+        cycle();
+        check(0, 9, "borrow to 0/9");
+
+        // saturation at 0/0
+        cycles(9);
+        check(0, 0, "fine down to 0/0");
+        for (int k = 0; k < 40; k++) begin
+            cycle();
+            check(0, 0, "borrow never wraps at 0/0");
+        end
+
+        // threshold alternation inside the dead zone
+        mpa_level = IN_ZONE;
+        cycle();
+        expected_thr = thr_hi_sel;
+        for (int k = 0; k < 8; k++) begin
+            cycle();
+            expected_thr = !expected_thr;
+            check_thr(expected_thr, "threshold alternates inside the dead zone");
+            check(0, 0, "code holds inside the dead zone");
+        end
+
+        // saturation at 8/16
+        load(8, 14);
+        check(8, 14, "force 8/14");
+        mpa_level = ABOVE_HI;
+        cycles(3);
+        check(8, 16, "fine up to 8/16");
+        for (int k = 0; k < 20; k++) begin
+            cycle();
+            check(8, 16, "saturation at 8/16");
+        end
+
+        // force code clamp
+        load(15, 31);
+        check(8, 16, "force 15/31 clamps to 8/16");
+        load(9, 17);
+        check(8, 16, "force 9/17 clamps to 8/16");
+        mpa_level = IN_ZONE;
+        load(3, 5);
+        check(3, 5, "force 3/5 loads as is");
+        load(0, 20);
+        check(0, 16, "force 0/20 clamps the fine count only");
+        load(12, 2);
+        check(8, 2, "force 12/2 clamps the coarse count only");
+
+        // force loads every edge while high
+        force_code = {4'd2, 5'd4};
+        force_in = 1'b1;
+        cycle();
+        check(2, 4, "force loads 2/4");
+        force_code = {4'd6, 5'd11};
+        cycle();
+        check(6, 11, "force follows force_code while high");
+        freeze = 1'b1;
+        force_code = {4'd1, 5'd1};
+        cycle();
+        check(1, 1, "force wins over freeze");
+        force_in = 1'b0;
+        freeze = 1'b0;
+
+        // freeze holds
+        load(4, 9);
+        freeze = 1'b1;
+        mpa_level = ABOVE_HI;
+        vout_high = 1'b1;
+        cycles(5);
+        check(4, 9, "freeze holds against cmp_hi and fine up");
+        vout_high = 1'b0;
+        vout_low = 1'b1;
+        cycles(5);
+        check(4, 9, "freeze holds against cmp_lo");
+        vout_low = 1'b0;
+        mpa_level = BELOW_LO;
+        cycles(5);
+        check(4, 9, "freeze holds against fine down");
+
+        // release clears over freeze
+        mpa_level = IN_ZONE;
+        release_in = 1'b1;
+        #1;
+        check(0, 0, "release clears at once without a clock edge");
+        #3;
+        release_in = 1'b0;
+        cycles(2);
+        check(0, 0, "release held clear through the synchroniser");
+        freeze = 1'b0;
+        cycles(40);
+
+        // release clears over force
+        force_code = {4'd5, 5'd5};
+        force_in = 1'b1;
+        cycle();
+        check(5, 5, "force loads 5/5");
+        release_pulse();
+        check(0, 0, "release clears over force");
+        cycle();
+        check(0, 0, "release synchroniser edge one");
+        cycle();
+        check(0, 0, "release synchroniser edge two");
+        for (int k = 0; k < 10; k++) begin
+            cycle();
+            check(0, 0, "interrupted force does not reload");
+        end
+        force_in = 1'b0;
+        cycle();
+        check(0, 0, "force low");
+        force_in = 1'b1;
+        cycle();
+        check(5, 5, "new force edge reloads");
+        force_in = 1'b0;
+
+        // release while force rises during the clear
+        cycles(40);
+        release_in = 1'b1;
+        cycle();
+        force_in = 1'b1;
+        release_in = 1'b0;
+        cycles(2);
+        check(0, 0, "force seen high during the clear");
+        cycles(3);
+        check(0, 0, "force that began during the clear waits for a new edge");
+        force_in = 1'b0;
+        cycle();
+        force_in = 1'b1;
+        cycle();
+        check(5, 5, "force edge after the clear loads");
+        force_in = 1'b0;
+        cycles(40);
+
+        // coarse block after release
+        vout_low = 1'b1;
+        mpa_level = ABOVE_HI;
+        release_pulse();
+        check(0, 0, "release clear before the block");
+        cycles(2);
+        check(0, 0, "release held clear before the block");
+        expected_coarse = 0;
+        expected_fine = 0;
+        for (int k = 1; k <= 32; k++) begin
+            cycle();
+            step_up_expected();
+            check(expected_coarse, expected_fine, $sformatf("block cycle %0d adds no coarse unit", k));
+        end
+        cycle();
+        expected_coarse++;
+        check(expected_coarse, expected_fine, "coarse add after the block");
+        cycle();
+        expected_coarse++;
+        check(expected_coarse, expected_fine, "second coarse add after the block");
+
+        // coarse add needs MPA last above I_hi
+        vout_low = 1'b0;
+        load(2, 8);
+        mpa_level = IN_ZONE;
+        cycles(3);
+        vout_low = 1'b1;
+        for (int k = 0; k < 6; k++) begin
+            cycle();
+            check(2, 8, "no coarse add with MPA inside the dead zone");
+        end
+        mpa_level = BELOW_LO;
+        cycles(3);
+        check(2, 5, "cmp_lo with MPA below I_lo lets the fine loop step down");
+        mpa_level = ABOVE_HI;
+        cycle();
+        check(2, 5, "no coarse add on an evaluation against I_lo");
+        check_thr(1'b1, "threshold moves to I_hi");
+        cycle();
+        check(3, 5, "coarse add once MPA was found above I_hi");
+        cycles(4);
+        check(7, 5, "coarse adds each cycle");
+        cycle();
+        check(8, 5, "coarse add to 8");
+        cycle();
+        check(8, 6, "no coarse add at 8, fine loop instead");
+        vout_low = 1'b0;
+        mpa_level = IN_ZONE;
+
+        // cmp_hi removes coarse then fine
+        load(2, 3);
+        vout_high = 1'b1;
+        vout_low = 1'b1;
+        mpa_level = ABOVE_HI;
+        cycle();
+        check(1, 3, "cmp_hi removes a coarse unit before cmp_lo");
+        cycle();
+        check(0, 3, "cmp_hi removes the last coarse unit");
+        for (int k = 2; k >= 0; k--) begin
+            cycle();
+            check(0, k, "cmp_hi removes a fine unit at coarse 0");
+        end
+        cycles(3);
+        check(0, 0, "cmp_hi at 0/0 changes nothing");
+        vout_high = 1'b0;
+        vout_low = 1'b0;
+        mpa_level = IN_ZONE;
+
+        // test mode exit clears the code
+        load(4, 4);
+        test_mode = 1'b1;
+        cycles(4);
+        check(4, 4, "code holds in test mode");
+        test_mode = 1'b0;
+        mpa_level = ABOVE_HI;
+        cycle();
+        check(0, 0, "test mode fall clears the code");
+        cycle();
+        check(0, 1, "code runs again after the test mode clear");
+        mpa_level = IN_ZONE;
+
+        // test mode masks release
+        cycles(40);
+        test_mode = 1'b1;
+        cycle();
+        force_code = {4'd8, 5'd16};
+        force_in = 1'b1;
+        cycle();
+        check(8, 16, "full code forced in test mode");
+        release_pulse();
+        check(8, 16, "release pulse ignored in test mode");
+        release_in = 1'b1;
+        cycles(5);
+        check(8, 16, "release held high ignored in test mode");
+        force_in = 1'b0;
+        cycles(2);
+        check(8, 16, "forced code holds in test mode after force falls");
+        #3;
+        test_mode = 1'b0;
+        #1;
+        check(0, 0, "release still high clears at once when test mode falls");
+        #3;
+        release_in = 1'b0;
+        cycles(2);
+        check(0, 0, "release held clear through the synchroniser after test mode");
+        force_in = 1'b1;
+        cycle();
+        check(8, 16, "force edge after test mode loads");
+        force_in = 1'b0;
+        test_mode = 1'b1;
+        cycle();
+        test_mode = 1'b0;
+        cycle();
+        check(0, 0, "test mode fall clears without a release");
+
+        // reset during operation
+        load(6, 6);
+        #5;
+        rst_n = 1'b0;
+        #1;
+        check(0, 0, "reset clears at once without a clock edge");
+        check_thr(1'b1, "reset selects I_hi");
+        cycles(2);
+        rst_n = 1'b1;
+        vout_low = 1'b1;
+        mpa_level = ABOVE_HI;
+        cycles(2);
+        check(0, 0, "reset held clear through the synchroniser");
+        cycle();
+        check(1, 0, "no coarse block after a reset");
+        vout_low = 1'b0;
+
+        $display("failures = %0d", failures);
+        if (failures != 0)
+            $fatal(1, "controller check failed");
+        $finish;
+    end
+
+    // watchdog
+    initial begin
+        #1ms;
+        $display("FAIL watchdog: testbench did not finish");
+        $display("failures = %0d", failures + 1);
+        $fatal(1, "controller check timed out");
+    end
+
+endmodule

@@ -1,0 +1,85 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "rtl" / "wavdrop_ctrl.sv"
+CHECK = ROOT / "tests" / "ctrl" / "wavdrop_ctrl_check.sv"
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
+
+
+class CheckError(Exception):
+    pass
+
+
+def run_check(design, workdir):
+    image = Path(workdir) / "wavdrop_ctrl_check.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), str(design), str(CHECK)],
+        capture_output=True, text=True, timeout=60)
+    if compiled.returncode != 0:
+        raise CheckError(f"compile failed: {compiled.stderr.strip()}")
+
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    counts = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
+    if len(counts) != 1:
+        raise CheckError(f"no failure count in the output:\n{result.stdout}{result.stderr}")
+    return int(counts[0]), result.returncode, result.stdout
+
+
+def mutated_copy(tmp_path, old, new):
+    text = DESIGN.read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "wavdrop_ctrl.sv"
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+# controller against its check
+
+def test_controller_passes_check(tmp_path):
+    failures, status, output = run_check(DESIGN, tmp_path)
+    assert failures == 0, output
+    assert status == 0
+
+
+# broken inputs
+
+def test_missing_source_fails(tmp_path):
+    with pytest.raises(CheckError, match="compile failed"):
+        run_check(tmp_path / "absent.sv", tmp_path)
+
+
+def test_garbled_source_fails(tmp_path):
+    text = DESIGN.read_text()
+    garbled = tmp_path / "wavdrop_ctrl.sv"
+    garbled.write_text(text[: len(text) // 2])
+    with pytest.raises(CheckError, match="compile failed"):
+        run_check(garbled, tmp_path)
+
+
+# the check finds rule breaks
+
+MUTATIONS = {
+    "carry to fine 0": ("fine <= FINE_AFTER_CARRY;", "fine <= '0;"),
+    "borrow to fine 16": ("fine <= FINE_AFTER_BORROW;", "fine <= FINE_MAX;"),
+    "borrow wraps at 0/0": ("else if (coarse != '0) begin\n                coarse <= coarse - 4'd1;\n                fine <= FINE_AFTER_BORROW;",
+                            "else begin\n                coarse <= coarse - 4'd1;\n                fine <= FINE_AFTER_BORROW;"),
+    "no force clamp": ("? COARSE_MAX : force_code[8:5]", "? force_code[8:5] : force_code[8:5]"),
+    "block of 31 cycles": ("BLOCK_CYCLES = 6'd32", "BLOCK_CYCLES = 6'd31"),
+    "release not masked in test mode": ("(release_in && !test_mode)", "release_in"),
+    "threshold never alternates": ("thr_hi_sel <= cmp_i;", "thr_hi_sel <= 1'b1;"),
+    "force reloads without a new edge": ("force_armed <= !force_in;", "force_armed <= 1'b1;"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(MUTATIONS))
+def test_check_finds_mutation(tmp_path, name):
+    old, new = MUTATIONS[name]
+    failures, status, _ = run_check(mutated_copy(tmp_path, old, new), tmp_path)
+    assert failures > 0
+    assert status != 0

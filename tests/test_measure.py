@@ -1,0 +1,511 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import step  # noqa: E402
+from measure.waveform import (  # noqa: E402
+    MeasureError,
+    NotSettled,
+    code_changes,
+    crossing_time,
+    last_change_time,
+    read_wrdata,
+    release_to_off_delay,
+    settle_time,
+    window_max,
+    window_mean,
+    window_min,
+    window_peak_to_peak,
+)
+
+CASES = ROOT / "tests" / "cases"
+STEP = ROOT / "measure" / "step.py"
+
+US = 1e-6
+NS = 1e-9
+EDGE = 3 * US
+END = 8 * US
+
+
+def pwl(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def grid(*parts):
+    times = np.concatenate([np.atleast_1d(np.asarray(part, dtype=float)) for part in parts])
+    return np.unique(np.round(times, 15))
+
+
+def corners(*point_lists):
+    return [time for points in point_lists for time, _ in points]
+
+
+def write_record(path, record, order=None):
+    names = order or list(record)
+    lines = [" " + " ".join(f"{name:<20}" for name in names)]
+    for row in zip(*(record[name] for name in names)):
+        lines.append(" " + " ".join(f"{value: .12e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def figures(text):
+    result = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def run_step(*arguments):
+    return subprocess.run(
+        [sys.executable, str(STEP), *map(str, arguments)], capture_output=True, text=True, timeout=30)
+
+
+def run_main(capsys, *arguments):
+    status = step.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+# synthetic step up
+
+TAU_UP = 0.2 * US
+DIP = 0.1
+DIP_TIME = 20 * NS
+
+
+def ripple_points(amplitudes, period=100 * NS):
+    points = []
+    for start, stop, amplitude in amplitudes:
+        for begin in np.arange(start, stop - 1e-15, period):
+            points += [(begin, -amplitude), (begin + 1 * NS, amplitude),
+                       (begin + period / 2, amplitude), (begin + period / 2 + 1 * NS, -amplitude)]
+    return [(0.0, 0.0), (amplitudes[0][0] - 10 * NS, 0.0)] + points + [(END, points[-1][1])]
+
+
+def step_up_record(hold_before=4e-3, hold_after=-2e-3, last_change=7.2 * US):
+    ripple = ripple_points([(7.0 * US, 7.4 * US, 6e-3), (7.4 * US, END, 3e-3)])
+    impa = [(0.0, 0.5e-3), (EDGE, 0.5e-3), (EDGE + 50 * NS, 12e-3), (EDGE + 1 * US, 2.6e-3),
+            (7.5 * US, 2.5e-3), (7.6 * US, 2.5e-3), (7.601 * US, 2.0e-3), (END, 2.0e-3)]
+    code = [(0.0, 0), (1.0 * US, 0), (1.001 * US, 1),
+            (1.5 * US, 1), (1.5005 * US, 3), (1.501 * US, 2),
+            (2.0 * US, 2), (2.001 * US, 0),
+            (3.1 * US, 0), (3.101 * US, 10),
+            (3.2 * US, 10), (3.201 * US, 11), (5.0 * US, 11), (5.001 * US, 14),
+            (last_change, 14), (last_change + 1 * NS, 15), (END, 15)]
+
+    t = grid(np.linspace(0, END, 401), np.linspace(EDGE, EDGE + 2 * US, 2001),
+             np.linspace(3.1 * US, 3.101 * US, 11), np.linspace(7.5 * US, 7.6 * US, 2001),
+             corners(ripple, impa, code), EDGE + DIP_TIME)
+
+    before, after = 0.8 + hold_before, 0.8 + hold_after
+    bottom = before - DIP
+    vout = np.where(t < EDGE, before,
+                    np.where(t < EDGE + DIP_TIME, before - DIP * (t - EDGE) / DIP_TIME,
+                             after - (after - bottom) * np.exp(-(t - EDGE - DIP_TIME) / TAU_UP)))
+    vout = vout + pwl(t, ripple)
+    return {"time": t, "vout": vout, "impa": pwl(t, impa), "code": pwl(t, code)}
+
+
+def settle_up_expected(hold_before, hold_after):
+    return DIP_TIME + TAU_UP * math.log((DIP + hold_after - hold_before) / 8e-3)
+
+
+# synthetic step down
+
+TAU_DOWN = 0.15 * US
+PEAK = 0.12
+PEAK_TIME = 15 * NS
+
+
+def step_down_record(hold_before=-3e-3, hold_after=1e-3, vin=1.08):
+    release = [(0.0, 0.0), (EDGE + 5 * NS, 0.0), (EDGE + 6 * NS, vin), (EDGE + 200 * NS, vin),
+               (EDGE + 201 * NS, 0.0), (END, 0.0)]
+    iarray = [(0.0, 18.5e-3), (EDGE + 8 * NS, 18.5e-3), (EDGE + 18 * NS, 0.0), (END, 0.0)]
+    t = grid(np.linspace(0, END, 301), np.linspace(EDGE, EDGE + 2 * US, 4001),
+             corners(release, iarray), EDGE + PEAK_TIME)
+
+    before, after = 0.8 + hold_before, 0.8 + hold_after
+    top = before + PEAK
+    vout = np.where(t < EDGE, before,
+                    np.where(t < EDGE + PEAK_TIME, before + PEAK * (t - EDGE) / PEAK_TIME,
+                             after + (top - after) * np.exp(-(t - EDGE - PEAK_TIME) / TAU_DOWN)))
+    return {"time": t, "vout": vout, "release": pwl(t, release), "iarray": pwl(t, iarray)}
+
+
+# synthetic start-up
+
+START = 0.5 * US
+DELAY = 0.5 * US
+TAU_START = 0.4 * US
+
+
+def startup_record(final=0.795):
+    t = grid(np.linspace(0, END, 2001), np.linspace(START, START + 3 * US, 3001))
+    elapsed = np.maximum(t - START - DELAY, 0)
+    return {"time": t, "vout": final * (1 - np.exp(-elapsed / TAU_START))}
+
+
+# reader
+
+def test_reads_ngspice_record():
+    record = read_wrdata(CASES / "rc_step.txt", ("vout",))
+    t, vout = record["time"], record["vout"]
+    assert set(record) == {"time", "vout"}
+    assert len(t) == 214
+    assert window_mean(t, vout, 0.1 * US, 0.39 * US) == pytest.approx(0.5e-3 * 40, rel=1e-6)
+    assert window_mean(t, vout, 0.9 * US, 1.0 * US) == pytest.approx(20e-3 * 40, rel=1e-5)
+
+    # ramp of 10 ns into tau 40 ns leaves 4 (1 - exp(-1/4)) of the 0.78 V step at its end
+    remaining = 0.78 * 4 * (1 - math.exp(-0.25))
+    expected = 10 * NS + 40 * NS * math.log(remaining / 8e-3)
+    assert settle_time(t, vout, 0.4 * US, 8e-3, 1.0 * US, final=0.8) == pytest.approx(expected, rel=2e-3)
+
+
+def test_finds_columns_by_name(tmp_path):
+    record = step_up_record()
+    path = write_record(tmp_path / "up.txt", record, order=["code", "vout", "time", "impa"])
+    loaded = read_wrdata(path, ("vout", "impa", "code"))
+    for name in record:
+        assert np.allclose(loaded[name], record[name], rtol=1e-11, atol=0)
+
+
+def valid_lines(rows=12):
+    return [" time vout"] + [f" {index * 1e-9:.6e} {0.8 + index * 1e-4:.6e}" for index in range(rows)]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1] + lines[1:10], "9 rows"),
+    (lambda lines: [" vout volt"] + lines[1:], "no time column"),
+    (lambda lines: [" time vout vout"] + [line + " 1" for line in lines[1:]], "appears twice"),
+    (lambda lines: lines[:5] + [" 4.0e-09 0.8x"] + lines[6:], "'0.8x' is not a number"),
+    (lambda lines: lines[:5] + [" 4.0e-09 abc"] + lines[6:], "'abc' is not a number"),
+    (lambda lines: lines[:5] + [" 4.0e-09"] + lines[6:], "1 fields for 2 columns"),
+    (lambda lines: lines[:5] + [" 4.0e-09 nan"] + lines[6:], "not finite"),
+    (lambda lines: lines[:5] + [" 3.0e-09 0.8"] + lines[6:], ":6: time does not increase"),
+    (lambda lines: lines[:7] + [" 1.0e-09 0.8"] + lines[8:], ":8: time does not increase"),
+    (lambda lines: [], "empty file"),
+])
+def test_rejects_garbled_record(tmp_path, change, message):
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(change(valid_lines())) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(path, ("vout",))
+
+
+def test_rejects_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_wrdata(tmp_path / "absent.txt")
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(valid_lines()) + "\n")
+    assert len(read_wrdata(path, ("vout",))["time"]) == 12
+    with pytest.raises(MeasureError, match="no column impa"):
+        read_wrdata(path, ("vout", "impa"))
+
+
+# window statistics
+
+def test_mean_weights_by_time():
+    t = np.concatenate((np.linspace(0, 0.1, 101), [1.0]))
+    assert np.mean(t) < 0.1
+    assert window_mean(t, t, 0, 1) == pytest.approx(0.5, rel=1e-12)
+    assert window_mean(t, t, 0.2, 0.6) == pytest.approx(0.4, rel=1e-12)
+    assert window_mean(t, 2 - t, 0.05, 0.1) == pytest.approx(1.925, rel=1e-12)
+
+
+def test_min_max_interpolate_window_ends():
+    t = np.linspace(0, 1, 11)
+    assert window_min(t, t, 0.25, 0.65) == pytest.approx(0.25)
+    assert window_max(t, t, 0.25, 0.65) == pytest.approx(0.65)
+    assert window_min(t, -t, 0.25, 0.65) == pytest.approx(-0.65)
+    assert window_max(t, -t, 0.25, 0.65) == pytest.approx(-0.25)
+
+
+def test_peak_to_peak_of_square():
+    points = ripple_points([(1 * US, 2 * US, 3e-3)])
+    t = grid(np.linspace(0, END, 81), corners(points))
+    y = 0.8 + pwl(t, points)
+    assert window_peak_to_peak(t, y, 1.2 * US, 1.8 * US) == pytest.approx(6e-3, rel=1e-9)
+    assert window_peak_to_peak(t, y, 0.1 * US, 0.9 * US) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("window", [(-1e-6, 0.5), (0.5, 1.0 + 1e-6), (0.6, 0.4), (0.5, 0.5)])
+def test_rejects_window_outside_record(window):
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError, match="window"):
+        window_mean(t, t, *window)
+
+
+def test_accepts_end_a_rounding_past_last_row():
+    t = np.linspace(0, 1, 11)
+    assert window_mean(t, t, 0.5, 1.0 + 1e-12) == pytest.approx(0.75)
+
+
+# settling
+
+def exponential(sign, amplitude=0.1, tau=0.1 * US, edge=1 * US):
+    t = grid(np.linspace(0, 4 * US, 4001), edge)
+    v = 0.8 + sign * amplitude * np.exp(-np.maximum(t - edge, 0) / tau)
+    return t, v
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("final", [None, 0.8])
+def test_settle_time_of_exponential(sign, final):
+    t, v = exponential(sign)
+    expected = 0.1 * US * math.log(0.1 / 8e-3)
+    assert settle_time(t, v, 1 * US, 8e-3, 4 * US, final=final) == pytest.approx(expected, rel=1e-4)
+    assert settle_time(t, v, 1 * US, 4e-3, 4 * US, final=final) == pytest.approx(
+        0.1 * US * math.log(0.1 / 4e-3), rel=1e-4)
+
+
+def test_settle_time_counts_last_excursion():
+    points = [(0, 0.8), (1 * US, 0.8), (1.1 * US, 0.85), (1.2 * US, 0.8), (1.5 * US, 0.8),
+              (1.6 * US, 0.75), (1.7 * US, 0.8), (3 * US, 0.8)]
+    t = grid(np.linspace(0, 3 * US, 31), corners(points))
+    v = pwl(t, points)
+    # back inside -8 mV at 0.042 of the 50 mV return ramp from the trough
+    assert settle_time(t, v, 1 * US, 8e-3, 3 * US) == pytest.approx(0.6 * US + 0.1 * US * 42 / 50, rel=1e-9)
+
+
+def test_settle_time_zero_when_never_out():
+    t, v = exponential(1, amplitude=5e-3)
+    assert settle_time(t, v, 1 * US, 8e-3, 4 * US) == 0.0
+
+
+def test_settle_time_raises_when_still_moving():
+    t = np.linspace(0, 4 * US, 401)
+    v = 0.8 + 0.05 * t / (4 * US)
+    with pytest.raises(NotSettled, match="still"):
+        settle_time(t, v, 1 * US, 1e-3, 4 * US)
+    with pytest.raises(MeasureError, match="band"):
+        settle_time(t, v, 1 * US, 0, 4 * US)
+
+
+# code changes
+
+def test_code_changes_and_last_change():
+    record = step_up_record()
+    t, code = record["time"], record["code"]
+    idle = code_changes(t, code, 0, EDGE)
+    assert idle == pytest.approx([1.0005 * US, 1.500125 * US, 2.00025 * US], abs=1e-13)
+    assert last_change_time(t, code, EDGE, END) == pytest.approx(7.2005 * US, abs=1e-13)
+    assert code_changes(t, code, EDGE, 3.15 * US) == pytest.approx([3.10005 * US], abs=1e-13)
+    assert last_change_time(t, code, 5.5 * US, 7.0 * US) is None
+
+
+def test_code_change_falling_and_step():
+    t = np.linspace(0, 1 * US, 1001)
+    code = pwl(t, [(0, 20), (0.3 * US, 20), (0.302 * US, 18), (0.6 * US, 18), (0.601 * US, 17.8), (1 * US, 17.8)])
+    assert code_changes(t, code, 0, 1 * US) == pytest.approx([0.3005 * US], abs=1e-13)
+    assert code_changes(t, code, 0, 1 * US, step=0.1) == pytest.approx([0.3001 * US, 0.6005 * US], abs=1e-13)
+
+
+# crossings
+
+def triangle():
+    t = np.linspace(0, 4, 401)
+    return t, np.abs(((t + 1) % 2) - 1)
+
+
+@pytest.mark.parametrize("direction, t0, expected", [
+    ("rising", 0, 0.5), ("falling", 0, 1.5), ("rising", 0.6, 2.5), ("falling", 1.6, 3.5),
+])
+def test_crossing_time(direction, t0, expected):
+    t, y = triangle()
+    assert crossing_time(t, y, 0.5, direction, t0) == pytest.approx(expected, abs=1e-12)
+
+
+def test_crossing_time_missing():
+    t, y = triangle()
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        crossing_time(t, y, 1.5, "rising", 0)
+    with pytest.raises(ValueError):
+        crossing_time(t, y, 0.5, "up", 0)
+
+
+@pytest.mark.parametrize("vin", [1.08, 1.32])
+def test_release_to_off_delay(vin):
+    record = step_down_record(vin=vin)
+    delay = release_to_off_delay(record["time"], record["release"], record["iarray"], vin, EDGE)
+    assert delay == pytest.approx(11.5 * NS, rel=1e-6)
+
+
+def test_release_to_off_delay_failures():
+    record = step_down_record()
+    t = record["time"]
+    with pytest.raises(MeasureError, match="rising crossing"):
+        release_to_off_delay(t, np.zeros_like(t), record["iarray"], 1.08, EDGE)
+    with pytest.raises(MeasureError, match="falling crossing"):
+        release_to_off_delay(t, record["release"], np.full_like(t, 18.5e-3), 1.08, EDGE)
+    with pytest.raises(MeasureError, match="array current"):
+        release_to_off_delay(t, record["release"], np.zeros_like(t), 1.08, EDGE)
+
+
+# command line, step up
+
+@pytest.mark.parametrize("before, after, worst", [
+    (4e-3, -2e-3, 4e-3), (-1e-3, -5e-3, -5e-3), (-6e-3, 3e-3, -6e-3), (1e-3, 7e-3, 7e-3),
+])
+def test_step_up_figures(tmp_path, capsys, before, after, worst):
+    path = write_record(tmp_path / "up.txt", step_up_record(before, after))
+    status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END, "--vref", 0.8)
+    assert status == 0, err
+    result = figures(out)
+    assert list(result) == ["hold_err_mv", "undershoot_mv", "settle_us",
+                            "ripple_mv", "mpa_set_ma", "idle_code_changes"]
+    assert result["hold_err_mv"] == pytest.approx(abs(worst) * 1e3, abs=1e-3)
+    assert result["undershoot_mv"] == pytest.approx(100, abs=1e-3)
+    assert result["settle_us"] == pytest.approx(settle_up_expected(before, after) / US, rel=1e-4)
+    assert result["ripple_mv"] == pytest.approx(6, abs=1e-3)
+    assert result["mpa_set_ma"] == pytest.approx(2.1005, abs=1e-4)
+    assert result["idle_code_changes"] == 3
+
+
+def test_step_up_command(tmp_path):
+    path = write_record(tmp_path / "up.txt", step_up_record())
+    done = run_step("up", path, "--edge", EDGE, "--end", END, "--vref", 0.8)
+    assert done.returncode == 0, done.stderr
+    assert done.stderr == ""
+    result = figures(done.stdout)
+    assert result["hold_err_mv"] == pytest.approx(4, abs=1e-3)
+    assert result["settle_us"] == pytest.approx(settle_up_expected(4e-3, -2e-3) / US, rel=1e-4)
+    assert "idle_code_changes = 3\n" in done.stdout
+
+
+def test_step_up_short_ripple_window(tmp_path, capsys):
+    path = write_record(tmp_path / "up.txt", step_up_record(last_change=7.4 * US))
+    status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END)
+    assert status != 0
+    assert out == ""
+    assert "ripple window" in err
+
+
+def test_step_up_unsettled(tmp_path, capsys):
+    record = step_up_record()
+    record["vout"] = record["vout"] + np.where(record["time"] > 7.9 * US, 0.05, 0)
+    path = write_record(tmp_path / "up.txt", record)
+    status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END)
+    assert status != 0
+    assert out == ""
+    assert "settled value" in err
+
+
+# command line, step down
+
+@pytest.mark.parametrize("before, after, worst", [(-3e-3, 1e-3, -3e-3), (2e-3, 9e-3, 9e-3)])
+def test_step_down_figures(tmp_path, capsys, before, after, worst):
+    path = write_record(tmp_path / "down.txt", step_down_record(before, after))
+    status, out, err = run_main(capsys, "down", path, "--edge", EDGE, "--end", END, "--vref", 0.8)
+    assert status == 0, err
+    result = figures(out)
+    assert list(result) == ["overshoot_mv", "settle_us",
+                            "release_off_ns", "hold_err_mv"]
+    expected_settle = PEAK_TIME + TAU_DOWN * math.log((PEAK + before - after) / 8e-3)
+    assert result["overshoot_mv"] == pytest.approx(120, abs=1e-3)
+    assert result["settle_us"] == pytest.approx(expected_settle / US, rel=1e-4)
+    assert result["release_off_ns"] == pytest.approx(11.5, abs=1e-3)
+    assert result["hold_err_mv"] == pytest.approx(abs(worst) * 1e3, abs=1e-3)
+
+
+def test_step_down_command(tmp_path):
+    path = write_record(tmp_path / "down.txt", step_down_record(vin=1.32))
+    done = run_step("down", path, "--edge", EDGE, "--end", END, "--vref", 0.8)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["overshoot_mv"] == pytest.approx(120, abs=1e-3)
+    assert result["release_off_ns"] == pytest.approx(11.5, abs=1e-3)
+    assert result["hold_err_mv"] == pytest.approx(3, abs=1e-3)
+
+    given = run_step("down", path, "--edge", EDGE, "--end", END, "--vin", 1.32)
+    assert figures(given.stdout) == result
+
+
+def test_step_down_release_never_asserts(tmp_path, capsys):
+    record = step_down_record()
+    record["release"] = np.full_like(record["time"], 0.02)
+    path = write_record(tmp_path / "down.txt", record)
+    status, out, err = run_main(capsys, "down", path, "--edge", EDGE, "--end", END)
+    assert status != 0
+    assert out == ""
+    assert "never asserted" in err
+
+
+# command line, start-up
+
+def test_startup_figure(tmp_path, capsys):
+    path = write_record(tmp_path / "txt", startup_record())
+    status, out, err = run_main(capsys, "startup", path, "--start", START, "--end", END, "--tolerance", 0.02)
+    assert status == 0, err
+    assert list(figures(out)) == ["startup_us"]
+    expected = DELAY + TAU_START * math.log(50)
+    assert figures(out)["startup_us"] == pytest.approx(expected / US, rel=1e-4)
+
+
+def test_startup_overshoot(tmp_path, capsys):
+    points = [(0, 0), (START, 0), (1.5 * US, 0.85), (2.5 * US, 0.8), (END, 0.8)]
+    t = grid(np.linspace(0, END, 801), corners(points))
+    path = write_record(tmp_path / "txt", {"time": t, "vout": pwl(t, points)})
+    status, out, err = run_main(capsys, "startup", path, "--start", START, "--end", END)
+    assert status == 0, err
+    # back inside +2 % (0.816 V) 0.68 us into the fall from 0.85 V
+    assert figures(out)["startup_us"] == pytest.approx(1.68, rel=1e-6)
+
+
+def test_startup_command(tmp_path):
+    path = write_record(tmp_path / "txt", startup_record())
+    done = run_step("startup", path, "--start", START, "--end", END, "--tolerance", 0.02)
+    assert done.returncode == 0, done.stderr
+    expected = DELAY + TAU_START * math.log(50)
+    assert figures(done.stdout)["startup_us"] == pytest.approx(expected / US, rel=1e-4)
+
+
+# command line failures
+
+def test_command_missing_file(tmp_path):
+    done = run_step("up", tmp_path / "absent.txt", "--edge", EDGE, "--end", END, "--vref", 0.8)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "absent.txt: cannot read" in done.stderr
+
+
+def test_command_missing_column(tmp_path):
+    record = step_down_record()
+    del record["iarray"]
+    path = write_record(tmp_path / "down.txt", record)
+    done = run_step("down", path, "--edge", EDGE, "--end", END, "--vref", 0.8)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no column iarray" in done.stderr
+
+
+@pytest.mark.parametrize("arguments", [
+    ("up", "--edge", 0.2 * US, "--end", END),
+    ("up", "--edge", EDGE, "--end", 9 * US),
+    ("startup", "--start", START, "--end", 0.3 * US),
+])
+def test_command_window_outside_record(tmp_path, capsys, arguments):
+    path = write_record(tmp_path / "up.txt", step_up_record())
+    mode, *options = arguments
+    status, out, err = run_main(capsys, mode, path, *options)
+    assert status != 0
+    assert out == ""
+    assert "outside the record" in err
+
+
+def test_command_garbled_record(tmp_path, capsys):
+    path = tmp_path / "bad.txt"
+    path.write_text("\n".join(valid_lines()[:6] + [" 5.0e-09 0.8e"] + valid_lines()[7:]) + "\n")
+    status, out, err = run_main(capsys, "startup", path)
+    assert status != 0
+    assert out == ""
+    assert "bad.txt:7: '0.8e' is not a number" in err
