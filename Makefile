@@ -3,15 +3,18 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 PYTHON ?= python3
 
 CTRL_RTL := rtl/wavdrop_ctrl.sv
+STEP_RECORD := build/signoff/wavdrop.sim.step_up/spec/step_up/tt/step_up.txt
 
-.PHONY: build test-ctrl clean
+.PHONY: build python step test test-ctrl test-measure signoff clean
 
-build: build/wavdrop_ctrl_cosim.vvp build/ctrl/wavdrop_ctrl_gates.sp
+build: build/wavdrop_ctrl_cosim.vvp build/ctrl/wavdrop_ctrl_gates.sp build/ctrl/sg13g2_stdcell.sp
 
+# controller for d_cosim
 build/wavdrop_ctrl_cosim.vvp: $(CTRL_RTL) rtl/wavdrop_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s wavdrop_ctrl_cosim -o $@ $^
 
+# controller as kit cells for the iq bench
 build/ctrl/wavdrop_ctrl_gates.json: $(CTRL_RTL) scripts/synth_ctrl.tcl
 	mkdir -p $(@D)
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/ctrl/yosys.log -c scripts/synth_ctrl.tcl
@@ -19,8 +22,33 @@ build/ctrl/wavdrop_ctrl_gates.json: $(CTRL_RTL) scripts/synth_ctrl.tcl
 build/ctrl/wavdrop_ctrl_gates.sp: build/ctrl/wavdrop_ctrl_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(STDCELL_SPICE) $@ --top wavdrop_ctrl --subcircuit wavdrop_ctrl_gates
 
-test-ctrl:
+build/ctrl/sg13g2_stdcell.sp: $(STDCELL_SPICE)
+	mkdir -p $(@D)
+	cp $< $@
+
+# python packages of the measurements, tests and plot
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# main job: the typical load step and its plot
+step: build python
+	signoff sim signoff/wavdrop.toml step_up --corner tt
+	$(PYTHON) scripts/plot_step.py $(STEP_RECORD) doc/step_up_tt.png --title "step_up at tt, 1.20 V, 27 C, schematic"
+
+test: test-measure test-ctrl
+
+test-measure: python
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_plot.py
+
+test-ctrl: build python
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
 
+signoff: build
+	signoff run signoff/wavdrop.toml
+
 clean:
-	rm -rf build/wavdrop_ctrl_cosim.vvp build/ctrl
+	rm -rf build/wavdrop_ctrl_cosim.vvp build/ctrl build/python.stamp

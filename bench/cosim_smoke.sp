@@ -37,14 +37,15 @@ aout [dfine15 dfine14 dfine13 dfine12 dfine11 dfine10 dfine9 dfine8 dfine7 dfine
 
 .control
 set num_threads=1
-save clk fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
+save vin clk fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 tran 0.1n 540n
 
 * The tenth falling edge is at 500 ns and the eleventh at 550 ns.
 let fine_sum = v(fine0)+v(fine1)+v(fine2)+v(fine3)+v(fine4)+v(fine5)+v(fine6)+v(fine7)
 + + v(fine8)+v(fine9)+v(fine10)+v(fine11)+v(fine12)+v(fine13)+v(fine14)+v(fine15)
 meas tran fine_level find fine_sum at=530n
-let cosim_fine_after_10 = floor(fine_level/vdd + 0.5)
+meas tran supply find v(vin) at=530n
+let cosim_fine_after_10 = floor(fine_level/supply + 0.5)
 echo "cosim_fine_after_10 = $&cosim_fine_after_10"
 .endc
 

@@ -1,5 +1,10 @@
-* pass device on its own pin, so its current can be read
-vpass vin vpass 0
+* pass device and array on their own pins, so their currents can be read
+* The 10 mohm in each pin keeps the integrator off a loop of ideal sources, where
+* a clock edge stopped it with "timestep too small" on the sensing source.
+vpass vin pass_pin 0
+rpass pass_pin vpass 10m
+varray vin array_pin 0
+rarray array_pin varray 10m
 
 * reference and output capacitor
 vref vref_source 0 0.6
@@ -11,6 +16,6 @@ resr esr 0 0.1
 rclk clk_source clk_pin 200
 rtest test_source test_mode 1k
 
-xcore vin vpass 0 vout vref clk_pin clk rel test_mode cmp_hi cmp_lo cmp_i thr_hi_sel
+xcore vin vpass varray 0 vout vref clk_pin clk rel test_mode cmp_hi cmp_lo cmp_i thr_hi_sel
 + fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 wavdrop_core

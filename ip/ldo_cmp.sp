@@ -1,13 +1,13 @@
 .subckt ldo_cmp_n vin vss clk inp inn q
 
 * preamplifier
-* The latch's channel charge would kick about 60 mV into a 100 kohm tap and leave a residue of some 30 % at the next decision, so a static stage keeps it off the inputs.
+* A static stage keeps the latch's kick off the divider taps, which are tens of kohm.
 xpinp an inp ptail vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ 8 um2 each, pair sigma about 2 mV at 3.9 mV.um
 xpinn ap inn ptail vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xptail ptail vss vss rhigh w=0.5u l=51u  $ 150 kohm, about 2 uA with the tail near 0.3 V
-xploadp vin an vss rhigh w=1u l=162u  $ 240 kohm, 0.8 times twice the tail, so the drop follows the tail and not the sheet; wide for matching
+xploadp vin an vss rhigh w=1u l=162u  $ 240 kohm, 0.8 times twice the tail, so the drop follows the tail and not the sheet
 xploadn vin ap vss rhigh w=1u l=162u
-xcan an vss cap_cmim w=4u l=4u  $ 25 fF holds the latch's kick to a few mV and settles in 6 ns
+xcan an vss cap_cmim w=4u l=4u  $ 25 fF absorbs the latch's gate kick and settles in 6 ns
 xcap ap vss cap_cmim w=4u l=4u
 
 * tail switch
@@ -58,16 +58,16 @@ cwq q vss 2f
 xpinp an inp ptail vin sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u  $ 5 um2 each, pair sigma about 1.4 mV at 2.2 mV.um
 xpinn ap inn ptail vin sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xptail vin ptail vss rhigh w=0.5u l=93u  $ 275 kohm, about 2 uA with 0.55 V across it
-xploadp an vss vss rhigh w=1u l=150u  $ 220 kohm, 0.4 times twice the tail, keeps the pair saturated at 0.1 V in at ff, 125 C, 1.32 V; wide for matching
+xploadp an vss vss rhigh w=1u l=150u  $ 220 kohm, 0.4 times twice the tail, keeps the pair saturated at 0.1 V in at ff, 125 C, 1.32 V
 xploadn ap vss vss rhigh w=1u l=150u
-xcan an vss cap_cmim w=4u l=4u  $ 25 fF holds the latch's kick to a few mV and settles in 6 ns
+xcan an vss cap_cmim w=4u l=4u  $ 25 fF absorbs the latch's gate kick and settles in 6 ns
 xcap ap vss cap_cmim w=4u l=4u
 
 * tail switch, on while clkb is low
 xtail tail clkb vin vin sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * latch input pair
-xinp dinp ap tail vin sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ the preamplifier gains only 3 to 4 at 0.45 V in, so this pair's offset still counts
+xinp dinp ap tail vin sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ the preamplifier gains only about 2 at 0.45 V in, so this pair's offset still counts
 xinn dinn an tail vin sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cross-coupled latch

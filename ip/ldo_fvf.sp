@@ -9,22 +9,23 @@ xmpr rep pg_pass vpass vpass sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 
 * common-gate M1, 20 uA
 * L of 0.5 um for output resistance at X, wide for a low saturation voltage under VOUT
-xm1 x vg1 vout vout sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xm1 x vg1 vout vout sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * sink at X, four bias units
 xmsk x nb vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 
 * damping at X
 * lowers the gain into X so the FVF crosses below its poles at X and PG
-xrx x vss vss rppd w=1u l=70u
+xrx x vss vss rppd w=1u l=25u
 
 * buffer, super source follower
 * mf in its own well carries the 10 uA of mfs, so PG = X + Vsg + 8 mV
 * mf is wide to bring its Vsg, and so the shift, down to about 0.3 V, which fits X between the sink's and M1's limits at typical
 * mbp is kept to four bias units and mfb made wide, because PG's floor is the Vgs that mfb needs to sink mbp
 xmbp pg pb vin vin sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xrsh pg p1 vss rppd w=1u l=3u
-xmf d x p1 p1 sg13_lv_pmos w=80u l=0.26u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xmsh p1 pb vin vin sg13_lv_pmos w=12u l=2u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+xrsh pg p1 vss rppd w=1u l=67u
+xmf d x p1 p1 sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmfs d nb vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmfb pg d vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 

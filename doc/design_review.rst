@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan's review found eleven faults before any circuit was drawn, and a second reading of the plan added four
+cases. Each row below names the failing case, the fix now in the design and the bench or test that covers it. A
+row whose cover needs the corners, the layout or the real-number model says so, and its rows stand in
+signoff/pending until that work is done.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Current thresholds taken from the bias drift by +/-40 %, so MPA parks above 3.5 mA at fast_hot.
+     - thr_hi and thr_lo are taps of the VOUT divider, compared with the replica current across an rppd
+       (ldo_divider, ldo_isense).
+     - main_set_current_tt in step_up at typical. main_set_current at the two other corners is pending.
+   * - 2
+     - serious
+     - A fine unit at ff, -40 C, 1.32 V is as large as the dead zone.
+     - The unit is sized against the 1.5 mA dead zone (about 0.95 mA there).
+     - The array bench prints unit currents at every corner. The crossing run of step_up at ff, -40 C,
+       1.32 V is not run yet.
+   * - 3
+     - serious
+     - A full code sized at ss, -40 C gives only 15 to 17 mA at ss, 125 C.
+     - The unit is sized for 22 mA at the weaker of the two slow temperatures.
+     - array_full_code at every corner. The crossing run at ss, 125 C, 1.08 V is not run yet.
+   * - 4
+     - serious
+     - PG runs from about 0.5 V to 1.05 V over corners, and neither follower alone covers it.
+     - Super source follower with a wide NMOS pull-down, so PG's floor is one NMOS Vgs.
+     - headroom_buffer at typical at both VIN. The corners are still open and listed.
+   * - 5
+     - moderate
+     - An operating point never sees a FORCE code, so DC states would need transients.
+     - DC and AC benches hold the code as deck parameters and search the 20 mA code (bench/search.inc).
+     - acc, sat, pm and psr; CI wall time in the README.
+   * - 6
+     - serious
+     - A replica with its gate on VG1 goes blind when VG1 winds up.
+     - The replica drain is held at VOUT by the sensor's own loop, independent of VG1.
+     - sensor.rail_err_pct (VG1 at VIN), sensor_pm_deg in pm, startup at 20 mA.
+   * - 7
+     - serious
+     - FREEZE blocked the release clear, leaving VOUT near 1.19 V after a load drop.
+     - The release clear overrides FREEZE and FORCE, and the release also turns the array drivers off in
+       transistors.
+     - The controller's self-checking test (tests/ctrl). A step_down run with FREEZE high is not built yet.
+   * - 8
+     - serious
+     - Counts without a floor borrowed from 0/0 into a full coarse array.
+     - Counts saturate at 0/0 and 8/16, FORCE_CODE is clamped, carry to fine 7 and borrow to fine 9.
+     - The controller's self-checking test, and step_up.idle_code_changes (code at 0 for 2 us at 0.5 mA).
+   * - 9
+     - serious
+     - An NMOS-input CMP_I cannot read S near 0.3 V.
+     - CMP_I is a PMOS-input StrongARM, the window comparators are NMOS-input.
+     - The cmp bench at both ends of each common-mode range at typical. slow_cold is not run yet.
+   * - 10
+     - serious
+     - A release detector on MPA's current and 15 ns to turn the array off leave 176 to 179 mV.
+     - ldo_release watches X and switches the array drivers directly through rel_n.
+     - step_down.overshoot_mv and step_down.release_off_ns.
+   * - 11
+     - moderate
+     - A coarse unit added during a droop can cut MPA off and start a relaxation cycle.
+     - Coarse additions need MPA last above I_hi and wait 32 cycles after a release.
+     - The controller's self-checking test. The model's step records are not built yet.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Case
+     - Resolution
+     - Covered by
+   * - 1
+     - The error amplifier winds down during an overshoot, so a load that returns soon after meets a low
+       VG1 and VOUT falls by over 300 mV.
+     - Still open. The return step is not simulated yet.
+     - Listed in signoff/pending.
+   * - 2
+     - The release path through the controller's clear and decoding adds 2 to 3 ns of logic delay that
+       the RTL co-simulation does not show.
+     - Fixed. ldo_release drives rel_n, which gates every array driver (a NAND of the controller's bit and
+       rel_n), so the array turns off without waiting for the controller.
+     - step_down.release_off_ns, measured from rel to the array current.
+   * - 3
+     - A small load decrease clears the whole array, and MPA must then take the whole load from off.
+     - Still open. Partial steps (20 to 17 mA, 20 to 10 mA) are not simulated yet.
+     - Listed in signoff/pending.
+   * - 4
+     - The release clear defeats FORCE when a tester holds VOUT at 0.8 V with the full code forced.
+     - Fixed. A test_mode pin masks the release in ldo_release and in the controller, and its fall clears
+       the code.
+     - The controller's self-checking test. The 0.8 V forced-code run with the regulation point on either
+       side is not built yet.

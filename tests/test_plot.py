@@ -1,0 +1,44 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "plot_step.py"
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+def write_record(path, rows):
+    lines = ["time vout impa code"] + [" ".join(f"{value:.12g}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_plot_writes_png(tmp_path):
+    rows = [(i * 1e-7, 0.8 - 0.001 * (i % 3), 2e-3, i // 5) for i in range(40)]
+    record = write_record(tmp_path / "step_up.txt", rows)
+    output = tmp_path / "step.png"
+    done = run(record, output)
+    assert done.returncode == 0, done.stderr
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_refuses_record_without_current(tmp_path):
+    record = tmp_path / "step_up.txt"
+    record.write_text("time vout code\n" + "\n".join(f"{i * 1e-7} 0.8 0" for i in range(20)) + "\n")
+    done = run(record, tmp_path / "step.png")
+    assert done.returncode == 1
+    assert "no column impa" in done.stderr
+    assert not (tmp_path / "step.png").exists()
+
+
+@pytest.mark.parametrize("text", ["", "time vout impa code\n0 0.8 garbled 0\n"])
+def test_plot_refuses_empty_or_garbled_record(tmp_path, text):
+    record = tmp_path / "step_up.txt"
+    record.write_text(text)
+    done = run(record, tmp_path / "step.png")
+    assert done.returncode == 1
