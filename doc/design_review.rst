@@ -38,7 +38,8 @@ Findings of the plan's review
    * - 4
      - serious
      - PG runs from about 0.5 V to 1.05 V over corners, and neither follower alone covers it.
-     - Super source follower with a wide NMOS pull-down, so PG's floor is one NMOS Vgs.
+     - Super source follower with a wide NMOS pull-down and a class-AB PMOS pull-up, so PG's floor is one
+       NMOS Vgs and PG can rise to VIN.
      - headroom_buffer at typical at both VIN. The corners are still open and listed.
    * - 5
      - moderate

@@ -29,20 +29,46 @@ its source on the replica drain, driven through an NMOS level shift, so the repl
 node and the pair's output stays near 0.8 V. The sensor now reads within 1 % at 0.5 and 2.7 mA, and its loop
 has 90 degrees.
 
-FVF loop with 8 degrees of phase margin
----------------------------------------
+FVF loop unstable with MPA at 20 mA
+-----------------------------------
 
-With the sink and M1 as the only load on X, the gain into X put the FVF crossover at 60 MHz with MPA at 2.7 mA,
-above the poles at X and PG. An rppd of 18 kohm from X to VSS lowers that gain. The FVF loop now has 70 degrees
-at 0.5 mA (15 MHz) and 53 degrees at 20 mA with the array parked (44 MHz).
+With the sink and M1 as the only load on X, the FVF crossed at 60 MHz with MPA parked at 2.7 mA, above the
+poles at X and PG, and had 8 degrees of phase margin. An 18 kohm rppd from X to VSS brought that to 53 degrees,
+but the pm bench opens the loop only at the parked code. The step_down run starts at 20 mA with code 0, and
+there the FVF oscillated at about 40 MHz with MPA swinging between 7 and 40 mA, so the controller never
+settled. With MPA at 20 mA the loop had 20 degrees. Two causes were found. The follower mf had been widened to
+80 um to lower the buffer's shift, and its gate capacitance at X set the second pole. The gain into X also
+rises with MPA's current, because X then leaves the sink's triode region. mf went back to 8 um at minimum
+length, the damping resistor went down to 6.5 kohm, and M1 went to 64 um at 0.26 um so that the extra current
+through the resistor costs no headroom.
+
+The first step_up run with that circuit then showed a limit cycle at 50 MHz for 1.5 us after the load step,
+with MPA swinging between 2 and 50 mA and VOUT by 140 mV peak to peak, until the array had taken the load. The
+small-signal loop had 40 to 50 degrees at every MPA current, but PG fell fast through the wide pull-down and
+rose at only 20 mV/ns on four bias units of pull-up. A class-AB pull-up (mpu, driven from the follower's drain
+through a level shift) now lifts PG as fast as it falls, and the damping resistor went down to 3.9 kohm. The
+same step at code 0 now settles with no ringing.
+
+A capacitor-coupled damper (9 kohm and 15 pF) was tried first, so that the resistor would carry no DC current.
+It held X near its old level for the capacitor's time constant during a load step, because the sink could not
+pull X against the resistor, and the undershoot rose to 429 mV.
 
 Sink out of saturation at VIN 1.08 V
 ------------------------------------
 
 PG follows VIN, and the buffer's shift from X to PG is nearly fixed, so X moves with VIN. At 1.08 V X fell below
-the sink's saturation limit (-66 mV of margin). A wider M1 lowers its saturation voltage and a wider follower
-lowers the shift, which brings both limits inside 50 mV at typical. The shift still does not grow with VIN, so
-this is open at the corners.
+the sink's saturation limit (-66 mV of margin). A small mf made it worse. The shift is now reduced by one bias
+unit flowing backwards through the buffer's rppd (msh feeds the follower's source one unit more than it
+carries), which centres X between the limits at typical. The shift still does not grow with VIN, so the
+headroom rows are open at the corners.
+
+Release asserted at DC
+----------------------
+
+Once the bias current was corrected, the release detector's pull-up fell from 14 to 5 uA, and the detector
+tripped with X at 0.45 V. X sits at 0.45 V at 0.5 mA and VIN 1.20 V, so release held the array clear at light
+load. A 56 kohm rppd in the detector's source now puts the trip at 0.62 V, between X's highest DC level at
+typical (0.59 V, VIN 1.32 V, 0.5 mA) and M1's saturation limit (0.66 V).
 
 Controller output wider than 32 bits
 ------------------------------------
@@ -65,3 +91,11 @@ grounded through one of them, the error-amplifier loop showed 31 degrees, where 
 openings now shrink their capacitors to 1 aF.
 
 The first step decks saved the pass pin's node voltage and not its current, so the record had no MPA current.
+
+With the kit's suggested gear integration at reltol 1e-4 and the default current and voltage tolerances, the
+transient runs stopped with "timestep too small" at the end of a falling clock edge, where the controller's
+bridges switch, at a different edge in each run. The runs now use abstol 1e-10 and vntol 1e-5, which are still
+far below the microamps and millivolts that the benches measure.
+
+The first transient decks left the test pin open. The release detector's NOR then sat at 0.38 V, and the
+controller saw test mode at an undefined level. The decks now drive it low through its 1 kohm.

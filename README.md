@@ -1,0 +1,109 @@
+# Wavdrop
+
+Wavdrop is a hybrid low-dropout regulator macro for IHP SG13G2. It makes a 0.80 V rail for a digital core from
+a VIN of 1.08 to 1.32 V, at 0.5 to 20 mA of load and from -40 to 125 C. A flipped-voltage-follower (FVF) pass
+stage answers every load step at once. A clocked array of 16 fine and 8 coarse PMOS units then takes over the
+DC current, until the pass device MPA is back in a dead zone below its set current of about 2 mA. Below that
+load the array stays idle. A SystemVerilog controller holds the code, and test pins freeze it, force it and
+read it back.
+
+This release is the first cut at the typical corner: every block as hand-written transistors, the controller
+co-simulated through d_cosim, and every row of the specification on a bench. The corners, the drawn power
+stage, the real-number model and the controller's flow follow.
+
+## Block diagram
+
+```
+ VIN ─┬──────────────────┬───────────────────────────┬──────────────────────────┐
+      │                  │                           │                          │
+   ldo_bias          ldo_array                  MPA  │  MPr (1:250)          ldo_cmp x3
+   beta multiplier   16 fine + 8 coarse x 10     ▲   │   │                   StrongARM + latch
+   with start-up     units, NAND drivers         PG  │  ldo_isense ── S ──► CMP_I  (PMOS input) ◄── thr
+                         │ ▲ rel_n               │   │                      CMP_LO (NMOS input) ◄── tap_lo, VREF
+                         │ │                     │   │                      CMP_HI (NMOS input) ◄── tap_hi, VREF
+ VOUT ◄──────────────────┴─┼─────────────────────┴───┘                              │
+   │    M1 (gate VG1) ── X ── sink, damping      buffer ◄── X                        ▼
+   │          ▲             └──► ldo_release ──► rel_n (array off), rel ──►  wavdrop_ctrl (SystemVerilog)
+   ├─► ldo_divider: tap_hi, fb, tap_lo, thr_hi, thr_lo                        code, dead zone, test pins
+   │         fb ──► ldo_ea ◄── VREF (RC filtered)                  fine[15:0], coarse[7:0], thr_hi_sel
+   │                  └──► VG1
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.08 to 1.32 V, for the analog blocks, drivers and controller |
+| VPASS | supply | MPA and its replica, tied to VIN on the chip |
+| VARRAY | supply | the array units, tied to VIN on the chip |
+| VSS | ground | |
+| VOUT | output | 0.800 V, 0.5 to 20 mA, 1 nF with 0.1 ohm ESR outside the macro |
+| VREF | input | 0.600 V from the chip's reference, 10 kohm source, no DC load |
+| CLK | input | 20 MHz at VIN levels |
+| RST_N | input | asynchronous reset of the controller, active low |
+| FREEZE | input | holds the code; a release clear still acts |
+| FORCE | input | loads FORCE_CODE on each falling clock edge while high |
+| FORCE_CODE[8:0] | input | coarse count [8:5] (0 to 8) and fine count [4:0] (0 to 16), clamped |
+| TEST_MODE | input | masks the release clear while a tester holds VOUT; its fall clears the code |
+| CODE[8:0] | output | the code, in FORCE_CODE's format |
+
+VPASS and VARRAY are separate pins so that the benches can read MPA's and the array's currents.
+
+## Design
+
+The analog blocks are ngspice subcircuits in ip/, one block a file, on sg13_lv devices, rppd and cmim, with
+junction areas on every MOSFET and estimated wire loads on the nets that matter.
+
+| Block | Contents |
+|---|---|
+| ldo_fvf | MPA (1000 um), replica MPr (one 4 um finger, N = 250), common-gate M1, sink and damping resistor at X, super source follower driving PG |
+| ldo_array | 16 fine units and 8 coarse units of ten fine-unit instances, NAND drivers of the controller's bit and rel_n |
+| ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 31.8 kohm at S |
+| ldo_ea | two-stage Miller amplifier, NMOS input pair, output VG1 |
+| ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, RC filter on VREF, threshold multiplexer |
+| ldo_cmp | NMOS-input (ldo_cmp_n) and PMOS-input (ldo_cmp_p) StrongARM comparators with a static preamplifier and a latch |
+| ldo_release | degenerated NMOS detector on X, test-mode mask, rel and rel_n |
+| ldo_bias | beta multiplier with rppd and start-up branch |
+| ldo_clk | clock buffer for the comparators and the controller |
+| wavdrop_power | ldo_fvf and ldo_array, the block that will be drawn |
+| wavdrop_core | the analog top |
+
+The controller (rtl/wavdrop_ctrl.sv) acts on the falling clock edge. RST_N or the release clear the code at
+once, ahead of FORCE and FREEZE. Otherwise CMP_HI removes a coarse unit (a fine unit at coarse 0), CMP_LO adds a
+coarse unit while MPA was last above I_hi and no release block is running, and the fine loop steps on CMP_I
+against I_hi (2.75 mA) and I_lo (1.00 mA), with a carry to fine 7 and a borrow to fine 9. The counts saturate
+at 0/0 and 8/16. A release, the rel_n gate of every driver, turns the array off in transistors without waiting
+for the controller.
+
+doc/design_review.rst holds the review of the plan, and doc/failures.rst the design failures met so far.
+
+## Verification
+
+Sign-off needs the `signoff` command, which is installed on the build machine and not part of this project.
+`signoff run signoff/wavdrop.toml` runs every bench at tt, slow_cold and fast_hot, with fixed-seed mismatch
+where a row asks for it, and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure stands in signoff/pending, which lists each row not met yet with its reason and each part not
+built yet.
+
+The benches are plain ngspice decks in bench/. The load step, start-up, line step and quiescent-current
+benches run the controller through d_cosim (step_up, step_down, startup, line) or as synthesised kit cells
+(iq). The DC and AC benches (acc, sat, pm, psr, array) hold the code at the driver inputs and search the 20 mA
+code as the controller would (bench/search.inc). The figures that a .meas cannot make come from
+measure/step.py, which has its own tests.
+
+## Set-up and use
+
+Both commands build what they need on a fresh machine of this kind:
+
+```
+make step    # the typical load step through signoff, and its plot doc/step_up_tt.png
+make test    # measurement, plot and controller tests
+```
+
+`.ci/run` runs the tests, prints signoff/pending and runs `signoff run` on each configuration in signoff/.
+
+CI_TIMES
