@@ -97,5 +97,9 @@ transient runs stopped with "timestep too small" at the end of a falling clock e
 bridges switch, at a different edge in each run. The runs now use abstol 1e-10 and vntol 1e-5, which are still
 far below the microamps and millivolts that the benches measure.
 
+At fast_hot the step_up run stops at 3.39 us with "time reversal in Icarus Shim VPI". ngspice's Icarus link
+cannot step the logic back when the analog solver rejects a time point after a clock edge. A maximum time step
+of 0.5 ns did not move the failure. This is still open, and the rows that rest on that run are pending.
+
 The first transient decks left the test pin open. The release detector's NOR then sat at 0.38 V, and the
 controller saw test mode at an undefined level. The decks now drive it low through its 1 kohm.

@@ -31,7 +31,58 @@ stage, the real-number model and the controller's flow follow.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/wavdrop.toml` (signoff 1.6c) on the schematic netlists of every block, with
+the controller co-simulated. Every figure is schematic. The tt column is at 1.20 V and 27 C unless the row sets
+VIN; the last column gives the worst result at slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C),
+where the design is not closed yet. Every row not met stands in signoff/pending.
+
+| Row | Limit | tt | slow_cold and fast_hot |
+|---|---|---|---|
+| main_vout_tt, settled VOUT error (step_up) | at most 24 mV | 3.3 mV | |
+| main_set_current_tt, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.33 mA | |
+| main_vout | at most 24 mV | 3.3 mV | 37.2 mV at slow_cold, no value at fast_hot |
+| main_set_current | 1.0 to 3.5 mA | 2.33 mA | 2.05 mA at slow_cold, no value at fast_hot |
+| vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma, VIN 1.08 and 1.32 V | -24 to 24 mV | -21.1 to 16.9 mV | 61.3 mV at fast_hot |
+| vout_accuracy_heavy, 20 mA, mean -/+ 3 sigma, VIN 1.08 and 1.32 V | -24 to 24 mV | -21.1 to 16.9 mV | -210 mV at slow_cold |
+| undershoot, 0.5 to 20 mA | at most 180 mV | 57.8 mV | 1749 mV at slow_cold |
+| overshoot, 20 to 0.5 mA | at most 180 mV | 117 mV | 110 mV at fast_hot, no value at slow_cold |
+| settle_up | at most 2 us | 0.45 us | 0.67 us at slow_cold |
+| settle_down | at most 2 us | 0.42 us | 0.76 us at fast_hot |
+| ripple at 20 mA | at most 10 mV | 0.85 mV | |
+| headroom_m1, VIN 1.08 and 1.32 V | at least 50 mV | 63 mV | -443 mV at fast_hot |
+| headroom_buffer | at least 50 mV | 92 mV | -132 mV at fast_hot |
+| headroom_sink | at least 50 mV | 55 mV | -131 mV at slow_cold |
+| pm_fvf, 0.5 and 20 mA | at least 50 deg | 82 and 77 deg | no value at slow_cold, 20 mA |
+| pm_ea, 0.5 and 20 mA | at least 50 deg | 87 and 89 deg | no value at 20 mA |
+| startup, 0.5 and 20 mA | at most 5 us | 2.86 and 3.31 us | 6.63 us at slow_cold, 20 mA |
+| iq | at most 300 uA | 288 uA | (typical only) |
+| array_monotonic, smallest step, 5 samples | at least 0 | 562 uA | 496 uA |
+| array_unit_match, 5 samples | at most 25 % | 6.2 % | 7.8 % |
+| array_full_code, VIN 1.08 V | at least 20 mA | 30.8 mA | 26.4 mA at slow_cold |
+| psr at 100 kHz, stretch | at least 30 dB | 12.8 dB | -13.8 dB at slow_cold |
+| model_undershoot | at most 25 mV | not built | |
+| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | |
+
+The project's own rows:
+
+| Row | Limit | tt | slow_cold and fast_hot |
+|---|---|---|---|
+| pm_sensor, sensor loop, 0.5 and 20 mA | at least 50 deg | 90 and 91 deg | no value at slow_cold, 20 mA |
+| sensor_rail, reading change with VG1 at VIN | at most 5 % | 0.0002 % | 0.0004 % |
+| cmp_decisions, 10 mV at both ends of each common-mode range | 0 | 0 | 0 |
+| cmp_decisions_mismatch, 12 samples | 0 | 3 (2 samples fail) | (typical only) |
+| cmp_decision_time | at most 5 ns | 0.54 ns | 1.01 ns |
+| idle_code, code changes at 0.5 mA before the step | 0 | 0 | no value at fast_hot |
+| release_off, release to array current below 10 % | at most 4 ns | 0.40 ns | 0.38 ns at fast_hot, no value at slow_cold |
+| line_step, VIN 0.24 V up and back in 1 us at 20 mA, stretch | at most 24 mV | 115 mV | (typical only) |
+| cosim_count, controller through d_cosim | exactly 8 | 8 | 8 |
+
+![Load step at typical](doc/step_up_tt.png)
+
+doc/step_up_tt.png is the step_up run at tt (schematic), made by `make step` with scripts/plot_step.py. After
+the 10 ns step to 20 mA, VOUT dips by 58 mV while MPA takes the whole load. The fine count then rises one unit
+a clock, with carries into the coarse units, until the sensor reads MPA below I_hi. MPA settles at 2.3 mA and
+the code holds still from 3.9 us on.
 
 ## Ports
 
@@ -104,6 +155,9 @@ make step    # the typical load step through signoff, and its plot doc/step_up_t
 make test    # measurement, plot and controller tests
 ```
 
-`.ci/run` runs the tests, prints signoff/pending and runs `signoff run` on each configuration in signoff/.
+`.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
+signoff/. It needs nothing from HOME.
 
-CI_TIMES
+The whole sign-off run took 15 minutes of wall time and 88 CPU-minutes on 8 cores. The slowest run is the
+gate-level iq run at tt (8.5 minutes), then the co-simulated line step (5.6 minutes); the load-step and
+start-up runs take 3 to 5 minutes each.
