@@ -66,7 +66,7 @@ Findings of the plan's review
      - serious
      - An NMOS-input CMP_I cannot read S near 0.3 V.
      - CMP_I is a PMOS-input StrongARM, the window comparators are NMOS-input.
-     - The cmp bench at both ends of each common-mode range at typical. slow_cold is not run yet.
+     - The cmp bench at both ends of each common-mode range, at every corner.
    * - 10
      - serious
      - A release detector on MPA's current and 15 ns to turn the array off leave 176 to 179 mV.
@@ -106,7 +106,7 @@ Cases of the second reading
      - Listed in signoff/pending.
    * - 4
      - The release clear defeats FORCE when a tester holds VOUT at 0.8 V with the full code forced.
-     - Fixed. A test_mode pin masks the release in ldo_release and in the controller, and its fall clears
-       the code.
+     - Fixed in the logic and the circuit. A test_mode pin masks the release in ldo_release and in the
+       controller, and its fall clears the code.
      - The controller's self-checking test. The 0.8 V forced-code run with the regulation point on either
-       side is not built yet.
+       side is not built yet and is listed in signoff/pending.

@@ -1,7 +1,7 @@
 .subckt ldo_bias vin vss nb pb
 
 * beta multiplier
-* four weak-inversion copies against one give I = n Vt ln(4) / R, about 5 uA
+* four copies against one; the rppd sets about 5 uA a branch, with the pair in moderate inversion
 xmn1 nb nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2a pb nb ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2b pb nb ns vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -15,7 +15,7 @@ xmo out o1 vin vin sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 xms out nb vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 
 * miller compensation
-* sets the loop crossover near 0.6 MHz, a tenth of the FVF crossover at 0.5 mA
+* sets the loop crossover near 0.6 MHz, under a tenth of the FVF crossover at 0.5 mA
 xrz o1 cz vss rppd w=1u l=30u
 xcc cz out cap_cmim w=70u l=70u
 

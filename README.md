@@ -158,6 +158,7 @@ make test    # measurement, plot and controller tests
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-The whole sign-off run took 15 minutes of wall time and 88 CPU-minutes on 8 cores. The slowest run is the
+`.ci/run` on a clean clone took 15.6 minutes of wall time (91 CPU-minutes on 8 cores), almost all of it in
+`signoff run`, and ended SIGNOFF OPEN. The slowest run is the
 gate-level iq run at tt (8.5 minutes), then the co-simulated line step (5.6 minutes); the load-step and
 start-up runs take 3 to 5 minutes each.
