@@ -1,6 +1,5 @@
 * pass device and array on their own pins, so their currents can be read
-* The 10 mohm in each pin keeps the integrator off a loop of ideal sources, where
-* a clock edge stopped it with "timestep too small" on the sensing source.
+* each pin has 10 mohm in series, which moves VOUT by under 0.2 mV at 20 mA
 vpass vin pass_pin 0
 rpass pass_pin vpass 10m
 varray vin array_pin 0

@@ -47,7 +47,9 @@ with MPA swinging between 2 and 50 mA and VOUT by 140 mV peak to peak, until the
 small-signal loop had 40 to 50 degrees at every MPA current, but PG fell fast through the wide pull-down and
 rose at only 20 mV/ns on four bias units of pull-up. A class-AB pull-up (mpu, driven from the follower's drain
 through a level shift) now lifts PG as fast as it falls, and the damping resistor went down to 3.9 kohm. The
-same step at code 0 now settles with no ringing.
+same step at code 0 now settles with no ringing. The pull-up is not fully off at rest, and at VIN 1.32 V and
+0.5 mA it carries about 0.17 mA against the buffer's pull-down. The specification states quiescent current at
+typical only (288 uA there), but that standing current is still to be removed when the corners are closed.
 
 A capacitor-coupled damper (9 kohm and 15 pF) was tried first, so that the resistor would carry no DC current.
 It held X near its old level for the capacitor's time constant during a load step, because the sink could not
@@ -68,7 +70,7 @@ Release asserted at DC
 Once the bias current was corrected, the release detector's pull-up fell from 14 to 5 uA, and the detector
 tripped with X at 0.45 V. X sits at 0.45 V at 0.5 mA and VIN 1.20 V, so release held the array clear at light
 load. A 56 kohm rppd in the detector's source now puts the trip at 0.62 V, between X's highest DC level at
-typical (0.59 V, VIN 1.32 V, 0.5 mA) and M1's saturation limit (0.66 V).
+typical (0.57 V, VIN 1.32 V, 0.5 mA) and M1's saturation limit there (0.63 V).
 
 Controller output wider than 32 bits
 ------------------------------------

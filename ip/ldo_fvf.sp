@@ -35,7 +35,7 @@ xmfb pg d vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=4
 * class-AB pull-up on PG
 * mbp alone let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA after a
 * load step. When mf cuts off, d falls to VSS, the follower mls takes gpu down a Vsg above it, and mpu pulls PG
-* up hard; at rest gpu sits about 0.8 V up and mpu is off
+* up hard. At rest gpu sits about 0.84 V up, so mpu carries little at 1.08 V but about 0.17 mA at 1.32 V
 xmls vss d gpu gpu sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xmlb gpu pb vin vin sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpu pg gpu vin vin sg13_lv_pmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u

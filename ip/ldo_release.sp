@@ -2,7 +2,7 @@
 
 * detector on X
 * against one bias unit, the degenerated device trips with X near 0.62 V, between X's highest DC level
-* (0.59 V at 1.32 V and 0.5 mA) and M1's saturation limit (0.66 V)
+* (0.57 V at 1.32 V and 0.5 mA) and M1's saturation limit (0.63 V there)
 xmd a x sd vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrd sd vss vss rppd w=1u l=215u
 xmp a pb vin vin sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
