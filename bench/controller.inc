@@ -1,11 +1,3 @@
-* clock, 20 MHz, and the pins of the controller through their source impedance
-vclk clk_source 0 pulse(0 {vdd} 25n 0.3n 0.3n 24.7n 50n)
-vreset reset_source 0 pwl(0 0 {reset_end} 0 {reset_end + 0.3n} {vdd})
-rreset reset_source rst_n 1k
-vpins pins_source 0 0
-rpins pins_source pins 1k
-vtest test_source 0 0
-
 * controller through d_cosim
 * Bridges and the controller get 100 ps, because XSPICE would give each 1 ns.
 .model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p)

@@ -4,13 +4,8 @@ vin vin 0 {vdd}
 .include $ROOT/build/ctrl/wavdrop_ctrl_gates.sp
 .include $ROOT/build/ctrl/sg13g2_stdcell.sp
 
-* clock, 20 MHz, and the pins of the controller through their source impedance
-vclk clk_source 0 pulse(0 {vdd} 25n 0.3n 0.3n 24.7n 50n)
-vreset reset_source 0 pwl(0 0 100n 0 100.3n {vdd})
-rreset reset_source rst_n 1k
-vpins pins_source 0 0
-rpins pins_source pins 1k
-vtest test_source 0 0
+.include $ROOT/bench/pins.inc
+.param reset_end=100n
 
 xcontroller vin 0 clk rst_n rel pins pins test_mode cmp_hi cmp_lo cmp_i pins pins pins pins pins pins pins pins pins
 + fine_on15 fine_on14 fine_on13 fine_on12 fine_on11 fine_on10 fine_on9 fine_on8 fine_on7 fine_on6 fine_on5 fine_on4 fine_on3 fine_on2 fine_on1 fine_on0

@@ -1,6 +1,7 @@
 line step at 20 mA, VIN 0.12 V either side of the corner's VIN, whole circuit with the controller
 vin vin 0 pwl(0 {vdd - 0.12} 3u {vdd - 0.12} 4u {vdd + 0.12} 5.5u {vdd + 0.12} 6.5u {vdd - 0.12})
 .include $ROOT/bench/harness.inc
+.include $ROOT/bench/pins.inc
 .include $ROOT/bench/controller.inc
 .param reset_end=100n
 

@@ -1,6 +1,7 @@
 start-up from a 2 us VIN ramp
 vin vin 0 pwl(0 0 2u {vdd})
 .include $ROOT/bench/harness.inc
+.include $ROOT/bench/pins.inc
 .include $ROOT/bench/controller.inc
 .param reset_end=2u
 

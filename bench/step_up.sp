@@ -1,6 +1,7 @@
 load step from 0.5 to 20 mA, whole circuit with the controller
 vin vin 0 {vdd}
 .include $ROOT/bench/harness.inc
+.include $ROOT/bench/pins.inc
 .include $ROOT/bench/controller.inc
 .param reset_end=100n
 
