@@ -1,4 +1,4 @@
-.subckt ldo_ea vin vss inp inn out nb
+.subckt ldo_ea vin vss inp inn out nb hold
 
 * tail, one bias unit
 xmt tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
