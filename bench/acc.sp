@@ -4,7 +4,10 @@ vin vin 0 {vdd}
 .include $ROOT/bench/code.inc
 
 .param load=0.5m
-iload vout 0 {load}
+* load
+* The load stops drawing below 0.1 V, as a digital core does. An ideal current source let the operating point
+* settle with VOUT pulled below ground, X_REF with it and the shift's copy railed, a state no real load reaches.
+bload vout 0 i = {load} * min(max(v(vout) / 0.1, 0), 1)
 
 .control
 op

@@ -1,8 +1,12 @@
 * controller through d_cosim
-* Bridges and the controller get 100 ps, because XSPICE would give each 1 ns.
+* The bridges get 100 ps, because XSPICE would give each 1 ns.
+* The controller gets 1.5 ns, the routed controller's clock-to-output delay at the slow corner. This must stay
+* above the benches' largest time step, 0.5 ns from tran 0.5n. A step that ends more than the delay after an
+* output is cut back by d_cosim, and if the shorter step is then rejected, ngspice lands before the time the
+* logic has already reached, which d_cosim cannot undo.
 .model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=100p t_fall=100p)
-.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay=100p)
+.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay=1.5n)
 
 adigital [clk rst_n rel pins pins test_mode cmp_hi cmp_lo cmp_i pins pins pins pins pins pins pins pins pins]
 + [dclk drst_n drelease dfreeze dforce dtest_mode dcmp_hi dcmp_lo dcmp_i dforce_code8 dforce_code7 dforce_code6 dforce_code5 dforce_code4 dforce_code3 dforce_code2 dforce_code1 dforce_code0]

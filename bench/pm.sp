@@ -9,7 +9,10 @@ vrelease rel_n 0 {vdd}
 .include $ROOT/bench/code.inc
 
 .param iload=0.5m
-iload vout 0 {iload}
+* load
+* The load stops drawing below 0.1 V, as a digital core does. An ideal current source let the operating point
+* settle with VOUT pulled below ground, X_REF with it and the shift's copy railed, a state no real load reaches.
+bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 
 * loop openings
 * Each loop is opened by a large inductor with a large capacitor injecting the test signal. The opening in use is
@@ -20,9 +23,10 @@ iload vout 0 {iload}
 + fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7
 xbias vin vss nb pb ldo_bias
-xdiv vin vss vout vref vref_f tap_lo fb tap_hi thr thr_hi_sel ldo_divider
+xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
+xshift vin vss x_ref vref_f shc pw nw nb ldo_shift
 xea vin vss vref_f fb vg1_ea nb vss ldo_ea
-xfvf vin vpass vss vout vg1 pg pg_pass x rep nb pb ldo_fvf
+xfvf vin vpass vss vout vg1 pg pg_pass x rep shc pw nw nb ldo_fvf
 xarray vin vss vout rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 ldo_array
 xsense vin vss vout rep rep_sense s nb ldo_isense

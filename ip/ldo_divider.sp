@@ -1,4 +1,4 @@
-.subckt ldo_divider vin vss vout vref vref_f tap_lo fb tap_hi thr thr_hi_sel
+.subckt ldo_divider vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel
 
 * string, 200 kohm from VOUT
 * taps as fractions of VOUT: lo 0.8, fb 0.75, hi 0.7059, thr_hi 0.4375, thr_lo 0.1591
@@ -8,6 +8,14 @@ xr3 fb tap_hi vss rppd w=0.5u l=16.96u
 xr4 tap_hi thr_hi vss rppd w=0.5u l=103.2u
 xr5 thr_hi thr_lo vss rppd w=0.5u l=107.1u
 xr6 thr_lo vss vss rppd w=0.5u l=61.2u
+
+* X_REF and the release threshold, 600 kohm from VIN
+* taps as fractions of VIN: release_ref 0.475, x_ref 0.35
+* X_REF comes from VIN and not from VOUT. Taken from VOUT, it fell with VOUT at start-up, the shift's copy then held
+* PG near its set-current level, and with 20 mA of load VOUT stayed near 30 mV.
+xrv1 vin release_ref vss rhigh w=0.5u l=115.8u
+xrv2 release_ref x_ref vss rhigh w=0.5u l=27.6u
+xrv3 x_ref vss vss rhigh w=0.5u l=77.2u
 
 * reference filter for the error amplifier and the window comparators
 xrf vref vref_f vss rppd w=0.5u l=96u

@@ -1,10 +1,10 @@
-.subckt ldo_fvf vin vpass vss vout vg1 pg pg_pass x rep nb pb
+.subckt ldo_fvf vin vpass vss vout vg1 pg pg_pass x rep shc pw nw nb
 
 * pass device MPA
-* 250 fingers of 4 um; 20 mA at VOUT 0.62 V with PG near its floor
-xmpa vout pg_pass vpass vpass sg13_lv_pmos w=1000u l=0.13u ng=250 as=191.2p ad=190p ps=1103.6u pd=1095u
+* 500 fingers of 4 um; 24 mA into VOUT 0.62 V at ss, 125 C, VIN 1.08 V with X at the sink's edge
+xmpa vout pg_pass vpass vpass sg13_lv_pmos w=2000u l=0.13u ng=500 as=381.2p ad=380p ps=2199u pd=2190u
 
-* replica MPr, one finger of MPA's kind, N = 250
+* replica MPr, one finger of MPA's kind, N = 500
 xmpr rep pg_pass vpass vpass sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * common-gate M1
@@ -12,33 +12,48 @@ xmpr rep pg_pass vpass vpass sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 * voltage leaves X room under VOUT at VIN 1.32 V
 xm1 x vg1 vout vout sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
-* sink at X, four bias units
-xmsk x nb vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* low-density biases
+* pw and nw carry an eighth of pb's and nb's current density, so the sources that mirror them stay saturated
+* within 0.15 to 0.2 V of their rail at both ends of the temperature range
+xmwd pw pw vin vin sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmwn pw nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnd nw nw vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmnp nw pw vin vin sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* sink at X, 15 uA
+* with X at X_REF less 0.22 V MPA still carries 24 mA at ss, 125 C, so the sink must stay saturated down to 0.18 V
+xmsk x nw vss vss sg13_lv_nmos w=48u l=2u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * damping at X
 * 3.9 kohm holds the gain into X near ten, so the FVF loop keeps 40 degrees even with MPA at 20 mA and code 0.
 * A resistor to VSS and not an RC: a capacitor-coupled damper clamped X's swing and tripled the undershoot.
-xrx x vss vss rppd w=1u l=15u
+xrx x vss vss rppd w=1u l=25.8u
 
 * buffer, super source follower
-* mbp is kept to four bias units and mfb made wide, because PG's floor is the Vgs that mfb needs to sink mbp
-* mf is small, since its gate loads X; its gate-drain capacitance set the FVF's second pole when it was 80 um wide
-* msh feeds p1 one bias unit more than mfs draws, and that unit flows back through rsh, so
-* PG = X + Vsg(mf) - 90 mV, which centres X between the sink's and M1's limits at typical
-xmbp pg pb vin vin sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmsh p1 pb vin vin sg13_lv_pmos w=12u l=2u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-xrsh pg p1 vss rppd w=1u l=67u
-xmf d x p1 p1 sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmfs d nb vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xmfb pg d vss vss sg13_lv_nmos w=40u l=0.13u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+* rpu is a resistor and not a current source, because PG comes within 0.2 V of VIN at ff, 125 C, 1.32 V and
+* 0.5 mA, where no pull-up device stays saturated; mpu gives the transient pull-up
+* mf is wide, so that p1 leaves msh its headroom at ss, -40 C, 1.08 V, and short, so that its gate loads X little
+* msh feeds p1 25 uA, mf takes 6 uA and mctl takes what ldo_shift asks for, so the rest flows through
+* rsh and PG = X + Vsg(mf) - (I(msh) - I(mf) - I(mctl)) rsh, either side of X + Vsg(mf)
+xrpu vin pg vss rppd w=0.5u l=57.7u  $ 30 kohm, 7 to 30 uA over PG's range
+xmsh p1 pw vin vin sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xrsh pg p1 vss rppd w=0.5u l=115.4u  $ 60 kohm, a shift from -0.4 to +0.6 V
+xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmfs d nw vss vss sg13_lv_nmos w=19.2u l=2u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xmfb pg d vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=14.04u pd=6.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C
+xmctl p1 shc c1 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ degenerated, so the replica loop's gain stays small
+xrd c1 vss vss rppd w=0.5u l=19.2u
 
 * class-AB pull-up on PG
-* mbp alone let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA after a
-* load step. When mf cuts off, d falls to VSS, the follower mls takes gpu down a Vsg above it, and mpu pulls PG
-* up hard. At rest gpu sits about 0.84 V up, so mpu carries little at 1.08 V but about 0.17 mA at 1.32 V
-xmls vss d gpu gpu sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xmlb gpu pb vin vin sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpu pg gpu vin vin sg13_lv_pmos w=64u l=0.13u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
+* A static pull-up let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA
+* after a load step. ccp couples d's fall onto mpu's gate, so mpu pulls PG up hard while mf is cut off. At DC,
+* mpu mirrors mad's 1.25 uA four times through rgate, 5 uA at every VIN. It is a
+* transient boost and not a current source, and the headroom rows leave it out.
+xmad gbias gbias vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xman gbias nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrgate gbias gpu vss rhigh w=0.5u l=92u  $ 250 kohm, holds gpu's step for about 30 ns
+xccp d gpu cap_cmim w=7u l=7u
+xmpu pg gpu vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * wire loads
 cpg pg_pass vss 50f

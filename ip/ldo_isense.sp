@@ -22,8 +22,8 @@ xmss og nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xmc s og rep rep sg13_lv_pmos w=20u l=0.26u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * sense resistor
-* 31.8 kohm puts S at 0.35 V for 2.75 mA in MPA
-xrs s vss vss rppd w=1u l=122.4u
+* 63.6 kohm puts S at 0.35 V for 2.75 mA in MPA
+xrs s vss vss rppd w=1u l=244.8u
 
 * wire loads
 cs s vss 15f

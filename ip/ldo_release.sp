@@ -1,17 +1,25 @@
-.subckt ldo_release vin vss x pb test_mode rel rel_n
+.subckt ldo_release vin vss x release_ref nb test_mode rel rel_n
 
 * detector on X
-* against one bias unit, the degenerated device trips with X near 0.62 V, between X's highest DC level
-* (0.57 V at 1.32 V and 0.5 mA) and M1's saturation limit (0.63 V there)
-xmd a x sd vss sg13_lv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrd sd vss vss rppd w=1u l=215u
-xmp a pb vin vin sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* X sits at X_REF whenever MPA carries its set current and about 60 mV above it at 0.5 mA, so a trip at
+* release_ref (X_REF plus 0.125 VIN, 135 to 165 mV) keeps the same margin at every corner and lies far below
+* X's swing on a release
+* the pair is small because xmx's gate loads X, the FVF's internal node
+xmt tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmx da x tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmr a release_ref tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmla da da vin vin sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlb a da vin vin sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ab falls when X rises above release_ref
+xmi1n ab a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi1p ab a vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * test mask
-* rel = not (a or test_mode)
-xmn1 rel a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* rel = not (ab or test_mode)
+xmn1 rel ab vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmn2 rel test_mode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmp1 m a vin vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp1 m ab vin vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 rel test_mode m vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * rel_n drives all 24 array drivers
@@ -20,6 +28,7 @@ xmp3 rel_n rel vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36
 
 * wire loads
 ca a vss 3f
+cab ab vss 2f
 crel rel vss 10f
 creln rel_n vss 60f
 .ends

@@ -1,0 +1,33 @@
+load step from 20 to 0.5 mA with the code frozen, whole circuit with the controller
+vin vin 0 {vdd}
+.include $ROOT/bench/harness.inc
+.include $ROOT/bench/pins.inc
+.include $ROOT/bench/test_pins.inc
+.param reset_end=100n
+
+* test pins
+* FREEZE rises once the code has settled; FORCE and FORCE_CODE stay low
+vfreeze freeze_source 0 pwl(0 0 2.8u 0 2.8003u {vdd})
+rfreeze freeze_source freeze 1k
+rforce pins force 1k
+rforce_code8 pins force_code8 1k
+rforce_code7 pins force_code7 1k
+rforce_code6 pins force_code6 1k
+rforce_code5 pins force_code5 1k
+rforce_code4 pins force_code4 1k
+rforce_code3 pins force_code3 1k
+rforce_code2 pins force_code2 1k
+rforce_code1 pins force_code1 1k
+rforce_code0 pins force_code0 1k
+
+* load
+* 20 mA from reset, the code settles by 2.8 us, then the 10 ns falling edge at 3 us
+iload vout 0 pwl(0 20m 3u 20m 3.01u 0.5m)
+
+.control
+save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8
+tran 0.5n 5u
+.include $ROOT/bench/record.inc
+wrdata step_down_freeze.txt vout code impa release
+.endc
+.end

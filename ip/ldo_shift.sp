@@ -1,0 +1,40 @@
+.subckt ldo_shift vin vss x_ref vref_f shc pw nw nb
+
+* slice of MPA at the set current density
+* two of MPA's 4 um fingers; the amplifier holds ds at 0.8 V, MPA's drain voltage, so the slice carries
+* 0.8 V/100 kohm = 8 uA, which is 2.0 mA in MPA's 500 fingers
+xmps ds pg_copy vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=1.84p ad=1.04p ps=13.84u pd=5.04u
+xrref1 ds dtap vss rppd w=0.5u l=48u
+xrref2 dtap vss vss rppd w=0.5u l=144u
+
+* buffer copy at half scale, input at X_REF
+* each device is half of its twin in ldo_fvf at the same current density, so pg_copy is what PG would be
+* with X at X_REF
+xrpu vin pg_copy vss rppd w=0.5u l=57.7u
+xmsh p1 pw vin vin sg13_lv_pmos w=40u l=2u ng=10 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xrsh1 pg_copy r1 vss rppd w=0.5u l=115.4u
+xrsh2 r1 p1 vss rppd w=0.5u l=115.4u
+xmf d x_ref p1 p1 sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmfs d nw vss vss sg13_lv_nmos w=9.6u l=2u ng=3 as=2.304p ad=2.304p ps=14.24u pd=14.24u
+xmfb pg_copy d vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmctl p1 shc c1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xrd1 c1 c2 vss rppd w=0.5u l=19.2u
+xrd2 c2 vss vss rppd w=0.5u l=19.2u
+
+* amplifier holding ds at 0.8 V
+* The diode sits on the slice's side, so a rising ds lifts shc, which opens both shift sinks and raises the copy's
+* output. A quarter bias unit keeps the pair's gain small, and ccomp sets the loop's crossover.
+* ds is held against the filtered reference and not against VOUT: compared with VOUT, a droop raised shc and
+* lifted PG, a positive feedback that outgained the FVF and latched VOUT low.
+xmt tail nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xma da dtap tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb shc vref_f tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmla da da vin vin sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlb shc da vin vin sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xccomp shc vss cap_cmim w=40u l=40u
+
+* wire loads
+cds ds vss 10f
+cpg pg_copy vss 5f
+cshc shc vss 30f
+.ends
