@@ -16,7 +16,7 @@ bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 
 * loop openings
 * Each loop is opened by a large inductor with a large capacitor injecting the test signal. The opening in use is
-* chosen by the parameter loop (1 FVF, 2 error amplifier, 3 sensor). The others are closed by 1 mohm and their
+* chosen by the parameter loop (1 FVF, 2 error amplifier, 3 sensor, 4 shift replica). The others are closed by 1 mohm and their
 * injection capacitors shrunk to 1 aF, so that no opening loads its node when not in use.
 .param loop=0
 .subckt pm_core vin vpass vss vout vref thr_hi_sel rel_n
@@ -24,9 +24,9 @@ bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7
 xbias vin vss nb pb ldo_bias
 xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
-xshift vin vss x_ref vref_f shc pw nw nb ldo_shift
+xshift vin vss x_ref vref_f shc shc_copy pw nw nb ldo_shift
 xea vin vss vref_f fb vg1_ea nb vss ldo_ea
-xfvf vin vpass vss vout vg1 pg pg_pass x rep shc pw nw nb ldo_fvf
+xfvf vin vpass vss vout vg1 pg pg_pass x rep shc_copy pw nw nb ldo_fvf
 xarray vin vss vout rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 ldo_array
 xsense vin vss vout rep rep_sense s nb ldo_isense
@@ -45,6 +45,11 @@ lsense rep rep_sense 1t
 rsense rep rep_sense {1m + 1t * (loop == 3)}
 csense rep_sense inject_sense {1t * (loop == 3) + 1a}
 vsense inject_sense vss dc 0 ac {loop == 3}
+
+lshift shc shc_copy 1t
+rshift shc shc_copy {1m + 1t * (loop == 4)}
+cshift shc_copy inject_shift {1t * (loop == 4) + 1a}
+vshift inject_shift vss dc 0 ac {loop == 4}
 .ends
 
 xcore vin vpass 0 vout vref thr_hi_sel rel_n
@@ -76,5 +81,13 @@ ac dec 20 1k 1g
 let gain = -v(xcore.rep) / v(xcore.rep_sense)
 .include $ROOT/bench/margin.inc
 echo "sensor_pm_deg = $&margin"
+
+alterparam loop = 4
+reset
+ac dec 20 1k 1g
+let gain = -v(xcore.shc) / v(xcore.shc_copy)
+.include $ROOT/bench/margin.inc
+echo "shift_pm_deg = $&margin"
+echo "shift_crossover_mhz = $&crossover"
 .endc
 .end

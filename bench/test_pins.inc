@@ -1,9 +1,10 @@
 * controller through d_cosim, with FREEZE, FORCE and FORCE_CODE on nodes of their own
 * This copies controller.inc, whose test pins all share the grounded node pins, and must follow its delays.
-* Bridges and the controller get 100 ps, because XSPICE would give each 1 ns.
+* The bridges get 100 ps, because XSPICE would give each 1 ns. The controller gets 1.5 ns, the routed
+* controller's clock-to-output delay at the slow corner, which must stay above the 0.5 ns time step.
 .model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=100p t_fall=100p)
-.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay=100p)
+.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay=1.5n)
 
 adigital [clk rst_n rel freeze force test_mode cmp_hi cmp_lo cmp_i
 + force_code8 force_code7 force_code6 force_code5 force_code4 force_code3 force_code2 force_code1 force_code0]

@@ -15,17 +15,17 @@ xm1 x vg1 vout vout sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.6
 * low-density biases
 * pw and nw carry an eighth of pb's and nb's current density, so the sources that mirror them stay saturated
 * within 0.15 to 0.2 V of their rail at both ends of the temperature range
-xmwd pw pw vin vin sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmwd pw pw vin vin sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmwn pw nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnd nw nw vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xmnp nw pw vin vin sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmnp nw pw vin vin sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* sink at X, 15 uA
+* sink at X, 7.5 uA
 * with X at X_REF less 0.22 V MPA still carries 24 mA at ss, 125 C, so the sink must stay saturated down to 0.18 V
-xmsk x nw vss vss sg13_lv_nmos w=48u l=2u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
+xmsk x nw vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.8u pd=25.64u
 
 * damping at X
-* 3.9 kohm holds the gain into X near ten, so the FVF loop keeps 40 degrees even with MPA at 20 mA and code 0.
+* 6.7 kohm carries most of M1's bias, 60 uA with X at X_REF, and holds the gain into X near 15.
 * A resistor to VSS and not an RC: a capacitor-coupled damper clamped X's swing and tripled the undershoot.
 xrx x vss vss rppd w=1u l=25.8u
 
@@ -36,7 +36,7 @@ xrx x vss vss rppd w=1u l=25.8u
 * msh feeds p1 25 uA, mf takes 6 uA and mctl takes what ldo_shift asks for, so the rest flows through
 * rsh and PG = X + Vsg(mf) - (I(msh) - I(mf) - I(mctl)) rsh, either side of X + Vsg(mf)
 xrpu vin pg vss rppd w=0.5u l=57.7u  $ 30 kohm, 7 to 30 uA over PG's range
-xmsh p1 pw vin vin sg13_lv_pmos w=80u l=2u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u
+xmsh p1 pw vin vin sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u  $ long, because the shift is the small difference of msh, mf and mctl, and their mismatch moves X
 xrsh pg p1 vss rppd w=0.5u l=115.4u  $ 60 kohm, a shift from -0.4 to +0.6 V
 xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmfs d nw vss vss sg13_lv_nmos w=19.2u l=2u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
@@ -53,6 +53,11 @@ xmad gbias gbias vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 xman gbias nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrgate gbias gpu vss rhigh w=0.5u l=92u  $ 250 kohm, holds gpu's step for about 30 ns
 xccp d gpu cap_cmim w=7u l=7u
+* adaptive load on PG
+* mpd carries 1/250 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
+* FVF crossed at 200 MHz with 5 degrees; the load keeps the crossover near 70 MHz there and costs nothing at 0.5 mA.
+xmpd pg pg vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
 xmpu pg gpu vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * wire loads
