@@ -5,7 +5,7 @@ PYTHON ?= python3
 CTRL_RTL := rtl/wavdrop_ctrl.sv
 STEP_RECORD := build/signoff/wavdrop.sim.step_up/spec/step_up/tt/step_up.txt
 
-.PHONY: build python step test test-ctrl test-measure signoff clean
+.PHONY: build python step test test-ctrl test-measure signoff crossings clean
 
 build: build/wavdrop_ctrl_cosim.vvp build/ctrl/wavdrop_ctrl_gates.sp build/ctrl/sg13g2_stdcell.sp
 
@@ -49,6 +49,16 @@ test-ctrl: build python
 
 signoff: build
 	signoff run signoff/wavdrop.toml
+
+# crossing runs, once outside CI; four runs at a time, each in its own folder
+CROSSING_CORNERS := slow_hot fast_cold slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := sat reach array step_up
+
+crossings: build python
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	xargs -P 4 -n 2 sh -c 'signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
+	  > build/crossings/$$0_$$1.txt 2>&1; grep -E "^$$0 " build/crossings/$$0_$$1.txt || tail -n 3 build/crossings/$$0_$$1.txt'
 
 clean:
 	rm -rf build/wavdrop_ctrl_cosim.vvp build/ctrl build/python.stamp

@@ -25,9 +25,10 @@ xmnp nw pw vin vin sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=1
 xmsk x nw vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.8u pd=25.64u
 
 * damping at X
-* 6.7 kohm carries most of M1's bias, 60 uA with X at X_REF, and holds the gain into X near 15.
+* 5.6 kohm carries most of M1's bias, 75 uA with X at X_REF, and holds the gain into X near 15. At 6.7 kohm the
+* FVF kept only 49 degrees at ss, -40 C with the code parked at 20 mA.
 * A resistor to VSS and not an RC: a capacitor-coupled damper clamped X's swing and tripled the undershoot.
-xrx x vss vss rppd w=1u l=25.8u
+xrx x vss vss rppd w=1u l=21.5u
 
 * buffer, super source follower
 * rpu is a resistor and not a current source, because PG comes within 0.2 V of VIN at ff, 125 C, 1.32 V and
@@ -54,9 +55,10 @@ xman gbias nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xrgate gbias gpu vss rhigh w=0.5u l=92u  $ 250 kohm, holds gpu's step for about 30 ns
 xccp d gpu cap_cmim w=7u l=7u
 * adaptive load on PG
-* mpd carries 1/250 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
-* FVF crossed at 200 MHz with 5 degrees; the load keeps the crossover near 70 MHz there and costs nothing at 0.5 mA.
-xmpd pg pg vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* mpd carries 3/500 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
+* FVF crossed at 200 MHz with 5 degrees and limit-cycled after a load step; the load keeps the crossover near
+* 70 MHz there and costs nothing at 0.5 mA.
+xmpd pg pg vin vin sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
 
 xmpu pg gpu vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 

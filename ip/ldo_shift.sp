@@ -23,12 +23,15 @@ xrd2 c2 vss vss rppd w=0.5u l=19.2u
 
 * amplifier holding ds at 0.8 V
 * The diode sits on the slice's side, so a rising ds lifts shc, which opens both shift sinks and raises the copy's
-* output. A quarter bias unit keeps the pair's gain small, and ccomp sets the loop's crossover.
+* output. A quarter bias unit and 200 kohm of degeneration keep the pair's transconductance near 4 uS, and
+* ccomp sets the loop's crossover.
 * ds is held against the filtered reference and not against VOUT: compared with VOUT, a droop raised shc and
 * lifted PG, a positive feedback that outgained the FVF and latched VOUT low.
 xmt tail nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xma da dtap tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmb shc vref_f tail vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xma da dtap sa vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb shc vref_f sb vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xra sa tail vss rhigh w=0.5u l=73.5u
+xrb sb tail vss rhigh w=0.5u l=73.5u
 xmla da da vin vin sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlb shc da vin vin sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xccomp shc vss cap_cmim w=40u l=40u
