@@ -55,10 +55,11 @@ xman gbias nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u p
 xrgate gbias gpu vss rhigh w=0.5u l=92u  $ 250 kohm, holds gpu's step for about 30 ns
 xccp d gpu cap_cmim w=7u l=7u
 * adaptive load on PG
-* mpd carries 3/500 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
+* mpd carries 1/125 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
 * FVF crossed at 200 MHz with 5 degrees and limit-cycled after a load step; the load keeps the crossover near
-* 70 MHz there and costs nothing at 0.5 mA.
-xmpd pg pg vin vin sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+* 70 MHz there, damps the ringing that the comparators' kicks excited with MPA near 3 mA, and costs nothing at
+* 0.5 mA.
+xmpd pg pg vin vin sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 xmpu pg gpu vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
