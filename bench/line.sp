@@ -7,7 +7,9 @@ vin vin 0 pwl(0 {vdd - 0.12} 3u {vdd - 0.12} 4u {vdd + 0.12} 5.5u {vdd + 0.12} 6
 
 * load
 * 20 mA from reset, so the code settles by 3 us before VIN moves
-iload vout 0 20m
+* The load rises to 20 mA during reset: an operating point at 20 mA with the code at 0 failed gmin and source
+* stepping at fast_hot and fell back to a transient operating point of about 12 minutes.
+iload vout 0 pwl(0 0.5m 50n 0.5m 60n 20m)
 
 .control
 save vout vin

@@ -7,7 +7,9 @@ vin vin 0 {vdd}
 
 * load
 * 20 mA from reset, the code settles by 3 us, then the 10 ns falling edge
-iload vout 0 pwl(0 20m 3u 20m 3.01u 0.5m)
+* The load rises to 20 mA during reset: an operating point at 20 mA with the code at 0 failed gmin and source
+* stepping at fast_hot and fell back to a transient operating point of about 12 minutes.
+iload vout 0 pwl(0 0.5m 50n 0.5m 60n 20m 3u 20m 3.01u 0.5m)
 
 .control
 save vout vin i(vpass) i(varray) rel code0 code1 code2 code3 code4 code5 code6 code7 code8

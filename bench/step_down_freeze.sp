@@ -6,7 +6,7 @@ vin vin 0 {vdd}
 .param reset_end=100n
 
 * test pins
-* FREEZE rises once the code has settled; FORCE and FORCE_CODE stay low
+* FREEZE rises once the code has settled, and FORCE and FORCE_CODE stay low
 vfreeze freeze_source 0 pwl(0 0 2.8u 0 2.8003u {vdd})
 rfreeze freeze_source freeze 1k
 rforce pins force 1k
@@ -22,7 +22,9 @@ rforce_code0 pins force_code0 1k
 
 * load
 * 20 mA from reset, the code settles by 2.8 us, then the 10 ns falling edge at 3 us
-iload vout 0 pwl(0 20m 3u 20m 3.01u 0.5m)
+* The load rises to 20 mA during reset: an operating point at 20 mA with the code at 0 failed gmin and source
+* stepping at fast_hot and fell back to a transient operating point of about 12 minutes.
+iload vout 0 pwl(0 0.5m 50n 0.5m 60n 20m 3u 20m 3.01u 0.5m)
 
 .control
 save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8

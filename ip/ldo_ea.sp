@@ -4,11 +4,12 @@
 xmt tail nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair
-* long channels for offset; the output side sits on inp, so a rising inn lowers out
-xmi1 o1 inp tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmi2 d2 inn tail vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xml1 o1 d2 vin vin sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xml2 d2 d2 vin vin sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 16 um2 a device, because the pair's offset is most of VOUT's error under mismatch (7.6 mV sigma at 2 um2);
+* the output side sits on inp, so a rising inn lowers out
+xmi1 o1 inp tail vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xmi2 d2 inn tail vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xml1 o1 d2 vin vin sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xml2 d2 d2 vin vin sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * hold
 * While hold is high, g2 is cut from the first stage and keeps its charge on the Miller capacitor, so the second

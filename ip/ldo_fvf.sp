@@ -41,7 +41,7 @@ xmsh p1 pw vin vin sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=183.8u pd
 xrsh pg p1 vss rppd w=0.5u l=115.4u  $ 60 kohm, a shift from -0.4 to +0.6 V
 xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmfs d nw vss vss sg13_lv_nmos w=19.2u l=2u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
-xmfb pg d vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=14.04u pd=6.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C
+xmfb pg d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C; at 10 um the FVF limit-cycled there with MPA at 20 mA
 xmctl p1 shc c1 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ degenerated, so the replica loop's gain stays small
 xrd c1 vss vss rppd w=0.5u l=19.2u
 

@@ -16,7 +16,7 @@ xrsh1 pg_copy r1 vss rppd w=0.5u l=115.4u
 xrsh2 r1 p1 vss rppd w=0.5u l=115.4u
 xmf d x_ref p1 p1 sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmfs d nw vss vss sg13_lv_nmos w=9.6u l=2u ng=3 as=2.304p ad=2.304p ps=14.24u pd=14.24u
-xmfb pg_copy d vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmfb pg_copy d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmctl p1 shc_copy c1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrd1 c1 c2 vss rppd w=0.5u l=19.2u
 xrd2 c2 vss vss rppd w=0.5u l=19.2u

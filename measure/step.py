@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -31,6 +32,7 @@ HOLD_GAP = 0.05 * US
 RIPPLE_DELAY = 0.2 * US
 RIPPLE_SPAN = 1 * US
 RIPPLE_MINIMUM = 0.5 * US
+EXIT_DELAY = 0.1 * US
 LOWEST_VIN = 1.08
 
 
@@ -90,6 +92,54 @@ def step_down(record, edge, end, vref, vin=None):
     ]
 
 
+def load_pulses(record, pulses):
+    """Worst undershoot and overshoot over load drops that return, each against VOUT before its drop."""
+    t, vout = record["time"], record["vout"]
+    if not pulses:
+        raise MeasureError("no load pulse given")
+    undershoots, overshoots = [], []
+    previous = -math.inf
+    for fall, rise in pulses:
+        if not rise > fall:
+            raise MeasureError(f"load falling at {fall / US:.4g} us returns at {rise / US:.4g} us, not after it")
+        if not fall > previous:
+            raise MeasureError(
+                f"load falling at {fall / US:.4g} us falls before its last return at {previous / US:.4g} us")
+        previous = rise
+        before = window_mean(t, vout, *pre_edge_window(fall))
+        undershoots.append(before - window_min(t, vout, fall, rise + PEAK_SPAN))
+        overshoots.append(window_max(t, vout, fall, rise + PEAK_SPAN) - before)
+    return [
+        ("undershoot_mv", max(undershoots) / MV),
+        ("overshoot_mv", max(overshoots) / MV),
+    ]
+
+
+def held_code(t, code, t0, t1):
+    """Largest code held in [t0, t1], to the nearest unit."""
+    return int(round(window_max(t, code, t0, t1)))
+
+
+def freeze(record, edge, end):
+    t, vout = record["time"], record["vout"]
+    before = window_mean(t, vout, *pre_edge_window(edge))
+    return [
+        ("overshoot_mv", (window_max(t, vout, edge, edge + PEAK_SPAN) - before) / MV),
+        ("code_after_release", held_code(t, record["code"], end - HOLD_SPAN, end)),
+    ]
+
+
+def forced(record, cases, exit_time, end):
+    t = record["time"]
+    if not cases:
+        raise MeasureError("no case window given")
+    currents = [window_mean(t, record["iarray"], start, stop) for start, stop in cases]
+    return [
+        ("array_ma", min(currents) / MA),
+        ("code_after_exit", held_code(t, record["code"], exit_time + EXIT_DELAY, end)),
+    ]
+
+
 def startup(record, start, end, tolerance):
     t, vout = record["time"], record["vout"]
     final = window_mean(t, vout, end - HOLD_SPAN, end)
@@ -113,6 +163,23 @@ def parse(argv):
         mode.add_argument("--vref", type=float, default=0.8, help="target VOUT, V")
     down.add_argument("--vin", type=float, help="VIN, V (default: the release output's high level)")
 
+    pulse = modes.add_parser("pulses", help="load drops from 20 mA that return")
+    pulse.add_argument("file", help="wrdata record")
+    pulse.add_argument("--pulse", type=float, nargs=2, action="append", required=True, metavar=("FALL", "RISE"),
+                       help="start of a falling load edge and of its return, s (repeat for each drop)")
+
+    frozen = modes.add_parser("freeze", help="load step from 20 to 0.5 mA with the code frozen")
+    frozen.add_argument("file", help="wrdata record")
+    frozen.add_argument("--edge", type=float, required=True, help="start of the load edge, s")
+    frozen.add_argument("--end", type=float, help="end of the record used, s (default: last row)")
+
+    test = modes.add_parser("forced", help="code forced in test mode with VOUT held")
+    test.add_argument("file", help="wrdata record")
+    test.add_argument("--case", type=float, nargs=2, action="append", required=True, metavar=("START", "STOP"),
+                      help="window of one case for the array current, s (repeat for each case)")
+    test.add_argument("--exit", type=float, required=True, help="fall of TEST_MODE, s")
+    test.add_argument("--end", type=float, help="end of the record used, s (default: last row)")
+
     rise = modes.add_parser("startup", help="start-up from a VIN ramp")
     rise.add_argument("file", help="wrdata record")
     rise.add_argument("--start", type=float, help="start of the VIN ramp, s (default: first row)")
@@ -122,15 +189,28 @@ def parse(argv):
 
 
 def measure(arguments):
-    columns = {"up": ("vout", "impa", "code"), "down": ("vout", "release", "iarray"), "startup": ("vout",)}
+    columns = {
+        "up": ("vout", "impa", "code"),
+        "down": ("vout", "release", "iarray"),
+        "pulses": ("vout",),
+        "freeze": ("vout", "code"),
+        "forced": ("iarray", "code"),
+        "startup": ("vout",),
+    }
     record = read_wrdata(arguments.file, columns[arguments.mode])
     t = record["time"]
+    if arguments.mode == "pulses":
+        return load_pulses(record, arguments.pulse)
     end = t[-1] if arguments.end is None else arguments.end
 
     if arguments.mode == "up":
         return step_up(record, arguments.edge, end, arguments.vref)
     if arguments.mode == "down":
         return step_down(record, arguments.edge, end, arguments.vref, arguments.vin)
+    if arguments.mode == "freeze":
+        return freeze(record, arguments.edge, end)
+    if arguments.mode == "forced":
+        return forced(record, arguments.case, arguments.exit, end)
     start = t[0] if arguments.start is None else arguments.start
     return startup(record, start, end, arguments.tolerance)
 

@@ -509,3 +509,192 @@ def test_command_garbled_record(tmp_path, capsys):
     assert status != 0
     assert out == ""
     assert "bad.txt:7: '0.8e' is not a number" in err
+
+
+# load pulses
+
+PULSES = [(1 * US, 1.05 * US), (3 * US, 3.2 * US), (5 * US, 5.5 * US)]
+PULSE_END = 7 * US
+
+
+def pulse_record(levels, overshoots, undershoots):
+    points = [(0.0, levels[0])]
+    for (fall, rise), level, over, under, following in zip(
+            PULSES, levels, overshoots, undershoots, levels[1:] + levels[-1:]):
+        points += [(fall, level), (fall + 15 * NS, level + over), (rise, level),
+                   (rise + 20 * NS, level - under), (rise + 300 * NS, following)]
+    points.append((PULSE_END, levels[-1]))
+    t = grid(np.linspace(0, PULSE_END, 1401), corners(points))
+    return {"time": t, "vout": pwl(t, points)}
+
+
+def pulse_arguments(path, pulses=PULSES):
+    return ["pulses", path] + [value for pulse in pulses for value in ("--pulse", *pulse)]
+
+
+@pytest.mark.parametrize("overshoots, undershoots", [
+    ((0.12, 0.09, 0.1), (0.06, 0.15, 0.08)),
+    ((0.1, 0.09, 0.12), (0.15, 0.06, 0.08)),
+    ((0.09, 0.12, 0.1), (0.08, 0.06, 0.15)),
+])
+def test_pulse_figures(tmp_path, capsys, overshoots, undershoots):
+    # each pulse is judged against its own level before the drop, 5 mV apart
+    levels = [0.8, 0.805, 0.797]
+    path = write_record(tmp_path / "pulses.txt", pulse_record(levels, overshoots, undershoots))
+    status, out, err = run_main(capsys, *pulse_arguments(path))
+    assert status == 0, err
+    result = figures(out)
+    assert list(result) == ["undershoot_mv", "overshoot_mv"]
+    assert result["undershoot_mv"] == pytest.approx(150, abs=1e-6)
+    assert result["overshoot_mv"] == pytest.approx(120, abs=1e-6)
+
+
+def test_pulse_counts_undershoot_before_return(tmp_path, capsys):
+    record = pulse_record([0.8] * 3, (0.1,) * 3, (0.05,) * 3)
+    notch = (record["time"] >= 3.1 * US) & (record["time"] <= 3.12 * US)
+    record["vout"] = np.where(notch, 0.67, record["vout"])
+    path = write_record(tmp_path / "pulses.txt", record)
+    status, out, err = run_main(capsys, *pulse_arguments(path))
+    assert status == 0, err
+    assert figures(out)["undershoot_mv"] == pytest.approx(130, abs=1e-6)
+
+
+def test_pulse_command(tmp_path):
+    record = pulse_record([0.8, 0.805, 0.797], (0.12, 0.09, 0.1), (0.06, 0.15, 0.08))
+    path = write_record(tmp_path / "pulses.txt", record)
+    done = run_step(*pulse_arguments(path))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == pytest.approx({"undershoot_mv": 150, "overshoot_mv": 120}, abs=1e-3)
+
+
+@pytest.mark.parametrize("pulses, message", [
+    ([(1 * US, 0.9 * US)], "returns at 0.9 us, not after it"),
+    ([(3 * US, 3.2 * US), (1 * US, 1.05 * US)], "falls before its last return at 3.2 us"),
+    ([(1 * US, 1.05 * US), (6.5 * US, 6.6 * US)], "outside the record"),
+    ([(0.3 * US, 0.4 * US)], "outside the record"),
+])
+def test_pulse_bad_windows(tmp_path, capsys, pulses, message):
+    path = write_record(tmp_path / "pulses.txt", pulse_record([0.8] * 3, (0.1,) * 3, (0.05,) * 3))
+    status, out, err = run_main(capsys, *pulse_arguments(path, pulses))
+    assert status != 0
+    assert out == ""
+    assert message in err
+
+
+def test_pulse_needs_a_pulse(tmp_path):
+    path = write_record(tmp_path / "pulses.txt", pulse_record([0.8] * 3, (0.1,) * 3, (0.05,) * 3))
+    done = run_step("pulses", path)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "--pulse" in done.stderr
+
+
+# command line, step down with the code frozen
+
+def freeze_record(code_after):
+    record = step_down_record()
+    t = record["time"]
+    code = [(0.0, 0), (1 * US, 0), (1.001 * US, 17.96), (EDGE + 6 * NS, 17.96), (EDGE + 7 * NS, 0),
+            (EDGE + 1 * US, 0), (EDGE + 1.001 * US, code_after), (END, code_after)]
+    record["code"] = pwl(t, code)
+    return record
+
+
+@pytest.mark.parametrize("code_after, expected", [(0, 0), (0.04, 0), (17.96, 18), (3, 3)])
+def test_freeze_figures(tmp_path, capsys, code_after, expected):
+    path = write_record(tmp_path / "freeze.txt", freeze_record(code_after))
+    status, out, err = run_main(capsys, "freeze", path, "--edge", EDGE, "--end", END)
+    assert status == 0, err
+    assert list(figures(out)) == ["overshoot_mv", "code_after_release"]
+    assert figures(out)["overshoot_mv"] == pytest.approx(120, abs=1e-3)
+    assert f"code_after_release = {expected}\n" in out
+
+
+def test_freeze_reads_only_the_end(tmp_path, capsys):
+    # a code that comes back and clears again before the last 0.5 us is not read
+    record = freeze_record(0)
+    record["code"] = record["code"] + 5 * ((record["time"] > 6 * US) & (record["time"] < 7.4 * US))
+    path = write_record(tmp_path / "freeze.txt", record)
+    status, out, err = run_main(capsys, "freeze", path, "--edge", EDGE, "--end", END)
+    assert status == 0, err
+    assert "code_after_release = 0\n" in out
+    status, out, err = run_main(capsys, "freeze", path, "--edge", EDGE, "--end", 7.3 * US)
+    assert status == 0, err
+    assert "code_after_release = 5\n" in out
+
+
+def test_freeze_missing_code(tmp_path):
+    record = freeze_record(0)
+    del record["code"]
+    path = write_record(tmp_path / "freeze.txt", record)
+    done = run_step("freeze", path, "--edge", EDGE)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no column code" in done.stderr
+
+
+# command line, forced code
+
+EXIT = 4.75 * US
+FORCE_END = 5.25 * US
+
+
+def forced_record(first, second, code_after, rise=0.0):
+    iarray = [(0.0, 0.0), (0.25 * US, 0.0), (0.26 * US, first), (2 * US, first), (2.2 * US, second),
+              (3.25 * US, second), (3.251 * US, second + rise), (3.5 * US, second + rise),
+              (3.7 * US, first), (EXIT + 30 * NS, first), (EXIT + 31 * NS, 0.0), (FORCE_END, 0.0)]
+    code = [(0.0, 0), (0.25 * US, 0), (0.251 * US, 96), (EXIT + 30 * NS, 96), (EXIT + 31 * NS, 0),
+            (EXIT + 200 * NS, 0), (EXIT + 201 * NS, code_after), (FORCE_END, code_after)]
+    t = grid(np.linspace(0, FORCE_END, 1051), corners(iarray, code))
+    return {"time": t, "iarray": pwl(t, iarray), "code": pwl(t, code)}
+
+
+def forced_arguments(path):
+    return ["forced", path, "--case", 1.5 * US, 2 * US, "--case", 3 * US, 3.5 * US, "--exit", EXIT]
+
+
+@pytest.mark.parametrize("first, second, code_after, expected", [
+    (24e-3, 21.5e-3, 0, 0), (21.5e-3, 24e-3, 0, 0), (24e-3, 21.5e-3, 96, 96),
+])
+def test_forced_figures(tmp_path, capsys, first, second, code_after, expected):
+    path = write_record(tmp_path / "forced.txt", forced_record(first, second, code_after))
+    status, out, err = run_main(capsys, *forced_arguments(path))
+    assert status == 0, err
+    result = figures(out)
+    assert list(result) == ["array_ma", "code_after_exit"]
+    assert result["array_ma"] == pytest.approx(21.5, abs=1e-6)
+    assert f"code_after_exit = {expected}\n" in out
+
+
+def test_forced_averages_case_window(tmp_path, capsys):
+    # half the second window at 21.5 mA and half at 26.5 mA averages 24 mA
+    record = forced_record(25e-3, 21.5e-3, 0, rise=5e-3)
+    path = write_record(tmp_path / "forced.txt", record)
+    status, out, err = run_main(capsys, *forced_arguments(path))
+    assert status == 0, err
+    assert figures(out)["array_ma"] == pytest.approx(24, abs=0.005)
+
+
+def test_forced_command_failures(tmp_path):
+    record = forced_record(24e-3, 21.5e-3, 0)
+    path = write_record(tmp_path / "forced.txt", record)
+    done = run_step("forced", path, "--case", 3 * US, 3.5 * US)
+    assert done.returncode != 0
+    assert "--exit" in done.stderr
+
+    done = run_step("forced", path, "--case", 5 * US, 5.5 * US, "--exit", EXIT)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "outside the record" in done.stderr
+
+    done = run_step("forced", path, "--case", 3 * US, 3.5 * US, "--exit", 5.2 * US)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "is empty" in done.stderr
+
+    del record["iarray"]
+    path = write_record(tmp_path / "forced.txt", record)
+    done = run_step(*forced_arguments(path))
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no column iarray" in done.stderr
