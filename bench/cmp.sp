@@ -1,4 +1,4 @@
-comparators and clock buffer, decisions at 10 mV overdrive
+comparators and clock buffer, decisions at 10 mV overdrive and preamplifier gain
 
 vin vin 0 {vdd}
 
@@ -97,5 +97,37 @@ let clk_edge_ns = edge*1e9
 echo "cmp_decisions_wrong = $&wrong"
 echo "cmp_decision_ns = $&cmp_decision_ns"
 echo "clk_edge_ns = $&clk_edge_ns"
+
+* static preamplifier gain
+* With the clock low the latches rest and each preamplifier is static. Each moving input sits 2 mV below and then 2 mV above the fixed one.
+save v(xcmphi.ap) v(xcmphi.an) v(xcmplo.ap) v(xcmplo.an) v(xcmpilo.ap) v(xcmpilo.an) v(xcmpihi.ap) v(xcmpihi.an)
+alter @vtaphisrc[pulse] = [ 0.548 0.548 40n 1n 1n 49n 100n ]
+alter @vtaplosrc[pulse] = [ 0.652 0.652 40n 1n 1n 49n 100n ]
+alter @vslosrc[pulse] = [ 0.098 0.098 40n 1n 1n 49n 100n ]
+alter @vshisrc[pulse] = [ 0.448 0.448 40n 1n 1n 49n 100n ]
+op
+let diff = v(xcmphi.ap) - v(xcmphi.an)
+set below_hi = "$&diff"
+let diff = v(xcmplo.ap) - v(xcmplo.an)
+set below_lo = "$&diff"
+let diff = v(xcmpilo.ap) - v(xcmpilo.an)
+set below_ilo = "$&diff"
+let diff = v(xcmpihi.ap) - v(xcmpihi.an)
+set below_ihi = "$&diff"
+alter @vtaphisrc[pulse] = [ 0.552 0.552 40n 1n 1n 49n 100n ]
+alter @vtaplosrc[pulse] = [ 0.648 0.648 40n 1n 1n 49n 100n ]
+alter @vslosrc[pulse] = [ 0.102 0.102 40n 1n 1n 49n 100n ]
+alter @vshisrc[pulse] = [ 0.452 0.452 40n 1n 1n 49n 100n ]
+op
+let gain_hi = (v(xcmphi.ap) - v(xcmphi.an) - $below_hi)/4m
+let gain_lo = (v(xcmplo.ap) - v(xcmplo.an) - $below_lo)/4m
+let gain_ilo = (v(xcmpilo.ap) - v(xcmpilo.an) - $below_ilo)/4m
+let gain_ihi = (v(xcmpihi.ap) - v(xcmpihi.an) - $below_ihi)/4m
+
+* smallest of the four
+let gain = gain_hi*(gain_hi le gain_lo) + gain_lo*(gain_lo lt gain_hi)
+let gain = gain*(gain le gain_ilo) + gain_ilo*(gain_ilo lt gain)
+let gain = gain*(gain le gain_ihi) + gain_ihi*(gain_ihi lt gain)
+echo "cmp_preamp_gain = $&gain"
 .endc
 .end

@@ -1,32 +1,72 @@
 * code search at 20 mA
-* Steps units as the controller does (fine 0 to 16, then a carry to coarse plus one and fine 7) and keeps the
-* smallest count at which the sensor reads MPA below I_hi, found by bisection over 0 to 96 units (-1 stands for a count known to read above).
+* Keeps the smallest count at which the sensor reads MPA below I_hi, as the controller settles (fine 0 to 16, then
+* a carry to coarse plus one and fine 7). One coarse unit first gives the unit current, and the scan then starts
+* three units below the count that leaves MPA at 2.4 mA. A bisection over 0 to 96 units visited counts that
+* carry far more than the load, and at slow_cold, 1.32 V their operating points failed to converge for 30 minutes.
 * Loop state lives in shell variables, because each op starts a new plot and drops the vectors of the last.
-set units_low = -1
-set units_high = 96
-let gap = 96
-while gap gt 1
-  let units = floor(($units_low + $units_high) / 2)
+
+* unit current from code 0 and one coarse unit
+alterparam coarse = 0
+alterparam fine = 0
+reset
+op
+let pass_zero = i(vpass)
+set pass_zero = "$&pass_zero"
+alterparam coarse = 1
+reset
+op
+let unit = ($pass_zero - i(vpass)) / 10
+let start = floor(($pass_zero - 2.4m) / unit) - 3
+let start = start * (start gt 0)
+let start = start * (start lt 90) + 90 * (start ge 90)
+set units_text = "$&start"
+
+* scan upwards, or downwards while the first count already reads below I_hi
+set direction = 0
+set units_high = -1
+set step_count = 0
+let steps = 0
+while steps lt 40
+  let units = $units_text
   let coarse_count = (units gt 16) * ceil((units - 16) / 10)
   let fine_count = units - 10 * coarse_count
-  set units_text = "$&units"
   set coarse_text = "$&coarse_count"
   set fine_text = "$&fine_count"
   alterparam coarse = $coarse_text
   alterparam fine = $fine_text
   reset
   op
-  if v(xcore.s) gt v(xcore.xdiv.thr_hi)
-    set units_low = $units_text
+  let units = $units_text
+  let above = v(xcore.s) gt v(xcore.xdiv.thr_hi)
+  let found = 0
+  if above
+    if $direction lt 0
+      let found = 1
+    else
+      set direction = 1
+      let units = $units_text + 1
+    end
   else
     set units_high = $units_text
+    if $direction gt 0
+      let found = 1
+    else
+      set direction = -1
+      let units = $units_text - 1
+    end
   end
-  let gap = $units_high - $units_low
+  let found = found + (units lt 0) + (units gt 96)
+  let steps = $step_count + 1 + 40 * (found gt 0)
+  set step_count = "$&steps"
+  set units_text = "$&units"
 end
 
 * settled state
-let coarse_count = ($units_high gt 16) * ceil(($units_high - 16) / 10)
-let fine_count = $units_high - 10 * coarse_count
+let units = $units_high
+let units = units * (units ge 0) + 96 * (units lt 0)
+set units_high = "$&units"
+let coarse_count = (units gt 16) * ceil((units - 16) / 10)
+let fine_count = units - 10 * coarse_count
 set coarse_text = "$&coarse_count"
 set fine_text = "$&fine_count"
 alterparam coarse = $coarse_text

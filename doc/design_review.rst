@@ -110,3 +110,61 @@ Cases of the second reading
        controller, and its fall clears the code.
      - The controller's self-checking test. The 0.8 V forced-code run with the regulation point on either
        side is not built yet and is listed in signoff/pending.
+
+Review of the revision
+----------------------
+
+The first cut failed at both outer corners because the buffer's shift was fixed. The revised plan first held X
+at X_REF with a slow servo on the shift current. Its review, given only the requirements and the revised
+plan, found the five cases below. The shift is now set by a replica of MPA and the buffer at the set current
+(ldo_shift).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 12
+     - serious
+     - Returning the damping resistor at X to a node at X_REF removes most of M1's bias, cuts the gain into X
+       and the FVF crossover to a fifth, and leaves PG unable to reach MPA's 20 mA.
+     - The resistor stays returned to VSS. It is 5.6 kohm, 75 uA with X at X_REF, because at 6.7 kohm the FVF
+       kept only 49 degrees at slow_cold with the code parked.
+     - step_up.undershoot_mv and pm.fvf_pm_deg at every corner, iq at tt.
+   * - 13
+     - serious
+     - A slow servo settled with MPA at 20 mA leaves X 0.13 to 0.18 V above X_REF once the array has taken
+       over, at the release trip, and the code cycles.
+     - The replica sets the shift, so X returns to X_REF whenever MPA is back at its set current. No slow trim
+       is used.
+     - step_down, return_step, partial_step and step_down_freeze at every corner; step_up.idle_code_changes;
+       shift.x_err_mv with mismatch.
+   * - 14
+     - serious
+     - No single power-up state of a 10 to 50 kHz servo suits both outer corners, and start-up misses 5 us at
+       fast_hot.
+     - The replica loop crosses near 5 MHz (2.5 MHz at slow_cold) with over 75 degrees and keeps no long
+       memory.
+     - startup at 0.5 and 20 mA at every corner; pm.shift_pm_deg.
+   * - 15
+     - serious
+     - A 0.24 V line step in 1 us at 20 mA moves PG with VIN while a slow servo removes only 8 to 38 mV, so X
+       rises into the release trip repeatedly.
+     - The replica follows VIN at once. X_REF and the release threshold are fractions of VIN, so the trip moves
+       with VIN too.
+     - line.vout_dev_mv at tt.
+   * - 16
+     - moderate
+     - A VG1 clamp 50 mV below its DC level leaves about 205 mV of undershoot when the load returns 300 ns
+       after a release at slow_cold.
+     - The error amplifier is held while the release is asserted, so VG1 keeps its DC level.
+     - return_step at every corner.
+
+Two faults of the revised plan were met in simulation rather than in review. X_REF on a VOUT tap let the copy
+hold PG at its set-current level while VOUT was collapsed, so start-up at 20 mA stopped near 30 mV; X_REF is
+now 0.35 VIN. The replica amplifier compared the slice's drain with VOUT, a positive feedback around the FVF;
+it now compares it with the filtered reference. Both are described in doc/failures.rst.

@@ -99,9 +99,14 @@ transient runs stopped with "timestep too small" at the end of a falling clock e
 bridges switch, at a different edge in each run. The runs now use abstol 1e-10 and vntol 1e-5, which are still
 far below the microamps and millivolts that the benches measure.
 
-At fast_hot the step_up run stops at 3.39 us with "time reversal in Icarus Shim VPI". ngspice's Icarus link
-cannot step the logic back when the analog solver rejects a time point after a clock edge. A maximum time step
-of 0.5 ns did not move the failure. This is still open, and the rows that rest on that run are pending.
+At fast_hot the step_up run stopped at 3.39 us with "time reversal in Icarus Shim VPI". The release detector
+fired and the controller cleared the code at once. The analog step then ended 222 ps after that output, more
+than d_cosim's delay of 100 ps, so d_cosim cut the step back to the output time plus a third of the delay.
+ngspice rejected the shorter step on its truncation error and tried a point 54 ps before the time Icarus had
+already reached, which d_cosim cannot undo. A deck with the controller alone, a clock and a toggling CMP_I
+reversed 60 times in 2 us at a delay of 100 or 300 ps and never at 0.5 ns or more. The controller now has a
+delay of 1.5 ns, the routed controller's clock-to-output delay at the slow corner, which stays above the 0.5 ns
+largest time step of every co-simulated bench, so d_cosim never has to cut a step.
 
 The first transient decks left the test pin open. The release detector's NOR then sat at 0.38 V, and the
 controller saw test mode at an undefined level. The decks now drive it low through its 1 kohm.
@@ -172,3 +177,30 @@ The replica loop first crossed at 20 to 30 MHz with 31 degrees at fast_hot. Its 
 
 At 6.7 kohm of damping the FVF had 49 degrees at slow_cold with the code parked at 20 mA. The resistor is now
 5.6 kohm.
+
+Error amplifier wind-down after a release
+-----------------------------------------
+
+With the first cut, a 20 to 0.5 mA step whose load returned 200 ns later undershot by 91 mV at tt, because the
+error amplifier saw the overshoot and wound VG1 down before the load came back. The amplifier is now held while
+the release is asserted. A transmission gate cuts the first stage from the second stage's gate, which keeps its
+charge on the Miller capacitor, and the first stage's output is shorted to the mirror's diode so that it stays
+near its DC level. On the first cut's core with the hold, the worst undershoot for returns after 50, 200 and
+500 ns was 60 mV at tt.
+
+Forced-code bench with VOUT held
+--------------------------------
+
+The first forced-code bench held VOUT through 2 ohm, and the full code's own 27 mA raised VOUT by 53 mV, which
+put VOUT above the set point in both cases. VOUT is now held through 0.01 ohm. With VOUT held the error
+amplifier only integrates its input error, and 15 mV moved VG1 by about 0.1 V/us, so the second case never
+reached the other rail. The set point is now pushed 300 mV between the cases, and test mode is left with X low
+so that only the exit's clear can clear the code.
+
+Operating point at 20 mA from reset
+-----------------------------------
+
+The benches that start at 20 mA from reset (step_down, return_step, partial_step, step_down_freeze, line) ran
+out of their 20 minutes at fast_hot. The operating point at 20 mA with the code at 0 failed gmin and source
+stepping and fell back to a transient operating point of about 12 minutes. The load now rises from 0.5 to
+20 mA during reset, at 50 ns.

@@ -7,25 +7,30 @@ DC current, until the pass device MPA is back in a dead zone below its set curre
 load the array stays idle. A SystemVerilog controller holds the code, and test pins freeze it, force it and
 read it back.
 
-This release is the first cut at the typical corner: every block as hand-written transistors, the controller
-co-simulated through d_cosim, and every row of the specification on a bench. The corners, the drawn power
-stage, the real-number model and the controller's flow follow.
+This release closes the corners on the schematic: every block as hand-written transistors, the controller
+co-simulated through d_cosim, and every row of the specification on a bench at tt, slow_cold and fast_hot,
+with mismatch where a row asks for it. The drawn power stage, the real-number model and the controller's flow
+follow.
 
 ## Block diagram
 
 ```
- VIN ─┬──────────────────┬───────────────────────────┬──────────────────────────┐
-      │                  │                           │                          │
-   ldo_bias          ldo_array                  MPA  │  MPr (1:250)          ldo_cmp x3
-   beta multiplier   16 fine + 8 coarse x 10     ▲   │   │                   StrongARM + latch
-   with start-up     units, NAND drivers         PG  │  ldo_isense ── S ──► CMP_I  (PMOS input) ◄── thr
-                         │ ▲ rel_n               │   │                      CMP_LO (NMOS input) ◄── tap_lo, VREF
-                         │ │                     │   │                      CMP_HI (NMOS input) ◄── tap_hi, VREF
- VOUT ◄──────────────────┴─┼─────────────────────┴───┘                              │
-   │    M1 (gate VG1) ── X ── sink, damping      buffer ◄── X                        ▼
-   │          ▲             └──► ldo_release ──► rel_n (array off), rel ──►  wavdrop_ctrl (SystemVerilog)
-   ├─► ldo_divider: tap_hi, fb, tap_lo, thr_hi, thr_lo                        code, dead zone, test pins
-   │         fb ──► ldo_ea ◄── VREF (RC filtered)                  fine[15:0], coarse[7:0], thr_hi_sel
+ VIN ─┬──────────────────┬───────────────────────────┬────────────────────────────┐
+      │                  │                           │                            │
+   ldo_bias          ldo_array                  MPA  │  MPr (1:500)            ldo_cmp x3
+   beta multiplier   16 fine + 8 coarse x 10     ▲   │   │                     StrongARM + latch
+   with start-up     units, NAND drivers         PG ◄┼── mpd (1:125)          CMP_I  (PMOS input) ◄── thr
+                         │ ▲ rel_n               │   │  ldo_isense ── S ───► CMP_LO (NMOS input) ◄── tap_lo, VREF
+                         │ │                     │   │                       CMP_HI (NMOS input) ◄── tap_hi, VREF
+ VOUT ◄──────────────────┴─┼─────────────────────┴───┘                                │
+   │    M1 (gate VG1) ── X ── sink, damping      buffer ◄── X, shc                     ▼
+   │          ▲             │                       ▲                    wavdrop_ctrl (SystemVerilog)
+   │          │             │                     shc                    code, dead zone, test pins
+   │          │             │    ldo_shift: slice of MPA at 2 mA held at 0.8 V,     fine[15:0], coarse[7:0],
+   │          │             │    half-scale buffer copy with its input at X_REF     thr_hi_sel
+   │          │             └──► ldo_release (X against X_REF + 0.125 VIN) ──► rel_n (array off), rel
+   ├─► ldo_divider: tap_hi, fb, tap_lo, thr_hi, thr_lo from VOUT; X_REF, release_ref from VIN
+   │         fb ──► ldo_ea ◄── VREF (RC filtered), held while rel is high
    │                  └──► VG1
 ```
 
@@ -111,16 +116,17 @@ junction areas on every MOSFET and estimated wire loads on the nets that matter.
 
 | Block | Contents |
 |---|---|
-| ldo_fvf | MPA (1000 um), replica MPr (one 4 um finger, N = 250), common-gate M1, sink and damping resistor at X, super source follower driving PG |
+| ldo_fvf | MPA (2000 um), replica MPr (one 4 um finger, N = 500), common-gate M1, sink and 5.6 kohm damping at X, super source follower driving PG with a 60 kohm shift set by ldo_shift, capacitor-coupled class-AB pull-up, adaptive load mpd on PG |
+| ldo_shift | two-finger slice of MPA held at 0.8 V by a degenerated amplifier, half-scale copy of the buffer with its input at X_REF; its output shc sets the shift sinks of the copy and of the main buffer |
 | ldo_array | 16 fine units and 8 coarse units of ten fine-unit instances, NAND drivers of the controller's bit and rel_n |
-| ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 31.8 kohm at S |
-| ldo_ea | two-stage Miller amplifier, NMOS input pair, output VG1 |
-| ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, RC filter on VREF, threshold multiplexer |
+| ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 63.6 kohm at S |
+| ldo_ea | two-stage Miller amplifier, NMOS input pair of 16 um2 a device, output VG1, held by rel |
+| ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, rhigh string from VIN for X_REF (0.35 VIN) and the release threshold (0.475 VIN), RC filter on VREF, threshold multiplexer |
 | ldo_cmp | NMOS-input (ldo_cmp_n) and PMOS-input (ldo_cmp_p) StrongARM comparators with a static preamplifier and a latch |
-| ldo_release | degenerated NMOS detector on X, test-mode mask, rel and rel_n |
+| ldo_release | NMOS pair comparing X with the release threshold, test-mode mask, rel and rel_n |
 | ldo_bias | beta multiplier with rppd and start-up branch |
 | ldo_clk | clock buffer for the comparators and the controller |
-| wavdrop_power | ldo_fvf and ldo_array, the block that will be drawn |
+| wavdrop_power | ldo_fvf, ldo_shift and ldo_array, the block that will be drawn |
 | wavdrop_core | the analog top |
 
 The controller (rtl/wavdrop_ctrl.sv) acts on the falling clock edge. RST_N or the release clear the code at
