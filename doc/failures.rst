@@ -204,3 +204,11 @@ The benches that start at 20 mA from reset (step_down, return_step, partial_step
 out of their 20 minutes at fast_hot. The operating point at 20 mA with the code at 0 failed gmin and source
 stepping and fell back to a transient operating point of about 12 minutes. The load now rises from 0.5 to
 20 mA during reset, at 50 ns.
+
+Operating points at slow_cold and 1.32 V
+----------------------------------------
+
+At ss, -40 C and VIN 1.32 V, the operating points of the accuracy bench failed gmin and source stepping in most
+mismatch samples, and in three of ten the transient fallback stopped on a too small time step, so the run
+gave no value. A 10 Gohm shunt from every node to ground (ngspice's rshunt option) lets every sample converge
+in under a minute. It draws 0.1 nA per volt, far below the microamps of the smallest branch.

@@ -129,6 +129,13 @@ junction areas on every MOSFET and estimated wire loads on the nets that matter.
 | wavdrop_power | ldo_fvf, ldo_shift and ldo_array, the block that will be drawn |
 | wavdrop_core | the analog top |
 
+MPA's gate PG follows X through the super source follower, less a shift across a 60 kohm rppd. ldo_shift sets
+that shift. Its slice of MPA is held at 0.8 V and carries 8 uA, MPA's 2.0 mA set current scaled by width, and
+its half-scale copy of the buffer has X_REF at its input. The amplifier adjusts the copy's shift sink until the
+copy drives the slice at that current, and the same control, shc, drives the main buffer's shift sink. X then
+sits at X_REF whenever MPA carries its set current, at every corner and VIN, and the shift follows VIN at once.
+X_REF is 0.35 VIN, and ldo_release trips when X rises 0.125 VIN above it, which no DC state reaches.
+
 The controller (rtl/wavdrop_ctrl.sv) acts on the falling clock edge. RST_N or the release clear the code at
 once, ahead of FORCE and FREEZE. Otherwise CMP_HI removes a coarse unit (a fine unit at coarse 0), CMP_LO adds a
 coarse unit while MPA was last above I_hi and no release block is running, and the fine loop steps on CMP_I
@@ -136,7 +143,8 @@ against I_hi (2.75 mA) and I_lo (1.00 mA), with a carry to fine 7 and a borrow t
 at 0/0 and 8/16. A release, the rel_n gate of every driver, turns the array off in transistors without waiting
 for the controller.
 
-doc/design_review.rst holds the review of the plan, and doc/failures.rst the design failures met so far.
+doc/design_review.rst holds the reviews of the plan and of its revision, doc/failures.rst the design failures met
+so far, and doc/crossings.rst the crossing runs.
 
 ## Verification
 
@@ -146,19 +154,24 @@ where a row asks for it, and ends with its verdict. Only SIGNOFF PASS is signed 
 every failure stands in signoff/pending, which lists each row not met yet with its reason and each part not
 built yet.
 
-The benches are plain ngspice decks in bench/. The load step, start-up, line step and quiescent-current
-benches run the controller through d_cosim (step_up, step_down, startup, line) or as synthesised kit cells
-(iq). The DC and AC benches (acc, sat, pm, psr, array) hold the code at the driver inputs and search the 20 mA
-code as the controller would (bench/search.inc). The figures that a .meas cannot make come from
-measure/step.py, which has its own tests.
+The benches are plain ngspice decks in bench/. The whole-circuit transient benches run the controller through
+d_cosim with a clock-to-output delay of 1.5 ns (step_up, step_down, return_step, partial_step,
+step_down_freeze, forced_code, startup, line), and the quiescent-current bench runs it as synthesised kit
+cells (iq). The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the driver inputs and search the
+20 mA code as the controller settles (bench/search.inc). reach drives the power stage alone with X held at the
+sink's edge. The figures that a .meas cannot make come from measure/step.py, which has its own tests.
+
+One circuit fault is planted: tests/faults/shift_amp_inputs_swapped.patch swaps the shift amplifier's inputs,
+and signoff checks that shift_x_err_nominal then fails.
 
 ## Set-up and use
 
-Both commands build what they need on a fresh machine of this kind:
+Each command builds what it needs on a fresh machine of this kind:
 
 ```
-make step    # the typical load step through signoff, and its plot doc/step_up_tt.png
-make test    # measurement, plot and controller tests
+make step       # the typical load step through signoff, and its plot doc/step_up_tt.png
+make test       # measurement, plot and controller tests
+make crossings  # the crossing runs, outside CI; results in doc/crossings.rst
 ```
 
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
