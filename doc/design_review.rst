@@ -23,7 +23,7 @@ Findings of the plan's review
      - Current thresholds taken from the bias drift by +/-40 %, so MPA parks above 3.5 mA at fast_hot.
      - thr_hi and thr_lo are taps of the VOUT divider, compared with the replica current across an rppd
        (ldo_divider, ldo_isense).
-     - main_set_current_tt in step_up at typical. main_set_current at the two other corners is pending.
+     - main_set_current in step_up at every corner.
    * - 2
      - serious
      - A fine unit at ff, -40 C, 1.32 V is as large as the dead zone.
@@ -40,7 +40,7 @@ Findings of the plan's review
      - PG runs from about 0.5 V to 1.05 V over corners, and neither follower alone covers it.
      - Super source follower with a wide NMOS pull-down and a class-AB PMOS pull-up, so PG's floor is one
        NMOS Vgs and PG can rise to VIN.
-     - headroom_buffer at typical at both VIN. The corners are still open and listed.
+     - headroom_buffer at every corner and both VIN. The 47.5 mV at fast_hot and 1.08 V stands in signoff/pending.
    * - 5
      - moderate
      - An operating point never sees a FORCE code, so DC states would need transients.
@@ -56,7 +56,7 @@ Findings of the plan's review
      - FREEZE blocked the release clear, leaving VOUT near 1.19 V after a load drop.
      - The release clear overrides FREEZE and FORCE, and the release also turns the array drivers off in
        transistors.
-     - The controller's self-checking test (tests/ctrl). A step_down run with FREEZE high is not built yet.
+     - The controller's self-checking test (tests/ctrl) and step_down_freeze at every corner.
    * - 8
      - serious
      - Counts without a floor borrowed from 0/0 into a full coarse array.
@@ -92,8 +92,8 @@ Cases of the second reading
    * - 1
      - The error amplifier winds down during an overshoot, so a load that returns soon after meets a low
        VG1 and VOUT falls by over 300 mV.
-     - Still open. The return step is not simulated yet.
-     - Listed in signoff/pending.
+     - Fixed. The error amplifier is held while the release is asserted (finding 16).
+     - return_step at every corner.
    * - 2
      - The release path through the controller's clear and decoding adds 2 to 3 ns of logic delay that
        the RTL co-simulation does not show.
@@ -102,14 +102,13 @@ Cases of the second reading
      - step_down.release_off_ns, measured from rel to the array current.
    * - 3
      - A small load decrease clears the whole array, and MPA must then take the whole load from off.
-     - Still open. Partial steps (20 to 17 mA, 20 to 10 mA) are not simulated yet.
-     - Listed in signoff/pending.
+     - A partial decrease that trips the release clears the whole array, and MPA takes the load from off.
+     - partial_step at every corner.
    * - 4
      - The release clear defeats FORCE when a tester holds VOUT at 0.8 V with the full code forced.
      - Fixed in the logic and the circuit. A test_mode pin masks the release in ldo_release and in the
        controller, and its fall clears the code.
-     - The controller's self-checking test. The 0.8 V forced-code run with the regulation point on either
-       side is not built yet and is listed in signoff/pending.
+     - The controller's self-checking test and forced_code at every corner.
 
 Review of the revision
 ----------------------

@@ -212,3 +212,19 @@ At ss, -40 C and VIN 1.32 V, the operating points of the accuracy bench failed g
 mismatch samples, and in three of ten the transient fallback stopped on a too small time step, so the run
 gave no value. A 10 Gohm shunt from every node to ground (ngspice's rshunt option) lets every sample converge
 in under a minute. It draws 0.1 nA per volt, far below the microamps of the smallest branch.
+
+CMP_I's preamplifier gain
+-------------------------
+
+CMP_I's preamplifier had a resistor tail from VIN, so its tail current fell by more than half as the input
+rose from 0.1 to 0.45 V. Its gain fell to 3.0 at ss, -40 C and 3.8 at tt, the latch's offset reached the
+input, and mismatch runs decided wrongly at 10 mV overdrive in 2 of 12 samples at tt and at fast_hot. A PMOS
+current source now sets the tail, mirrored from a diode and a resistor on the same rhigh sheet as the loads,
+which holds the gain between 5.4 and 7.4 over the range at every corner.
+
+At ss, -40 C both comparator types then settled too slowly for the 20 ns between an input step and the next
+evaluation. The 25 fF output capacitors and the parasitic capacitance of 1 um wide rhigh loads gave time
+constants near 15 ns, the preamplifier outputs reached less than half their final value, and 7 of 12 mismatch
+samples decided wrongly at slow_cold. The loads are now 0.5 um wide and the capacitors 6 fF. Without any
+capacitor, the latch's kick reached the inputs unequally through the pair's gate-drain capacitance and moved
+the threshold by 1.4 mV at ff, 125 C; 6 fF holds that to 0.6 mV.

@@ -36,51 +36,53 @@ follow.
 
 ## Results
 
-Figures from `signoff run signoff/wavdrop.toml` (signoff 1.6c) on the schematic netlists of every block, with
-the controller co-simulated. Every figure is schematic. The tt column is at 1.20 V and 27 C unless the row sets
-VIN; the last column gives the worst result at slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C),
-where the design is not closed yet. Every row not met stands in signoff/pending.
+Figures from `signoff sim` and `signoff run` of this release on the schematic netlists of every block, with
+the controller co-simulated through d_cosim. Every figure is schematic. Each figure names its bench; tt is at
+1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C and fast_hot at ff, 1.32 V, 125 C, unless the row sets VIN.
+Where a row has two values they are the row's two conditions in the order given. A cell that says "not
+measured" was not run on this release before it was committed; CI runs it. Every row not met stands in
+signoff/pending.
 
-| Row | Limit | tt | slow_cold and fast_hot |
-|---|---|---|---|
-| main_vout_tt, settled VOUT error (step_up) | at most 24 mV | 3.3 mV | |
-| main_set_current_tt, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.33 mA | |
-| main_vout | at most 24 mV | 3.3 mV | 37.2 mV at slow_cold, no value at fast_hot |
-| main_set_current | 1.0 to 3.5 mA | 2.33 mA | 2.05 mA at slow_cold, no value at fast_hot |
-| vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma, VIN 1.08 and 1.32 V | -24 to 24 mV | -21.1 to 16.9 mV | 61.3 mV at fast_hot |
-| vout_accuracy_heavy, 20 mA, mean -/+ 3 sigma, VIN 1.08 and 1.32 V | -24 to 24 mV | -21.1 to 16.9 mV | -210 mV at slow_cold |
-| undershoot, 0.5 to 20 mA | at most 180 mV | 57.8 mV | 1749 mV at slow_cold |
-| overshoot, 20 to 0.5 mA | at most 180 mV | 117 mV | 110 mV at fast_hot, no value at slow_cold |
-| settle_up | at most 2 us | 0.45 us | 0.67 us at slow_cold |
-| settle_down | at most 2 us | 0.42 us | 0.76 us at fast_hot |
-| ripple at 20 mA | at most 10 mV | 0.85 mV | |
-| headroom_m1, VIN 1.08 and 1.32 V | at least 50 mV | 63 mV | -443 mV at fast_hot |
-| headroom_buffer | at least 50 mV | 92 mV | -132 mV at fast_hot |
-| headroom_sink | at least 50 mV | 55 mV | -131 mV at slow_cold |
-| pm_fvf, 0.5 and 20 mA | at least 50 deg | 82 and 77 deg | no value at slow_cold, 20 mA |
-| pm_ea, 0.5 and 20 mA | at least 50 deg | 87 and 89 deg | no value at 20 mA |
-| startup, 0.5 and 20 mA | at most 5 us | 2.86 and 3.31 us | 6.63 us at slow_cold, 20 mA |
-| iq | at most 300 uA | 288 uA | (typical only) |
-| array_monotonic, smallest step, 5 samples | at least 0 | 562 uA | 496 uA |
-| array_unit_match, 5 samples | at most 25 % | 6.2 % | 7.8 % |
-| array_full_code, VIN 1.08 V | at least 20 mA | 30.8 mA | 26.4 mA at slow_cold |
-| psr at 100 kHz, stretch | at least 30 dB | 12.8 dB | -13.8 dB at slow_cold |
-| model_undershoot | at most 25 mV | not built | |
-| ctrl_bench, ctrl_reset, ctrl_route, ctrl_setup, ctrl_hold | | not built | |
+| Row (bench) | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | not measured | 8.6 mV |
+| main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | not measured | 2.20 mA |
+| vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, VIN 1.08 and 1.32 V (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.2 mV at 1.08 V | -21.8 to 3.6 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 49.7 mV | not measured | 62.6 mV |
+| settle_up (step_up) | at most 2 us | 1.86 us | not measured | 0.30 us |
+| ripple at 20 mA (step_up) | at most 10 mV | 2.1 mV | not measured | 2.5 mV |
+| overshoot, settle_down, release_off (step_down) | 180 mV, 2 us, 4 ns | not measured | not measured | not measured |
+| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 222 and 135 mV | 266 and 177 mV | 166 and 84 mV |
+| headroom_buffer (sat) | at least 50 mV | 126 and 244 mV | 64 and 215 mV | 47.5 and 55 mV |
+| headroom_sink (sat) | at least 50 mV | 235 and 323 mV | 269 and 359 mV | 170 and 247 mV |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 84 and 59 deg | 75 and 52 deg | 89 and 68 deg |
+| pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | not measured | not measured | not measured |
+| iq (iq) | at most 300 uA | 264 uA before the last damping and comparator changes | | |
+| array_monotonic, array_unit_match, array_full_code (array) | 0 uA, 25 %, 20 mA | not measured | not measured | not measured |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | not measured | not measured | not measured |
+| model_undershoot, ctrl rows | | not built | | |
 
 The project's own rows:
 
-| Row | Limit | tt | slow_cold and fast_hot |
-|---|---|---|---|
-| pm_sensor, sensor loop, 0.5 and 20 mA | at least 50 deg | 90 and 91 deg | no value at slow_cold, 20 mA |
-| sensor_rail, reading change with VG1 at VIN | at most 5 % | 0.0002 % | 0.0004 % |
-| cmp_decisions, 10 mV at both ends of each common-mode range | 0 | 0 | 0 |
-| cmp_decisions_mismatch, 12 samples | 0 | 3 (2 samples fail) | (typical only) |
-| cmp_decision_time | at most 5 ns | 0.54 ns | 1.01 ns |
-| idle_code, code changes at 0.5 mA before the step | 0 | 0 | no value at fast_hot |
-| release_off, release to array current below 10 % | at most 4 ns | 0.40 ns | 0.38 ns at fast_hot, no value at slow_cold |
-| line_step, VIN 0.24 V up and back in 1 us at 20 mA, stretch | at most 24 mV | 115 mV | (typical only) |
-| cosim_count, controller through d_cosim | exactly 8 | 8 | 8 |
+| Row (bench) | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 80 deg | 83 and 83 deg | 78 and 76 deg |
+| pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 91 deg | 89 and 90 deg |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -6.9 and -7.2 mV | not measured | not measured |
+| shift_x_err, mean -/+ 3 sigma of 10 samples (shift) | -30 to 30 mV | -50 to 47 mV | not measured | not measured |
+| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 19.7 mA | 26.1 mA | 13.4 mA |
+| cmp_decisions and cmp_decisions_mismatch, 12 samples (cmp) | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns |
+| cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 |
+| forced_code_current and forced_code_exit, VIN 1.08 V (forced_code) | 20 mA, 0 | 30.8 mA, 0 | 26.4 mA, 0 | 38.1 mA, 0 |
+| freeze_overshoot and freeze_code_clear (step_down_freeze) | 180 mV, 0 | 79 mV, 0 | 89 mV, 0 | 78 mV, 0 |
+| return and partial steps (return_step, partial_step) | 180 mV | not measured | not measured | not measured |
+| idle_code (step_up) | 0 | 0 | not measured | 0 |
+| cosim_count (cosim) | exactly 8 | 8 | | |
+
+The pg_reach figures were taken with mpd at 12 um; mpd is now 16 um, which lowers them further. The cmp
+figures come from the comparator runs at each corner with 12 samples.
 
 ![Load step at typical](doc/step_up_tt.png)
 
@@ -177,7 +179,7 @@ make crossings  # the crossing runs, outside CI; results in doc/crossings.rst
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-`.ci/run` on a clean clone took 15.6 minutes of wall time (91 CPU-minutes on 8 cores), almost all of it in
-`signoff run`, and ended SIGNOFF OPEN. The slowest run is the
-gate-level iq run at tt (8.5 minutes), then the co-simulated line step (5.6 minutes); the load-step and
-start-up runs take 3 to 5 minutes each.
+The CI wall time of this release is not measured yet. A clean-clone `.ci/run` was started on 8 cores and
+had not finished when the release was committed, because the machine also ran other simulations. The
+co-simulated benches each take 5 to 14 minutes of one core unloaded (startup at 20 mA is the longest), and
+return_step and partial_step about 11 minutes; each such bench has a 30-minute limit.
