@@ -51,7 +51,9 @@ signoff/pending.
 | undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 49.7 mV | not measured | 62.6 mV |
 | settle_up (step_up) | at most 2 us | 1.86 us | not measured | 0.30 us |
 | ripple at 20 mA (step_up) | at most 10 mV | 2.1 mV | not measured | 2.5 mV |
-| overshoot, settle_down, release_off (step_down) | 180 mV, 2 us, 4 ns | not measured | not measured | not measured |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.4 mV | not measured | 77.7 mV |
+| settle_down (step_down) | at most 2 us | 0.17 us | not measured | 0.17 us |
+| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.37 ns | not measured | 0.29 ns |
 | headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 222 and 135 mV | 266 and 177 mV | 166 and 84 mV |
 | headroom_buffer (sat) | at least 50 mV | 126 and 244 mV | 64 and 215 mV | 47.5 and 55 mV |
 | headroom_sink (sat) | at least 50 mV | 235 and 323 mV | 269 and 359 mV | 170 and 247 mV |
