@@ -51,17 +51,19 @@ signoff/pending.
 | undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 49.7 mV | not measured | 62.6 mV |
 | settle_up (step_up) | at most 2 us | 1.86 us | not measured | 0.30 us |
 | ripple at 20 mA (step_up) | at most 10 mV | 2.1 mV | not measured | 2.5 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.4 mV | not measured | 77.7 mV |
-| settle_down (step_down) | at most 2 us | 0.17 us | not measured | 0.17 us |
-| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.37 ns | not measured | 0.29 ns |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.4 mV | 83.2 mV | 77.7 mV |
+| settle_down (step_down) | at most 2 us | 0.17 us | 1.98 us | 0.17 us |
+| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.37 ns | 0.55 ns | 0.29 ns |
 | headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 222 and 135 mV | 266 and 177 mV | 166 and 84 mV |
 | headroom_buffer (sat) | at least 50 mV | 126 and 244 mV | 64 and 215 mV | 47.5 and 55 mV |
 | headroom_sink (sat) | at least 50 mV | 235 and 323 mV | 269 and 359 mV | 170 and 247 mV |
 | pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 84 and 59 deg | 75 and 52 deg | 89 and 68 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | not measured | not measured | not measured |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.25 and 2.78 us | 4.28 and 3.31 us | 2.82 and 2.38 us |
 | iq (iq) | at most 300 uA | 264 uA before the last damping and comparator changes | | |
-| array_monotonic, array_unit_match, array_full_code (array) | 0 uA, 25 %, 20 mA | not measured | not measured | not measured |
+| array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 562 uA | 496 uA | 681 uA |
+| array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.2 % | 4.7 % | 7.8 % |
+| array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
 | psr at 100 kHz, stretch (psr) | at least 30 dB | not measured | not measured | not measured |
 | model_undershoot, ctrl rows | | not built | | |
 
