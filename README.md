@@ -90,10 +90,12 @@ figures come from the comparator runs at each corner with 12 samples.
 
 ![Load step at typical](doc/step_up_tt.png)
 
-doc/step_up_tt.png is the step_up run at tt (schematic), made by `make step` with scripts/plot_step.py. After
-the 10 ns step to 20 mA, VOUT dips by 58 mV while MPA takes the whole load. The fine count then rises one unit
-a clock, with carries into the coarse units, until the sensor reads MPA below I_hi. MPA settles at 2.3 mA and
-the code holds still from 3.9 us on.
+doc/step_up_tt.png is the step_up run at tt (schematic) of this release's sign-off, plotted by
+scripts/plot_step.py (`make step` makes it anew). After the 10 ns step to 20 mA, VOUT dips by 50 mV while MPA
+takes the whole load. The fine count then rises one unit a clock, with carries into the coarse units, until
+the sensor reads MPA below I_hi. Between 3.4 and 3.8 us, with MPA near 5 mA, the FVF rings by about 10 mV
+peak to peak, kicked by the comparators every cycle, before it damps out; this sets settle_up at 1.86 us. MPA
+settles at 2.3 mA and the code holds still from 3.9 us on.
 
 ## Ports
 
