@@ -64,7 +64,7 @@ signoff/pending.
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 562 uA | 496 uA | 681 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.2 % | 4.7 % | 7.8 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
-| psr at 100 kHz, stretch (psr) | at least 30 dB | not measured | not measured | not measured |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.6 dB | 18.4 dB |
 | model_undershoot, ctrl rows | | not built | | |
 
 The project's own rows:
@@ -73,9 +73,9 @@ The project's own rows:
 |---|---|---|---|---|
 | pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 80 deg | 83 and 83 deg | 78 and 76 deg |
 | pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 91 deg | 89 and 90 deg |
-| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -6.9 and -7.2 mV | not measured | not measured |
-| shift_x_err, mean -/+ 3 sigma of 10 samples (shift) | -30 to 30 mV | -50 to 47 mV | not measured | not measured |
-| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 19.7 mA | 26.1 mA | 13.4 mA |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -6.9 and -7.2 mV | -7.8 and -7.1 mV | -10.3 and -14.0 mV |
+| shift_x_err, mean -/+ 3 sigma of 10 samples at each VIN (shift) | -30 to 30 mV | -46 to 42 mV | (typical only) | (typical only) |
+| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 16.9 mA | 22.2 mA | 11.7 mA |
 | cmp_decisions and cmp_decisions_mismatch, 12 samples (cmp) | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 |
@@ -83,10 +83,9 @@ The project's own rows:
 | freeze_overshoot and freeze_code_clear (step_down_freeze) | 180 mV, 0 | 79 mV, 0 | 89 mV, 0 | 78 mV, 0 |
 | return and partial steps (return_step, partial_step) | 180 mV | not measured | not measured | not measured |
 | idle_code (step_up) | 0 | 0 | not measured | 0 |
-| cosim_count (cosim) | exactly 8 | 8 | | |
+| cosim_count (cosim) | exactly 8 | 8 | 8 | 8 |
 
-The pg_reach figures were taken with mpd at 12 um; mpd is now 16 um, which lowers them further. The cmp
-figures come from the comparator runs at each corner with 12 samples.
+The cmp figures come from the comparator runs at each corner with 12 samples.
 
 ![Load step at typical](doc/step_up_tt.png)
 
