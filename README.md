@@ -60,7 +60,7 @@ signoff/pending.
 | pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 84 and 59 deg | 75 and 52 deg | 89 and 68 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
 | startup, 0.5 and 20 mA (startup) | at most 5 us | 3.25 and 2.78 us | 4.28 and 3.31 us | 2.82 and 2.38 us |
-| iq (iq) | at most 300 uA | 264 uA before the last damping and comparator changes | | |
+| iq (iq) | at most 300 uA | 267 uA | (typical only) | iq_fast_hot, stretch: not measured |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 562 uA | 496 uA | 681 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.2 % | 4.7 % | 7.8 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
