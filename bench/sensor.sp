@@ -9,7 +9,7 @@ vout vout 0 0.8
 vgate vg1 0 {gate}
 vpg pg_pass 0 {pass_gate}
 xbias vin 0 nb pb ldo_bias
-xfvf vin vpass 0 vout vg1 pg pg_pass x rep 0 pw nw nb ldo_fvf
+xfvf vin vpass 0 vout vg1 pg pg_pass x rep 0 pw nw nlong nb ldo_fvf
 xsense vin 0 vout rep rep s nb ldo_isense
 
 .control

@@ -11,7 +11,7 @@ iload vout 0 pwl(0 0.5m 2u 0.5m 2.01u 20m)
 
 .control
 save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8
-tran 0.5n 6u
+tran 0.5n 7u
 .include $ROOT/bench/record.inc
 wrdata step_up.txt vout impa code
 .endc

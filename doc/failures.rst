@@ -228,3 +228,49 @@ constants near 15 ns, the preamplifier outputs reached less than half their fina
 samples decided wrongly at slow_cold. The loads are now 0.5 um wide and the capacitors 6 fF. Without any
 capacitor, the latch's kick reached the inputs unequally through the pair's gate-drain capacitance and moved
 the threshold by 1.4 mV at ff, 125 C; 6 fF holds that to 0.6 mV.
+
+Shift error under mismatch
+--------------------------
+
+With the first sizes of the buffer and its copy, X less X_REF with MPA at its set current had a sigma of 14 to
+16 mV at tt over 10 mismatch samples, so mean -/+ 3 sigma spanned -46 to 42 mV. The shift is the small
+difference of the currents of msh, mf and mctl through 60 kohm, so their current mismatch moves X. A longer
+msh (4 um in place of 2 um) took sigma only from 16-19 to 14-16 mV. Runs at tt and 1.08 V with mismatch on one
+group of devices at a time (16 samples each) then put 4 to 6 mV on each of the follower's sinks mfs and the shift
+sinks mctl, in the buffer and in its copy, and 1 to 2 mV on every other group. Of mctl's share, 2.8 mV came from
+its 0.5 um wide degeneration resistor.
+
+mctl is now 48 um by 3 um on a 2 um wide rppd, and mfs is 76.8 um by 8 um. The first 8 um mfs was mirrored from
+nw's 2 um diode and carried 2.2 times its current at ss, -40 C, which cut the slice off (X 163 mV below X_REF).
+A stack of four 2 um devices matched the diode, but its top device had only 26 mV beyond saturation at ff,
+125 C, 1.32 V. mfs now mirrors a diode of its own length (nlong). Sigma is 3.2 to 6.5 mV over the three corners.
+
+The larger mfs and mctl took the FVF's margin at ss, -40 C with the code parked at 20 mA from 52.1 to 49.7
+degrees, and step_up at slow_cold then rang at 46 MHz by 20 mV either way, with MPA between 2 and 4 mA, until the
+run ended. mf's current was raised from 8 to 11 uA at tt (mfs at four times nlong's diode), which gives 53.5
+degrees there and removed the ringing. settle_up fell from 1.86 to 0.35 us at tt.
+
+The same sizes lifted the shift sink's margin at ff, 125 C, 1.08 V and 20 mA from 47.5 mV, below the
+headroom_buffer limit, to 78 mV.
+
+Take-over longer than the step run
+----------------------------------
+
+At slow_cold the fine unit is about 0.28 mA, so the array took 66 clocks to take over the 18 mA, and the code
+last moved at 5.4 us, 3.4 us after the step. The 6 us step_up run then left less than the 0.5 us of steady code
+that the ripple window needs. The run now lasts 7 us.
+
+Pass device reach
+-----------------
+
+pg_reach asks for 24 mA from MPA into 0.62 V at VIN 1.08 V with X at the sink's saturation edge plus 50 mV.
+Three changes were made for it: MPA was widened from 1000 to 2000 um, X_REF was taken from VIN so that it stays
+0.35 VIN while VOUT is held low, and the sink moved to the low-density bias nw so that its edge fell. The row is
+still missed (17.5 mA at tt, 23.0 mA at slow_cold, 11.0 mA at fast_hot).
+
+The buffer follows X with a gain near one, so X's fall from X_REF to the sink's edge is the whole extra gate drive
+of MPA beyond its set current. At fast_hot that fall is about 0.10 V (X_REF 0.378 V, edge 0.225 V plus 50 mV).
+Even in weak inversion 0.10 V multiplies MPA's current by at most exp(0.10 V / (n UT)), about 10 at 125 C, so
+no width of MPA carries 24 mA from a 2 mA set point. A higher X_REF at VIN 1.08 V would give the room, but M1
+keeps only 82 mV beyond saturation at ff, 125 C, 1.32 V, where X_REF is 0.46 V, so X_REF cannot stay a fixed
+fraction of VIN. The row stays open.

@@ -1,4 +1,4 @@
-.subckt ldo_fvf vin vpass vss vout vg1 pg pg_pass x rep shc pw nw nb
+.subckt ldo_fvf vin vpass vss vout vg1 pg pg_pass x rep shc pw nw nlong nb
 
 * pass device MPA
 * 500 fingers of 4 um; 24 mA into VOUT 0.62 V at ss, 125 C, VIN 1.08 V with X at the sink's edge
@@ -19,6 +19,10 @@ xmwd pw pw vin vin sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=3
 xmwn pw nb vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnd nw nw vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 xmnp nw pw vin vin sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* nlong biases the follower's sinks, whose 8 um length would mirror 2.2 times the current at ss, -40 C from
+* nw's 2 um diode
+xmnl nlong nlong vss vss sg13_lv_nmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u  $ mfs mirrors it four times; 11 uA in mf, not 8, keeps the FVF's margin at ss, -40 C above 50 degrees
+xmnq nlong pw vin vin sg13_lv_pmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 * sink at X, 7.5 uA
 * with X at X_REF less 0.22 V MPA still carries 24 mA at ss, 125 C, so the sink must stay saturated down to 0.18 V
@@ -34,16 +38,16 @@ xrx x vss vss rppd w=1u l=21.5u
 * rpu is a resistor and not a current source, because PG comes within 0.2 V of VIN at ff, 125 C, 1.32 V and
 * 0.5 mA, where no pull-up device stays saturated; mpu gives the transient pull-up
 * mf is wide, so that p1 leaves msh its headroom at ss, -40 C, 1.08 V, and short, so that its gate loads X little
-* msh feeds p1 25 uA, mf takes 6 uA and mctl takes what ldo_shift asks for, so the rest flows through
+* msh feeds p1 25 uA, mf takes 11 uA and mctl takes what ldo_shift asks for, so the rest flows through
 * rsh and PG = X + Vsg(mf) - (I(msh) - I(mf) - I(mctl)) rsh, either side of X + Vsg(mf)
 xrpu vin pg vss rppd w=0.5u l=57.7u  $ 30 kohm, 7 to 30 uA over PG's range
 xmsh p1 pw vin vin sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u  $ long, because the shift is the small difference of msh, mf and mctl, and their mismatch moves X
 xrsh pg p1 vss rppd w=0.5u l=115.4u  $ 60 kohm, a shift from -0.4 to +0.6 V
 xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xmfs d nw vss vss sg13_lv_nmos w=19.2u l=2u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xmfs d nlong vss vss sg13_lv_nmos w=76.8u l=8u ng=24 as=15.55p ad=14.59p ps=92.92u pd=85.92u  $ long, on its own 8 um diode, so that its share of X's mismatch stays near 1.5 mV
 xmfb pg d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C; at 10 um the FVF limit-cycled there with MPA at 20 mA
-xmctl p1 shc c1 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ degenerated, so the replica loop's gain stays small
-xrd c1 vss vss rppd w=0.5u l=19.2u
+xmctl p1 shc c1 vss sg13_lv_nmos w=48u l=3u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  $ degenerated, so the replica loop's gain stays small
+xrd c1 vss vss rppd w=2u l=76.8u  $ wide, because a 0.5 um rppd's mismatch moved X by 3 mV sigma
 
 * class-AB pull-up on PG
 * A static pull-up let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA

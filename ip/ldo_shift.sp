@@ -1,4 +1,4 @@
-.subckt ldo_shift vin vss x_ref vref_f shc shc_copy pw nw nb
+.subckt ldo_shift vin vss x_ref vref_f shc shc_copy pw nw nlong nb
 
 * slice of MPA at the set current density
 * two of MPA's 4 um fingers; the amplifier holds ds at 0.8 V, MPA's drain voltage, so the slice carries
@@ -15,11 +15,11 @@ xmsh p1 pw vin vin sg13_lv_pmos w=80u l=4u ng=20 as=16.4p ad=15.2p ps=96.2u pd=8
 xrsh1 pg_copy r1 vss rppd w=0.5u l=115.4u
 xrsh2 r1 p1 vss rppd w=0.5u l=115.4u
 xmf d x_ref p1 p1 sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xmfs d nw vss vss sg13_lv_nmos w=9.6u l=2u ng=3 as=2.304p ad=2.304p ps=14.24u pd=14.24u
+xmfs d nlong vss vss sg13_lv_nmos w=38.4u l=8u ng=12 as=8.256p ad=7.296p ps=49.96u pd=42.96u
 xmfb pg_copy d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmctl p1 shc_copy c1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xrd1 c1 c2 vss rppd w=0.5u l=19.2u
-xrd2 c2 vss vss rppd w=0.5u l=19.2u
+xmctl p1 shc_copy c1 vss sg13_lv_nmos w=24u l=3u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xrd1 c1 c2 vss rppd w=2u l=76.8u
+xrd2 c2 vss vss rppd w=2u l=76.8u
 
 * amplifier holding ds at 0.8 V
 * The diode sits on the slice's side, so a rising ds lifts shc, which opens both shift sinks and raises the copy's
