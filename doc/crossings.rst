@@ -1,8 +1,8 @@
 Crossing runs
 =============
 
-The specification's ranges allow corners beyond the three of the limits. Each block's shortest bench was run
-once at those crossings, outside CI, by ``make crossings`` (configuration crossings/wavdrop_crossings.toml,
+The specification's ranges allow corners beyond the three of the limits. The array, reach, sat and step_up benches
+were run once at those crossings, outside CI, by ``make crossings`` (configuration crossings/wavdrop_crossings.toml,
 schematic netlists). The corners are:
 
 .. list-table::
@@ -37,6 +37,8 @@ schematic netlists). The corners are:
 Results
 -------
 
+The figures below are from one ``make crossings`` run of this release.
+
 .. list-table::
    :header-rows: 1
 
@@ -61,31 +63,48 @@ Results
      - 10.0
      - 10.0
    * - reach, MPA into 0.62 V with X at the sink's edge (project limit 24 mA)
-     - 11.4 mA, sink's edge 218 mV
-     - 36.1 mA, 152 mV
-     - 24.0 mA, 149 mV
-     - 20.9 mA, 221 mV
-   * - sat, worst of M1, buffer and sink beyond saturation (limit 50 mV)
-     - M1 184, buffer 92, sink 187 mV
-     - M1 159, buffer 259, sink 350 mV
-     - not measured
-     - M1 103, buffer 73, sink 261 mV
-   * - step_up
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 11.6 mA, sink's edge 218 mV
+     - 37.3 mA, 152 mV
+     - 24.8 mA, 149 mV
+     - 18.4 mA, 221 mV
+   * - sat, M1, buffer and sink beyond saturation (limit 50 mV)
+     - 186, 85 and 185 mV
+     - 159, 269 and 350 mV
+     - 255, 37 and 265 mV
+     - 101, 62 and 260 mV
+   * - step_up, undershoot (limit 180 mV)
+     - 430 mV
+     - 57 mV
+     - 41 mV
+     - 75 mV
+   * - step_up, settle_up (limit 2 us)
+     - 1.21 us
+     - 1.66 us
+     - 0.32 us
+     - 0.89 us
+   * - step_up, ripple (limit 10 mV)
+     - 1.0 mV
+     - 2.8 mV
+     - 1.9 mV
+     - 2.5 mV
+   * - step_up, MPA after the take-over (limit 1.0 to 3.5 mA)
+     - 1.99 mA
+     - 1.64 mA
+     - 2.70 mA
+     - 1.39 mA
 
 The array meets its full-code row at slow_hot, the weaker slow temperature, and the largest fine unit
-(1.07 mA at fast_cold) stays inside the 1.5 mA dead zone. The headroom rows hold where they were measured.
+(1.07 mA at fast_cold) stays inside the 1.5 mA dead zone. step_up settles with the code still at every
+crossing.
 
-Failures and runs not made
---------------------------
+Failures
+--------
 
-The pass device's reach misses 24 mA at slow_hot (11.4 mA) and at fast_passives_slow (20.9 mA), as it does at
-tt and fast_hot. Its causes are the sink's saturation voltage when hot and the adaptive load mpd, and it
-stands in signoff/pending as pg_reach.
+At slow_hot MPA carries at most about 16.6 mA after the step, so VOUT falls to 0.36 V until the coarse units
+take over, and the undershoot is 430 mV. The cause is the pass device's reach (11.6 mA with X at the sink's
+edge), which misses 24 mA at slow_hot and fast_passives_slow as it does at tt and fast_hot. Both stand in
+signoff/pending (pg_reach and crossing_step_up_slow_hot).
 
-The sat run at slow_passives_fast stopped on an error of an intermediate version of the code search and was
-not repeated. The step_up runs at all four crossings ran out of their 30 minutes while the machine also ran
-the sign-off, so no step figure was taken at the crossings.
+At slow_passives_fast the shift source msh keeps only 37 mV beyond saturation at 0.5 mA, because the low
+resistors of that corner and the slow, cold follower put p1 at 0.92 V with VIN at 1.08 V. It stands in
+signoff/pending as crossing_sat_slow_passives_fast.
