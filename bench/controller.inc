@@ -8,7 +8,8 @@
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=100p t_fall=100p)
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay=1.5n)
 
-adigital [clk rst_n rel pins pins test_mode cmp_hi cmp_lo cmp_i pins pins pins pins pins pins pins pins pins]
+adigital [clk rst_n rel freeze force test_mode cmp_hi cmp_lo cmp_i
++ force_code8 force_code7 force_code6 force_code5 force_code4 force_code3 force_code2 force_code1 force_code0]
 + [dclk drst_n drelease dfreeze dforce dtest_mode dcmp_hi dcmp_lo dcmp_i dforce_code8 dforce_code7 dforce_code6 dforce_code5 dforce_code4 dforce_code3 dforce_code2 dforce_code1 dforce_code0]
 + to_digital
 acontroller [dclk drst_n drelease dfreeze dforce dtest_mode dcmp_hi dcmp_lo dcmp_i dforce_code8 dforce_code7 dforce_code6 dforce_code5 dforce_code4 dforce_code3 dforce_code2 dforce_code1 dforce_code0]

@@ -16,7 +16,17 @@ vcmphi cmp_hi 0 0
 vcmplo cmp_lo 0 0
 vrel rel 0 0
 vtest test_mode 0 0
-vpins pins 0 0
+vfreeze freeze 0 0
+vforce force 0 0
+vforce_code8 force_code8 0 0
+vforce_code7 force_code7 0 0
+vforce_code6 force_code6 0 0
+vforce_code5 force_code5 0 0
+vforce_code4 force_code4 0 0
+vforce_code3 force_code3 0 0
+vforce_code2 force_code2 0 0
+vforce_code1 force_code1 0 0
+vforce_code0 force_code0 0 0
 
 .include $ROOT/bench/controller.inc
 

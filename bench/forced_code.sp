@@ -3,13 +3,9 @@ full code forced in test mode with VOUT held at 0.800 V, whole circuit with the 
 * where the array units have the least gate drive.
 vin vin 0 {vdd}
 .include $ROOT/bench/harness.inc
-.include $ROOT/bench/test_pins.inc
+.include $ROOT/bench/clock.inc
+.include $ROOT/bench/controller.inc
 .param reset_end=100n
-
-* clock and reset as in pins.inc, which ties TEST_MODE low
-vclk clk_source 0 pulse(0 {vdd} 25n 0.3n 0.3n 24.7n 50n)
-vreset reset_source 0 pwl(0 0 {reset_end} 0 {reset_end + 0.3n} {vdd})
-rreset reset_source rst_n 1k
 
 * test pins
 * TEST_MODE is high from the start and falls at 5 us. FREEZE stays high, so the code read after the exit

@@ -1,7 +1,16 @@
-* clock, 20 MHz, and the pins of the controller through their source impedance
-vclk clk_source 0 pulse(0 {vdd} 25n 0.3n 0.3n 24.7n 50n)
-vreset reset_source 0 pwl(0 0 {reset_end} 0 {reset_end + 0.3n} {vdd})
-rreset reset_source rst_n 1k
+.include $ROOT/bench/clock.inc
+
+* test pins low
 vpins pins_source 0 0
-rpins pins_source pins 1k
+rfreeze pins_source freeze 1k
+rforce pins_source force 1k
+rforce_code8 pins_source force_code8 1k
+rforce_code7 pins_source force_code7 1k
+rforce_code6 pins_source force_code6 1k
+rforce_code5 pins_source force_code5 1k
+rforce_code4 pins_source force_code4 1k
+rforce_code3 pins_source force_code3 1k
+rforce_code2 pins_source force_code2 1k
+rforce_code1 pins_source force_code1 1k
+rforce_code0 pins_source force_code0 1k
 vtest test_source 0 0

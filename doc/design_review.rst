@@ -40,7 +40,7 @@ Findings of the plan's review
      - PG runs from about 0.5 V to 1.05 V over corners, and neither follower alone covers it.
      - Super source follower with a wide NMOS pull-down and a class-AB PMOS pull-up, so PG's floor is one
        NMOS Vgs and PG can rise to VIN.
-     - headroom_buffer at every corner and both VIN. The 47.5 mV at fast_hot and 1.08 V stands in signoff/pending.
+     - headroom_buffer at every corner and both VIN.
    * - 5
      - moderate
      - An operating point never sees a FORCE code, so DC states would need transients.
@@ -160,7 +160,8 @@ plan, found the five cases below. The shift is now set by a replica of MPA and t
      - moderate
      - A VG1 clamp 50 mV below its DC level leaves about 205 mV of undershoot when the load returns 300 ns
        after a release at slow_cold.
-     - The error amplifier is held while the release is asserted, so VG1 keeps its DC level.
+     - The error amplifier is held for about 1 us after the release asserts, so VG1 keeps its DC level
+       through a return within that time, and a hold never outlasts it.
      - return_step at every corner.
 
 Two faults of the revised plan were met in simulation rather than in review. X_REF on a VOUT tap let the copy

@@ -274,3 +274,36 @@ Even in weak inversion 0.10 V multiplies MPA's current by at most exp(0.10 V / (
 no width of MPA carries 24 mA from a 2 mA set point. A higher X_REF at VIN 1.08 V would give the room, but M1
 keeps only 82 mV beyond saturation at ff, 125 C, 1.32 V, where X_REF is 0.46 V, so X_REF cannot stay a fixed
 fraction of VIN. The row stays open.
+
+Start-up and the error amplifier's hold
+---------------------------------------
+
+During the VIN ramp the follower's sink is biased last, so d rises, mfb pulls PG low and MPA drives VOUT to VIN
+(1.08 V at 1.9 us at ss, -40 C with 0.5 mA). The error amplifier has meanwhile wound VG1 up to about 0.55 V.
+X then rises past the release threshold. While the hold followed the release without an end, VG1 stayed wound up
+and the FVF held VOUT near 1.04 V, so start-up took 7.1 us at slow_cold and 0.5 mA once nlong's larger gate area
+had slowed the sink's bias. The hold now follows the release for about 1 us (rel through 1 Mohm and 1.5 pF, NORed
+with rel_n), which brings that start-up to 5.4 us, still above the 5 us limit. A 0.5 us hold gave 4.3 us, but
+then step_down at slow_cold did not settle at all, as the next note describes.
+
+Light load at slow_cold after a release
+---------------------------------------
+
+After the 20 to 0.5 mA step at slow_cold, and after the start-up overshoot, the FVF relaxes at about 15 MHz.
+Each cycle X rises, d falls to VSS, ccp kicks mpu and PG goes to VIN, so MPA is off for about 25 ns. VOUT then
+sags, mfb pulls PG down to 0.44 V and MPA pulses to 10 mA. VOUT swings by about 35 mV peak to peak and X crosses
+the release threshold every cycle. The first cut had the same fault, hidden by its 5 us step_down run, which
+ended while VOUT was still 37 mV high. step_down now runs to 6 us, and settle_down at slow_cold is 2.99 us.
+
+These were tried, each in one step_down run at slow_cold:
+
+* the hold shortened to 0.5 us: VOUT still swung at the end of the run;
+* the damping resistor at X lowered from 5.6 to 4.7 kohm: no change;
+* a weaker or shorter kick (ccp 4 by 4 um, or 5 by 5 um with 100 kohm on mpu's gate, or mpu halved to 16 um):
+  VOUT still swung;
+* the class-AB pull-up removed: step_down settled in 0.65 us, but step_up then settled in 2.6 us at tt and
+  4.96 us at slow_cold with 18 mV of ripple.
+
+The kick is needed at high current and harms at light load. A kick that scales with MPA's current, as mpd
+does for the static load, is the next thing to try. settle_down and startup at slow_cold stand in
+signoff/pending.

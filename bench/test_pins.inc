@@ -1,24 +1,0 @@
-* controller through d_cosim, with FREEZE, FORCE and FORCE_CODE on nodes of their own
-* This copies controller.inc, whose test pins all share the grounded node pins, and must follow its delays.
-* The bridges get 100 ps, because XSPICE would give each 1 ns. The controller gets 1.5 ns, the routed
-* controller's clock-to-output delay at the slow corner, which must stay above the 0.5 ns time step.
-.model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=100p t_fall=100p)
-.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay=1.5n)
-
-adigital [clk rst_n rel freeze force test_mode cmp_hi cmp_lo cmp_i
-+ force_code8 force_code7 force_code6 force_code5 force_code4 force_code3 force_code2 force_code1 force_code0]
-+ [dclk drst_n drelease dfreeze dforce dtest_mode dcmp_hi dcmp_lo dcmp_i dforce_code8 dforce_code7 dforce_code6 dforce_code5 dforce_code4 dforce_code3 dforce_code2 dforce_code1 dforce_code0]
-+ to_digital
-acontroller [dclk drst_n drelease dfreeze dforce dtest_mode dcmp_hi dcmp_lo dcmp_i dforce_code8 dforce_code7 dforce_code6 dforce_code5 dforce_code4 dforce_code3 dforce_code2 dforce_code1 dforce_code0]
-+ [dfine15 dfine14 dfine13 dfine12 dfine11 dfine10 dfine9 dfine8 dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
-+ dcoarse7 dcoarse6 dcoarse5 dcoarse4 dcoarse3 dcoarse2 dcoarse1 dcoarse0 dthr_hi_sel
-+ dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
-+ controller
-aanalog [dfine15 dfine14 dfine13 dfine12 dfine11 dfine10 dfine9 dfine8 dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
-+ dcoarse7 dcoarse6 dcoarse5 dcoarse4 dcoarse3 dcoarse2 dcoarse1 dcoarse0 dthr_hi_sel
-+ dcode8 dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]
-+ [fine_on15 fine_on14 fine_on13 fine_on12 fine_on11 fine_on10 fine_on9 fine_on8 fine_on7 fine_on6 fine_on5 fine_on4 fine_on3 fine_on2 fine_on1 fine_on0
-+ coarse_on7 coarse_on6 coarse_on5 coarse_on4 coarse_on3 coarse_on2 coarse_on1 coarse_on0 thr_hi_sel
-+ code8 code7 code6 code5 code4 code3 code2 code1 code0]
-+ to_analog

@@ -30,7 +30,7 @@ follow.
    │          │             │    half-scale buffer copy with its input at X_REF     thr_hi_sel
    │          │             └──► ldo_release (X against X_REF + 0.125 VIN) ──► rel_n (array off), rel
    ├─► ldo_divider: tap_hi, fb, tap_lo, thr_hi, thr_lo from VOUT; X_REF, release_ref from VIN
-   │         fb ──► ldo_ea ◄── VREF (RC filtered), held while rel is high
+   │         fb ──► ldo_ea ◄── VREF (RC filtered), held for about 1 us of rel
    │                  └──► VG1
 ```
 
@@ -127,10 +127,10 @@ junction areas on every MOSFET and estimated wire loads on the nets that matter.
 | ldo_shift | two-finger slice of MPA held at 0.8 V by a degenerated amplifier, half-scale copy of the buffer with its input at X_REF; its output shc sets the shift sinks of the copy and of the main buffer |
 | ldo_array | 16 fine units and 8 coarse units of ten fine-unit instances, NAND drivers of the controller's bit and rel_n |
 | ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 63.6 kohm at S |
-| ldo_ea | two-stage Miller amplifier, NMOS input pair of 16 um2 a device, output VG1, held by rel |
+| ldo_ea | two-stage Miller amplifier, NMOS input pair of 16 um2 a device, output VG1, held by hold |
 | ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, rhigh string from VIN for X_REF (0.35 VIN) and the release threshold (0.475 VIN), RC filter on VREF, threshold multiplexer |
 | ldo_cmp | NMOS-input (ldo_cmp_n) and PMOS-input (ldo_cmp_p) StrongARM comparators with a static preamplifier and a latch |
-| ldo_release | NMOS pair comparing X with the release threshold, test-mode mask, rel and rel_n |
+| ldo_release | NMOS pair comparing X with the release threshold, test-mode mask, rel and rel_n, and hold, which follows rel for about 1 us |
 | ldo_bias | beta multiplier with rppd and start-up branch |
 | ldo_clk | clock buffer for the comparators and the controller |
 | wavdrop_power | ldo_fvf, ldo_shift and ldo_array, the block that will be drawn |
