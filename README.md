@@ -7,10 +7,11 @@ DC current, until the pass device MPA is back in a dead zone below its set curre
 load the array stays idle. A SystemVerilog controller holds the code, and test pins freeze it, force it and
 read it back.
 
-This release closes the corners on the schematic: every block as hand-written transistors, the controller
+This release brings the schematic to the corners: every block as hand-written transistors, the controller
 co-simulated through d_cosim, and every row of the specification on a bench at tt, slow_cold and fast_hot,
-with mismatch where a row asks for it. The drawn power stage, the real-number model and the controller's flow
-follow.
+with mismatch where a row asks for it. Start-up and settle_down at slow_cold and the pass device's reach are
+still missed, and stand in signoff/pending. The drawn power stage, the real-number model and the controller's
+flow follow.
 
 ## Block diagram
 
@@ -36,65 +37,67 @@ follow.
 
 ## Results
 
-Figures from `signoff sim` and `signoff run` of this release on the schematic netlists of every block, with
-the controller co-simulated through d_cosim. Every figure is schematic. Each figure names its bench; tt is at
-1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C and fast_hot at ff, 1.32 V, 125 C, unless the row sets VIN.
-Where a row has two values they are the row's two conditions in the order given. A cell that says "not
-measured" was not run on this release before it was committed; CI runs it. Every row not met stands in
-signoff/pending.
+Figures from the clean-clone `.ci/run` of this release (`signoff run signoff/wavdrop.toml`, 8 cores) on the
+schematic netlists of every block, with the controller co-simulated through d_cosim. Every figure is schematic.
+Each figure names its bench; tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C and fast_hot at ff,
+1.32 V, 125 C, unless the row sets VIN. Where a row has two values they are the row's two conditions in the
+order given. Every row not met stands in signoff/pending.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | not measured | 8.6 mV |
-| main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | not measured | 2.20 mA |
-| vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, VIN 1.08 and 1.32 V (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.2 mV at 1.08 V | -21.8 to 3.6 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 49.7 mV | not measured | 62.6 mV |
-| settle_up (step_up) | at most 2 us | 1.86 us | not measured | 0.30 us |
-| ripple at 20 mA (step_up) | at most 10 mV | 2.1 mV | not measured | 2.5 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.4 mV | 83.2 mV | 77.7 mV |
-| settle_down (step_down) | at most 2 us | 0.17 us | 1.98 us | 0.17 us |
-| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.37 ns | 0.55 ns | 0.29 ns |
-| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 222 and 135 mV | 266 and 177 mV | 166 and 84 mV |
-| headroom_buffer (sat) | at least 50 mV | 126 and 244 mV | 64 and 215 mV | 47.5 and 55 mV |
-| headroom_sink (sat) | at least 50 mV | 235 and 323 mV | 269 and 359 mV | 170 and 247 mV |
-| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 84 and 59 deg | 75 and 52 deg | 89 and 68 deg |
+| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV |
+| main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.17 mA | 2.20 mA |
+| vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.9 mV | -21.8 to 3.6 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 53.6 mV | 47.1 mV | 65.8 mV |
+| settle_up (step_up) | at most 2 us | 0.35 us | 0.45 us | 0.22 us |
+| ripple at 20 mA (step_up) | at most 10 mV | 1.8 mV | 2.4 mV | 2.5 mV |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 81.2 mV | 91.8 mV | 78.9 mV |
+| settle_down (step_down) | at most 2 us | 0.18 us | 2.99 us, missed | 0.18 us |
+| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.40 ns | 0.60 ns | 0.31 ns |
+| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 223 and 135 mV | 267 and 178 mV | 165 and 82 mV |
+| headroom_buffer (sat) | at least 50 mV | 123 and 256 mV | 57 and 207 mV | 78 and 65 mV |
+| headroom_sink (sat) | at least 50 mV | 234 and 322 mV | 268 and 358 mV | 168 and 246 mV |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 83 and 61 deg | 75 and 55 deg | 88 and 71 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.25 and 2.78 us | 4.28 and 3.31 us | 2.82 and 2.38 us |
-| iq (iq) | at most 300 uA | 267 uA | (typical only) | iq_fast_hot, stretch: not measured |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.13 and 2.66 us | 5.36 us, missed, and 3.02 us | 2.71 and 2.31 us |
+| iq (iq) | at most 300 uA | 270 uA | (typical only) | 389 uA (iq_fast_hot, stretch) |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 562 uA | 496 uA | 681 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.2 % | 4.7 % | 7.8 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
-| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.6 dB | 18.4 dB |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.6 dB | 18.3 dB |
+| line_step, stretch (line) | at most 24 mV | 116 mV | (typical only) | (typical only) |
 | model_undershoot, ctrl rows | | not built | | |
 
 The project's own rows:
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 80 deg | 83 and 83 deg | 78 and 76 deg |
+| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 80 and 79 deg | 82 and 82 deg | 75 and 73 deg |
 | pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 91 deg | 89 and 90 deg |
-| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -6.9 and -7.2 mV | -7.8 and -7.1 mV | -10.3 and -14.0 mV |
-| shift_x_err, mean -/+ 3 sigma of 10 samples at each VIN (shift) | -30 to 30 mV | -46 to 42 mV | (typical only) | (typical only) |
-| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 16.9 mA | 22.2 mA | 11.7 mA |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -8.2 and -7.6 mV | -8.3 and -7.4 mV | -11.6 and -14.5 mV |
+| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -16.9 to 7.5 mV | (typical only) | (typical only) |
+| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 17.5 mA, missed | 23.0 mA, missed | 11.0 mA, missed |
 | cmp_decisions and cmp_decisions_mismatch, 12 samples (cmp) | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 |
 | forced_code_current and forced_code_exit, VIN 1.08 V (forced_code) | 20 mA, 0 | 30.8 mA, 0 | 26.4 mA, 0 | 38.1 mA, 0 |
-| freeze_overshoot and freeze_code_clear (step_down_freeze) | 180 mV, 0 | 79 mV, 0 | 89 mV, 0 | 78 mV, 0 |
-| return and partial steps (return_step, partial_step) | 180 mV | not measured | not measured | not measured |
-| idle_code (step_up) | 0 | 0 | not measured | 0 |
+| freeze_overshoot and freeze_code_clear (step_down_freeze) | 180 mV, 0 | 81 mV, 0 | 90 mV, 0 | 79 mV, 0 |
+| return_undershoot and return_overshoot (return_step) | 180 mV | 64 and 81 mV | 90 and 92 mV | 77 and 79 mV |
+| partial_undershoot and partial_overshoot (partial_step) | 180 mV | 61 and 58 mV | 50 and 59 mV | 70 and 61 mV |
+| idle_code (step_up) | 0 | 0 | 0 | 0 |
 | cosim_count (cosim) | exactly 8 | 8 | 8 | 8 |
 
-The cmp figures come from the comparator runs at each corner with 12 samples.
+CI runs shift_x_err's mismatch samples at tt. `signoff sim` of the same bench with this release's buffer also
+ran them at the other corners, with a sigma of 6.3 to 6.5 mV at slow_cold and 3.2 to 3.7 mV at fast_hot.
 
 ![Load step at typical](doc/step_up_tt.png)
 
-doc/step_up_tt.png is the step_up run at tt (schematic) of this release's sign-off, plotted by
-scripts/plot_step.py (`make step` makes it anew). After the 10 ns step to 20 mA, VOUT dips by 50 mV while MPA
-takes the whole load. The fine count then rises one unit a clock, with carries into the coarse units, until
-the sensor reads MPA below I_hi. Between 3.4 and 3.8 us, with MPA near 5 mA, the FVF rings by about 10 mV
-peak to peak, kicked by the comparators every cycle, before it damps out; this sets settle_up at 1.86 us. MPA
-settles at 2.3 mA and the code holds still from 3.9 us on.
+doc/step_up_tt.png is the step_up run at tt (schematic) of the clean-clone sign-off above, plotted by
+scripts/plot_step.py (`make step` makes it anew). After the 10 ns step to 20 mA, VOUT dips by 54 mV while MPA
+takes the whole load, and it is back within 8 mV after 0.35 us. The fine count then rises one unit a clock, with
+carries into the coarse units, until the sensor reads MPA below I_hi. Near 3.6 us, with MPA between 4 and 6 mA,
+VOUT ripples by about 5 mV as the comparators kick the FVF. MPA settles at 2.3 mA and the code holds still at
+36 units from 3.9 us on.
 
 ## Ports
 
@@ -123,7 +126,7 @@ junction areas on every MOSFET and estimated wire loads on the nets that matter.
 
 | Block | Contents |
 |---|---|
-| ldo_fvf | MPA (2000 um), replica MPr (one 4 um finger, N = 500), common-gate M1, sink and 5.6 kohm damping at X, super source follower driving PG with a 60 kohm shift set by ldo_shift, capacitor-coupled class-AB pull-up, adaptive load mpd on PG |
+| ldo_fvf | MPA (2000 um), replica MPr (one 4 um finger, N = 500), common-gate M1, sink and 5.6 kohm damping at X, super source follower driving PG with a 60 kohm shift set by ldo_shift, its long follower sinks on their own bias nlong, capacitor-coupled class-AB pull-up, adaptive load mpd on PG |
 | ldo_shift | two-finger slice of MPA held at 0.8 V by a degenerated amplifier, half-scale copy of the buffer with its input at X_REF; its output shc sets the shift sinks of the copy and of the main buffer |
 | ldo_array | 16 fine units and 8 coarse units of ten fine-unit instances, NAND drivers of the controller's bit and rel_n |
 | ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 63.6 kohm at S |
@@ -184,7 +187,5 @@ make crossings  # the crossing runs, outside CI; results in doc/crossings.rst
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-The CI wall time of this release is not measured yet. A clean-clone `.ci/run` was started on 8 cores and
-had not finished when the release was committed, because the machine also ran other simulations. The
-co-simulated benches each take 5 to 14 minutes of one core unloaded (startup at 20 mA is the longest), and
-return_step and partial_step about 11 minutes; each such bench has a 30-minute limit.
+A clean-clone `.ci/run` of this release with an empty HOME took 25 minutes on 8 cores (1496 s, of which
+signoff took 1486 s) and ended SIGNOFF OPEN.
