@@ -284,16 +284,17 @@ X then rises past the release threshold. While the hold followed the release wit
 and the FVF held VOUT near 1.04 V, so start-up took 7.1 us at slow_cold and 0.5 mA once nlong's larger gate area
 had slowed the sink's bias. The hold now follows the release for about 1 us (rel through 1 Mohm and 1.5 pF, NORed
 with rel_n), which brings that start-up to 5.4 us, still above the 5 us limit. A 0.5 us hold gave 4.3 us, but
-then step_down at slow_cold did not settle at all, as the next note describes.
+then step_down at slow_cold did not settle at all. Both came from the relaxation that the next note describes.
 
 Light load at slow_cold after a release
 ---------------------------------------
 
-After the 20 to 0.5 mA step at slow_cold, and after the start-up overshoot, the FVF relaxes at about 15 MHz.
-Each cycle X rises, d falls to VSS, ccp kicks mpu and PG goes to VIN, so MPA is off for about 25 ns. VOUT then
-sags, mfb pulls PG down to 0.44 V and MPA pulses to 10 mA. VOUT swings by about 35 mV peak to peak and X crosses
-the release threshold every cycle. The first cut had the same fault, hidden by its 5 us step_down run, which
-ended while VOUT was still 37 mV high. step_down now runs to 6 us, and settle_down at slow_cold is 2.99 us.
+After the 20 to 0.5 mA step at slow_cold, and after the start-up overshoot, the FVF relaxed at about 15 MHz.
+Each cycle X rose, d fell to VSS, ccp kicked mpu and PG went to VIN, so MPA was off for about 25 ns. VOUT then
+sagged, mfb pulled PG down to 0.44 V and MPA pulsed to 10 mA. VOUT swung by about 35 mV peak to peak and X
+crossed the release threshold every cycle. The first cut had the same fault, hidden by its 5 us step_down run,
+which ended while VOUT was still 37 mV high. step_down now runs to 6 us, where settle_down at slow_cold was
+2.99 us.
 
 These were tried, each in one step_down run at slow_cold:
 
@@ -304,6 +305,7 @@ These were tried, each in one step_down run at slow_cold:
 * the class-AB pull-up removed: step_down settled in 0.65 us, but step_up then settled in 2.6 us at tt and
   4.96 us at slow_cold with 18 mV of ripple.
 
-The kick is needed at high current and harms at light load. A kick that scales with MPA's current, as mpd
-does for the static load, is the next thing to try. settle_down and startup at slow_cold stand in
-signoff/pending.
+The kick is needed at high current and harms at light load. mpu is now fed through mlim, a 1/62 copy of MPA
+with its gate on PG, so the kick scales with MPA's current as mpd's load does. step_down at slow_cold then
+settles in 0.40 us, start-up at slow_cold and 0.5 mA takes 4.5 us, and step_up keeps 0.35 us at tt. A 1/31
+copy gave nearly the same figures.

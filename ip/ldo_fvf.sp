@@ -54,18 +54,21 @@ xrd c1 vss vss rppd w=2u l=76.8u  $ wide, because a 0.5 um rppd's mismatch moved
 * after a load step. ccp couples d's fall onto mpu's gate, so mpu pulls PG up hard while mf is cut off. At DC,
 * mpu mirrors mad's 1.25 uA four times through rgate, 5 uA at every VIN. It is a
 * transient boost and not a current source, and the headroom rows leave it out.
+* mlim, a 1/62 copy of MPA on PG, feeds mpu, so the kick scales with MPA's current. An unlimited kick cut MPA
+* off for 25 ns at 0.5 mA, and the FVF relaxed at 15 MHz by 35 mV at ss, -40 C after every release.
 xmad gbias gbias vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xman gbias nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrgate gbias gpu vss rhigh w=0.5u l=92u  $ 250 kohm, holds gpu's step for about 30 ns
 xccp d gpu cap_cmim w=7u l=7u
+xmlim pu pg vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmpu pg gpu pu vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+
 * adaptive load on PG
 * mpd carries 1/125 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
 * FVF crossed at 200 MHz with 5 degrees and limit-cycled after a load step; the load keeps the crossover near
 * 70 MHz there, damps the ringing that the comparators' kicks excited with MPA near 3 mA, and costs nothing at
 * 0.5 mA.
 xmpd pg pg vin vin sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-
-xmpu pg gpu vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 * wire loads
 cpg pg_pass vss 50f
