@@ -52,8 +52,8 @@ xrd c1 vss vss rppd w=2u l=76.8u  $ wide, because a 0.5 um rppd's mismatch moved
 * class-AB pull-up on PG
 * A static pull-up let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA
 * after a load step. ccp couples d's fall onto mpu's gate, so mpu pulls PG up hard while mf is cut off. At DC,
-* mpu mirrors mad's 1.25 uA four times through rgate, 5 uA at every VIN. It is a
-* transient boost and not a current source, and the headroom rows leave it out.
+* mstatic mirrors mad's 1.25 uA four times, 5 uA at every VIN, and mpu gives the transient boost. Neither is a
+* current source that the headroom rows count.
 * mlim, a 1/62 copy of MPA on PG, feeds mpu, so the kick scales with MPA's current. An unlimited kick cut MPA
 * off for 25 ns at 0.5 mA, and the FVF relaxed at 15 MHz by 35 mV at ss, -40 C after every release.
 xmad gbias gbias vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
@@ -62,6 +62,7 @@ xrgate gbias gpu vss rhigh w=0.5u l=92u  $ 250 kohm, holds gpu's step for about 
 xccp d gpu cap_cmim w=7u l=7u
 xmlim pu pg vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmpu pg gpu pu vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmstatic pg gbias vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ static 5 uA that mlim would starve at light load, where d then left the follower's sink 37 mV at ff, 125 C, 1.32 V
 
 * adaptive load on PG
 * mpd carries 1/125 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the

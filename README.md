@@ -126,7 +126,7 @@ junction areas on every MOSFET and estimated wire loads on the nets that matter.
 
 | Block | Contents |
 |---|---|
-| ldo_fvf | MPA (2000 um), replica MPr (one 4 um finger, N = 500), common-gate M1, sink and 5.6 kohm damping at X, super source follower driving PG with a 60 kohm shift set by ldo_shift, its long follower sinks on their own bias nlong, capacitor-coupled class-AB pull-up, adaptive load mpd on PG |
+| ldo_fvf | MPA (2000 um), replica MPr (one 4 um finger, N = 500), common-gate M1, sink and 5.6 kohm damping at X, super source follower driving PG with a 60 kohm shift set by ldo_shift, its long follower sinks on their own bias nlong, capacitor-coupled class-AB pull-up fed through a 1/62 copy of MPA, adaptive load mpd on PG |
 | ldo_shift | two-finger slice of MPA held at 0.8 V by a degenerated amplifier, half-scale copy of the buffer with its input at X_REF; its output shc sets the shift sinks of the copy and of the main buffer |
 | ldo_array | 16 fine units and 8 coarse units of ten fine-unit instances, NAND drivers of the controller's bit and rel_n |
 | ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 63.6 kohm at S |
