@@ -37,7 +37,9 @@ schematic netlists). The corners are:
 Results
 -------
 
-The figures below are from one ``make crossings`` run of this release.
+The figures below are from one ``make crossings`` run made while this release was brought up, after the
+buffer was resized for mismatch and before the error amplifier's hold was bounded and the class-AB kick was
+limited. They were not rerun with the final circuit.
 
 .. list-table::
    :header-rows: 1

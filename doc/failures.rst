@@ -266,7 +266,7 @@ Pass device reach
 pg_reach asks for 24 mA from MPA into 0.62 V at VIN 1.08 V with X at the sink's saturation edge plus 50 mV.
 Three changes were made for it: MPA was widened from 1000 to 2000 um, X_REF was taken from VIN so that it stays
 0.35 VIN while VOUT is held low, and the sink moved to the low-density bias nw so that its edge fell. The row is
-still missed (17.5 mA at tt, 23.0 mA at slow_cold, 11.0 mA at fast_hot).
+still missed (17.2 mA at tt, 22.8 mA at slow_cold, 10.6 mA at fast_hot).
 
 The buffer follows X with a gain near one, so X's fall from X_REF to the sink's edge is the whole extra gate drive
 of MPA beyond its set current. At fast_hot that fall is about 0.10 V (X_REF 0.378 V, edge 0.225 V plus 50 mV).
@@ -309,3 +309,6 @@ The kick is needed at high current and harms at light load. mpu is now fed throu
 with its gate on PG, so the kick scales with MPA's current as mpd's load does. step_down at slow_cold then
 settles in 0.40 us, start-up at slow_cold and 0.5 mA takes 4.5 us, and step_up keeps 0.35 us at tt. A 1/31
 copy gave nearly the same figures.
+mlim also starved mpu's static 5 uA at light load, so mfb carried less, d fell, and the follower's sink kept only
+37 mV beyond saturation at ff, 125 C, 1.32 V and 0.5 mA. A separate 5 uA mirror on PG (mstatic) now carries the
+static pull-up.

@@ -9,9 +9,8 @@ read it back.
 
 This release brings the schematic to the corners: every block as hand-written transistors, the controller
 co-simulated through d_cosim, and every row of the specification on a bench at tt, slow_cold and fast_hot,
-with mismatch where a row asks for it. Start-up and settle_down at slow_cold and the pass device's reach are
-still missed, and stand in signoff/pending. The drawn power stage, the real-number model and the controller's
-flow follow.
+with mismatch where a row asks for it. The pass device's reach (a project row) is still missed and stands in
+signoff/pending. The drawn power stage, the real-number model and the controller's flow follow.
 
 ## Block diagram
 
@@ -48,24 +47,24 @@ order given. Every row not met stands in signoff/pending.
 | main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV |
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.17 mA | 2.20 mA |
 | vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.9 mV | -21.8 to 3.6 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 53.6 mV | 47.1 mV | 65.8 mV |
-| settle_up (step_up) | at most 2 us | 0.35 us | 0.45 us | 0.22 us |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 53.5 mV | 47.2 mV | 65.0 mV |
+| settle_up (step_up) | at most 2 us | 0.35 us | 0.44 us | 0.20 us |
 | ripple at 20 mA (step_up) | at most 10 mV | 1.8 mV | 2.4 mV | 2.5 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 81.2 mV | 91.8 mV | 78.9 mV |
-| settle_down (step_down) | at most 2 us | 0.18 us | 2.99 us, missed | 0.18 us |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 82.1 mV | 92.4 mV | 80.4 mV |
+| settle_down (step_down) | at most 2 us | 0.18 us | 0.44 us | 0.19 us |
 | release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.40 ns | 0.60 ns | 0.31 ns |
-| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 223 and 135 mV | 267 and 178 mV | 165 and 82 mV |
-| headroom_buffer (sat) | at least 50 mV | 123 and 256 mV | 57 and 207 mV | 78 and 65 mV |
-| headroom_sink (sat) | at least 50 mV | 234 and 322 mV | 268 and 358 mV | 168 and 246 mV |
-| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 83 and 61 deg | 75 and 55 deg | 88 and 71 deg |
+| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 224 and 137 mV | 267 and 179 mV | 169 and 87 mV |
+| headroom_buffer (sat) | at least 50 mV | 124 and 247 mV | 58 and 208 mV | 62 and 79 mV |
+| headroom_sink (sat) | at least 50 mV | 232 and 320 mV | 267 and 357 mV | 164 and 241 mV |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 83 and 59 deg | 74 and 53 deg | 86 and 69 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.13 and 2.66 us | 5.36 us, missed, and 3.02 us | 2.71 and 2.31 us |
-| iq (iq) | at most 300 uA | 270 uA | (typical only) | 389 uA (iq_fast_hot, stretch) |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.13 and 2.67 us | 4.69 and 3.01 us | 2.70 and 2.31 us |
+| iq (iq) | at most 300 uA | 272 uA | (typical only) | 393 uA (iq_fast_hot, stretch) |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 562 uA | 496 uA | 681 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.2 % | 4.7 % | 7.8 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
-| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.6 dB | 18.3 dB |
-| line_step, stretch (line) | at most 24 mV | 116 mV | (typical only) | (typical only) |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.6 dB | 18.4 dB |
+| line_step, stretch (line) | at most 24 mV | 132 mV | (typical only) | (typical only) |
 | model_undershoot, ctrl rows | | not built | | |
 
 The project's own rows:
@@ -74,21 +73,22 @@ The project's own rows:
 |---|---|---|---|---|
 | pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 80 and 79 deg | 82 and 82 deg | 75 and 73 deg |
 | pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 91 deg | 89 and 90 deg |
-| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -8.2 and -7.6 mV | -8.3 and -7.4 mV | -11.6 and -14.5 mV |
-| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -16.9 to 7.5 mV | (typical only) | (typical only) |
-| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 17.5 mA, missed | 23.0 mA, missed | 11.0 mA, missed |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -9.8 and -9.7 mV | -8.9 and -8.3 mV | -15.6 and -19.4 mV |
+| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -23.4 to 9.2 mV | (typical only) | (typical only) |
+| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 17.2 mA, missed | 22.8 mA, missed | 10.6 mA, missed |
 | cmp_decisions and cmp_decisions_mismatch, 12 samples (cmp) | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 |
-| forced_code_current and forced_code_exit, VIN 1.08 V (forced_code) | 20 mA, 0 | 30.8 mA, 0 | 26.4 mA, 0 | 38.1 mA, 0 |
-| freeze_overshoot and freeze_code_clear (step_down_freeze) | 180 mV, 0 | 81 mV, 0 | 90 mV, 0 | 79 mV, 0 |
-| return_undershoot and return_overshoot (return_step) | 180 mV | 64 and 81 mV | 90 and 92 mV | 77 and 79 mV |
-| partial_undershoot and partial_overshoot (partial_step) | 180 mV | 61 and 58 mV | 50 and 59 mV | 70 and 61 mV |
+| forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA |
+| freeze_overshoot (step_down_freeze) | at most 180 mV | 82 mV | 90 mV | 80 mV |
+| return_undershoot and return_overshoot (return_step) | at most 180 mV | 73 and 82 mV | 109 and 92 mV | 87 and 80 mV |
+| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 60 and 59 mV | 67 and 59 mV | 74 and 62 mV |
 | idle_code (step_up) | 0 | 0 | 0 | 0 |
 | cosim_count (cosim) | exactly 8 | 8 | 8 | 8 |
 
-CI runs shift_x_err's mismatch samples at tt. `signoff sim` of the same bench with this release's buffer also
-ran them at the other corners, with a sigma of 6.3 to 6.5 mV at slow_cold and 3.2 to 3.7 mV at fast_hot.
+forced_code_exit and freeze_code_clear are 0 at every corner. CI runs shift_x_err's mismatch samples at tt.
+`signoff sim` of the same bench, before mstatic was added to the buffer, also ran them at the other corners, with
+a sigma of 6.3 to 6.5 mV at slow_cold and 3.2 to 3.7 mV at fast_hot.
 
 ![Load step at typical](doc/step_up_tt.png)
 
@@ -187,5 +187,4 @@ make crossings  # the crossing runs, outside CI; results in doc/crossings.rst
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of this release with an empty HOME took 25 minutes on 8 cores (1496 s, of which
-signoff took 1486 s) and ended SIGNOFF OPEN.
+A clean-clone `.ci/run` of this release with an empty HOME took 28 minutes on 8 cores (1680 s) and ended SIGNOFF OPEN.
