@@ -26,10 +26,10 @@ xmp2 rel test_mode m vin sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 xmn3 rel_n rel vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xmp3 rel_n rel vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
-* hold for the error amplifier, about 1 us at most
+* hold for the error amplifier, about 1 us after a release asserts
 * hold = rel and not late, where late is rel through 1 Mohm and 1.5 pF. A hold without an end kept VG1 at its
 * start-up level after VIN's ramp overshot VOUT, and the FVF then held VOUT near 1.04 V at ss, -40 C while the
-* release chattered. Chattering keeps late high, so it frees the amplifier too.
+* release chattered.
 xrlate rel late vss rhigh w=0.5u l=368u
 xclate late vss cap_cmim w=31u l=31u
 xmn4 hold rel_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
