@@ -1,16 +1,6 @@
 .include $ROOT/bench/clock.inc
+.include $ROOT/bench/force_low.inc
 
-* test pins low
-vpins pins_source 0 0
+* FREEZE and TEST_MODE low
 rfreeze pins_source freeze 1k
-rforce pins_source force 1k
-rforce_code8 pins_source force_code8 1k
-rforce_code7 pins_source force_code7 1k
-rforce_code6 pins_source force_code6 1k
-rforce_code5 pins_source force_code5 1k
-rforce_code4 pins_source force_code4 1k
-rforce_code3 pins_source force_code3 1k
-rforce_code2 pins_source force_code2 1k
-rforce_code1 pins_source force_code1 1k
-rforce_code0 pins_source force_code0 1k
 vtest test_source 0 0

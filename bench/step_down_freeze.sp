@@ -3,24 +3,14 @@ vin vin 0 {vdd}
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/clock.inc
 .include $ROOT/bench/controller.inc
+.include $ROOT/bench/force_low.inc
 .param reset_end=100n
 
 * test pins
 * FREEZE rises once the code has settled, and TEST_MODE, FORCE and FORCE_CODE stay low
-vlow low_source 0 0
 vtest test_source 0 0
 vfreeze freeze_source 0 pwl(0 0 2.8u 0 2.8003u {vdd})
 rfreeze freeze_source freeze 1k
-rforce low_source force 1k
-rforce_code8 low_source force_code8 1k
-rforce_code7 low_source force_code7 1k
-rforce_code6 low_source force_code6 1k
-rforce_code5 low_source force_code5 1k
-rforce_code4 low_source force_code4 1k
-rforce_code3 low_source force_code3 1k
-rforce_code2 low_source force_code2 1k
-rforce_code1 low_source force_code1 1k
-rforce_code0 low_source force_code0 1k
 
 * load
 * 20 mA from reset, the code settles by 2.8 us, then the 10 ns falling edge at 3 us
