@@ -1,13 +1,16 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CTRL_RTL := rtl/wavdrop_ctrl.sv
 STEP_RECORD := build/signoff/wavdrop.sim.step_up/spec/step_up/tt/step_up.txt
+POWER_GDS := build/gds/wavdrop_power.gds
+POWER_SCHEMATIC := ip/wavdrop_power.sp ip/ldo_fvf.sp ip/ldo_shift.sp ip/ldo_array.sp
 
-.PHONY: build python step test test-ctrl test-measure signoff crossings clean
+.PHONY: build layout layout-plot extract python step test test-ctrl test-measure signoff crossings clean
 
-build: build/wavdrop_ctrl_cosim.vvp build/ctrl/wavdrop_ctrl_gates.sp build/ctrl/sg13g2_stdcell.sp
+build: build/wavdrop_ctrl_cosim.vvp build/ctrl/wavdrop_ctrl_gates.sp build/ctrl/sg13g2_stdcell.sp extract
 
 # controller for d_cosim
 build/wavdrop_ctrl_cosim.vvp: $(CTRL_RTL) rtl/wavdrop_ctrl_cosim.sv
@@ -26,6 +29,24 @@ build/ctrl/sg13g2_stdcell.sp: $(STDCELL_SPICE)
 	mkdir -p $(@D)
 	cp $< $@
 
+# drawn power stage
+layout: $(POWER_GDS)
+
+$(POWER_GDS): layout/wavdrop_power.py
+	$(PYTHON_EXE) layout/wavdrop_power.py
+
+layout-plot: $(POWER_GDS)
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/wavdrop_power_layout.png
+
+# Magic gives every finger a device of its own, which would make the transient benches three to four times slower.
+extract: layout build/extracted/wavdrop_power_merged.spice
+
+build/extracted/wavdrop_power.spice: $(POWER_GDS) $(POWER_SCHEMATIC) signoff/wavdrop_power.toml
+	signoff extract signoff/wavdrop_power.toml wavdrop_power
+
+build/extracted/wavdrop_power_merged.spice: build/extracted/wavdrop_power.spice scripts/merge_fingers.py
+	$(PYTHON) scripts/merge_fingers.py $< $@
+
 # python packages of the measurements, tests and plot
 python: build/python.stamp
 
@@ -42,7 +63,7 @@ step: build python
 test: test-measure test-ctrl
 
 test-measure: python
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_plot.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_plot.py tests/test_merge_fingers.py
 
 test-ctrl: build python
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
@@ -61,4 +82,4 @@ crossings: build python
 	  > build/crossings/$$0_$$1.txt 2>&1; grep -E "^$$0 " build/crossings/$$0_$$1.txt || tail -n 3 build/crossings/$$0_$$1.txt'
 
 clean:
-	rm -rf build/wavdrop_ctrl_cosim.vvp build/ctrl build/python.stamp
+	rm -rf build/wavdrop_ctrl_cosim.vvp build/ctrl build/python.stamp $(POWER_GDS) build/extracted

@@ -1,6 +1,7 @@
 switch array, code forced unit by unit
 
 vin vin 0 {vdd}
+varray vin varray 0
 vout vout 0 0.6
 
 * on-bits, stepped by alter so that no reset draws the mismatch again
@@ -29,16 +30,20 @@ vc5 con5 0 0
 vc6 con6 0 0
 vc7 con7 0 0
 
-* release input tied inactive
-xarray vin 0 vout vin fon0 fon1 fon2 fon3 fon4 fon5 fon6 fon7 fon8 fon9 fon10 fon11 fon12 fon13 fon14 fon15
-+ con0 con1 con2 con3 con4 con5 con6 con7 ldo_array
+* power stage with MPA and M1 off and the release input inactive
+* The array's current is read at VARRAY alone, as MPA's and M1's off currents also reach VOUT.
+vxref x_ref 0 {0.35 * vdd}
+vfilter vref_f 0 0.6
+xbias vin 0 nb pb ldo_bias
+xpower vin vin varray 0 vout vin pg vin x vout x_ref vref_f shc shc nb vin fon0 fon1 fon2 fon3 fon4 fon5 fon6 fon7 fon8 fon9 fon10 fon11 fon12 fon13 fon14 fon15
++ con0 con1 con2 con3 con4 con5 con6 con7 wavdrop_power
 
 .control
 set num_threads=1
 
 * code 0
 op
-let total = i(vout)
+let total = i(varray)
 let high = v(vin)
 set previous = "$&total"
 set high = "$&high"
@@ -54,7 +59,7 @@ set coarsemax = 0
 foreach bit vf0 vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 vf15
   alter $bit dc = $high
   op
-  let step = i(vout) - $previous
+  let step = i(varray) - $previous
   let minstep = $minstep
   let minstep = minstep*(minstep le step) + step*(step lt minstep)
   let finesum = $finesum + step
@@ -62,7 +67,7 @@ foreach bit vf0 vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 vf1
   let finemin = finemin*(finemin le step) + step*(step lt finemin)
   let finemax = $finemax
   let finemax = finemax*(finemax ge step) + step*(step gt finemax)
-  let total = i(vout)
+  let total = i(varray)
   set previous = "$&total"
   set minstep = "$&minstep"
   set finesum = "$&finesum"
@@ -74,7 +79,7 @@ end
 foreach bit vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
   alter $bit dc = $high
   op
-  let step = i(vout) - $previous
+  let step = i(varray) - $previous
   let minstep = $minstep
   let minstep = minstep*(minstep le step) + step*(step lt minstep)
   let coarsesum = $coarsesum + step
@@ -82,7 +87,7 @@ foreach bit vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
   let coarsemin = coarsemin*(coarsemin le step) + step*(step lt coarsemin)
   let coarsemax = $coarsemax
   let coarsemax = coarsemax*(coarsemax ge step) + step*(step gt coarsemax)
-  let total = i(vout)
+  let total = i(varray)
   set previous = "$&total"
   set minstep = "$&minstep"
   set coarsesum = "$&coarsesum"
@@ -109,7 +114,7 @@ echo "coarse_over_fine = $&coarse_over_fine"
 * full code into 0.8 V
 alter vout dc = 0.8
 op
-let full_code_ma = i(vout)*1e3
+let full_code_ma = i(varray)*1e3
 echo "full_code_ma = $&full_code_ma"
 .endc
 .end

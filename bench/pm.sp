@@ -24,11 +24,9 @@ bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7
 xbias vin vss nb pb ldo_bias
 xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
-xshift vin vss x_ref vref_f shc shc_copy pw nw nlong nb ldo_shift
 xea vin vss vref_f fb vg1_ea nb vss ldo_ea
-xfvf vin vpass vss vout vg1 pg pg_pass x rep shc_copy pw nw nlong nb ldo_fvf
-xarray vin vss vout rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
-+ coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 ldo_array
+xpower vin vpass vin vss vout vg1 pg pg_pass x rep x_ref vref_f shc shc_copy nb rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
++ coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 wavdrop_power
 xsense vin vss vout rep rep_sense s nb ldo_isense
 
 lfvf pg pg_pass 1t

@@ -12,11 +12,18 @@ vgate vg1 0 0
 xbias vin 0 nb pb ldo_bias
 xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
 vselect thr_hi_sel 0 {vdd}
-xpower vin vpass vin 0 vout vg1 pg x rep x_ref vref_f nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
+xpower vin vpass vin 0 vout vg1 pg pg x rep x_ref vref_f shc shc nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
+
+* shadow of the sink msk, for its saturation voltage
+* It reads the extracted power stage's nets, which name x and nw as the schematic does. It has the sink's size,
+* and controlled sources copy the sink's drain and gate onto it, so it shows the same vdss and loads nothing.
+ecopy_x copy_x 0 x 0 1
+ecopy_nw copy_nw 0 xpower.nw 0 1
+xshadow_sink copy_x copy_nw 0 0 sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.8u pd=25.64u
 
 .control
 op
-let edge = @n.xpower.xfvf.xmsk.nsg13_lv_nmos[vdss] + 0.05
+let edge = @n.xshadow_sink.nsg13_lv_nmos[vdss] + 0.05
 set edge = "$&edge"
 alter vx dc = $edge
 op

@@ -9,7 +9,12 @@ vout vout 0 0.8
 vgate vg1 0 {gate}
 vpg pg_pass 0 {pass_gate}
 xbias vin 0 nb pb ldo_bias
-xfvf vin vpass 0 vout vg1 pg pg_pass x rep 0 pw nw nlong nb ldo_fvf
+
+* power stage with its shift sink off and the array off
+* shift inputs, X_REF at 0.35 VIN as from the divider
+vxref x_ref 0 {0.35 * vdd}
+vfilter vref_f 0 0.6
+xpower vin vpass vin 0 vout vg1 pg pg_pass x rep x_ref vref_f shc 0 nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
 xsense vin 0 vout rep rep s nb ldo_isense
 
 .control

@@ -312,3 +312,32 @@ copy gave nearly the same figures.
 mlim also starved mpu's static 5 uA at light load, so mfb carried less, d fell, and the follower's sink kept only
 37 mV beyond saturation at ff, 125 C, 1.32 V and 0.5 mA. A separate 5 uA mirror on PG (mstatic) now carries the
 static pull-up.
+
+FVF margin with the power stage drawn
+-------------------------------------
+
+The first extraction of the drawn power stage left the FVF loop with 43 degrees at tt and 20 mA, against 59
+degrees on the schematic. The wiring added 224 fF on p1, the follower's source, whose eight msh parts, mctl's
+drains and rsh lie in three rows. With the 60 kohm shift resistor between p1 and PG that made a pole near
+12 MHz inside the loop. Runs of the extracted pm bench with the wiring of one net at a time removed gave
+53 degrees without p1's wiring, 45 degrees without X's or PG's, and 25 degrees without that of d, the
+follower's drain, whose load now helps the loop. A 1 pF MIM across rsh (csh) makes PG follow p1 above about
+3 MHz, whatever p1's wiring adds. With it the extracted FVF loop keeps 56 degrees at tt, 50 degrees at
+slow_cold and 64 degrees at fast_hot, all at 20 mA.
+
+X's wiring had been 121 fF in the first floorplan, where M1, mf, the sink and the damping resistor lay in
+four rows. They now share one row, with mfb and the kick capacitor ccp, and X carries 36 fF.
+
+Resistor ends on one vertical
+-----------------------------
+
+The damping resistor at X was first drawn as one straight leg. Its two end pads then lay on one vertical, and
+the stub that rises from the lower pad to the channel ran through the upper pad's via stack, which shorted X to
+VSS in LVS. It is now two legs with both pads at the bottom, l = 10.055 um and b = 1, the same 21.5 um that
+the model takes.
+
+Series node strap short of its via
+----------------------------------
+
+The Metal2 strap joining the two series-node columns of the coarse NAND's NMOS first ended 0.04 um beyond its
+Via1, and DRC flagged M2.c1 eight times. The strap now extends 0.05 um past each cut.

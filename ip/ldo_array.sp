@@ -93,31 +93,4 @@ xdc6 vin vss coarse_on6 rel_n gc6 ldo_array_driver_coarse
 xuc6 vin vout gc6 ldo_array_coarse
 xdc7 vin vss coarse_on7 rel_n gc7 ldo_array_driver_coarse
 xuc7 vin vout gc7 ldo_array_coarse
-
-* estimated gate routes
-* About 20 um of metal to a fine unit and 120 um along a coarse row of ten units.
-cgf0 gf0 vss 3f
-cgf1 gf1 vss 3f
-cgf2 gf2 vss 3f
-cgf3 gf3 vss 3f
-cgf4 gf4 vss 3f
-cgf5 gf5 vss 3f
-cgf6 gf6 vss 3f
-cgf7 gf7 vss 3f
-cgf8 gf8 vss 3f
-cgf9 gf9 vss 3f
-cgf10 gf10 vss 3f
-cgf11 gf11 vss 3f
-cgf12 gf12 vss 3f
-cgf13 gf13 vss 3f
-cgf14 gf14 vss 3f
-cgf15 gf15 vss 3f
-cgc0 gc0 vss 20f
-cgc1 gc1 vss 20f
-cgc2 gc2 vss 20f
-cgc3 gc3 vss 20f
-cgc4 gc4 vss 20f
-cgc5 gc5 vss 20f
-cgc6 gc6 vss 20f
-cgc7 gc7 vss 20f
 .ends

@@ -32,7 +32,9 @@ xmsk x nw vss vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.8u pd=25.
 * 5.6 kohm carries most of M1's bias, 75 uA with X at X_REF, and holds the gain into X near 15. At 6.7 kohm the
 * FVF kept only 49 degrees at ss, -40 C with the code parked at 20 mA.
 * A resistor to VSS and not an RC: a capacitor-coupled damper clamped X's swing and tripled the undershoot.
-xrx x vss vss rppd w=1u l=21.5u
+* Bent resistors give their PCell's leg length l; the kit's model takes (b + 1) l + b (2 w / 1.85 + ps), here
+* 21.5 um, and the layout draws the same legs.
+xrx x vss vss rppd w=1u l=10.055u b=1 ps=0.3u
 
 * buffer, super source follower
 * rpu is a resistor and not a current source, because PG comes within 0.2 V of VIN at ff, 125 C, 1.32 V and
@@ -40,14 +42,15 @@ xrx x vss vss rppd w=1u l=21.5u
 * mf is wide, so that p1 leaves msh its headroom at ss, -40 C, 1.08 V, and short, so that its gate loads X little
 * msh feeds p1 25 uA, mf takes 11 uA and mctl takes what ldo_shift asks for, so the rest flows through
 * rsh and PG = X + Vsg(mf) - (I(msh) - I(mf) - I(mctl)) rsh, either side of X + Vsg(mf)
-xrpu vin pg vss rppd w=0.5u l=57.7u  $ 30 kohm, 7 to 30 uA over PG's range
+xrpu vin pg vss rppd w=0.5u l=28.425u b=1 ps=0.3u  $ 30 kohm, 7 to 30 uA over PG's range
 xmsh p1 pw vin vin sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u  $ long, because the shift is the small difference of msh, mf and mctl, and their mismatch moves X
-xrsh pg p1 vss rppd w=0.5u l=115.4u  $ 60 kohm, a shift from -0.4 to +0.6 V
+xrsh pg p1 vss rppd w=0.5u l=28.215u b=3 ps=0.3u  $ 60 kohm, a shift from -0.4 to +0.6 V
+xcsh pg p1 cap_cmim w=25.8u l=25.8u  $ 1 pF across rsh, so that PG follows p1 above 3 MHz whatever p1's wiring adds
 xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmfs d nlong vss vss sg13_lv_nmos w=76.8u l=8u ng=24 as=15.55p ad=14.59p ps=92.92u pd=85.92u  $ long, on its own 8 um diode, so that its share of X's mismatch stays near 1.5 mV
 xmfb pg d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C; at 10 um the FVF limit-cycled there with MPA at 20 mA
 xmctl p1 shc c1 vss sg13_lv_nmos w=48u l=3u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  $ degenerated, so the replica loop's gain stays small
-xrd c1 vss vss rppd w=2u l=76.8u  $ wide, because a 0.5 um rppd's mismatch moved X by 3 mV sigma
+xrd c1 vss vss rppd w=2u l=23.955u b=2 ps=0.3u  $ wide, because a 0.5 um rppd's mismatch moved X by 3 mV sigma
 
 * class-AB pull-up on PG
 * A static pull-up let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA
@@ -58,7 +61,7 @@ xrd c1 vss vss rppd w=2u l=76.8u  $ wide, because a 0.5 um rppd's mismatch moved
 * off for 25 ns at 0.5 mA, and the FVF relaxed at 15 MHz by 35 mV at ss, -40 C after every release.
 xmad gbias gbias vin vin sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xman gbias nb vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xrgate gbias gpu vss rhigh w=0.5u l=92u  $ 250 kohm, holds gpu's step for about 30 ns
+xrgate gbias gpu vss rhigh w=0.5u l=22.4u b=3 ps=0.3u  $ 250 kohm, holds gpu's step for about 30 ns
 xccp d gpu cap_cmim w=7u l=7u
 xmlim pu pg vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmpu pg gpu pu vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
@@ -70,10 +73,4 @@ xmstatic pg gbias vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=4
 * 70 MHz there, damps the ringing that the comparators' kicks excited with MPA near 3 mA, and costs nothing at
 * 0.5 mA.
 xmpd pg pg vin vin sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-
-* wire loads
-cpg pg_pass vss 50f
-cx x vss 10f
-cvout vout vss 100f
-cvg1 vg1 vss 10f
 .ends

@@ -7,10 +7,12 @@ DC current, until the pass device MPA is back in a dead zone below its set curre
 load the array stays idle. A SystemVerilog controller holds the code, and test pins freeze it, force it and
 read it back.
 
-This release brings the schematic to the corners: every block as hand-written transistors, the controller
-co-simulated through d_cosim, and every row of the specification on a bench at tt, slow_cold and fast_hot,
-with mismatch where a row asks for it. The pass device's reach (a project row) is still missed and stands in
-signoff/pending. The drawn power stage, the real-number model and the controller's flow follow.
+This release draws the power stage. MPA with its replica, M1, the buffer, the sink and damping, the shift
+replica and the switch array with its drivers are drawn by a klayout.db script from the kit's PCells, checked by
+DRC and LVS and extracted, and every bench simulates that extracted netlist. The other blocks stay hand-written
+schematics, and the controller is co-simulated through d_cosim. Every row of the specification runs at tt,
+slow_cold and fast_hot, with mismatch where a row asks for it. The pass device's reach (a project row) is
+still missed and stands in signoff/pending. The real-number model and the controller's flow follow.
 
 ## Block diagram
 
@@ -122,7 +124,8 @@ VPASS and VARRAY are separate pins so that the benches can read MPA's and the ar
 ## Design
 
 The analog blocks are ngspice subcircuits in ip/, one block a file, on sg13_lv devices, rppd and cmim, with
-junction areas on every MOSFET and estimated wire loads on the nets that matter.
+junction areas on every MOSFET. The blocks outside the power stage carry estimated wire loads on the nets that
+matter. The power stage carries none, since its wiring comes from the extraction.
 
 | Block | Contents |
 |---|---|
@@ -136,7 +139,7 @@ junction areas on every MOSFET and estimated wire loads on the nets that matter.
 | ldo_release | NMOS pair comparing X with the release threshold, test-mode mask, rel and rel_n, and hold, which follows rel for about 1 us |
 | ldo_bias | beta multiplier with rppd and start-up branch |
 | ldo_clk | clock buffer for the comparators and the controller |
-| wavdrop_power | ldo_fvf, ldo_shift and ldo_array, the block that will be drawn |
+| wavdrop_power | ldo_fvf, ldo_shift and ldo_array, the drawn block |
 | wavdrop_core | the analog top |
 
 MPA's gate PG follows X through the super source follower, less a shift across a 60 kohm rppd. ldo_shift sets
@@ -156,6 +159,44 @@ for the controller.
 doc/design_review.rst holds the reviews of the plan and of its revision, doc/failures.rst the design failures met
 so far, and doc/crossings.rst the crossing runs.
 
+## Layout
+
+layout/wavdrop_power.py draws wavdrop_power into build/gds/wavdrop_power.gds (`make layout`, run with the kit's
+Python that has the klayout module). It places the kit's PCells one at a time and draws the straps and vias where
+it puts them. There is no router. The analog devices stand in rows, each row with a channel above it that holds
+one Metal2 track a net. Every device terminal rises on a Metal3 stub to its net's track, and a spine of Metal3
+lines left of the rows joins each net's tracks. The nets of the FVF's fast nodes lie nearest the rows, and M1,
+the follower, its pull-down, the sink, the damping resistor and the kick capacitor share one row, so that X
+carries 36 fF of wiring.
+
+| Part | Drawing |
+|---|---|
+| MPA and MPr | ten rows of 50 fingers of 4 um, each row a dummy, 25 fingers, a lone finger, 24 or 25 fingers and a dummy, all in one orientation; the lone finger of the bottom row is MPr |
+| array | ten rows of ten units with a dummy unit at each end; slot c of row r holds gate (c + r) mod 10, so that each coarse unit's ten instances fall in every row and column; a ten-track gate channel under each row |
+| buffer and shift replica | the main follower sinks interleaved with their half-scale copies, part for part; the shift sources' main parts side by side with the copy's, the main parts first so that p1's tracks stay short; the shift amplifier's pair side by side; matched resistors side by side in one row |
+| supplies | VPASS and VOUT over the pass device and VARRAY and VOUT over the array, 13 to 14 um of Metal3 each for 25 mA at the kit's 2 mA/um (technology LEF), with Via2 arrays at 0.4 mA a cut; the two VOUT straps are one |
+| wells and ties | an NWell for each body net (VIN, VPASS, VARRAY, VOUT and each follower's source), ties within 20 um of every active |
+
+Every port is labelled on metal in the top cell. pg and pg_pass, and shc and shc_copy, are separate ports that
+the level above joins, so that the pm bench can open the FVF and shift loops there. pg ends beside the pass
+device's gate line for that join.
+
+signoff/wavdrop_power.toml (kind analog) holds the drawn block alone: DRC in the kit's KLayout deck, LVS by Magic
+and netgen, capacitance extraction, and the bench power, whose full_code_ma is the array current at full code
+into VOUT held at 0.80 V, VIN 1.08 V. Magic writes each finger as a device of its own, 1153 transistors where the
+schematic has 240, which would make the transient benches three to four times slower. `make extract` therefore
+takes signoff's extraction and joins each transistor's fingers again with scripts/merge_fingers.py, as the
+schematic writes them, and signoff/wavdrop.toml names that netlist as the cell's extraction. signoff checks that
+it matches the schematic and holds Magic's capacitance. The kit's models divide the gate fringe capacitance by
+ng, so the joined netlist has about 0.2 fF less gate capacitance per um of PMOS width than the finger-by-finger
+one, as the schematic has.
+
+![wavdrop_power](doc/wavdrop_power_layout.png)
+
+doc/wavdrop_power_layout.png is made from the built GDS by scripts/plot_layout.py. The block is 45,752 um2
+(223.4 by 204.8 um, signoff's figure wavdrop_power.area_um2), with the capacitors at the bottom left, the resistors, the FVF row and the sinks and
+sources above them, the array at the right and the pass device above it.
+
 ## Verification
 
 Sign-off needs the `signoff` command, which is installed on the build machine and not part of this project.
@@ -171,8 +212,10 @@ cells (iq). The DC and AC benches (acc, sat, pm, psr, shift) hold the code at th
 20 mA code as the controller settles (bench/search.inc). reach drives the power stage alone with X held at the
 sink's edge. The figures that a .meas cannot make come from measure/step.py, which has its own tests.
 
-One circuit fault is planted: tests/faults/shift_amp_inputs_swapped.patch swaps the shift amplifier's inputs,
-and signoff checks that shift_x_err_nominal then fails.
+Two faults are planted. tests/faults/shift_amp_inputs_swapped.patch swaps the shift amplifier's inputs, and
+signoff checks that shift_x_err_nominal then fails. tests/faults/pass_drain_vias_missing.patch leaves out the
+Via2 arrays between the pass device's drain stripes and the VOUT strap, and signoff checks that LVS of
+wavdrop_power then fails.
 
 ## Set-up and use
 
