@@ -317,16 +317,26 @@ FVF margin with the power stage drawn
 -------------------------------------
 
 The first extraction of the drawn power stage left the FVF loop with 43 degrees at tt and 20 mA, against 59
-degrees on the schematic. The wiring added 224 fF on p1, the follower's source, whose eight msh parts, mctl's
-drains and rsh lie in three rows. With the 60 kohm shift resistor between p1 and PG that made a pole near
-12 MHz inside the loop. Runs of the extracted pm bench with the wiring of one net at a time removed gave
-53 degrees without p1's wiring, 45 degrees without X's or PG's, and 25 degrees without that of d, the
-follower's drain, whose load now helps the loop. A 1 pF MIM across rsh (csh) makes PG follow p1 above about
-3 MHz, whatever p1's wiring adds. With it the extracted FVF loop keeps 56 degrees at tt, 50 degrees at
-slow_cold and 64 degrees at fast_hot, all at 20 mA.
+degrees on the schematic. The wiring added 224 fF on p1, the follower's source, 162 fF on d, its drain, and
+121 fF on X. Runs of the extracted pm bench with the wiring of one net at a time removed gave 53 degrees without
+p1's wiring, 45 degrees without X's or PG's, and 25 degrees without d's.
 
-X's wiring had been 121 fF in the first floorplan, where M1, mf, the sink and the damping resistor lay in
-four rows. They now share one row, with mfb and the kick capacitor ccp, and X carries 36 fF.
+A 1 pF MIM across the 60 kohm shift resistor rsh was tried first. It made PG follow p1 at high frequency and gave
+56 degrees at tt and 50 degrees at slow_cold. But the capacitor must be charged whenever PG swings far, and in
+return_step at slow_cold, where a release cuts MPA off and the load comes back 50 ns later, MPA took 60 ns to
+reach 20 mA and VOUT fell by 383 mV (137 mV without it, 263 mV with 300 fF). A capacitor on d helped the small
+signal in the same way and harmed the return in the same way (215 mV with 100 fF). Both were dropped.
+
+The wiring itself was cut instead. The stripe that joins a device's drains now covers a band of 0.8 um and not
+the whole finger, since over the long-channel shift sources it lay over every gate. Tracks stand 1.0 um apart
+and spine lines 1.2 um. M1, the follower, its pull-down, the sink, the damping and shift resistors and the kick
+capacitor share one row, with the follower's sinks just below it and the shift sources' main parts in the two
+rows just above. p1 then carries 97 fF, d 96 fF and X 35 fF. The rest came from mpd, the adaptive load on PG,
+which went from 16 to 20 um. The extracted FVF loop then keeps 51 degrees at slow_cold, 56 degrees at tt and 64
+degrees at fast_hot, all at 20 mA, and return_step at slow_cold undershoots by 157 mV. With mpd at 24 um the
+loop kept 52 degrees, but the follower kept only 42 mV beyond saturation at ff, 125 C, 1.08 V. More current in
+the follower (16.5 uA instead of 11) gave 53 degrees but used up the shift's range, and X sat 35 mV under X_REF
+at ss, -40 C, 1.08 V.
 
 Resistor ends on one vertical
 -----------------------------
@@ -341,3 +351,13 @@ Series node strap short of its via
 
 The Metal2 strap joining the two series-node columns of the coarse NAND's NMOS first ended 0.04 um beyond its
 Via1, and DRC flagged M2.c1 eight times. The strap now extends 0.05 um past each cut.
+
+Shadow nodes on the hierarchical schematic
+------------------------------------------
+
+The headroom bench reads its devices through shadow transistors fed from the extracted power stage's inner nets,
+such as xcore.xpower.xfvf_d. On the hierarchical schematic these names do not exist, and because the runs set
+rshunt, ngspice makes them loose nodes at 0 V without an error, so the headroom would have printed wrong without
+warning. Three 0 V sources in bench/sat.sp join the schematic names xfvf.d, xfvf.p1 and xfvf.c1 to the extracted
+ones, so the same deck reads equal figures (within 0.01 mV) on the schematic, on a flattened copy and on the
+extraction.

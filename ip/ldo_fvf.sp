@@ -45,7 +45,6 @@ xrx x vss vss rppd w=1u l=10.055u b=1 ps=0.3u
 xrpu vin pg vss rppd w=0.5u l=28.425u b=1 ps=0.3u  $ 30 kohm, 7 to 30 uA over PG's range
 xmsh p1 pw vin vin sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u  $ long, because the shift is the small difference of msh, mf and mctl, and their mismatch moves X
 xrsh pg p1 vss rppd w=0.5u l=28.215u b=3 ps=0.3u  $ 60 kohm, a shift from -0.4 to +0.6 V
-xcsh pg p1 cap_cmim w=25.8u l=25.8u  $ 1 pF across rsh, so that PG follows p1 above 3 MHz whatever p1's wiring adds
 xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmfs d nlong vss vss sg13_lv_nmos w=76.8u l=8u ng=24 as=15.55p ad=14.59p ps=92.92u pd=85.92u  $ long, on its own 8 um diode, so that its share of X's mismatch stays near 1.5 mV
 xmfb pg d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C; at 10 um the FVF limit-cycled there with MPA at 20 mA
@@ -68,9 +67,9 @@ xmpu pg gpu pu vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u p
 xmstatic pg gbias vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ static 5 uA that mlim would starve at light load, where d then left the follower's sink 37 mV at ff, 125 C, 1.32 V
 
 * adaptive load on PG
-* mpd carries 1/125 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
+* mpd carries 1/100 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
 * FVF crossed at 200 MHz with 5 degrees and limit-cycled after a load step; the load keeps the crossover near
 * 70 MHz there, damps the ringing that the comparators' kicks excited with MPA near 3 mA, and costs nothing at
 * 0.5 mA.
-xmpd pg pg vin vin sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xmpd pg pg vin vin sg13_lv_pmos w=20u l=0.13u ng=5 as=4.24p ad=4.4p ps=26.12u pd=26.2u  $ 20 um and not 16, for the FVF's margin at ss, -40 C with the drawn stage's wiring; 24 um took the follower's headroom at ff, 125 C
 .ends

@@ -84,7 +84,7 @@ def snap(value):
 # Finger k's source or drain column of Metal1 lies at 0.07 + k (l + 0.38) um, 0.16 um wide; gate k starts 0.27 um
 # further right. Even columns are side a of the device, odd columns side b.
 STUB = 0.3
-STUB_PITCH = 0.8
+STUB_PITCH = 1.2
 TILE_GAP = 0.6
 
 
@@ -253,8 +253,8 @@ class Row:
         return {net: (tracks[net], snap(reach[net])) for net in nets}
 
 
-TRACK_PITCH = 0.6
-TRACK = 0.3
+TRACK_PITCH = 1.0
+TRACK = 0.2
 
 
 class Spine:
@@ -387,22 +387,16 @@ def analog(d):
         y = snap(row.channel_top + 1.5)
         return tracks
 
-    # shift compensation and the shift resistor's bypass
+    # shift compensation
     row = Row(d, y)
     row.capacitor(40, "shc", "vss")
-    row.capacitor(25.8, "pg", "fvf_p1")
     close(row)
 
-    # resistors, matched pairs side by side
+    # resistors outside the FVF, matched pairs side by side
     # Bent resistors carry their PCell's leg length l; with b bends the kit's model takes
     # (b + 1) l + b (2 w / 1.85 + ps) as the length, the schematic's value.
     row = Row(d, y + 1.0)
-    row.resistor("rppd", 0.5, 28.425, 1, "vin", "pg")
-    row.resistor("rppd", 0.5, 28.215, 3, "pg", "fvf_p1")
     row.resistor("rhigh", 0.5, 22.4, 3, "gbias", "gpu")
-    row.resistor("rppd", 0.5, 28.425, 1, "vin", "pg_copy")
-    row.resistor("rppd", 0.5, 28.215, 3, "pg_copy", "r1")
-    row.resistor("rppd", 0.5, 28.215, 3, "r1", "sh_p1")
     row.resistor("rppd", 2, 23.955, 2, "fvf_c1", "vss")
     row.resistor("rppd", 2, 23.955, 2, "sh_c1", "c2")
     row.resistor("rppd", 2, 23.955, 2, "c2", "vss")
@@ -418,7 +412,7 @@ def analog(d):
     row.mos(32, 0.13, 8, "vin", "pg", "gbias")
     row.mos(32, 0.13, 8, "pu", "pg", "gpu")
     row.mos(32, 0.13, 8, "vin", "pu", "pg")
-    row.mos(16, 0.13, 4, "vin", "pg", "pg")
+    row.mos(20, 0.13, 5, "vin", "pg", "pg")
     row.mos(8, 0.13, 2, "vin", "gbias", "gbias")
     row.tap()
     row.mos(8, 0.13, 2, "vin", "ds", "pg_copy")
@@ -431,7 +425,17 @@ def analog(d):
     row.tap()
     close(row)
 
-    # the FVF's fast nodes together: M1, the follower, its pull-down, the sink, damping and kick capacitor
+    # the follower's sinks, main and copy interleaved, just under the FVF's row so that d stays short
+    for pattern in ("MCMM", "MCMC", "MMCM"):
+        row = Row(d, y)
+        for part in pattern:
+            row.tap()
+            row.mos(9.6, 8, 3, "vss", "fvf_d" if part == "M" else "sh_d", "nlong")
+        row.tap()
+        close(row)
+
+    # the FVF's fast nodes together: M1, the follower with its shift resistor, its pull-down, the sink, damping
+    # and kick capacitor, and the copy's follower and resistors beside them
     row = Row(d, y, "vout")
     row.tap()
     row.mos(64, 0.26, 16, "vout", "x", "vg1")
@@ -444,6 +448,11 @@ def analog(d):
     row.mos(24, 2, 6, "vss", "x", "nw")
     row.tap()
     row.resistor("rppd", 1, 10.055, 1, "x", "vss")
+    row.resistor("rppd", 0.5, 28.215, 3, "pg", "fvf_p1")
+    row.resistor("rppd", 0.5, 28.425, 1, "vin", "pg")
+    row.resistor("rppd", 0.5, 28.215, 3, "r1", "sh_p1")
+    row.resistor("rppd", 0.5, 28.215, 3, "pg_copy", "r1")
+    row.resistor("rppd", 0.5, 28.425, 1, "vin", "pg_copy")
     row.capacitor(7, "fvf_d", "gpu")
     row.mos(4, 0.13, 1, "vss", "pg_copy", "sh_d")
     row.run("sh_p1")
@@ -451,26 +460,24 @@ def analog(d):
     row.mos(16, 0.13, 4, "sh_p1", "sh_d", "x_ref")
     link = close(row, {"pg": 0.0, "vout": 0.0, "vss": 0.0})
 
-    # the follower's sinks, main and copy interleaved
-    for pattern in ("MCMM", "MCMC", "MMCM"):
-        row = Row(d, y)
+    # shift sources over the FVF's row, the main parts in two rows and the copy's in a third
+    for pattern in ("MMMM", "MMMM", "CCCC"):
+        row = Row(d, y, "vin")
         for part in pattern:
             row.tap()
-            row.mos(9.6, 8, 3, "vss", "fvf_d" if part == "M" else "sh_d", "nlong")
+            row.mos(20, 4, 5, "vin", "fvf_p1" if part == "M" else "sh_p1", "pw")
         row.tap()
         close(row)
 
-    # long-channel diodes and the shift sinks, main and copy side by side
+    # shift sinks, main first, and the long-channel diodes
     row = Row(d, y)
-    split(row, 19.2, 8, 6, 2, "vss", "nlong", "nlong")
-    row.tap()
-    row.mos(24, 3, 6, "fvf_c1", "fvf_p1", "shc_copy")
+    for net_b, net_a in (("fvf_p1", "fvf_c1"), ("fvf_p1", "fvf_c1"), ("sh_p1", "sh_c1")):
+        row.tap()
+        row.mos(24, 3, 6, net_a, net_b, "shc_copy")
     row.tap()
     close(row)
     row = Row(d, y)
-    for net_b, net_a in (("fvf_p1", "fvf_c1"), ("sh_p1", "sh_c1")):
-        row.tap()
-        row.mos(24, 3, 6, net_a, net_b, "shc_copy")
+    split(row, 19.2, 8, 6, 2, "vss", "nlong", "nlong")
     row.tap()
 
     # bias mirrors and the shift amplifier
@@ -483,15 +490,6 @@ def analog(d):
     row.mos(4, 1, 1, "sb", "shc", "vref_f")
     row.tap()
     close(row)
-
-    # shift sources, main and copy side by side, the main parts first so that p1's tracks stay short
-    for pattern in ("MMMC", "MMMC", "MMCC"):
-        row = Row(d, y, "vin")
-        for part in pattern:
-            row.tap()
-            row.mos(20, 4, 5, "vin", "fvf_p1" if part == "M" else "sh_p1", "pw")
-        row.tap()
-        close(row)
 
     spine.close()
     return spine, link, right

@@ -165,15 +165,16 @@ layout/wavdrop_power.py draws wavdrop_power into build/gds/wavdrop_power.gds (`m
 Python that has the klayout module). It places the kit's PCells one at a time and draws the straps and vias where
 it puts them. There is no router. The analog devices stand in rows, each row with a channel above it that holds
 one Metal2 track a net. Every device terminal rises on a Metal3 stub to its net's track, and a spine of Metal3
-lines left of the rows joins each net's tracks. The nets of the FVF's fast nodes lie nearest the rows, and M1,
-the follower, its pull-down, the sink, the damping resistor and the kick capacitor share one row, so that X
-carries 36 fF of wiring.
+lines left of the rows joins each net's tracks. The nets of the FVF's fast nodes lie nearest the rows. M1, the
+follower, its pull-down, the sink, the damping and shift resistors and the kick capacitor share one row, with the
+follower's sinks just below it and its shift sources just above, so that X carries 35 fF of wiring, the
+follower's drain d 96 fF and its source p1 97 fF.
 
 | Part | Drawing |
 |---|---|
 | MPA and MPr | ten rows of 50 fingers of 4 um, each row a dummy, 25 fingers, a lone finger, 24 or 25 fingers and a dummy, all in one orientation; the lone finger of the bottom row is MPr |
 | array | ten rows of ten units with a dummy unit at each end; slot c of row r holds gate (c + r) mod 10, so that each coarse unit's ten instances fall in every row and column; a ten-track gate channel under each row |
-| buffer and shift replica | the main follower sinks interleaved with their half-scale copies, part for part; the shift sources' main parts side by side with the copy's, the main parts first so that p1's tracks stay short; the shift amplifier's pair side by side; matched resistors side by side in one row |
+| buffer and shift replica | the main follower sinks interleaved with their half-scale copies, part for part; the shift sources' main parts in two rows and the copy's in the row above; the shift amplifier's pair side by side; the shift resistors and pull-up resistors of the buffer and its copy side by side in the FVF's row |
 | supplies | VPASS and VOUT over the pass device and VARRAY and VOUT over the array, 13 to 14 um of Metal3 each for 25 mA at the kit's 2 mA/um (technology LEF), with Via2 arrays at 0.4 mA a cut; the two VOUT straps are one |
 | wells and ties | an NWell for each body net (VIN, VPASS, VARRAY, VOUT and each follower's source), ties within 20 um of every active |
 
@@ -193,9 +194,12 @@ one, as the schematic has.
 
 ![wavdrop_power](doc/wavdrop_power_layout.png)
 
-doc/wavdrop_power_layout.png is made from the built GDS by scripts/plot_layout.py. The block is 45,752 um2
-(223.4 by 204.8 um, signoff's figure wavdrop_power.area_um2), with the capacitors at the bottom left, the resistors, the FVF row and the sinks and
-sources above them, the array at the right and the pass device above it.
+doc/wavdrop_power_layout.png is made from the built GDS by scripts/plot_layout.py (`make layout-plot`). The
+block is 58,376 um2 (236.1 by 247.2 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
+the shift amplifier's capacitor, the resistors outside the FVF, the pull-up and bias row, the follower's sinks,
+the FVF's row with M1, the follower, its pull-down, the sink, the shift resistors and the kick capacitor, then
+the shift sources, the shift sinks and the bias mirrors. The array lies to the right, under the link channel
+that carries pg, VOUT and VSS across, and the pass device above it.
 
 ## Verification
 
