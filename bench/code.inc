@@ -28,6 +28,8 @@ vcoarse7 coarse_on7 0 {vdd*(coarse>7)}
 * controller's threshold select, held on I_hi
 vselect thr_hi_sel 0 {vdd}
 
-* clock stopped, test mode off
+* clock stopped, test mode on
+* TEST_MODE masks the release, which never asserts at DC. Left live, its gating of the array gave the operating
+* point search a state with no solution, and at slow_cold one mismatch sample of acc did not converge.
 vclk clk_source 0 0
-vtest test_source 0 0
+vtest test_source 0 {vdd}

@@ -361,3 +361,14 @@ rshunt, ngspice makes them loose nodes at 0 V without an error, so the headroom 
 warning. Three 0 V sources in bench/sat.sp join the schematic names xfvf.d, xfvf.p1 and xfvf.c1 to the extracted
 ones, so the same deck reads equal figures (within 0.01 mV) on the schematic, on a flattened copy and on the
 extraction.
+
+Release in the operating point search
+-------------------------------------
+
+With the power stage extracted, one mismatch sample of acc at slow_cold, VIN 1.08 V found no operating point at
+20 mA: gmin and source stepping failed at every code near 62 units, and so did ngspice's transient fallback.
+Larger iteration limits, more gmin or source steps, KLU and other pivot tolerances did not help. With TEST_MODE
+high the same sample converged in 18 s to the same light-load figure. The release detector gates the array
+through rel_n, and during the search that gating gave states with no DC solution, although the release never
+asserts at DC. The benches that hold the code (acc, sat, pm, psr, shift, through bench/code.inc) now hold
+TEST_MODE high, and sat, psr and shift gave the same figures as before.
