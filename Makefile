@@ -58,7 +58,7 @@ build/python.stamp: requirements.txt
 # main job: the typical load step and its plot
 step: build python
 	signoff sim signoff/wavdrop.toml step_up --corner tt
-	$(PYTHON) scripts/plot_step.py $(STEP_RECORD) doc/step_up_tt.png --title "step_up at tt, 1.20 V, 27 C, schematic"
+	$(PYTHON) scripts/plot_step.py $(STEP_RECORD) doc/step_up_tt.png --title "step_up at tt, 1.20 V, 27 C, power stage extracted"
 
 test: test-measure test-ctrl
 

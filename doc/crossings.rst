@@ -3,7 +3,8 @@ Crossing runs
 
 The specification's ranges allow corners beyond the three of the limits. The array, reach, sat and step_up benches
 were run once at those crossings, outside CI, by ``make crossings`` (configuration crossings/wavdrop_crossings.toml,
-schematic netlists). The corners are:
+schematic netlists). They have not been run again with the power stage drawn, which the configuration now
+simulates extracted, so the figures below are schematic. The corners are:
 
 .. list-table::
    :header-rows: 1

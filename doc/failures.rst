@@ -266,7 +266,8 @@ Pass device reach
 pg_reach asks for 24 mA from MPA into 0.62 V at VIN 1.08 V with X at the sink's saturation edge plus 50 mV.
 Three changes were made for it: MPA was widened from 1000 to 2000 um, X_REF was taken from VIN so that it stays
 0.35 VIN while VOUT is held low, and the sink moved to the low-density bias nw so that its edge fell. The row is
-still missed (17.2 mA at tt, 22.8 mA at slow_cold, 10.6 mA at fast_hot).
+still missed (17.2 mA at tt, 22.8 mA at slow_cold, 10.6 mA at fast_hot, schematic). With the power stage drawn and
+mpd at 20 um it is 15.6, 20.4 and 9.8 mA (extracted).
 
 The buffer follows X with a gain near one, so X's fall from X_REF to the sink's edge is the whole extra gate drive
 of MPA beyond its set current. At fast_hot that fall is about 0.10 V (X_REF 0.378 V, edge 0.225 V plus 50 mV).
@@ -333,7 +334,9 @@ and spine lines 1.2 um. M1, the follower, its pull-down, the sink, the damping a
 capacitor share one row, with the follower's sinks just below it and the shift sources' main parts in the two
 rows just above. p1 then carries 97 fF, d 96 fF and X 35 fF. The rest came from mpd, the adaptive load on PG,
 which went from 16 to 20 um. The extracted FVF loop then keeps 51 degrees at slow_cold, 56 degrees at tt and 64
-degrees at fast_hot, all at 20 mA, and return_step at slow_cold undershoots by 157 mV. With mpd at 24 um the
+degrees at fast_hot, all at 20 mA, and return_step at slow_cold undershoots by 157 mV. The price is a slower
+FVF: the step_up undershoot is 72, 122 and 86 mV at tt, slow_cold and fast_hot, against 54, 47 and 65 mV on the
+schematic. With mpd at 24 um the
 loop kept 52 degrees, but the follower kept only 42 mV beyond saturation at ff, 125 C, 1.08 V. More current in
 the follower (16.5 uA instead of 11) gave 53 degrees but used up the shift's range, and X sat 35 mV under X_REF
 at ss, -40 C, 1.08 V.

@@ -38,8 +38,9 @@ still missed and stands in signoff/pending. The real-number model and the contro
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of this release (`signoff run signoff/wavdrop.toml`, 8 cores) on the
-schematic netlists of every block, with the controller co-simulated through d_cosim. Every figure is schematic.
+Figures from the clean-clone `.ci/run` of this release (`signoff run signoff/wavdrop.toml`, 8 cores), with the
+controller co-simulated through d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn,
+its fingers joined by `make extract`) and schematic for the other blocks, which are not drawn yet.
 Each figure names its bench; tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C and fast_hot at ff,
 1.32 V, 125 C, unless the row sets VIN. Where a row has two values they are the row's two conditions in the
 order given. Every row not met stands in signoff/pending.
@@ -48,58 +49,61 @@ order given. Every row not met stands in signoff/pending.
 |---|---|---|---|---|
 | main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV |
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.17 mA | 2.20 mA |
-| vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.9 mV | -21.8 to 3.6 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 53.5 mV | 47.2 mV | 65.0 mV |
-| settle_up (step_up) | at most 2 us | 0.35 us | 0.44 us | 0.20 us |
-| ripple at 20 mA (step_up) | at most 10 mV | 1.8 mV | 2.4 mV | 2.5 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 82.1 mV | 92.4 mV | 80.4 mV |
-| settle_down (step_down) | at most 2 us | 0.18 us | 0.44 us | 0.19 us |
-| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.40 ns | 0.60 ns | 0.31 ns |
-| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 224 and 137 mV | 267 and 179 mV | 169 and 87 mV |
-| headroom_buffer (sat) | at least 50 mV | 124 and 247 mV | 58 and 208 mV | 62 and 79 mV |
-| headroom_sink (sat) | at least 50 mV | 232 and 320 mV | 267 and 357 mV | 164 and 241 mV |
-| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 83 and 59 deg | 74 and 53 deg | 86 and 69 deg |
+| vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.9 mV | -21.8 to 3.7 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 71.7 mV | 121.6 mV | 85.6 mV |
+| settle_up (step_up) | at most 2 us | 0.18 us | 0.17 us | 0.71 us |
+| ripple at 20 mA (step_up) | at most 10 mV | 1.4 mV | 1.2 mV | 2.3 mV |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 76.6 mV | 83.7 mV | 77.3 mV |
+| settle_down (step_down) | at most 2 us | 0.18 us | 0.33 us | 0.18 us |
+| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.39 ns | 0.59 ns | 0.30 ns |
+| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV |
+| headroom_buffer (sat) | at least 50 mV | 121 and 240 mV | 58 and 208 mV | 52 and 81 mV |
+| headroom_sink (sat) | at least 50 mV | 230 and 319 mV | 266 and 356 mV | 161 and 239 mV |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 56 deg | 69 and 51 deg | 84 and 64 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.13 and 2.67 us | 4.69 and 3.01 us | 2.70 and 2.31 us |
-| iq (iq) | at most 300 uA | 272 uA | (typical only) | 393 uA (iq_fast_hot, stretch) |
-| array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 562 uA | 496 uA | 681 uA |
-| array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.2 % | 4.7 % | 7.8 % |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.15 and 2.91 us | 4.39 and 3.71 us | 2.73 and 2.46 us |
+| iq (iq) | at most 300 uA | 273 uA | (typical only) | 393 uA (iq_fast_hot, stretch) |
+| array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 571 uA | 501 uA | 697 uA |
+| array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 7.2 % | 5.1 % | 9.6 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
-| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.6 dB | 18.4 dB |
-| line_step, stretch (line) | at most 24 mV | 132 mV | (typical only) | (typical only) |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.5 dB | 18.3 dB |
+| line_step, stretch (line) | at most 24 mV | 263 mV | (typical only) | (typical only) |
+| power_full_code, the drawn stage alone, VIN 1.08 V (power, signoff/wavdrop_power.toml) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
 | model_undershoot, ctrl rows | | not built | | |
 
 The project's own rows:
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 80 and 79 deg | 82 and 82 deg | 75 and 73 deg |
+| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 80 and 79 deg | 83 and 83 deg | 66 and 65 deg |
 | pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 91 deg | 89 and 90 deg |
-| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -9.8 and -9.7 mV | -8.9 and -8.3 mV | -15.6 and -19.4 mV |
-| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -23.4 to 9.2 mV | (typical only) | (typical only) |
-| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 17.2 mA, missed | 22.8 mA, missed | 10.6 mA, missed |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.5 and -11.2 mV | -10.3 and -9.7 mV | -17.7 and -21.3 mV |
+| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -24.3 to 7.9 mV | (typical only) | (typical only) |
+| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed |
 | cmp_decisions and cmp_decisions_mismatch, 12 samples (cmp) | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 |
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA |
-| freeze_overshoot (step_down_freeze) | at most 180 mV | 82 mV | 90 mV | 80 mV |
-| return_undershoot and return_overshoot (return_step) | at most 180 mV | 73 and 82 mV | 109 and 92 mV | 87 and 80 mV |
-| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 60 and 59 mV | 67 and 59 mV | 74 and 62 mV |
+| freeze_overshoot (step_down_freeze) | at most 180 mV | 77 mV | 84 mV | 77 mV |
+| return_undershoot and return_overshoot (return_step) | at most 180 mV | 81 and 77 mV | 157 and 88 mV | 89 and 78 mV |
+| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 59 and 58 mV | 62 and 57 mV | 69 and 60 mV |
 | idle_code (step_up) | 0 | 0 | 0 | 0 |
 | cosim_count (cosim) | exactly 8 | 8 | 8 | 8 |
 
 forced_code_exit and freeze_code_clear are 0 at every corner. CI runs shift_x_err's mismatch samples at tt.
-`signoff sim` of the same bench, before mstatic was added to the buffer, also ran them at the other corners, with
-a sigma of 6.3 to 6.5 mV at slow_cold and 3.2 to 3.7 mV at fast_hot.
+Its 3 sigma over ten samples is the thinnest margin: the samples' draws follow the order of the devices in the
+netlist, so each new drawing draws anew, and the figure moved between -24 mV and -38 mV from one drawing to the
+next (the -38 mV run, of an earlier drawing, missed the row). pm_fvf at slow_cold and 20 mA (51 deg) and headroom_buffer at fast_hot and 1.08 V (52 mV) are
+the next thinnest.
 
 ![Load step at typical](doc/step_up_tt.png)
 
-doc/step_up_tt.png is the step_up run at tt (schematic) of the clean-clone sign-off above, plotted by
-scripts/plot_step.py (`make step` makes it anew). After the 10 ns step to 20 mA, VOUT dips by 54 mV while MPA
-takes the whole load, and it is back within 8 mV after 0.35 us. The fine count then rises one unit a clock, with
-carries into the coarse units, until the sensor reads MPA below I_hi. Near 3.6 us, with MPA between 4 and 6 mA,
-VOUT ripples by about 5 mV as the comparators kick the FVF. MPA settles at 2.3 mA and the code holds still at
-36 units from 3.9 us on.
+doc/step_up_tt.png is the step_up run at tt (power stage extracted) of the clean-clone sign-off above, plotted
+by scripts/plot_step.py (`make step` makes it anew). After the 10 ns step to 20 mA, VOUT dips by 72 mV while MPA
+takes the whole load. VOUT passes below 0.75 V, so CMP_LO adds a coarse unit, and VOUT is back within 8 mV
+after 0.18 us. The fine count then rises one unit a clock, with carries into the coarse units, until the sensor
+reads MPA below I_hi. MPA settles at 2.3 mA and the code holds still at 36 units from 3.4 us on, with about
+1 mV of ripple from the comparators' kicks.
 
 ## Ports
 
@@ -234,4 +238,5 @@ make crossings  # the crossing runs, outside CI; results in doc/crossings.rst
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of this release with an empty HOME took 28 minutes on 8 cores (1680 s) and ended SIGNOFF OPEN.
+A clean-clone `.ci/run` of this release with an empty HOME took 22 minutes on 8 cores (1297 s) and ended SIGNOFF
+OPEN for signoff/wavdrop.toml and SIGNOFF PASS for signoff/wavdrop_power.toml.
