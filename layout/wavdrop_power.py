@@ -46,9 +46,8 @@ class Drawing:
             self.pcells[key] = self.layout.create_cell(kind, "SG13_dev", {name: str(value) for name, value in params.items()})
         return self.pcells[key]
 
-    def place(self, child, x, y, cell=None, mirror=False):
-        transform = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
-        (cell or self.top).insert(db.DCellInstArray(child.cell_index(), transform))
+    def place(self, child, x, y, cell=None):
+        (cell or self.top).insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
 
     def vias(self, lower, upper, x1, y1, x2, y2, cell=None):
         """Cuts from metal lower up to metal upper, as many as fit in the box, with both metals over the box."""
@@ -121,13 +120,13 @@ class Terminal:
         self.net, self.x, self.y = net, snap(x), snap(y)
 
 
-def mos(d, kind, width, length, fingers, x, y, a, b, g, tile=0.0):
+def mos(d, kind, width, length, fingers, x, y, a, b, g):
     """A transistor with side a joined by a Metal1 bar below, side b by a Metal2 stripe over the active and the gate
     by a poly bar above. Gives the stubs' feet in Metal3 and the right end of its tile."""
     finger = round(width / fingers, 3)
     d.place(d.pcell(kind, w=f"{width:g}u", l=f"{length:g}u", ng=fingers), x, y)
     step = pitch(length)
-    end = snap(max(x + activ_width(length, fingers), x + 2.5, x + tile))
+    end = snap(max(x + activ_width(length, fingers), x + 2.5))
     columns = [snap(x + 0.07 + k * step) for k in range(fingers + 1)]
 
     # side a below
@@ -170,10 +169,10 @@ class Row:
         self.d, self.y = d, snap(y)
         self.x, self.feet, self.top, self.devices, self.runs = 0.0, [], self.y + 0.6, [], [[well, -0.5]]
 
-    def mos(self, width, length, fingers, a, b, g, tile=0.0):
+    def mos(self, width, length, fingers, a, b, g):
         kind = "nmos" if self.runs[-1][0] is None else "pmos"
         start = self.x
-        feet, self.x = mos(self.d, kind, width, length, fingers, self.x, self.y, a, b, g, tile)
+        feet, self.x = mos(self.d, kind, width, length, fingers, self.x, self.y, a, b, g)
         self.feet += feet
         self.top = max(self.top, self.y + width / fingers + 0.6)
         self.devices.append((kind, start, start + activ_width(length, fingers), width / fingers))
