@@ -2,28 +2,34 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+FLOW_HOME ?= /opt/orfs/flow
 
 CTRL_RTL := rtl/wavdrop_ctrl.sv
+CTRL_FLOW_RESULTS := build/ctrl/flow/results/ihp-sg13g2/wavdrop_ctrl/base
+CTRL_GATES := $(CTRL_FLOW_RESULTS)/6_final.v
+MODEL_PARAMETERS := tests/cases/model_tt.txt
 STEP_RECORD := build/signoff/wavdrop.sim.step_up/spec/step_up/tt/step_up.txt
 POWER_GDS := build/gds/wavdrop_power.gds
 POWER_SCHEMATIC := ip/wavdrop_power.sp ip/ldo_fvf.sp ip/ldo_shift.sp ip/ldo_array.sp
 
-.PHONY: build layout layout-plot extract python step test test-ctrl test-measure signoff crossings clean
+.PHONY: build layout layout-plot extract python step test test-ctrl test-measure ctrl-flow ctrl-reset ctrl-bench signoff limit-cycles datasheet-plots crossings clean
 
-build: build/wavdrop_ctrl_cosim.vvp build/ctrl/wavdrop_ctrl_gates.sp build/ctrl/sg13g2_stdcell.sp extract
+build: build/wavdrop_ctrl_cosim.vvp ctrl-flow build/ctrl/wavdrop_ctrl_routed.sp build/ctrl/sg13g2_stdcell.sp extract
 
 # controller for d_cosim
 build/wavdrop_ctrl_cosim.vvp: $(CTRL_RTL) rtl/wavdrop_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s wavdrop_ctrl_cosim -o $@ $^
 
-# controller as kit cells for the iq bench
-build/ctrl/wavdrop_ctrl_gates.json: $(CTRL_RTL) scripts/synth_ctrl.tcl
-	mkdir -p $(@D)
-	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/ctrl/yosys.log -c scripts/synth_ctrl.tcl
+# controller through the stock flow, and its slow clock-to-output delay for d_cosim
+ctrl-flow: $(CTRL_GATES) build/ctrl/cosim_delay.inc
 
-build/ctrl/wavdrop_ctrl_gates.sp: build/ctrl/wavdrop_ctrl_gates.json scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py $< $(STDCELL_SPICE) $@ --top wavdrop_ctrl --subcircuit wavdrop_ctrl_gates
+$(CTRL_GATES) build/ctrl/cosim_delay.inc &: $(CTRL_RTL) $(wildcard flow/wavdrop_ctrl/*) scripts/ctrl_flow.sh scripts/ctrl_timing.tcl
+	PDK_ROOT=$(PDK_ROOT) PYTHON=$(PYTHON) FLOW_HOME=$(FLOW_HOME) sh scripts/ctrl_flow.sh
+
+# routed controller as kit cells for the iq bench
+build/ctrl/wavdrop_ctrl_routed.sp: $(CTRL_GATES) scripts/ctrl_spice.tcl
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/ctrl/spice.log -c scripts/ctrl_spice.tcl
 
 build/ctrl/sg13g2_stdcell.sp: $(STDCELL_SPICE)
 	mkdir -p $(@D)
@@ -63,13 +69,47 @@ step: build python
 test: test-measure test-ctrl
 
 test-measure: python
-	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_plot.py tests/test_merge_fingers.py
+	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_plot.py tests/test_merge_fingers.py tests/test_spice_deck.py \
+	  tests/test_model.py
 
 test-ctrl: build python
 	$(PYTHON) -m pytest -q tests/test_ctrl.py
 
+# controller reset test on the RTL and the gate netlist, and its bench around the model
+ctrl-reset: $(CTRL_GATES)
+	sh scripts/ctrl_reset.sh $(CTRL_GATES)
+
+ctrl-bench:
+	sh scripts/ctrl_bench.sh $(MODEL_PARAMETERS)
+
 signoff: build
 	signoff run signoff/wavdrop.toml
+
+# long light-load records of the model at each corner's block runs, outside CI; results in doc/limit_cycles.rst
+MODEL_CORNERS := tt:1.20 slow_cold:1.08 fast_hot:1.32
+
+limit-cycles: build python
+	for entry in $(MODEL_CORNERS); do echo $${entry%%:*}; done | xargs -P 3 -I{} sh -c \
+	  'signoff sim signoff/wavdrop.toml model_blocks --corner {} --out build/limit_cycles/blocks_{} > build/limit_cycles_{}.log 2>&1'
+	$(PYTHON) scripts/limit_cycles.py --out build/limit_cycles/records --table doc/limit_cycles.rst --jobs 6 \
+	  --runs "signoff sim signoff/wavdrop.toml model_blocks --corner CORNER, power stage extracted" \
+	  $(foreach entry,$(MODEL_CORNERS),$(entry):build/limit_cycles/blocks_$(firstword $(subst :, ,$(entry)))/spec/model_blocks/$(firstword $(subst :, ,$(entry)))/blocks.txt)
+
+# the datasheet's plots, from the records of a whole signoff run and of make limit-cycles
+SPEC_RUN := build/signoff/wavdrop/spec
+
+datasheet-plots: python
+	$(PYTHON) scripts/plot_datasheet.py --title "step_up at tt: power stage extracted, and the model (model bench)" \
+	  comparison $(SPEC_RUN)/model/tt/step_up.txt $(SPEC_RUN)/model/tt/model_step.txt --output doc/model_step_tt.png
+	$(PYTHON) scripts/plot_step.py $(SPEC_RUN)/startup/tt_iload_0.02/startup.txt doc/startup_tt.png \
+	  --title "startup at tt, 20 mA, 2 us VIN ramp from 0, power stage extracted"
+	$(PYTHON) scripts/plot_datasheet.py --title "FVF loop at tt, power stage extracted (pm bench)" \
+	  loop $(SPEC_RUN)/pm/tt_iload_0.0005/pm_fvf.txt $(SPEC_RUN)/pm/tt_iload_0.02/pm_fvf.txt --output doc/fvf_loop_tt.png
+	$(PYTHON) scripts/plot_datasheet.py --title "array current into 0.60 V, VIN 1.08 V, extracted (array bench)" \
+	  array $(foreach corner,tt slow_cold fast_hot,$(corner)=$(SPEC_RUN)/array/$(corner)_vdd_1.08/array_code.txt) \
+	  --output doc/array_code.png
+	$(PYTHON) scripts/plot_datasheet.py --title "model at tt, 3.0 mA for 1 ms (make limit-cycles)" \
+	  record build/limit_cycles/records/tt_3000ua.txt --output doc/light_load_tt.png
 
 # crossing runs, once outside CI; four runs at a time, each in its own folder
 CROSSING_CORNERS := slow_hot fast_cold slow_passives_fast fast_passives_slow

@@ -55,6 +55,11 @@ set coarsesum = 0
 set coarsemin = 1
 set coarsemax = 0
 
+* current against code, in fine units, for the datasheet
+set units = 0
+echo "units current" > array_code.txt
+echo "0 $&total" >> array_code.txt
+
 * fine 1 to 16 at coarse 0
 foreach bit vf0 vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 vf15
   alter $bit dc = $high
@@ -68,6 +73,9 @@ foreach bit vf0 vf1 vf2 vf3 vf4 vf5 vf6 vf7 vf8 vf9 vf10 vf11 vf12 vf13 vf14 vf1
   let finemax = $finemax
   let finemax = finemax*(finemax ge step) + step*(step gt finemax)
   let total = i(varray)
+  let units = $units + 1
+  set units = "$&units"
+  echo "$units $&total" >> array_code.txt
   set previous = "$&total"
   set minstep = "$&minstep"
   set finesum = "$&finesum"
@@ -88,6 +96,9 @@ foreach bit vc0 vc1 vc2 vc3 vc4 vc5 vc6 vc7
   let coarsemax = $coarsemax
   let coarsemax = coarsemax*(coarsemax ge step) + step*(step gt coarsemax)
   let total = i(varray)
+  let units = $units + 10
+  set units = "$&units"
+  echo "$units $&total" >> array_code.txt
   set previous = "$&total"
   set minstep = "$&minstep"
   set coarsesum = "$&coarsesum"

@@ -1,12 +1,13 @@
 * controller through d_cosim
 * The bridges get 100 ps, because XSPICE would give each 1 ns.
-* The controller gets 1.5 ns, the routed controller's clock-to-output delay at the slow corner. This must stay
-* above the benches' largest time step, 0.5 ns from tran 0.5n. A step that ends more than the delay after an
-* output is cut back by d_cosim, and if the shorter step is then rejected, ngspice lands before the time the
-* logic has already reached, which d_cosim cannot undo.
+* The controller gets the routed controller's clock-to-output delay at the slow corner, which the flow writes
+* into cosim_delay.inc. The flow keeps it above the benches' largest time step, 0.5 ns from tran 0.5n. A step
+* that ends more than the delay after an output is cut back by d_cosim, and if the shorter step is then
+* rejected, ngspice lands before the time the logic has already reached, which d_cosim cannot undo.
+.include $ROOT/build/ctrl/cosim_delay.inc
 .model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=100p t_fall=100p)
-.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay=1.5n)
+.model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay={controller_delay})
 
 adigital [clk rst_n rel freeze force test_mode cmp_hi cmp_lo cmp_i
 + force_code8 force_code7 force_code6 force_code5 force_code4 force_code3 force_code2 force_code1 force_code0]

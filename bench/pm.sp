@@ -61,6 +61,11 @@ alterparam loop = 1
 reset
 ac dec 20 1k 1g
 let gain = -v(xcore.pg) / v(xcore.pg_pass)
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+set wr_singlescale
+set wr_vecnames
+wrdata pm_fvf.txt gain_db gain_phase
 .include $ROOT/bench/margin.inc
 echo "fvf_pm_deg = $&margin"
 echo "fvf_crossover_mhz = $&crossover"

@@ -375,3 +375,57 @@ high the same sample converged in 18 s to the same light-load figure. The releas
 through rel_n, and during the search that gating gave states with no DC solution, although the release never
 asserts at DC. The benches that hold the code (acc, sat, pm, psr, shift, through bench/code.inc) now hold
 TEST_MODE high, and sat, psr and shift gave the same figures as before.
+
+Real-number model
+=================
+
+The notes below were met while the real-number model and its block runs were brought up. Figures are at tt with
+the power stage extracted.
+
+FVF from its small-signal loop alone
+------------------------------------
+
+The first model took MPA's response from the FVF loop's crossover and margin at 0.5 mA and at the heavy load,
+with the loop's transconductance taken as a power law in MPA's current between them. The load step then
+undershot by 233 mV against the transistors' 72 mV. The small-signal gain is lowest at the two ends that were
+measured (18.7 MHz at 0.5 mA and 12.4 MHz at 18.5 mA, where X nears the sink) and highest in between, and the
+transistors' VOUT sags from 2.02 to 2.10 us because MPA's gate is at its floor there. The model now follows the
+FVF's DC load line, MPA's current against VOUT's droop with VG1 held, measured at eight loads up to 20 mA, and
+takes only the second pole from the loop runs. Its undershoot is 72.8 mV, and its code settles at the
+transistors' 36 units.
+
+FVF loop at 20 mA with the code at 0
+------------------------------------
+
+MPA cannot carry 20 mA at code 0 with the FVF in regulation at any of the three corners. X then sits on the
+sink, VG1 rails and the error amplifier alone holds VOUT, so the FVF loop has no crossover. The loop block run
+lowers the load in 0.5 mA steps until X is above the sink's limit plus 50 mV and prints that load
+(fvf_heavy_load, 18.5, 17 and 16 mA at tt, slow_cold and fast_hot). It has the same cause as the open pg_reach
+row.
+
+Release delay from MPA alone
+----------------------------
+
+A release from 10 to 0.5 mA with the code at 0 never asserted rel, because MPA still carries the 0.5 mA and is
+never cut off. The release block run therefore starts with one coarse unit on, as after a load step, and a
+load of 12 mA. With two units, the array carried 16.2 mA at fast_hot, more than the load, and rel was high
+before the edge. The run now fails if rel is high before the load falls.
+
+Error amplifier without rails
+-----------------------------
+
+The model's error amplifier first had no output limit. With a code forced above the load in test mode, which held
+VOUT at 1.19 V for about 2 us, it wound to -3.5 V, and after the exit VOUT fell below zero before the loop
+recovered. VG1 now stops at VSS and VIN, taken from its light-load level in the loop block run.
+
+Controller flow
+===============
+
+Hold buffers from clock uncertainty
+-----------------------------------
+
+The first flow run gave the clock one uncertainty of 0.2 ns for setup and hold. Hold repair at the fast corner
+then put 27 delay cells on register-to-register paths that launch and capture on the same falling edge, where
+clock-to-output and logic take only about 0.15 ns. Jitter hardly moves a register's edge against itself, so the
+SDC now gives hold 0.05 ns and keeps 0.2 ns for setup. The flow then adds one hold buffer, and the fast-corner
+hold slack is 0.136 ns.

@@ -18,7 +18,7 @@ def _us(seconds):
     return f"{seconds * 1e6:.6g} us"
 
 
-def read_wrdata(path, columns=()):
+def read_wrdata(path, columns=(), scale="time"):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns a dict of float arrays by column name. Every name in columns must
@@ -38,8 +38,8 @@ def read_wrdata(path, columns=()):
         raise MeasureError(f"{path}: empty file")
 
     header_line, names = numbered[0]
-    if "time" not in names:
-        raise MeasureError(f"{path}: header has no time column (was wr_vecnames set?)")
+    if scale not in names:
+        raise MeasureError(f"{path}: header has no {scale} column (was wr_vecnames set?)")
     duplicated = sorted({name for name in names if names.count(name) > 1})
     if duplicated:
         raise MeasureError(f"{path}: column {duplicated[0]} appears twice in the header")
@@ -65,10 +65,10 @@ def read_wrdata(path, columns=()):
 
     table = np.array(rows)
     record = {name: table[:, index] for index, name in enumerate(names)}
-    stalls = np.flatnonzero(np.diff(record["time"]) <= 0)
+    stalls = np.flatnonzero(np.diff(record[scale]) <= 0)
     if stalls.size:
         number = numbered[1 + stalls[0] + 1][0]
-        raise MeasureError(f"{path}:{number}: time does not increase")
+        raise MeasureError(f"{path}:{number}: {scale} does not increase")
     return record
 
 

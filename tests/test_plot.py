@@ -42,3 +42,49 @@ def test_plot_refuses_empty_or_garbled_record(tmp_path, text):
     record.write_text(text)
     done = run(record, tmp_path / "step.png")
     assert done.returncode == 1
+
+
+# datasheet plots
+
+DATASHEET = ROOT / "scripts" / "plot_datasheet.py"
+
+
+def run_datasheet(*arguments):
+    return subprocess.run([sys.executable, str(DATASHEET), "--title", "test", *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def test_array_plot_writes_png(tmp_path):
+    record = tmp_path / "array_code.txt"
+    record.write_text("units current\n" + "".join(f"{k} {k * 0.4e-3}\n" for k in range(17)))
+    output = tmp_path / "array.png"
+    done = run_datasheet("array", f"tt={record}", "--output", output)
+    assert done.returncode == 0, done.stderr
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("code current\n0 0\n1 1e-3\n", "header"),
+    ("units current\n0 0\n1 garbled\n", "two numbers"),
+    ("units current\n0 0\n", "fewer than two"),
+])
+def test_array_plot_refuses_bad_record(tmp_path, text, message):
+    record = tmp_path / "array_code.txt"
+    record.write_text(text)
+    done = run_datasheet("array", f"tt={record}", "--output", tmp_path / "array.png")
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert not (tmp_path / "array.png").exists()
+
+
+def test_array_plot_needs_labels(tmp_path):
+    done = run_datasheet("array", tmp_path / "array_code.txt", "--output", tmp_path / "array.png")
+    assert done.returncode == 1
+    assert "LABEL=RECORD" in done.stderr
+
+
+def test_loop_plot_refuses_record_without_frequency(tmp_path):
+    record = write_record(tmp_path / "pm_fvf.txt", [(i * 1e-7, 0.8, 2e-3, 0) for i in range(20)])
+    done = run_datasheet("loop", record, record, "--output", tmp_path / "loop.png")
+    assert done.returncode == 1
+    assert "no frequency column" in done.stderr

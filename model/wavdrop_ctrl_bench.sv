@@ -1,0 +1,583 @@
+`timescale 1ns/1ps
+
+module wavdrop_ctrl_bench;
+
+    localparam real VIN = 1.20;
+    localparam real LIGHT = 0.5e-3;
+    localparam real HEAVY = 20e-3;
+    localparam real I_HI = 2.75e-3;
+    localparam real I_LO = 1.00e-3;
+
+    // MPA's zone, widened by the sensor's 5 % gain error
+    localparam real ZONE_LOW = 0.95 * I_LO;
+    localparam real ZONE_HIGH = 1.05 * I_HI;
+
+    localparam logic [8:0] FULL = {4'd8, 5'd16};
+    localparam int STILL_EDGES = 40;
+
+    real iload = LIGHT;
+    real vout;
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic freeze = 1'b0;
+    logic force_in = 1'b0;
+    logic test_mode = 1'b0;
+    logic [8:0] force_code = '0;
+    logic [8:0] code;
+
+    int failures = 0;
+    real unit;
+
+    wavdrop_model model (
+        .vin(VIN),
+        .iload(iload),
+        .clk(clk),
+        .rst_n(rst_n),
+        .freeze(freeze),
+        .force_in(force_in),
+        .test_mode(test_mode),
+        .force_code(force_code),
+        .vout(vout),
+        .code(code)
+    );
+
+    // 20 MHz clock, first rising edge at 25 ns
+    initial begin
+        #25;
+        forever begin
+            clk = 1'b1;
+            #25;
+            clk = 1'b0;
+            #25;
+        end
+    end
+
+    function automatic int units(input logic [8:0] value);
+        return 10 * value[8:5] + value[4:0];
+    endfunction
+
+    function automatic string show(input logic [8:0] value);
+        return $sformatf("%0d/%0d", value[8:5], value[4:0]);
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL at %.1f ns: %s", $realtime, message);
+    endtask
+
+    // fine loop and window steps
+    // The expected code after one falling edge with no pin, reset or release
+    // acting. A CMP_LO edge may add a coarse unit or fall through to the fine
+    // loop, because its gate (MPA last above I_hi, no release block) is not
+    // visible outside the controller.
+    function automatic logic [8:0] loop_step(input logic [8:0] value, input logic high, input logic up,
+                                             input logic down);
+        logic [3:0] coarse;
+        logic [4:0] fine;
+        coarse = value[8:5];
+        fine = value[4:0];
+        if (high) begin
+            if (coarse != 0)
+                coarse--;
+            else if (fine != 0)
+                fine--;
+        end else if (up) begin
+            if (fine != 16)
+                fine++;
+            else if (coarse != 8) begin
+                coarse++;
+                fine = 7;
+            end
+        end else if (down) begin
+            if (fine != 0)
+                fine--;
+            else if (coarse != 0) begin
+                coarse--;
+                fine = 9;
+            end
+        end
+        return {coarse, fine};
+    endfunction
+
+    // edge monitor
+    int releases = 0;
+    logic clear_recent = 1'b0;
+    int edges_since_clear = 0;
+    logic test_mode_seen = 1'b0;
+    int carries = 0;
+    int borrows = 0;
+    int floor_holds = 0;
+    int ceiling_holds = 0;
+    int removals = 0;
+    int additions = 0;
+
+    logic holding = 1'b0;
+    logic [8:0] held;
+    int hold_breaks = 0;
+    int held_up = 0;
+    int held_down = 0;
+
+    always @(posedge model.release_flag) begin
+        releases++;
+        clear_recent = 1'b1;
+    end
+
+    always @(negedge rst_n)
+        clear_recent = 1'b1;
+
+    always @(negedge clk) begin : edge_monitor
+        logic [8:0] previous, stepped, added;
+        logic high, low, up, down, quiet, cleared;
+        logic [15:0] fine_expected;
+        logic [7:0] coarse_expected;
+
+        previous = code;
+        high = model.cmp_hi;
+        low = model.cmp_lo;
+        up = model.thr_hi_sel && model.cmp_i;
+        down = !model.thr_hi_sel && !model.cmp_i;
+        quiet = !freeze && !force_in && !(test_mode_seen && !test_mode);
+        cleared = clear_recent;
+        clear_recent = !rst_n || model.release_flag;
+        edges_since_clear = cleared ? 0 : edges_since_clear + 1;
+        test_mode_seen = test_mode;
+        #1;
+
+        // outputs known and decoded
+        for (int k = 0; k < 16; k++)
+            fine_expected[k] = code[4:0] > k;
+        for (int k = 0; k < 8; k++)
+            coarse_expected[k] = code[8:5] > k;
+        if ((^{code, model.fine_on, model.coarse_on, model.thr_hi_sel}) === 1'bx)
+            fail($sformatf("unknown controller output, code=%b fine_on=%b coarse_on=%b thr_hi_sel=%b",
+                           code, model.fine_on, model.coarse_on, model.thr_hi_sel));
+        else if (model.fine_on !== fine_expected || model.coarse_on !== coarse_expected)
+            fail($sformatf("drivers disagree with code %s: fine_on=%b coarse_on=%b",
+                           show(code), model.fine_on, model.coarse_on));
+
+        // reference step
+        // The synchroniser holds the code clear for two edges after a reset
+        // or release, and the edge after a test-mode fall clears it.
+        if (quiet && edges_since_clear >= 2 && (^code) !== 1'bx) begin
+            stepped = loop_step(previous, high, up, down);
+            added = {previous[8:5] + 4'd1, previous[4:0]};
+            if (code !== stepped && !(low && !high && previous[8:5] != 8 && code === added))
+                fail($sformatf("edge from %s with cmp_hi=%b cmp_lo=%b up=%b down=%b gave %s, expected %s",
+                               show(previous), high, low, up, down, show(code), show(stepped)));
+            else if (high && code !== previous)
+                removals++;
+            else if (code !== stepped)
+                additions++;
+            else if (!high) begin
+                if (up && previous[4:0] == 16 && previous[8:5] != 8)
+                    carries++;
+                if (down && previous[4:0] == 0 && previous[8:5] != 0)
+                    borrows++;
+                if (down && previous == 0)
+                    floor_holds++;
+                if (up && previous == FULL)
+                    ceiling_holds++;
+            end
+        end
+
+        // held code
+        if (holding) begin
+            if (code !== held) begin
+                if (hold_breaks == 0)
+                    $display("note: held code %s became %s at %.1f ns", show(held), show(code), $realtime);
+                hold_breaks++;
+            end
+            held_up += up;
+            held_down += down;
+        end
+    end
+
+    // one falling edge, then inputs may change
+    task automatic cycle();
+        @(negedge clk);
+        #2;
+    endtask
+
+    task automatic cycles(input int count);
+        repeat (count) cycle();
+    endtask
+
+    // halfway between a falling and a rising edge
+    task automatic mid_low();
+        @(negedge clk);
+        #12;
+    endtask
+
+    // load ramp in the model's time step
+    task automatic move_load(input real target, input real duration_ns);
+        real start;
+        int steps;
+        start = iload;
+        steps = duration_ns < 0.1 ? 1 : int'(duration_ns / 0.1);
+        for (int k = 1; k <= steps; k++) begin
+            #0.1;
+            iload = start + (target - start) * k / steps;
+        end
+    endtask
+
+    task automatic expect_code(input logic [8:0] value, input string label);
+        if (code !== value)
+            fail($sformatf("%s: code %s, expected %s", label, show(code), show(value)));
+    endtask
+
+    task automatic begin_hold();
+        held = code;
+        hold_breaks = 0;
+        held_up = 0;
+        held_down = 0;
+        holding = 1'b1;
+    endtask
+
+    task automatic end_hold(input string label);
+        holding = 1'b0;
+        if (hold_breaks != 0)
+            fail($sformatf("%s: code %s not held on %0d edges", label, show(held), hold_breaks));
+    endtask
+
+    // code still for STILL_EDGES edges
+    task automatic settle(input string label, input int limit);
+        logic [8:0] last;
+        int still;
+        last = code;
+        still = 0;
+        for (int k = 0; k < limit && still < STILL_EDGES; k++) begin
+            cycle();
+            if (code === last)
+                still++;
+            else begin
+                still = 0;
+                last = code;
+            end
+        end
+        if (still < STILL_EDGES)
+            fail($sformatf("%s: code still moving after %0d edges, at %s", label, limit, show(code)));
+    endtask
+
+    // code held and MPA inside the zone
+    task automatic dead_zone(input string label, input int edges);
+        real lowest, highest;
+        lowest = model.i_pass;
+        highest = model.i_pass;
+        begin_hold();
+        for (int k = 0; k < edges; k++) begin
+            #25;
+            lowest = model.i_pass < lowest ? model.i_pass : lowest;
+            highest = model.i_pass > highest ? model.i_pass : highest;
+            cycle();
+        end
+        end_hold({label, ", dead zone"});
+        if (lowest < ZONE_LOW || highest > ZONE_HIGH)
+            fail($sformatf("%s: MPA between %.3f and %.3f mA, outside the dead zone", label,
+                           lowest * 1e3, highest * 1e3));
+        $display("%s: code %s, MPA %.3f to %.3f mA, array %.3f mA", label, show(code), lowest * 1e3,
+                 highest * 1e3, model.i_array * 1e3);
+    endtask
+
+    // release detector within a bounded wait
+    task automatic wait_release(input string label);
+        logic seen;
+        seen = 1'b0;
+        for (int k = 0; k < 4000 && !seen; k++) begin
+            #0.5;
+            seen = model.release_flag;
+        end
+        if (!seen)
+            fail({label, ": the load release did not assert the release detector"});
+    endtask
+
+    // fine unit from the settled array, for the loads of the forced codes
+    task automatic measure_unit();
+        if (units(code) == 0) begin
+            fail("20 mA: the array is idle");
+            unit = 0.9e-3;
+        end else
+            unit = model.i_array / units(code);
+        $display("fine unit %.3f mA from the array at %s", unit * 1e3, show(code));
+    endtask
+
+    initial begin
+        logic [8:0] settled;
+        int count_before;
+        real lowest;
+
+        // reset before the first clock edge
+        // RST_N falls just after time zero, because a level held from time
+        // zero gives the asynchronous clear no event.
+        #0.001;
+        rst_n = 1'b0;
+        #10;
+        if ((^{code, model.thr_hi_sel}) === 1'bx || code !== 0 || model.thr_hi_sel !== 1'b1)
+            fail($sformatf("reset before any clock edge: code=%b thr_hi_sel=%b", code, model.thr_hi_sel));
+        #100;
+        rst_n = 1'b1;
+        cycle();
+        expect_code(0, "first edge after reset");
+        cycle();
+        expect_code(0, "second edge after reset");
+
+        // light load saturates at 0/0
+        count_before = floor_holds;
+        begin_hold();
+        cycles(100);
+        end_hold("light load");
+        expect_code(0, "light load");
+        if (floor_holds == count_before)
+            fail("light load: MPA never read below I_lo at 0/0");
+
+        // dead zone with the array idle
+        move_load(2e-3, 10);
+        cycles(20);
+        dead_zone("2 mA, array idle", 60);
+        expect_code(0, "2 mA, array idle");
+
+        // load step to the dead zone at 20 mA
+        move_load(LIGHT, 10);
+        cycles(40);
+        move_load(HEAVY, 10);
+        settle("step to 20 mA", 400);
+        dead_zone("20 mA after the step", 100);
+        measure_unit();
+
+        // borrow on a falling ramp
+        count_before = borrows;
+        move_load(12e-3, 10000);
+        settle("ramp down to 12 mA", 200);
+        dead_zone("12 mA", 60);
+        move_load(3e-3, 10000);
+        settle("ramp down to 3 mA", 200);
+        dead_zone("3 mA", 60);
+        if (borrows == count_before)
+            fail("ramp from 20 to 3 mA: no borrow to fine 9");
+
+        // carry on a rising ramp
+        count_before = carries;
+        move_load(HEAVY, 20000);
+        settle("ramp up to 20 mA", 200);
+        dead_zone("20 mA after the ramp", 60);
+        if (carries == count_before)
+            fail("ramp from 3 to 20 mA: no carry to fine 7");
+
+        // saturation at 8/16
+        // The ramp stops once the code is full and goes 3 mA further, so that
+        // MPA stays above I_hi whatever the units' spread.
+        count_before = ceiling_holds;
+        for (int k = 0; k < 60000 && code !== FULL; k++) begin
+            #1;
+            iload += 3e-6;
+        end
+        if (code !== FULL)
+            fail($sformatf("rising load to %.1f mA: code %s never reached 8/16", iload * 1e3, show(code)));
+        $display("code full at %.1f mA", iload * 1e3);
+        move_load(iload + 3e-3, 1000);
+        begin_hold();
+        cycles(100);
+        end_hold("load beyond full code");
+        if (ceiling_holds == count_before)
+            fail("load beyond full code: MPA never read above I_hi at 8/16");
+        move_load(HEAVY, 30000);
+        settle("ramp back to 20 mA", 400);
+
+        // freeze against load changes
+        // The fall stops short of cutting MPA off, because a release clears
+        // the code through FREEZE.
+        settled = code;
+        count_before = releases;
+        mid_low();
+        freeze = 1'b1;
+        begin_hold();
+        move_load(HEAVY + 4e-3, 100);
+        cycles(40);
+        move_load(HEAVY + 4e-3 - (model.i_pass - 0.5e-3), 1000);
+        cycles(40);
+        end_hold("FREEZE");
+        if (held_up == 0 || held_down == 0)
+            fail($sformatf("FREEZE: MPA was read %0d times above I_hi and %0d times below I_lo, both needed",
+                           held_up, held_down));
+        if (releases != count_before)
+            fail("FREEZE: a release acted during the hold");
+        freeze = 1'b0;
+        cycles(5);
+        if (units(code) >= units(settled))
+            fail($sformatf("FREEZE low with MPA below I_lo: code %s did not step down from %s",
+                           show(code), show(settled)));
+        move_load(HEAVY, 2000);
+        settle("20 mA after FREEZE", 200);
+
+        // release clear through FREEZE
+        mid_low();
+        freeze = 1'b1;
+        move_load(LIGHT, 10);
+        wait_release("release with FREEZE high");
+        #1;
+        expect_code(0, "release with FREEZE high, at once");
+        cycles(2);
+        begin_hold();
+        cycles(40);
+        end_hold("release with FREEZE high, code clear");
+        expect_code(0, "release with FREEZE high");
+        freeze = 1'b0;
+        cycles(20);
+        expect_code(0, "FREEZE low at light load");
+        move_load(HEAVY, 10);
+        settle("step to 20 mA after the FREEZE release", 400);
+
+        // release clear through FORCE
+        // A force that the release interrupted stays clear while FORCE is high.
+        settled = code;
+        force_code = settled;
+        mid_low();
+        force_in = 1'b1;
+        cycles(3);
+        expect_code(settled, "FORCE of the settled code");
+        move_load(LIGHT, 10);
+        wait_release("release with FORCE high");
+        #1;
+        expect_code(0, "release with FORCE high, at once");
+        cycles(2);
+        begin_hold();
+        cycles(20);
+        end_hold("release with FORCE high, force not reloaded");
+        expect_code(0, "release with FORCE high");
+        mid_low();
+        force_in = 1'b0;
+        cycles(20);
+        expect_code(0, "FORCE low at light load");
+        move_load(HEAVY, 10);
+        settle("step to 20 mA after the FORCE release", 400);
+
+        // test mode exit clears the code
+        settled = code;
+        mid_low();
+        test_mode = 1'b1;
+        cycles(10);
+        expect_code(settled, "TEST_MODE high at 20 mA");
+        mid_low();
+        test_mode = 1'b0;
+        cycle();
+        expect_code(0, "TEST_MODE fall");
+        settle("20 mA after TEST_MODE", 400);
+        dead_zone("20 mA after TEST_MODE", 40);
+
+        // force clamp in test mode
+        // Each load moves with the forced code, to its array current plus
+        // 2 mA, as a tester would hold VOUT.
+        mid_low();
+        test_mode = 1'b1;
+        force_in = 1'b1;
+        begin
+            logic [8:0] raw[5];
+            logic [8:0] clamped[5];
+            raw = '{{4'd15, 5'd31}, {4'd9, 5'd17}, {4'd12, 5'd3}, {4'd2, 5'd25}, {4'd1, 5'd5}};
+            clamped = '{FULL, FULL, {4'd8, 5'd3}, {4'd2, 5'd16}, {4'd1, 5'd5}};
+            for (int k = 0; k < 5; k++) begin
+                mid_low();
+                force_code = raw[k];
+                @(negedge clk);
+                move_load(unit * units(clamped[k]) + 2e-3, 10);
+                expect_code(clamped[k], $sformatf("FORCE %0d/%0d", raw[k][8:5], raw[k][4:0]));
+                cycles(3);
+                expect_code(clamped[k], $sformatf("FORCE %0d/%0d held", raw[k][8:5], raw[k][4:0]));
+            end
+        end
+
+        // release masked in test mode
+        // The load falls 2 mA below the array's current, which cuts MPA off
+        // and lifts VOUT by some tens of mV only.
+        count_before = releases;
+        mid_low();
+        begin_hold();
+        move_load(model.i_array - 2e-3, 10);
+        lowest = model.i_pass;
+        for (int k = 0; k < 10; k++) begin
+            cycle();
+            lowest = model.i_pass < lowest ? model.i_pass : lowest;
+        end
+        end_hold("load release in test mode");
+        if (lowest > 0.1 * I_LO || releases != count_before)
+            fail($sformatf("load release in test mode: MPA down to %.3f mA, %0d releases", lowest * 1e3,
+                           releases - count_before));
+
+        // test mode exit with MPA still cut off
+        mid_low();
+        test_mode = 1'b0;
+        #1;
+        if (model.i_pass < 0.1 * I_LO)
+            expect_code(0, "TEST_MODE fall with MPA cut off, at once");
+        else
+            fail("TEST_MODE fall: MPA no longer cut off");
+        cycle();
+        expect_code(0, "TEST_MODE fall with MPA cut off");
+
+        // The fine loop may start, one unit an edge, but the interrupted
+        // force must not reload while coarse additions are blocked.
+        for (int k = 1; k <= 20; k++) begin
+            cycle();
+            if (units(code) > k) begin
+                fail($sformatf("TEST_MODE fall with FORCE still high: code %s %0d edges after the clear",
+                               show(code), k));
+                break;
+            end
+        end
+        mid_low();
+        force_in = 1'b0;
+        move_load(HEAVY, 2000);
+        settle("20 mA after test mode", 400);
+        dead_zone("20 mA after test mode", 40);
+
+        // window removal in test mode
+        // A code forced two coarse units above the load lifts VOUT past
+        // 0.85 V with the release masked, and once FORCE falls CMP_HI removes
+        // coarse units.
+        count_before = removals;
+        settled = code;
+        mid_low();
+        test_mode = 1'b1;
+        force_code = {settled[8:5] > 6 ? 4'd8 : settled[8:5] + 4'd2, settled[4:0]};
+        force_in = 1'b1;
+        cycles(4);
+        mid_low();
+        force_in = 1'b0;
+        cycles(10);
+        if (removals == count_before)
+            fail($sformatf("CMP_HI in test mode: no unit removed from the forced %s", show(force_code)));
+        mid_low();
+        test_mode = 1'b0;
+        cycle();
+        expect_code(0, "TEST_MODE fall after CMP_HI");
+        settle("20 mA after CMP_HI", 400);
+
+        // reset during operation
+        mid_low();
+        rst_n = 1'b0;
+        #1;
+        expect_code(0, "RST_N low, at once");
+        if (model.thr_hi_sel !== 1'b1)
+            fail("RST_N low: the threshold is not I_hi");
+        begin_hold();
+        cycles(3);
+        end_hold("RST_N held low");
+        mid_low();
+        rst_n = 1'b1;
+        cycle();
+        expect_code(0, "first edge after RST_N");
+        cycle();
+        expect_code(0, "second edge after RST_N");
+        cycles(10);
+        if (code === 0)
+            fail("20 mA after RST_N: the code did not start");
+        settle("20 mA after RST_N", 400);
+        dead_zone("20 mA after RST_N", 40);
+
+        $display("carries %0d, borrows %0d, holds at 0/0 %0d, holds at 8/16 %0d", carries, borrows,
+                 floor_holds, ceiling_holds);
+        $display("CMP_HI removals %0d, CMP_LO coarse additions %0d", removals, additions);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

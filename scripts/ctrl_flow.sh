@@ -1,0 +1,47 @@
+#!/bin/sh
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/ctrl/flow
+: "${PDK_ROOT:=/opt/pdk}"
+: "${PYTHON:=python3}"
+: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow}"
+export PDK_ROOT
+
+# synthesis to the routed design, two threads
+# The flow runs in its own work folder, so nothing lands in the flow's tree or the sources. It starts afresh
+# each time, since its make rules do not follow a changed configuration.
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work"
+start=$(date +%s)
+make -f "$FLOW_HOME/Makefile" \
+  FLOW_HOME="$FLOW_HOME" \
+  DESIGN_CONFIG="$root/flow/wavdrop_ctrl/config.mk" \
+  WORK_HOME="$work" \
+  FLOW_VARIANT=base \
+  PYTHON_EXE="$(command -v "$PYTHON")" \
+  OPENROAD_EXE="$(command -v openroad)" \
+  OPENSTA_EXE="$(command -v sta)" \
+  YOSYS_EXE="$(command -v yosys)" \
+  NUM_CORES=2 \
+  finish > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log" >&2; exit 1; }
+echo "flow wall time $(($(date +%s) - start)) s"
+
+# clock-to-output delay for d_cosim
+# The floor of 0.6 ns keeps the delay above the benches' 0.5 ns time step. d_cosim cuts a longer step back to
+# the delay after an output, and a rejected step would then land before the time the logic has reached.
+delay=$(CTRL_TIMING_CORNER=slow openroad -exit -no_init -threads 1 "$root/scripts/ctrl_timing.tcl" |
+  sed -n 's/^clock_to_output_ns = //p')
+if [ -z "$delay" ]; then
+  echo "no clock-to-output delay from the routed controller" >&2
+  exit 1
+fi
+awk -v delay="$delay" 'BEGIN {
+  tenths = int(delay * 10)
+  if (tenths < delay * 10) tenths++
+  if (tenths < 6) tenths = 6
+  printf "* the routed controller'"'"'s slowest clock-to-output delay at the slow corner, %.3f ns\n", delay
+  printf ".param controller_delay=%.1fn\n", tenths / 10
+}' > "$root/build/ctrl/cosim_delay.inc"
+cat "$root/build/ctrl/cosim_delay.inc"

@@ -1,0 +1,2 @@
+* second level, reached through $ROOT
+rload middle 0 6k
