@@ -38,8 +38,10 @@ build/ctrl/sg13g2_stdcell.sp: $(STDCELL_SPICE)
 # drawn power stage
 layout: $(POWER_GDS)
 
+# The kit's PCell library writes a preprocessed module under a fixed name in the temporary folder and removes it
+# after loading, so two builds at once (planted faults) break each other. Each build gets a folder of its own.
 $(POWER_GDS): layout/wavdrop_power.py
-	$(PYTHON_EXE) layout/wavdrop_power.py
+	folder=$$(mktemp -d) && TMPDIR=$$folder $(PYTHON_EXE) layout/wavdrop_power.py; status=$$?; rm -rf $$folder; exit $$status
 
 layout-plot: $(POWER_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/wavdrop_power_layout.png

@@ -429,3 +429,10 @@ then put 27 delay cells on register-to-register paths that launch and capture on
 clock-to-output and logic take only about 0.15 ns. Jitter hardly moves a register's edge against itself, so the
 SDC now gives hold 0.05 ns and keeps 0.2 ns for setup. The flow then adds one hold buffer, and the fast-corner
 hold slack is 0.136 ns.
+
+Layout builds at the same time
+------------------------------
+
+The first sign-off run with two planted faults that rebuild the drawing lost one of them: the kit's PCell library
+writes a preprocessed module as via_stack_code_pre.py in the temporary folder and removes it after loading, and
+the second build found it gone. The Makefile now gives each layout build a temporary folder of its own.

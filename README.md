@@ -7,12 +7,15 @@ DC current, until the pass device MPA is back in a dead zone below its set curre
 load the array stays idle. A SystemVerilog controller holds the code, and test pins freeze it, force it and
 read it back.
 
-This release draws the power stage. MPA with its replica, M1, the buffer, the sink and damping, the shift
-replica and the switch array with its drivers are drawn by a klayout.db script from the kit's PCells, checked by
-DRC and LVS and extracted, and every bench simulates that extracted netlist. The other blocks stay hand-written
-schematics, and the controller is co-simulated through d_cosim. Every row of the specification runs at tt,
-slow_cold and fast_hot, with mismatch where a row asks for it. The pass device's reach (a project row) is
-still missed and stands in signoff/pending. The real-number model and the controller's flow follow.
+The power stage (MPA with its replica, M1, the buffer, the sink and damping, the shift replica and the switch
+array with its drivers) is drawn by a klayout.db script from the kit's PCells, checked by DRC and LVS and
+extracted, and every bench simulates that extracted netlist. The other blocks are hand-written schematics. The
+controller is co-simulated through d_cosim, and has been placed and routed by the kit's stock OpenROAD flow. A
+real-number SystemVerilog model of the whole regulator takes its parameters from block runs at the same corner.
+Every row of the specification runs at tt, slow_cold and fast_hot, with mismatch where a row asks for it. The
+pass device's reach (a project row) is still missed and stands in signoff/pending.
+
+doc/datasheet.rst is the datasheet.
 
 ## Block diagram
 
@@ -214,25 +217,37 @@ every failure stands in signoff/pending, which lists each row not met yet with i
 built yet.
 
 The benches are plain ngspice decks in bench/. The whole-circuit transient benches run the controller through
-d_cosim with a clock-to-output delay of 1.5 ns (step_up, step_down, return_step, partial_step,
-step_down_freeze, forced_code, startup, line), and the quiescent-current bench runs it as synthesised kit
-cells (iq). The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the driver inputs and search the
-20 mA code as the controller settles (bench/search.inc). reach drives the power stage alone with X held at the
-sink's edge. The figures that a .meas cannot make come from measure/step.py, which has its own tests.
+d_cosim (step_up, step_down, return_step, partial_step, step_down_freeze, forced_code, startup, line), with the
+routed controller's slow-corner clock-to-output delay, which the flow writes into build/ctrl/cosim_delay.inc
+(2.1 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
+netlist through Yosys's SPICE writer. The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the
+driver inputs and search the 20 mA code as the controller settles (bench/search.inc). reach drives the power
+stage alone with X held at the sink's edge. The figures that a .meas cannot make come from measure/step.py,
+which has its own tests.
 
-Two faults are planted. tests/faults/shift_amp_inputs_swapped.patch swaps the shift amplifier's inputs, and
-signoff checks that shift_x_err_nominal then fails. tests/faults/pass_drain_vias_missing.patch leaves out the
-Via2 arrays between the pass device's drain stripes and the VOUT strap, and signoff checks that LVS of
-wavdrop_power then fails.
+Four command benches complete the rows. model (measure/model_bench.py) runs the block decks in model/blocks/,
+the extracted step_up at tt and the real-number model on the same step, and prints the model's undershoot error.
+ctrl runs the controller's self-checking bench around the model, ctrl_reset the reset test on the RTL and the
+routed netlist, and ctrl_flow times the routed controller at the flow's slow and fast corners with a 5 % derate
+and counts the router's violations.
+
+Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy. shift_amp_inputs_swapped
+swaps the shift amplifier's inputs, and shift_x_err_nominal fails. array_unit_half_width enters every array unit
+at the width of one of its fingers, in the schematic and the drawing alike, and array_full_code fails. It also
+halves the unit currents that the model takes from its block runs. carry_borrow_counts_swapped makes the carry
+load fine 9 and the borrow fine 7, and the controller's bench fails. pass_drain_vias_missing leaves out the Via2
+arrays between the pass device's drain stripes and the VOUT strap, and LVS of wavdrop_power fails.
 
 ## Set-up and use
 
 Each command builds what it needs on a fresh machine of this kind:
 
 ```
-make step       # the typical load step through signoff, and its plot doc/step_up_tt.png
-make test       # measurement, plot and controller tests
-make crossings  # the crossing runs, outside CI; results in doc/crossings.rst
+make step             # the typical load step through signoff, and its plot doc/step_up_tt.png
+make test             # measurement, model, plot and controller tests
+make limit-cycles     # 1 ms light-load records of the model at each corner, outside CI; doc/limit_cycles.rst
+make datasheet-plots  # the datasheet's plots, after a whole signoff run and make limit-cycles
+make crossings        # the crossing runs, outside CI; results in doc/crossings.rst
 ```
 
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
