@@ -1,0 +1,478 @@
+Wavdrop datasheet
+=================
+
+Description
+-----------
+
+Wavdrop is a hybrid low-dropout regulator macro for IHP SG13G2. It supplies 0.80 V to a digital core from a VIN
+of 1.08 to 1.32 V, at loads of 0.5 to 20 mA and from -40 to 125 C, with a 1 nF output capacitor of 0.1 ohm ESR
+outside the macro.
+
+Control is analog proportional and digital integral. A flipped-voltage follower (FVF) answers every load step at
+once through the pass device MPA. A clocked array of 16 fine and 8 coarse PMOS units then takes over the DC
+current, until MPA is back inside a dead zone around its set current of about 2 mA. Below about 2.75 mA of
+load MPA carries the whole load, and the array stays idle. A replica of MPA at its set current sets the level
+shift of the FVF's buffer, so the FVF keeps its headroom at every corner and VIN. A release detector turns the
+array off within a nanosecond when MPA is cut off, and holds the error amplifier while it lasts. Test pins
+freeze the code, force it from a parallel bus and read it back.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VIN
+     - supply
+     - 1.08 to 1.32 V, for the analog blocks, the array drivers and the controller
+   * - VPASS
+     - supply
+     - MPA and its replica; tied to VIN on the chip
+   * - VARRAY
+     - supply
+     - the array units; tied to VIN on the chip
+   * - VSS
+     - ground
+     -
+   * - VOUT
+     - output
+     - 0.800 V, 0.5 to 20 mA
+   * - VREF
+     - input
+     - 0.600 V from the chip's reference, 10 kohm source impedance, no DC load
+   * - CLK
+     - input
+     - 20 MHz at VIN levels
+   * - RST_N
+     - input
+     - asynchronous reset of the controller, active low
+   * - FREEZE
+     - input
+     - holds the code while high
+   * - FORCE
+     - input
+     - loads FORCE_CODE on every falling clock edge while high
+   * - FORCE_CODE[8:0]
+     - input
+     - coarse count in [8:5], fine count in [4:0]
+   * - TEST_MODE
+     - input
+     - masks the release detector while high; its fall clears the code
+   * - CODE[8:0]
+     - output
+     - the code, in the format of FORCE_CODE
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - VIN
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - Load current
+     - 0.5 mA
+     -
+     - 20 mA
+   * - Load edge
+     - 10 ns
+     -
+     -
+   * - Output capacitor
+     -
+     - 1 nF with 0.1 ohm ESR
+     -
+   * - CLK frequency
+     -
+     - 20 MHz
+     -
+   * - VREF
+     -
+     - 0.600 V through 10 kohm
+     -
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one clean-clone run of `signoff run signoff/wavdrop.toml` (the CI run of commit
+afe7219, 8 cores). Extracted means that the power stage is simulated as extracted from its layout and the other
+blocks as their schematics. Schematic means that the bench holds no drawn block. Model means the real-number
+model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V and 125 C, unless
+the conditions set VIN. Where a cell has two values, they follow the conditions in the order given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Conditions (bench)
+     - Limit
+     - Source
+     - tt
+     - slow_cold
+     - fast_hot
+   * - VOUT error, settled
+     - 0.5 and 20 mA, step_up
+     - 24 mV
+     - extracted
+     - 5.4 mV
+     - 3.6 mV
+     - 8.6 mV
+   * - VOUT error, mean -/+ 3 sigma
+     - 0.5 and 20 mA, both VIN, 10 samples, acc
+     - -24 to 24 mV
+     - extracted
+     - -15.8 to 7.0 mV
+     - -13.3 to 8.9 mV
+     - -21.8 to 3.7 mV
+   * - MPA set current
+     - 20 mA, step_up
+     - 1.0 to 3.5 mA
+     - extracted
+     - 2.27 mA
+     - 2.17 mA
+     - 2.20 mA
+   * - Undershoot
+     - 0.5 to 20 mA in 10 ns, step_up
+     - 180 mV
+     - extracted
+     - 72 mV
+     - 122 mV
+     - 86 mV
+   * - Overshoot
+     - 20 to 0.5 mA in 10 ns, step_down
+     - 180 mV
+     - extracted
+     - 77 mV
+     - 84 mV
+     - 77 mV
+   * - Settling to 8 mV
+     - after the step up and down
+     - 2 us
+     - extracted
+     - 0.17 and 0.17 us
+     - 0.17 and 0.33 us
+     - 0.71 and 0.18 us
+   * - Ripple
+     - 20 mA, settled, step_up
+     - 10 mV
+     - extracted
+     - 1.4 mV
+     - 1.2 mV
+     - 2.3 mV
+   * - Return step
+     - 20 to 0.5 mA and back, under and over, return_step
+     - 180 mV
+     - extracted
+     - 81 and 77 mV
+     - 157 and 88 mV
+     - 89 and 78 mV
+   * - Array off after release
+     - step_down
+     - 4 ns
+     - extracted
+     - 0.39 ns
+     - 0.59 ns
+     - 0.30 ns
+   * - FVF phase margin
+     - 0.5 and 20 mA, pm
+     - 50 deg
+     - extracted
+     - 81 and 56 deg
+     - 69 and 51 deg
+     - 84 and 64 deg
+   * - EA phase margin
+     - 0.5 and 20 mA, pm
+     - 50 deg
+     - extracted
+     - 86 and 88 deg
+     - 86 and 87 deg
+     - 84 and 88 deg
+   * - Start-up to 2 %
+     - 0.5 and 20 mA, 2 us VIN ramp, startup
+     - 5 us
+     - extracted
+     - 3.15 and 2.91 us
+     - 4.39 and 3.71 us
+     - 2.73 and 2.46 us
+   * - Headroom, M1, buffer and sink
+     - VIN 1.08 V, worst of 0.5 and 20 mA, sat
+     - 50 mV
+     - extracted
+     - 225 / 121 / 230 mV
+     - 268 / 58 / 266 mV
+     - 170 / 52 / 161 mV
+   * - Headroom, M1, buffer and sink
+     - VIN 1.32 V, sat
+     - 50 mV
+     - extracted
+     - 137 / 240 / 319 mV
+     - 179 / 208 / 356 mV
+     - 88 / 81 / 239 mV
+   * - Quiescent current
+     - 0.5 mA, clocked, iq
+     - 300 uA
+     - extracted
+     - 280 uA
+     - (typical only)
+     - 399 uA (stretch)
+   * - Array full code
+     - VIN 1.08 V into 0.80 V, array
+     - 20 mA
+     - extracted
+     - 30.8 mA
+     - 26.4 mA
+     - 38.2 mA
+   * - Array unit spread
+     - worst of 5 samples, array
+     - 25 %
+     - extracted
+     - 7.2 %
+     - 5.1 %
+     - 9.6 %
+   * - Array smallest step
+     - 5 samples, array
+     - above 0
+     - extracted
+     - 571 uA
+     - 501 uA
+     - 697 uA
+   * - Comparator decision
+     - 10 mV overdrive, cmp
+     - 5 ns
+     - schematic
+     - 0.58 ns
+     - 0.92 ns
+     - 0.46 ns
+   * - PSR, stretch
+     - 100 kHz, 20 mA, psr
+     - 30 dB
+     - extracted
+     - 16.0 dB
+     - 11.5 dB
+     - 18.3 dB
+   * - Line step, stretch
+     - 1.08 to 1.32 V, line
+     - 24 mV
+     - extracted
+     - 264 mV
+     - (typical only)
+     - (typical only)
+   * - Model undershoot error
+     - step_up, model against extracted, model
+     - 25 mV
+     - model
+     - 1.0 mV
+     - (typical only)
+     - (typical only)
+
+The stretch rows (PSR, line step, quiescent current at fast_hot) are not met. The pass device's reach, a row of
+the project, is not met either: MPA carries 15.6, 20.4 and 9.8 mA into 0.62 V at VIN 1.08 V with X at the sink's
+edge, against 24 mA. doc/failures.rst gives the analysis.
+
+Controller
+----------
+
+The controller (rtl/wavdrop_ctrl.sv) acts on the falling edge of CLK. The comparators evaluate while CLK is high,
+and their latches hold the results through the falling edge, so the array and the selected current threshold
+settle for half a period before the next evaluation. The code is a coarse count of 0 to 8 and a fine count of 0
+to 16. Each coarse unit carries ten fine units, so the array current is that of (10 x coarse + fine) fine units.
+
+.. list-table:: Code register, read on CODE[8:0] and loaded from FORCE_CODE[8:0]
+   :header-rows: 1
+
+   * - Bits
+     - Field
+     - Range
+     - Reset
+   * - [8:5]
+     - coarse count
+     - 0 to 8
+     - 0
+   * - [4:0]
+     - fine count
+     - 0 to 16
+     - 0
+
+In order of priority, each falling edge of CLK does the following:
+
+#. RST_N low, or the release detector asserted, clears the code at once and holds it clear, ahead of FORCE and
+   FREEZE. The clear ends through a two-stage synchroniser. After a release clear, no coarse unit is added for
+   32 cycles.
+#. FORCE high loads FORCE_CODE, each field clamped to its range. A FORCE that a clear interrupted loads again
+   only after FORCE has been low. FREEZE high holds the code.
+#. CMP_HI (VOUT above 0.85 V) removes one coarse unit, or one fine unit at coarse 0.
+#. CMP_LO (VOUT below 0.75 V) adds one coarse unit, while CMP_I last found MPA above I_hi and no coarse block is
+   running.
+#. Otherwise the fine count steps up while MPA is above I_hi (2.75 mA) and down while it is below I_lo (1.00 mA).
+   An up step at fine 16 carries to coarse plus one and fine 7. A down step at fine 0 borrows to coarse minus one
+   and fine 9. The counts stop at 0/0 and 8/16.
+
+The current threshold stays on the one that tripped and alternates while neither trips. Inside the dead zone the
+code holds still.
+
+.. list-table:: Test modes
+   :header-rows: 1
+
+   * - Pins
+     - Mode
+     - Use
+   * - FREEZE high
+     - code held
+     - a release still clears the code
+   * - FORCE high
+     - code loaded from FORCE_CODE each cycle
+     - array current against code, with VOUT driven from outside
+   * - TEST_MODE high
+     - release detector masked, in the analog detector and in the controller
+     - a forced full code with VOUT held by a tester; the fall of TEST_MODE clears the code
+   * - RST_N low
+     - code cleared and held clear
+     -
+
+The controller is implemented by the kit's stock OpenROAD flow (scripts/ctrl_flow.sh, set up in
+flow/wavdrop_ctrl/) at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
+It has 303 cells (3,545 um2 of cells in a die of 14,784 um2). The flow's results, timed by the ctrl_flow bench in its own sessions with the routed
+parasitics, are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Routing violations
+     - 0
+   * - Worst setup slack, slow corner
+     - 17.64 ns
+   * - Worst hold slack, fast corner
+     - 0.136 ns
+   * - Clock-to-output delay, slow corner
+     - 2.07 ns (2.1 ns in the co-simulation)
+   * - Self-checking bench around the model (ctrl)
+     - 0 failures
+   * - Reset test, RTL and routed netlist (ctrl_reset)
+     - 0 unknown output bits
+
+Typical performance
+-------------------
+
+The plots are made by `make datasheet-plots` (scripts/plot_datasheet.py and scripts/plot_step.py) from the
+records of the CI run of commit afe7219 and of `make limit-cycles`.
+
+.. figure:: model_step_tt.png
+
+   Load step from 0.5 to 20 mA at tt, extracted transistors and the real-number model. After the step the array
+   takes the load, one fine unit a clock, and MPA returns to its set current.
+
+.. figure:: startup_tt.png
+
+   Start-up at tt with 20 mA, VIN ramped from 0 to 1.20 V in 2 us, extracted.
+
+.. figure:: fvf_loop_tt.png
+
+   FVF loop gain and phase at tt, extracted, at 0.5 mA and at 20 mA with the array carrying the load above
+   MPA's set current.
+
+.. figure:: array_code.png
+
+   Array current into 0.60 V against code at VIN 1.08 V, extracted. Codes 1 to 16 are fine units, then coarse
+   units with the fine count at 16.
+
+.. figure:: light_load_tt.png
+
+   1 ms of the model at tt with 3.0 mA of load. One fine unit takes the current above I_hi, and the code holds
+   still.
+
+Real-number model
+-----------------
+
+model/wavdrop_model.sv is a real-number SystemVerilog model of the whole regulator for the chip's
+simulations. It runs in Icarus (iverilog -g2012) with a fixed time step of 0.1 ns, forward Euler, and instantiates
+the controller rtl/wavdrop_ctrl.sv unchanged. Its ports are the macro's, with VIN as a real input, the load
+current as a real input (iload, A) and VOUT as a real output. It reads its parameters from a file named by the
+plusarg +parameters and stops if one is missing. 1 ms of model time takes about two minutes.
+
+The model holds these equations:
+
+* VOUT is the voltage of 1 nF with 0.1 ohm ESR, charged by MPA and the array and discharged by the load and by
+  M1's bias, which flows from VOUT through the FVF.
+* MPA's current follows the FVF's DC load line (MPA's current against VOUT's droop below its light-load level,
+  with VG1 held, at eight loads from 1 to 20 mA) through the FVF loop's second pole. The pole is taken from the
+  loop's crossover and phase margin at 0.5 mA and at the heaviest load that the FVF still regulates at code 0.
+* The error amplifier lifts the FVF's level through a single pole, with the DC loop gain and crossover of its
+  block run. VG1 stops at VSS and VIN, and the amplifier is held from a release for up to 1 us.
+* The sensor's voltage is MPA's current times its ratio, through the sensor loop's crossover. The thresholds
+  thr_hi and thr_lo scale with VOUT.
+* The three comparators sample on the rising edge of CLK, with their offsets, and latch the result after their
+  decision delay.
+* Each fine or coarse unit carries a triode current a v - b v^2 of VIN - VOUT, fitted through its currents into
+  0.80 and 0.60 V. The units turn on and off through the drivers' time constant, and the release turns them all
+  off.
+* The release asserts once MPA's current has stayed below its trip current for the detector's delay. TEST_MODE
+  masks it.
+
+The parameters come from block simulations at the same corner, run by the model bench
+(measure/model_bench.py, whose decks are in model/blocks/) with the power stage extracted. The same bench runs
+the whole transistor step_up at tt and the model on the same step.
+
+.. list-table:: Model against extracted transistors, step_up at tt (model bench)
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Model
+   * - Undershoot
+     - 71.7 mV
+     - 72.8 mV
+   * - Settling to 8 mV
+     - 0.17 us
+     - 0.19 us
+   * - MPA set current
+     - 2.27 mA
+     - 2.19 mA
+   * - Code after the take-over
+     - 36 units
+     - 36 units
+
+The undershoot error is 1.0 mV against the limit of 25 mV. The model holds no ripple from the comparators'
+kick-back, which is about 1.4 mV in the transistors.
+
+Long light-load records look for limit cycles (`make limit-cycles`, results in doc/limit_cycles.rst). Each is
+1 ms of the model at a constant load, from 0.5 to 3.5 mA in steps of 0.25 mA and at 20 mA, with the block runs
+of each corner. None of the 42 records changes its code after its first 100 us, and the
+highest MPA current at rest is 2.87 mA (fast_hot, 2.75 mA of load, array idle). The model holds no noise, so the
+records show where the code comes to rest, not a dither that noise could start.
+
+Verification
+------------
+
+Every figure of the electrical characteristics comes from `signoff run signoff/wavdrop.toml` on a clean clone
+(the CI run of commit afe7219). The benches are plain ngspice decks in bench/, and the transient benches co-simulate the
+controller through d_cosim with the routed controller's slow-corner clock-to-output delay of 2.1 ns. The iq bench
+simulates the routed controller as kit-cell transistors.
+
+The controller has two benches of its own. model/wavdrop_ctrl_bench.sv runs the real-number model with its
+typical parameters (tests/cases/model_tt.txt) through the dead zone, carry and borrow, saturation at 0/0 and
+8/16, FREEZE, FORCE and its clamp, TEST_MODE and its exit, release clears during FREEZE and FORCE, and RST_N,
+and checks every falling edge against the update rules while no pin or clear acts. model/wavdrop_ctrl_reset.sv
+drives every mix of the control inputs and unknown values on the inputs that a reset overrides, and checks that
+no output of the RTL or of the routed netlist is unknown after reset.
+
+Three planted faults in signoff/wavdrop.toml must each fail their row. array_unit_half_width enters every array
+unit at the width of one of its two fingers, in the schematic and the drawing, and array_full_code fails. It also
+moves the model's unit currents, from 0.493 to 0.252 mA for a fine unit into 0.80 V at tt (model_blocks on a
+patched copy). shift_amp_inputs_swapped swaps the shift amplifier's inputs, and shift_x_err_nominal fails.
+carry_borrow_counts_swapped makes the carry load fine 9 and the borrow fine 7, and the controller bench fails.
+signoff/wavdrop_power.toml plants pass_drain_vias_missing, which LVS catches.

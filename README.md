@@ -41,9 +41,11 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of this release (`signoff run signoff/wavdrop.toml`, 8 cores), with the
+Figures from the clean-clone `.ci/run` of commit afe7219 (`signoff run signoff/wavdrop.toml`, 8 cores), with the
 controller co-simulated through d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn,
-its fingers joined by `make extract`) and schematic for the other blocks, which are not drawn yet.
+its fingers joined by `make extract`) and schematic for the other blocks, which are not drawn yet. model_undershoot
+compares the real-number model with those transistors, and the ctrl rows come from the controller's own
+benches and its stock flow.
 Each figure names its bench; tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C and fast_hot at ff,
 1.32 V, 125 C, unless the row sets VIN. Where a row has two values they are the row's two conditions in the
 order given. Every row not met stands in signoff/pending.
@@ -53,11 +55,11 @@ order given. Every row not met stands in signoff/pending.
 | main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV |
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.17 mA | 2.20 mA |
 | vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.9 mV | -21.8 to 3.7 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 71.7 mV | 121.6 mV | 85.6 mV |
-| settle_up (step_up) | at most 2 us | 0.18 us | 0.17 us | 0.71 us |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 71.7 mV | 121.8 mV | 85.6 mV |
+| settle_up (step_up) | at most 2 us | 0.17 us | 0.17 us | 0.71 us |
 | ripple at 20 mA (step_up) | at most 10 mV | 1.4 mV | 1.2 mV | 2.3 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 76.6 mV | 83.7 mV | 77.3 mV |
-| settle_down (step_down) | at most 2 us | 0.18 us | 0.33 us | 0.18 us |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 76.5 mV | 83.8 mV | 77.1 mV |
+| settle_down (step_down) | at most 2 us | 0.17 us | 0.33 us | 0.18 us |
 | release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.39 ns | 0.59 ns | 0.30 ns |
 | headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV |
 | headroom_buffer (sat) | at least 50 mV | 121 and 240 mV | 58 and 208 mV | 52 and 81 mV |
@@ -65,14 +67,19 @@ order given. Every row not met stands in signoff/pending.
 | pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 56 deg | 69 and 51 deg | 84 and 64 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
 | startup, 0.5 and 20 mA (startup) | at most 5 us | 3.15 and 2.91 us | 4.39 and 3.71 us | 2.73 and 2.46 us |
-| iq (iq) | at most 300 uA | 273 uA | (typical only) | 393 uA (iq_fast_hot, stretch) |
+| iq (iq) | at most 300 uA | 280 uA | (typical only) | 399 uA (iq_fast_hot, stretch) |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 571 uA | 501 uA | 697 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 7.2 % | 5.1 % | 9.6 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
 | psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.5 dB | 18.3 dB |
-| line_step, stretch (line) | at most 24 mV | 263 mV | (typical only) | (typical only) |
+| line_step, stretch (line) | at most 24 mV | 264 mV | (typical only) | (typical only) |
 | power_full_code, the drawn stage alone, VIN 1.08 V (power, signoff/wavdrop_power.toml) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
-| model_undershoot, ctrl rows | | not built | | |
+| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 1.0 mV (model 72.8, transistors 71.7 mV) | (typical only) | (typical only) |
+| ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | (once) | (once) |
+| ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | (once) | (once) |
+| ctrl_route, routing violations of the controller (ctrl_flow) | 0 | 0 | (once) | (once) |
+| ctrl_setup, worst setup slack at the flow's slow corner, 5 % derate (ctrl_flow) | at least 0 ns | 17.64 ns | (once) | (once) |
+| ctrl_hold, worst hold slack at the flow's fast corner, 5 % derate (ctrl_flow) | at least 0 ns | 0.136 ns | (once) | (once) |
 
 The project's own rows:
 
@@ -83,7 +90,6 @@ The project's own rows:
 | shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.5 and -11.2 mV | -10.3 and -9.7 mV | -17.7 and -21.3 mV |
 | shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -24.3 to 7.9 mV | (typical only) | (typical only) |
 | pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed |
-| cmp_decisions and cmp_decisions_mismatch, 12 samples (cmp) | 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 |
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA |
@@ -99,14 +105,15 @@ netlist, so each new drawing draws anew, and the figure moved between -24 mV and
 next (the -38 mV run, of an earlier drawing, missed the row). pm_fvf at slow_cold and 20 mA (51 deg) and headroom_buffer at fast_hot and 1.08 V (52 mV) are
 the next thinnest.
 
-![Load step at typical](doc/step_up_tt.png)
+![Load step at typical](doc/model_step_tt.png)
 
-doc/step_up_tt.png is the step_up run at tt (power stage extracted) of the clean-clone sign-off above, plotted
-by scripts/plot_step.py (`make step` makes it anew). After the 10 ns step to 20 mA, VOUT dips by 72 mV while MPA
+doc/model_step_tt.png is the step_up run at tt (power stage extracted) of the model bench in the clean-clone
+sign-off above, with the real-number model on the same step, plotted by `make datasheet-plots`. After the 10 ns
+step to 20 mA, VOUT dips by 72 mV while MPA
 takes the whole load. VOUT passes below 0.75 V, so CMP_LO adds a coarse unit, and VOUT is back within 8 mV
 after 0.18 us. The fine count then rises one unit a clock, with carries into the coarse units, until the sensor
 reads MPA below I_hi. MPA settles at 2.3 mA and the code holds still at 36 units from 3.4 us on, with about
-1 mV of ripple from the comparators' kicks.
+1 mV of ripple from the comparators' kicks. The model undershoots by 72.8 mV and settles at the same code.
 
 ## Ports
 
@@ -253,5 +260,6 @@ make crossings        # the crossing runs, outside CI; results in doc/crossings.
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of this release with an empty HOME took 22 minutes on 8 cores (1297 s) and ended SIGNOFF
-OPEN for signoff/wavdrop.toml and SIGNOFF PASS for signoff/wavdrop_power.toml.
+A clean-clone `.ci/run` of commit afe7219 with an empty HOME took 22.5 minutes on 8 cores (1348 s, of which
+the controller's flow in `make build` took about 80 s) and ended SIGNOFF OPEN for signoff/wavdrop.toml and
+SIGNOFF PASS for signoff/wavdrop_power.toml. The commits after it change only documents and plots.
