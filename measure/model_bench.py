@@ -21,8 +21,7 @@ STEP_LOAD = [(0.0, 0.5e-3), (2e-6, 0.5e-3), (2.01e-6, 20e-3)]
 VOUT_TARGET = 0.8
 
 
-def step_figures(record_path):
-    record = read_wrdata(record_path, ("vout", "impa", "code"))
+def step_figures(record):
     end = record["time"][-1]
     return dict(step.step_up(record, STEP_EDGE, end, VOUT_TARGET))
 
@@ -44,13 +43,13 @@ def main(argv=None):
 
         # transistor step
         spice_deck.run_deck(STEP_DECK)
-        transistor = step_figures(folder / "step_up.txt")
+        transistor = step_figures(read_wrdata(folder / "step_up.txt", ("vout", "impa", "code")))
 
         # model on the same step
         write_load(STEP_LOAD, folder / "step_load.txt")
         image = compile_model(folder)
-        run_model(image, folder / "parameters.txt", folder / "step_load.txt", vin, STEP_END, folder / "model_step.txt")
-        model = step_figures(folder / "model_step.txt")
+        model = step_figures(run_model(image, folder / "parameters.txt", folder / "step_load.txt", vin, STEP_END,
+                                       folder / "model_step.txt"))
     except (MeasureError, spice_deck.DeckError, subprocess.TimeoutExpired) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1

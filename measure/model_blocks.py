@@ -6,6 +6,7 @@ from pathlib import Path
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.model import write_parameters
 from measure.spice_deck import ROOT, DeckError, run_deck
 
 BLOCKS = ROOT / "model" / "blocks"
@@ -66,10 +67,6 @@ def measure_blocks(environment=None, blocks=BLOCKS):
     return {name: found[name] for name in NAMES}
 
 
-def write_blocks(values, path):
-    Path(path).write_text("".join(f"{name} {value:.6g}\n" for name, value in values.items()))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs for the real-number model at the corner signoff set.")
     parser.add_argument("--blocks", type=Path, default=BLOCKS, help="folder of block decks")
@@ -80,7 +77,7 @@ def main(argv=None):
         print(f"model_blocks.py: {error}", file=sys.stderr)
         return 1
 
-    write_blocks(values, Path(os.environ["SIGNOFF_DIR"]) / "blocks.txt")
+    write_parameters(values, Path(os.environ["SIGNOFF_DIR"]) / "blocks.txt")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
