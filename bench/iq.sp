@@ -10,16 +10,20 @@ vin vin 0 {vdd}
 xcontroller clk cmp_hi cmp_i cmp_lo force freeze rel rst_n test_mode thr_hi_sel
 + coarse_on7 coarse_on6 coarse_on5 coarse_on4 coarse_on3 coarse_on2 coarse_on1 coarse_on0
 + code8 code7 code6 code5 code4 code3 code2 code1 code0
++ droop_on7 droop_on6 droop_on5 droop_on4 droop_on3 droop_on2 droop_on1 droop_on0
 + fine_on15 fine_on14 fine_on13 fine_on12 fine_on11 fine_on10 fine_on9 fine_on8 fine_on7 fine_on6 fine_on5 fine_on4 fine_on3 fine_on2 fine_on1 fine_on0
 + force_code8 force_code7 force_code6 force_code5 force_code4 force_code3 force_code2 force_code1 force_code0 vin 0 wavdrop_ctrl
 
 iload vout 0 0.5m
 
 .control
-save i(vin) vout code0 code1 code2 code3 code4
-tran 0.5n 2u
-meas tran supply avg i(vin) from = 1u to = 2u
+* The mean over ten clock periods from 0.8 us read 0.04 uA above the one from 1 to 2 us at tt, and earlier
+* windows read higher still, as the bias settles from above.
+save i(vin) xcore.xdroop.trip
+tran 0.5n 1.3u
+meas tran supply avg i(vin) from = 0.8u to = 1.3u
 let iq_ua = -supply * 1e6 - 500
 echo "iq_ua = $&iq_ua"
+.include $ROOT/bench/droop_count.inc
 .endc
 .end

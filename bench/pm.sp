@@ -1,6 +1,7 @@
 phase margins of the FVF, error-amplifier and sensor loops, code frozen
 vin vin 0 {vdd}
 vpass vin vpass 0
+varray vin varray 0
 vref vref_source 0 0.6
 rref vref_source vref 10k
 cout vout esr 1n
@@ -13,6 +14,7 @@ vrelease rel_n 0 {vdd}
 * The load stops drawing below 0.1 V, as a digital core does. An ideal current source let the operating point
 * settle with VOUT pulled below ground, X_REF with it and the shift's copy railed, a state no real load reaches.
 bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
+vsearch_load search_load 0 {iload}  $ the load as a node voltage, for the code search
 
 * loop openings
 * Each loop is opened by double injection (bench/loop_gain.inc): a series voltage source from the driving side to
@@ -21,13 +23,13 @@ bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 * of the other openings stay in place at zero.
 .param loop=0
 .param inject=0
-.subckt pm_core vin vpass vss vout vref thr_hi_sel rel_n
+.subckt pm_core vin vpass varray vss vout vref thr_hi_sel rel_n
 + fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7
 xbias vin vss nb pb ldo_bias
-xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
+xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap ldo_divider
 xea vin vss vref_f fb vg1_ea nb vss ldo_ea
-xpower vin vpass vin vss vout vg1 pg pg_pass x rep x_ref vref_f shc shc_copy nb rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
+xpower vin vpass varray vss vout vg1 pg pg_pass x rep x_ref vref_f shc shc_copy nb rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 wavdrop_power
 xsense vin vss vout rep rep_sense s nb ldo_isense
 
@@ -44,7 +46,7 @@ vshift shc_copy shc dc 0 ac {(loop == 4) * (inject == 1)}
 ishift vss shc_copy dc 0 ac {(loop == 4) * (inject == 2)}
 .ends
 
-xcore vin vpass 0 vout vref thr_hi_sel rel_n
+xcore vin vpass varray 0 vout vref thr_hi_sel rel_n
 + fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 pm_core
 

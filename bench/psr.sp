@@ -8,6 +8,7 @@ vin vin 0 dc {vdd} ac 1
 * The load stops drawing below 0.1 V, as a digital core does. An ideal current source let the operating point
 * settle with VOUT pulled below ground, X_REF with it and the shift's copy railed, a state no real load reaches.
 bload vout 0 i = {load} * min(max(v(vout) / 0.1, 0), 1)
+vsearch_load search_load 0 {load}  $ the load as a node voltage, for the code search
 
 .control
 .include $ROOT/bench/search.inc

@@ -10,7 +10,7 @@ vout vout 0 0.62
 vx x 0 0.3
 vgate vg1 0 0
 xbias vin 0 nb pb ldo_bias
-xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
+xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap ldo_divider
 vselect thr_hi_sel 0 {vdd}
 xpower vin vpass vin 0 vout vg1 pg pg x rep x_ref vref_f shc shc nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
 

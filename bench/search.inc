@@ -5,18 +5,15 @@
 * carry far more than the load, and at slow_cold, 1.32 V their operating points failed to converge for 30 minutes.
 * Loop state lives in shell variables, because each op starts a new plot and drops the vectors of the last.
 
-* unit current from code 0 and one coarse unit
-alterparam coarse = 0
+* unit current from one coarse unit, at the array's own pin
+* The deck's load, read from the node search_load, and not MPA's current at code 0 sets the start: with the code
+* at 0 and 20 mA MPA may not carry the load, and VOUT then falls out of regulation and takes the load down with it.
+alterparam coarse = 1
 alterparam fine = 0
 reset
 op
-let pass_zero = i(vpass)
-set pass_zero = "$&pass_zero"
-alterparam coarse = 1
-reset
-op
-let unit = ($pass_zero - i(vpass)) / 10
-let start = floor(($pass_zero - 2.4m) / unit) - 3
+let unit = i(varray) / 10
+let start = floor((v(search_load) - 2.4m) / unit) - 3
 let start = start * (start gt 0)
 let start = start * (start lt 90) + 90 * (start ge 90)
 set units_text = "$&start"

@@ -11,9 +11,10 @@ vin vin 0 pwl(0 0 2u {vdd})
 bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 
 .control
-save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8
+save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8 xcore.xdroop.trip
 tran 0.5n 8u
 .include $ROOT/bench/record.inc
 wrdata startup.txt vout impa code
+.include $ROOT/bench/droop_count.inc
 .endc
 .end

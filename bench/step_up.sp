@@ -6,13 +6,18 @@ vin vin 0 {vdd}
 .param reset_end=100n
 
 * load
-* 0.5 mA idles with the code at 0 until 2 us, then the 10 ns edge, then the array takes over
-iload vout 0 pwl(0 0.5m 2u 0.5m 2.01u 20m)
+* 0.5 mA idles with the code at 0 until the edge, then 10 ns to 20 mA, then the array takes over
+* The edge sits at the worst clock phase. At tt, edges from 2.000 to 2.045 us in 5 ns steps undershot by 110.8 to
+* 111.5 mV, and by 127.8 mV at 2.045 us, where the droop path fired a second time after the first release.
+* The post command's --edge carries the same time.
+.param edge=2.045u
+iload vout 0 pwl(0 0.5m {edge} 0.5m {edge+10n} 20m)
 
 .control
-save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8
+save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8 xcore.xdroop.trip
 tran 0.5n 7u
 .include $ROOT/bench/record.inc
 wrdata step_up.txt vout impa code
+.include $ROOT/bench/droop_count.inc
 .endc
 .end

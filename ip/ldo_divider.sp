@@ -1,8 +1,11 @@
-.subckt ldo_divider vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel
+.subckt ldo_divider vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap
 
 * string, 200 kohm from VOUT
-* taps as fractions of VOUT: lo 0.8, fb 0.75, hi 0.7059, thr_hi 0.4375, thr_lo 0.1591
-xr1 vout tap_lo vss rppd w=0.5u l=76.9u
+* taps as fractions of VOUT: droop 0.8054, lo 0.8, fb 0.75, hi 0.7059, thr_hi 0.4375, thr_lo 0.1591
+* the droop tap's split adds two heads of about 70 ohm, which the two parts give back in length
+xr1a vout droop_tap vss rppd w=0.5u l=74.88u
+xr1b droop_tap tap_lo vss rppd w=0.5u l=1.75u
+xcr1 vout droop_tap cap_cmim w=15.7u l=15.7u  $ 370 fF, 4.1 times the comparator gates on droop_tap and tap_lo, so the taps follow a droop at once
 xr2 tap_lo fb vss rppd w=0.5u l=19.2u
 xr3 fb tap_hi vss rppd w=0.5u l=16.96u
 xr4 tap_hi thr_hi vss rppd w=0.5u l=103.2u

@@ -11,6 +11,14 @@ xmr a release_ref tail vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.
 xmla da da vin vin sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmlb a da vin vin sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* hysteresis
+* While ab is low, a mirror of X's branch at 0.8 of its load adds to a, so X must fall 15 to 34 mV below the
+* rising trip before the release lets go, and noise on a slowly moving X does not make it chatter. A full copy
+* gave 40 mV at fast_hot. That is the limit, which keeps the falling trip 30 mV above X at 0.5 mA (60 mV above
+* X_REF) when the rising trip is at its lowest, 130 mV above X_REF.
+xmlh ah da vin vin sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmhs a ab ah vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * ab falls when X rises above release_ref
 xmi1n ab a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmi1p ab a vin vin sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

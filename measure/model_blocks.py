@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from measure.model import write_parameters
 from measure.spice_deck import ROOT, DeckError, run_deck
 
 BLOCKS = ROOT / "model" / "blocks"
+CONTROLLER_BENCH = ROOT / "scripts" / "ctrl_bench.sh"
 
 NAMES = (
     "fine_unit_high",
@@ -38,6 +40,10 @@ NAMES = (
     "vout_light",
     "pass_light",
     "vg1_light",
+    "droop_trip",
+    "droop_hysteresis",
+    "droop_delay",
+    "droop_interval",
     *(f"fvf_line_{quantity}_{load}" for load in (1, 2, 4, 7, 10, 14, 17, 20) for quantity in ("droop", "pass")),
 )
 
@@ -70,16 +76,31 @@ def measure_blocks(environment=None, blocks=BLOCKS):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Block runs for the real-number model at the corner signoff set.")
     parser.add_argument("--blocks", type=Path, default=BLOCKS, help="folder of block decks")
+    parser.add_argument("--controller-bench", action="store_true",
+                        help="then run the controller's bench around the model with these parameters")
     arguments = parser.parse_args(argv)
     try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
         values = measure_blocks(blocks=arguments.blocks)
+    except KeyError:
+        print("model_blocks.py: SIGNOFF_DIR not set", file=sys.stderr)
+        return 1
     except DeckError as error:
         print(f"model_blocks.py: {error}", file=sys.stderr)
         return 1
 
-    write_parameters(values, Path(os.environ["SIGNOFF_DIR"]) / "blocks.txt")
+    parameters = folder / "blocks.txt"
+    write_parameters(values, parameters)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    # controller bench on the same parameters
+    if arguments.controller_bench:
+        finished = subprocess.run(["sh", str(CONTROLLER_BENCH), str(parameters)], check=False)
+        if finished.returncode != 0:
+            print(f"model_blocks.py: the controller bench exited with {finished.returncode}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -3,12 +3,16 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.waveform import (
     MeasureError,
     code_changes,
+    crossing_times,
+    half_cycle_peaks,
     last_change_time,
     read_wrdata,
     release_to_off_delay,
@@ -33,6 +37,9 @@ RIPPLE_DELAY = 0.2 * US
 RIPPLE_SPAN = 1 * US
 RIPPLE_MINIMUM = 0.5 * US
 EXIT_DELAY = 0.1 * US
+RING_SPAN = 0.2 * US
+RING_PAIRS = 3
+RING_FLOOR = 0.1
 LOWEST_VIN = 1.08
 
 
@@ -46,6 +53,29 @@ def hold_error(t, vout, vref, edge, end):
         window_mean(t, vout, end - HOLD_SPAN, end) - vref,
     ]
     return max(abs(error) for error in errors)
+
+
+def ring_ratio(t, current, start, end):
+    """Largest ratio of successive half-cycle peaks of current about its final value after start.
+
+    The final value is the mean of the record's last HOLD_SPAN. Only the first
+    RING_PAIRS pairs count, and a pair only while its first peak stands above
+    RING_FLOOR of the first, so that ripple under a settled ring is not taken
+    for it. A deviation that never changes sign gives 0.
+    """
+    final = window_mean(t, current, end - HOLD_SPAN, end)
+    stop = min(start + RING_SPAN, end)
+    peaks = half_cycle_peaks(t, np.asarray(current) - final, start, stop)
+    if not peaks or not peaks[0] > 0:
+        raise MeasureError(f"MPA current does not leave its final value {final / MA:.4g} mA after "
+                           f"{start / US:.4g} us")
+    closed = peaks[:-1] if len(peaks) > 1 else peaks
+    ratios = []
+    for earlier, later in list(zip(closed, closed[1:]))[:RING_PAIRS]:
+        if earlier < RING_FLOOR * peaks[0]:
+            break
+        ratios.append(later / earlier)
+    return max(ratios, default=0.0)
 
 
 def step_up(record, edge, end, vref):
@@ -68,6 +98,7 @@ def step_up(record, edge, end, vref):
         ("ripple_mv", window_peak_to_peak(t, vout, quiet, end) / MV),
         ("mpa_set_ma", window_mean(t, record["impa"], end - HOLD_SPAN, end) / MA),
         ("idle_code_changes", len(code_changes(t, code, t[0], edge))),
+        ("mpa_ring_ratio", ring_ratio(t, record["impa"], steady, end)),
     ]
 
 
@@ -89,6 +120,7 @@ def step_down(record, edge, end, vref, vin=None):
         ("settle_us", settle_time(t, vout, edge, SETTLE_BAND, end) / US),
         ("release_off_ns", release_to_off_delay(t, release, record["iarray"], vin, edge) / NS),
         ("hold_err_mv", hold_error(t, vout, vref, edge, end) / MV),
+        ("release_edges", len(crossing_times(t, release, vin / 2, "rising", edge, end))),
     ]
 
 

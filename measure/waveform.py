@@ -220,3 +220,36 @@ def release_to_off_delay(t, release, iarray, vdd, t0):
         raise MeasureError(f"array current is {current * 1e3:.4g} mA when the release asserts at {_us(released)}")
     off = crossing_time(t, iarray, 0.1 * current, "falling", released)
     return off - released
+
+
+def crossing_times(t, y, level, direction, t0, t1=None):
+    """Every interpolated crossing of level in [t0, t1], rising or falling."""
+    if direction not in ("rising", "falling"):
+        raise ValueError(f"direction must be rising or falling, not {direction!r}")
+    t, y = _trace(t, y)
+    times, values = _window(t, y, t0, t[-1] if t1 is None else t1)
+
+    above = values >= level
+    if direction == "rising":
+        hits = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        hits = np.flatnonzero(above[:-1] & ~above[1:])
+    fractions = (level - values[hits]) / (values[hits + 1] - values[hits])
+    return [float(time) for time in times[hits] + fractions * (times[hits + 1] - times[hits])]
+
+
+def half_cycle_peaks(t, y, t0, t1):
+    """Largest magnitude of y in each stretch of one sign in [t0, t1], in order.
+
+    The last stretch is cut at t1, so its peak may not have been reached.
+    """
+    values = _window(t, y, t0, t1)[1]
+    signs = np.sign(values)
+    nonzero = np.flatnonzero(signs)
+    if not nonzero.size:
+        return []
+    signs = signs[nonzero]
+    magnitudes = np.abs(values[nonzero])
+    starts = np.concatenate(([0], np.flatnonzero(signs[1:] != signs[:-1]) + 1, [signs.size]))
+    peaks = [float(np.max(magnitudes[begin:end])) for begin, end in zip(starts[:-1], starts[1:])]
+    return peaks

@@ -14,6 +14,7 @@ module wavdrop_ctrl_bench;
 
     localparam logic [8:0] FULL = {4'd8, 5'd16};
     localparam int STILL_EDGES = 40;
+    localparam real PERIOD = 50.0;
 
     real iload = LIGHT;
     real vout;
@@ -117,6 +118,56 @@ module wavdrop_ctrl_bench;
     int held_up = 0;
     int held_down = 0;
 
+    // droop units
+    // Falling edges are at whole periods. A unit that rises between two edges
+    // is caught at the next one, passes the second flop at the edge after,
+    // and must be adopted at the third. One that rises in the time slot of an
+    // edge may be caught there or an edge later.
+    logic [7:0] droop_pending = '0;
+    int due_early[8];
+    int due_late[8];
+    real droop_lead[8];
+    real first_rise = -1.0;
+    int adoptions = 0;
+    int adoptions_low = 0;
+    int tied_rises = 0;
+    real leads[$];
+
+    for (genvar k = 0; k < 8; k++) begin : droop_watch
+        always @(posedge model.droop_on[k]) begin
+            real periods;
+            periods = $realtime / PERIOD;
+            if (periods - $floor(periods) < 1e-5) begin
+                due_early[k] = int'($floor(periods)) + 2;
+                due_late[k] = due_early[k] + 1;
+                droop_lead[k] = 0.0;
+                tied_rises++;
+            end else begin
+                due_early[k] = int'($ceil(periods)) + 2;
+                due_late[k] = due_early[k];
+                droop_lead[k] = $ceil(periods) * PERIOD - $realtime;
+            end
+            droop_pending[k] = 1'b1;
+            if (first_rise < 0.0)
+                first_rise = $realtime;
+        end
+
+        // make before break: only the unit's own code bit or a clear ends its droop drive
+        always @(negedge model.droop_on[k]) begin
+            if (!model.coarse_on[k] && !model.droop_clear)
+                fail($sformatf("droop unit %0d let go before the code held it", k));
+            droop_pending[k] = 1'b0;
+        end
+    end
+
+    function automatic int thermometer(input logic [7:0] units);
+        int count;
+        count = 0;
+        while (count < 8 && units[count])
+            count++;
+        return count;
+    endfunction
+
     always @(posedge model.release_flag) begin
         releases++;
         clear_recent = 1'b1;
@@ -130,6 +181,8 @@ module wavdrop_ctrl_bench;
         logic high, low, up, down, quiet, cleared;
         logic [15:0] fine_expected;
         logic [7:0] coarse_expected;
+        logic [7:0] pending, must_units, may_units;
+        int edge_index, must, may;
 
         previous = code;
         high = model.cmp_hi;
@@ -141,6 +194,19 @@ module wavdrop_ctrl_bench;
         clear_recent = !rst_n || model.release_flag;
         edges_since_clear = cleared ? 0 : edges_since_clear + 1;
         test_mode_seen = test_mode;
+        edge_index = int'($realtime / PERIOD);
+        pending = droop_pending;
+        must_units = previous[8:5] == 0 ? 8'd0 : 8'hff >> (8 - previous[8:5]);
+        may_units = must_units;
+        for (int k = 0; k < 8; k++)
+            if (pending[k]) begin
+                if (due_late[k] <= edge_index)
+                    must_units[k] = 1'b1;
+                if (due_early[k] <= edge_index)
+                    may_units[k] = 1'b1;
+            end
+        must = thermometer(must_units);
+        may = thermometer(may_units);
         #1;
 
         // outputs known and decoded
@@ -158,7 +224,20 @@ module wavdrop_ctrl_bench;
         // reference step
         // The synchroniser holds the code clear for two edges after a reset
         // or release, and the edge after a test-mode fall clears it.
-        if (quiet && edges_since_clear >= 2 && (^code) !== 1'bx) begin
+        // droop adoption
+        // The adopting edge takes the droop's units into the coarse code, keeps
+        // the fine code and makes no CMP_LO addition.
+        if (quiet && edges_since_clear >= 2 && (^code) !== 1'bx && may > previous[8:5]
+                && (must > previous[8:5] || code[8:5] > previous[8:5])) begin
+            if (code[4:0] !== previous[4:0] || code[8:5] < must || code[8:5] > may)
+                fail($sformatf("droop adoption from %s with cmp_lo=%b gave %s, expected coarse %0d to %0d, fine %0d",
+                               show(previous), low, show(code), must, may, previous[4:0]));
+            adoptions++;
+            adoptions_low += low;
+            for (int k = previous[8:5]; k < code[8:5] && k < 8; k++)
+                if (pending[k])
+                    leads.push_back(droop_lead[k]);
+        end else if (quiet && edges_since_clear >= 2 && (^code) !== 1'bx) begin
             stepped = loop_step(previous, high, up, down);
             added = {previous[8:5] + 4'd1, previous[4:0]};
             if (code !== stepped && !(low && !high && previous[8:5] != 8 && code === added))
@@ -328,6 +407,74 @@ module wavdrop_ctrl_bench;
         expect_code(0, "light load");
         if (floor_holds == count_before)
             fail("light load: MPA never read below I_lo at 0/0");
+
+        // droop adoption at every clock phase
+        // A first step from the light load gives the delay from the step to
+        // the first droop unit. Each later step is placed so that its first
+        // unit rises a set lead before a falling edge, and a release at the
+        // light load clears the code between steps.
+        begin
+            real targets[$];
+            real delay, start, edge_time;
+            int misses, cut_short, releases_before;
+            targets = '{25.0, 0.0, 0.1, 0.3, 0.6, 1.0, 2.5, 5.0, 10.0, 15.0, 20.0, 30.0, 35.0, 40.0, 45.0,
+                        48.0, 49.5, 49.8, 49.9};
+            delay = 0.0;
+            misses = 0;
+            cut_short = 0;
+            foreach (targets[n]) begin
+                for (int k = 0; k < 400 && !(model.droop_armed && code === 0 && !model.release_flag); k++)
+                    cycle();
+                cycles(4);
+                if (!model.droop_armed || code !== 0) begin
+                    fail($sformatf("droop step %0d: path not armed at code 0 before the step", n));
+                    break;
+                end
+                @(negedge clk);
+                edge_time = $realtime + 2 * PERIOD;
+                start = n == 0 ? $realtime + 10.0 : edge_time - targets[n] - delay;
+                while (start < $realtime + 1.0)
+                    start += PERIOD;
+                #(start - $realtime);
+                first_rise = -1.0;
+                releases_before = releases;
+                move_load(HEAVY, 10);
+                cycles(8);
+                if (releases != releases_before)
+                    cut_short++;
+                if (first_rise < 0.0)
+                    misses++;
+                else if (n == 0)
+                    delay = first_rise - start;
+                move_load(LIGHT, 10);
+                wait_release($sformatf("droop step %0d", n));
+                cycles(40);
+                expect_code(0, $sformatf("droop step %0d, light load after the release", n));
+            end
+            if (misses != 0)
+                fail($sformatf("%0d of %0d load steps did not trip the droop path", misses, targets.size()));
+            if (cut_short != 0)
+                fail($sformatf("%0d of %0d load steps to 20 mA fired the release within eight edges of the step",
+                               cut_short, targets.size()));
+        end
+        begin
+            real nearest, farthest;
+            int phase_bins;
+            logic [9:0] covered;
+            covered = '0;
+            nearest = PERIOD;
+            farthest = 0.0;
+            foreach (leads[n]) begin
+                covered[int'($floor(leads[n] / 5.0)) > 9 ? 9 : int'($floor(leads[n] / 5.0))] = 1'b1;
+                nearest = leads[n] < nearest ? leads[n] : nearest;
+                farthest = leads[n] > farthest ? leads[n] : farthest;
+            end
+            phase_bins = $countones(covered);
+            $display("droop adoptions %0d, %0d with CMP_LO high, units rising %.2f to %.2f ns before a falling edge, %0d of 10 phase bins, %0d rises on an edge",
+                     adoptions, adoptions_low, nearest, farthest, phase_bins, tied_rises);
+            if (phase_bins != 10 || nearest > 0.5 || farthest < 49.5 || adoptions_low == 0)
+                fail("droop adoption: the steps did not cover every clock phase with CMP_LO high");
+        end
 
         // dead zone with the array idle
         move_load(2e-3, 10);

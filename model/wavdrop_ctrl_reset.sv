@@ -15,6 +15,7 @@ module wavdrop_ctrl_reset;
     logic        cmp_lo;
     logic        cmp_i;
     logic [8:0]  force_code;
+    logic [7:0]  droop_on;
     logic [15:0] fine_on;
     logic [7:0]  coarse_on;
     logic        thr_hi_sel;
@@ -35,6 +36,7 @@ module wavdrop_ctrl_reset;
         .cmp_lo(cmp_lo),
         .cmp_i(cmp_i),
         .force_code(force_code),
+        .droop_on(droop_on),
         .fine_on(fine_on),
         .coarse_on(coarse_on),
         .thr_hi_sel(thr_hi_sel),
@@ -62,6 +64,7 @@ module wavdrop_ctrl_reset;
     task automatic drive_known(input int mix);
         {release_in, freeze, force_in, test_mode, cmp_hi, cmp_lo, cmp_i} = mix[6:0];
         force_code = 9'((mix * 37 + 5) % 512);
+        droop_on = 8'((mix * 29 + 3) % 256);
     endtask
 
     function automatic logic four_state(input int draw);
@@ -75,10 +78,10 @@ module wavdrop_ctrl_reset;
 
     // inputs that the reset overrides, each 0, 1, x or z
     task automatic drive_unknown();
-        logic [15:0] levels;
-        for (int k = 0; k < 16; k++)
+        logic [23:0] levels;
+        for (int k = 0; k < 24; k++)
             levels[k] = four_state($random(seed));
-        {release_in, freeze, force_in, test_mode, cmp_hi, cmp_lo, cmp_i, force_code} = levels;
+        {release_in, freeze, force_in, test_mode, cmp_hi, cmp_lo, cmp_i, force_code, droop_on} = levels;
     endtask
 
     task automatic tick(input string label);
@@ -95,6 +98,7 @@ module wavdrop_ctrl_reset;
     // a forced code, so that the reset has something to clear
     task automatic load_code(input int mix);
         {release_in, freeze, test_mode, cmp_hi, cmp_lo, cmp_i} = '0;
+        droop_on = '0;
         force_in = 1'b0;
         tick("before a forced code");
         force_code = 9'((mix * 53 + 177) % 512);

@@ -44,6 +44,7 @@ module wavdrop_model (
     real cmp_hi_offset, cmp_lo_offset, cmp_i_offset, cmp_delay;
     real sense_ratio, threshold_high, threshold_low, sense_crossover;
     real release_current, release_delay, vout_light, pass_light, vg1_light;
+    real droop_trip, droop_hysteresis, droop_delay, droop_interval;
 
     // FVF load line, MPA's current against VOUT's droop below its light-load level with VG1 held
     localparam int LINE_POINTS = 9;
@@ -77,6 +78,15 @@ module wavdrop_model (
     logic release_flag;
     logic ea_hold;
 
+    // droop path
+    logic droop_low = 1'b0;
+    logic droop_low_late = 1'b0;
+    logic droop_armed = 1'b0;
+    logic droop_clear;
+    logic [7:0] droop_on = '0;
+    logic [7:0] drive_on;
+    real drive_since[0:7];
+
     // controller
     logic [15:0] fine_on;
     logic [7:0] coarse_on;
@@ -93,6 +103,7 @@ module wavdrop_model (
         .cmp_lo(cmp_lo),
         .cmp_i(cmp_i),
         .force_code(force_code),
+        .droop_on(droop_on),
         .fine_on(fine_on),
         .coarse_on(coarse_on),
         .thr_hi_sel(thr_hi_sel),
@@ -212,6 +223,10 @@ module wavdrop_model (
         vout_light = lookup("vout_light");
         pass_light = lookup("pass_light");
         vg1_light = lookup("vg1_light");
+        droop_trip = lookup("droop_trip");
+        droop_hysteresis = lookup("droop_hysteresis");
+        droop_delay = lookup("droop_delay");
+        droop_interval = lookup("droop_interval");
         pass_bias = pass_light - LOAD_LIGHT;
         pass_heavy = fvf_heavy_load + pass_bias;
         line_loads = '{1, 2, 4, 7, 10, 14, 17, 20};
@@ -241,6 +256,24 @@ module wavdrop_model (
 
     assign ea_hold = release_flag && (time_now - release_start < HOLD_LIMIT);
 
+    // droop comparator and its arming
+    // The comparator's delay stands for the whole path to the first unit's
+    // drive. The path is armed at a falling edge while VOUT is above the trip,
+    // and a release, FREEZE, FORCE or TEST_MODE disarms it and clears its units.
+    always @(droop_low)
+        droop_low_late <= #(droop_delay * 1e9) droop_low;
+
+    assign droop_clear = release_flag || freeze || force_in || test_mode;
+
+    always @(negedge clk or posedge droop_clear) begin
+        if (droop_clear)
+            droop_armed <= 1'b0;
+        else if (!droop_low_late)
+            droop_armed <= 1'b1;
+    end
+
+    assign drive_on = coarse_on | droop_on;
+
     // clocked comparators
     // Each evaluates on the rising edge and its latch holds the result from
     // cmp_delay later until the next evaluation.
@@ -259,6 +292,7 @@ module wavdrop_model (
     // state equations
     always #(STEP_NS) begin
         real i_out, i_demand, fine_count, coarse_count, drop;
+        logic [7:0] coarse_driven;
 
         // start settled at the first load
         if (!started) begin
@@ -274,12 +308,35 @@ module wavdrop_model (
             fine_drive = 0.0;
             coarse_drive = 0.0;
             time_now = 0.0;
+            for (int k = 0; k < 8; k++)
+                drive_since[k] = 0.0;
         end
         time_now = time_now + STEP;
 
+        // droop units
+        // Each unit waits droop_interval after the unit below it is driven,
+        // and the unit's own code bit takes it over and clears its latch.
+        if (vout < droop_trip)
+            droop_low = 1'b1;
+        else if (vout > droop_trip + droop_hysteresis)
+            droop_low = 1'b0;
+        for (int k = 0; k < 8; k++) begin
+            if (droop_clear || coarse_on[k])
+                droop_on[k] = 1'b0;
+            else if (droop_armed && droop_low_late
+                     && (k == 0 || ((coarse_on[k - 1] || droop_on[k - 1])
+                                    && time_now - drive_since[k - 1] >= droop_interval)))
+                droop_on[k] = 1'b1;
+        end
+        for (int k = 0; k < 8; k++)
+            if (!coarse_on[k] && !droop_on[k])
+                drive_since[k] = time_now;
+
         // array drivers, gated by the release
+        // Icarus miscounts $countones of an expression, so the driven units go through a variable.
+        coarse_driven = coarse_on | droop_on;
         fine_count = $countones(fine_on);
-        coarse_count = $countones(coarse_on);
+        coarse_count = $countones(coarse_driven);
         if (release_flag) begin
             fine_count = 0.0;
             coarse_count = 0.0;

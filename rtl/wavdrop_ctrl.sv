@@ -11,6 +11,7 @@ module wavdrop_ctrl (
     input  logic        cmp_lo,
     input  logic        cmp_i,
     input  logic [8:0]  force_code,
+    input  logic [7:0]  droop_on,
     output logic [15:0] fine_on,
     output logic [7:0]  coarse_on,
     output logic        thr_hi_sel,
@@ -38,6 +39,11 @@ module wavdrop_ctrl (
     logic       add_allowed;
     logic [3:0] force_coarse;
     logic [4:0] force_fine;
+    logic [7:0] droop_meta;
+    logic [7:0] droop_sync;
+    logic [7:0] held_units;
+    logic [3:0] held_count;
+    logic       adopt_now;
 
     // release and reset clear
     // The code flops clear at once while rst_n is low or release_in is high.
@@ -116,6 +122,35 @@ module wavdrop_ctrl (
         end
     end
 
+    // droop synchroniser
+    // droop_on comes from ldo_droop's latches, asynchronous to the clock. A
+    // release clears both the latches and these flops.
+    always_ff @(negedge clk or posedge clear_async) begin
+        if (clear_async) begin
+            droop_meta <= '0;
+            droop_sync <= '0;
+        end else begin
+            droop_meta <= droop_on;
+            droop_sync <= droop_meta;
+        end
+    end
+
+    // units held by code or droop
+    // Code OR droop is a thermometer, and the count stops at its first gap,
+    // so a unit the synchroniser caught out of order is adopted an edge later.
+    assign held_units = coarse_on | droop_sync;
+
+    always_comb begin
+        held_count = '0;
+        for (int k = 0; k < 8; k++)
+            if (held_count == 4'(k) && held_units[k])
+                held_count = 4'(k + 1);
+    end
+
+    // ldo_droop is disarmed under FORCE and TEST_MODE, and a release and
+    // FREEZE come first in the code update below.
+    assign adopt_now = held_count > coarse && !force_in && !test_mode;
+
     // force code clamp
     assign force_coarse = (force_code[8:5] > COARSE_MAX) ? COARSE_MAX : force_code[8:5];
     assign force_fine = (force_code[4:0] > FINE_MAX) ? FINE_MAX : force_code[4:0];
@@ -137,6 +172,8 @@ module wavdrop_ctrl (
         end else if (freeze) begin
             coarse <= coarse;
             fine <= fine;
+        end else if (adopt_now) begin
+            coarse <= held_count;
         end else if (cmp_hi) begin
             if (coarse != '0)
                 coarse <= coarse - 4'd1;

@@ -81,6 +81,13 @@ MUTATIONS = {
     "release not masked in test mode": ("(release_in && !test_mode)", "release_in"),
     "threshold never alternates": ("thr_hi_sel <= cmp_i;", "thr_hi_sel <= 1'b1;"),
     "force reloads without a new edge": ("force_armed <= !force_in;", "force_armed <= 1'b1;"),
+    "droop through one flop": ("droop_sync <= droop_meta;", "droop_sync <= droop_on;"),
+    "droop never adopted": ("coarse <= held_count;", "coarse <= coarse;"),
+    "CMP_LO adds in the adopting cycle": ("coarse <= held_count;", "coarse <= held_count + 4'(cmp_lo && add_allowed);"),
+    "adoption past a gap": ("if (held_count == 4'(k) && held_units[k])", "if (held_units[k])"),
+    "adoption under FREEZE": ("end else if (freeze) begin", "end else if (freeze && !adopt_now) begin"),
+    "adoption under FORCE": ("&& !force_in && !test_mode", "&& !test_mode"),
+    "adoption in test mode": ("&& !force_in && !test_mode", "&& !force_in"),
 }
 
 

@@ -362,13 +362,14 @@ def test_step_up_figures(tmp_path, capsys, before, after, worst):
     assert status == 0, err
     result = figures(out)
     assert list(result) == ["hold_err_mv", "undershoot_mv", "settle_us",
-                            "ripple_mv", "mpa_set_ma", "idle_code_changes"]
+                            "ripple_mv", "mpa_set_ma", "idle_code_changes", "mpa_ring_ratio"]
     assert result["hold_err_mv"] == pytest.approx(abs(worst) * 1e3, abs=1e-3)
     assert result["undershoot_mv"] == pytest.approx(100, abs=1e-3)
     assert result["settle_us"] == pytest.approx(settle_up_expected(before, after) / US, rel=1e-4)
     assert result["ripple_mv"] == pytest.approx(6, abs=1e-3)
     assert result["mpa_set_ma"] == pytest.approx(2.1005, abs=1e-4)
     assert result["idle_code_changes"] == 3
+    assert result["mpa_ring_ratio"] == 0
 
 
 def test_step_up_command(tmp_path):
@@ -409,12 +410,13 @@ def test_step_down_figures(tmp_path, capsys, before, after, worst):
     assert status == 0, err
     result = figures(out)
     assert list(result) == ["overshoot_mv", "settle_us",
-                            "release_off_ns", "hold_err_mv"]
+                            "release_off_ns", "hold_err_mv", "release_edges"]
     expected_settle = PEAK_TIME + TAU_DOWN * math.log((PEAK + before - after) / 8e-3)
     assert result["overshoot_mv"] == pytest.approx(120, abs=1e-3)
     assert result["settle_us"] == pytest.approx(expected_settle / US, rel=1e-4)
     assert result["release_off_ns"] == pytest.approx(11.5, abs=1e-3)
     assert result["hold_err_mv"] == pytest.approx(abs(worst) * 1e3, abs=1e-3)
+    assert result["release_edges"] == 1
 
 
 def test_step_down_command(tmp_path):
@@ -438,6 +440,158 @@ def test_step_down_release_never_asserts(tmp_path, capsys):
     assert status != 0
     assert out == ""
     assert "never asserted" in err
+
+
+def chatter_record(pulses):
+    """Step-down record whose release rises at each (start, width) after the edge, plus one before it."""
+    record = step_down_record()
+    points = [(0.0, 0.0)]
+    for start, width in [(-1 * US, 50 * NS)] + pulses:
+        rise, fall = EDGE + start, EDGE + start + width
+        points += [(rise, 0.0), (rise + 1 * NS, 1.08), (fall, 1.08), (fall + 1 * NS, 0.0)]
+    points.append((END, 0.0))
+    t = grid(record["time"], corners(points))
+    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
+    record["time"] = t
+    record["release"] = pwl(t, points)
+    return record
+
+
+@pytest.mark.parametrize("pulses, expected", [
+    ([(5 * NS, 200 * NS)], 1),
+    ([(5 * NS, 100 * NS), (130 * NS, 20 * NS), (240 * NS, 5 * NS)], 3),
+    ([(5 * NS, 5 * NS), (60 * NS, 20 * NS), (130 * NS, 100 * NS)], 3),
+    ([(5 * NS, 20 * NS), (60 * NS, 20 * NS), (130 * NS, 20 * NS), (240 * NS, 20 * NS)], 4),
+])
+def test_step_down_counts_release_edges(tmp_path, capsys, pulses, expected):
+    path = write_record(tmp_path / "down.txt", chatter_record(pulses))
+    status, out, err = run_main(capsys, "down", path, "--edge", EDGE, "--end", END)
+    assert status == 0, err
+    assert figures(out)["release_edges"] == expected
+
+
+def test_step_down_missing_and_garbled_release(tmp_path):
+    record = chatter_record([(5 * NS, 200 * NS)])
+    missing = dict(record)
+    del missing["release"]
+    done = run_step("down", write_record(tmp_path / "missing.txt", missing), "--edge", EDGE, "--end", END)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no column release" in done.stderr
+
+    path = write_record(tmp_path / "garbled.txt", record, order=["time", "vout", "release", "iarray"])
+    lines = path.read_text().splitlines()
+    fields = lines[3].split()
+    fields[2] = "1.08V"
+    lines[3] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    done = run_step("down", path, "--edge", EDGE, "--end", END)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "garbled.txt:4: '1.08V' is not a number" in done.stderr
+
+
+# ringing of MPA's current after the last code change
+
+RING_START = 7.2 * US
+RING_FINAL = 2e-3
+RING_KICK = 0.8e-3
+RING_HALF = 10 * NS
+
+
+def ring_record(current):
+    # the array's drivers answer 2 ns after the code
+    record = step_up_record(last_change=RING_START - 2 * NS)
+    t = grid(record["time"], np.arange(RING_START, RING_START + 0.3 * US, 0.05 * NS))
+    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
+    record["time"] = t
+    elapsed = np.maximum(t - RING_START, 0)
+    record["impa"] = np.where(t < RING_START, RING_FINAL + RING_KICK, RING_FINAL + current(elapsed))
+    return record
+
+
+def damped(zeta):
+    """Deviation of a second-order loop's step response from its final value, damping ratio zeta."""
+    omega = math.pi / RING_HALF
+    sigma = zeta * omega / math.sqrt(1 - zeta ** 2)
+
+    def current(elapsed):
+        return RING_KICK * np.exp(-sigma * elapsed) * (np.cos(omega * elapsed) + sigma / omega * np.sin(omega * elapsed))
+    return current
+
+
+def half_cycles(ratios):
+    """Half-cosine lobes of alternating sign, each lobe's peak the last times the next ratio."""
+    peaks = [RING_KICK]
+    for ratio in ratios:
+        peaks.append(peaks[-1] * ratio)
+
+    def current(elapsed):
+        lobe = np.floor(elapsed / RING_HALF + 0.5).astype(int)
+        inside = (lobe >= 0) & (lobe < len(peaks))
+        peak = np.array(peaks)[np.clip(lobe, 0, len(peaks) - 1)]
+        shape = np.cos(math.pi * (elapsed - lobe * RING_HALF) / RING_HALF)
+        return np.where(inside, (-1.0) ** lobe * peak * shape, 0.0)
+    return current
+
+
+def ring_figure(tmp_path, capsys, current):
+    path = write_record(tmp_path / "up.txt", ring_record(current))
+    status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END)
+    assert status == 0, err
+    return figures(out)["mpa_ring_ratio"]
+
+
+@pytest.mark.parametrize("zeta", [0.45, 0.25])
+def test_ring_ratio_of_damped_sinusoid(tmp_path, capsys, zeta):
+    expected = math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert ring_figure(tmp_path, capsys, damped(zeta)) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("ratios", [(0.15, 0.3, 0.05, 0.05), (0.3, 0.15, 0.05, 0.05)])
+def test_ring_ratio_takes_worst_pair(tmp_path, capsys, ratios):
+    assert ring_figure(tmp_path, capsys, half_cycles(ratios)) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_ring_ratio_ignores_ripple_below_floor(tmp_path, capsys):
+    assert ring_figure(tmp_path, capsys, half_cycles((0.2, 0.2, 0.9, 0.9))) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_ring_ratio_zero_without_ringing(tmp_path, capsys):
+    def settle(elapsed):
+        return RING_KICK * np.exp(-elapsed / (5 * NS))
+    assert ring_figure(tmp_path, capsys, settle) == 0
+
+
+def test_ring_ratio_needs_a_deviation(tmp_path, capsys):
+    record = ring_record(lambda elapsed: np.zeros_like(elapsed))
+    record["impa"] = np.full_like(record["time"], RING_FINAL)
+    path = write_record(tmp_path / "up.txt", record)
+    status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END)
+    assert status != 0
+    assert out == ""
+    assert "does not leave its final value" in err
+
+
+def test_ring_ratio_missing_and_garbled_current(tmp_path):
+    record = ring_record(damped(0.45))
+    missing = dict(record)
+    del missing["impa"]
+    done = run_step("up", write_record(tmp_path / "missing.txt", missing), "--edge", EDGE, "--end", END)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "no column impa" in done.stderr
+
+    path = write_record(tmp_path / "garbled.txt", record, order=["time", "vout", "impa", "code"])
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[2] = "2.0e-3m"
+    lines[5] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    done = run_step("up", path, "--edge", EDGE, "--end", END)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "garbled.txt:6: '2.0e-3m' is not a number" in done.stderr
 
 
 # command line, start-up

@@ -62,15 +62,35 @@ def test_heavy_load_moves_to_the_array(image, tmp_path):
 
 # output node
 
-def test_unanswered_step_discharges_the_capacitor(image, tmp_path):
-    # With the FVF and EA loops a million times slower, MPA holds its current and
-    # 1 mA more load takes 100 mV from 1 nF in 100 ns.
+def slow_loops():
     values = typical()
     for name in ("fvf_crossover_light", "fvf_crossover_heavy", "ea_crossover"):
         values[name] *= 1e-6
+    return values
+
+
+def test_unanswered_step_discharges_the_capacitor(image, tmp_path):
+    # With the FVF and EA loops a million times slower and the droop path's trip
+    # at ground, MPA holds its current and 1 mA more load takes 100 mV from 1 nF
+    # in 100 ns.
+    values = slow_loops()
+    values["droop_trip"] = 0.0
     record = simulate(image, tmp_path, values, [(0.0, 0.5e-3), (1e-6, 0.5e-3), (1.001e-6, 1.5e-3)], 1.2e-6)
     drop = at(record, 1.0e-6, "vout") - at(record, 1.1005e-6, "vout")
     assert drop == pytest.approx(0.1, rel=0.05)
+
+
+@pytest.mark.parametrize("delay", [3e-9, 6e-9])
+def test_droop_path_answers_after_its_delay(image, tmp_path, delay):
+    # VOUT falls at 1 mV/ns through the trip, so it goes one mV below the trip
+    # for each ns of the path's delay before the first coarse unit lifts it.
+    values = slow_loops()
+    values["droop_delay"] = delay
+    record = simulate(image, tmp_path, values, [(0.0, 0.5e-3), (1e-6, 0.5e-3), (1.001e-6, 1.5e-3)], 1.2e-6)
+    window = (record["time"] > 1e-6) & (record["time"] < 1.2e-6)
+    lowest = record["vout"][window].min()
+    assert values["droop_trip"] - lowest == pytest.approx(delay / 1e-6, abs=0.8e-3)
+    assert record["vout"][window][-1] > values["droop_trip"]
 
 
 # broken inputs
@@ -137,3 +157,44 @@ def test_model_bench_fails_without_block_decks_environment(monkeypatch, tmp_path
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert model_bench.main([]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# block runs and the controller bench
+
+def blocks_stub(monkeypatch, tmp_path, script):
+    from measure import model_blocks
+    values = {name: float(index + 1) for index, name in enumerate(model_blocks.NAMES)}
+    monkeypatch.setattr(model_blocks, "measure_blocks", lambda blocks=None: values)
+    bench = tmp_path / "bench.sh"
+    bench.write_text(script)
+    monkeypatch.setattr(model_blocks, "CONTROLLER_BENCH", bench)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return model_blocks
+
+
+def test_block_runs_need_their_run_folder(monkeypatch, capsys):
+    from measure import model_blocks
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_blocks.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_controller_bench_reads_the_block_parameters(monkeypatch, tmp_path, capfd):
+    model_blocks = blocks_stub(monkeypatch, tmp_path, 'grep "^droop_interval " "$1"\necho "failures = 0"\n')
+    assert model_blocks.main(["--controller-bench"]) == 0
+    output = capfd.readouterr().out
+    index = model_blocks.NAMES.index("droop_interval") + 1
+    assert f"droop_interval {index}" in output
+    assert "failures = 0" in output
+
+
+def test_controller_bench_failure_fails_the_block_runs(monkeypatch, tmp_path, capfd):
+    model_blocks = blocks_stub(monkeypatch, tmp_path, "exit 3\n")
+    assert model_blocks.main(["--controller-bench"]) == 1
+    assert "exited with 3" in capfd.readouterr().err
+
+
+def test_block_runs_alone_skip_the_controller_bench(monkeypatch, tmp_path, capfd):
+    model_blocks = blocks_stub(monkeypatch, tmp_path, "exit 3\n")
+    assert model_blocks.main([]) == 0
+    assert (tmp_path / "blocks.txt").is_file()

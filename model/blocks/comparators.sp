@@ -24,14 +24,14 @@ vsense sense_level 0 0.35
 vsense_step sense_source sense_level pulse(0 0 40n 1n 1n 49n 100n)
 
 * CMP_HI and CMP_LO, each on its own divider from its own VOUT
-xdiv_high vin 0 vout_high vref vref_f_high tap_lo_high fb_high tap_hi_high x_ref_high release_ref_high thr_high vin ldo_divider
+xdiv_high vin 0 vout_high vref vref_f_high tap_lo_high fb_high tap_hi_high x_ref_high release_ref_high thr_high vin droop_tap_high ldo_divider
 xcmp_high vin 0 clk tap_hi_high vref_f_high cmp_hi ldo_cmp_n
-xdiv_low vin 0 vout_low vref vref_f_low tap_lo_low fb_low tap_hi_low x_ref_low release_ref_low thr_low vin ldo_divider
+xdiv_low vin 0 vout_low vref vref_f_low tap_lo_low fb_low tap_hi_low x_ref_low release_ref_low thr_low vin droop_tap_low ldo_divider
 xcmp_low vin 0 clk vref_f_low tap_lo_low cmp_lo ldo_cmp_n
 
 * CMP_I, sensor node through the sensor's 63.6 kohm against thr_hi of a divider at 0.80 V
 vout_sense vout_sense 0 0.8
-xdiv_sense vin 0 vout_sense vref vref_f_sense tap_lo_sense fb_sense tap_hi_sense x_ref_sense release_ref_sense thr vin ldo_divider
+xdiv_sense vin 0 vout_sense vref vref_f_sense tap_lo_sense fb_sense tap_hi_sense x_ref_sense release_ref_sense thr vin droop_tap_sense ldo_divider
 rsense sense_source s 63.6k
 cs s 0 15f
 xcmp_i vin 0 clk clkb s thr cmp_i ldo_cmp_p

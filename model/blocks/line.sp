@@ -14,7 +14,7 @@ bload vout 0 i = v(level) * 1m * min(max(v(vout) / 0.1, 0), 1)
 * VG1 from the error amplifier until hold is set, then from a source at the level that the amplifier left
 .param hold=0 vg1_held=0
 xbias vin 0 nb pb ldo_bias
-xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
+xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap ldo_divider
 xea vin 0 vref_f fb vg1_ea nb 0 ldo_ea
 rea vg1_ea vg1 {1m + 1t * hold}
 vheld held 0 {vg1_held}

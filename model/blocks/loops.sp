@@ -14,31 +14,33 @@ vselect thr_hi_sel 0 {vdd}
 bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 
 * loop openings, as in the phase-margin bench
-* A large inductor opens the loop chosen by loop (1 FVF, 2 error amplifier, 3 sensor) and a large capacitor
-* injects the test signal. The other openings are closed by 1 mohm with their capacitors shrunk to 1 aF.
+* Each loop is opened by double injection (bench/loop_gain.inc), a series voltage source from the driving side
+* to the loaded side and a shunt current source into the loaded side, so both sides keep every device and wire.
+* loop chooses the opening (1 FVF, 2 error amplifier, 3 sensor, 4 shift replica) and inject the run. The sources
+* of the other openings stay in place at zero.
+* The margins are measured under names of their own rather than through bench/margin.inc, because each
+* measure prints its result and the block runs take every printed name once.
 .param loop=0
+.param inject=0
 .subckt loops_core vin vpass vss vout vref thr_hi_sel rel_n
 xbias vin vss nb pb ldo_bias
-xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel ldo_divider
+xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap ldo_divider
 xea vin vss vref_f fb vg1_ea nb vss ldo_ea
-xpower vin vpass vin vss vout vg1 pg pg_pass x rep x_ref vref_f shc shc nb rel_n
+xpower vin vpass vin vss vout vg1 pg pg_pass x rep x_ref vref_f shc shc_copy nb rel_n
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wavdrop_power
 xsense vin vss vout rep rep_sense s nb ldo_isense
 
-lfvf pg pg_pass 1t
-rfvf pg pg_pass {1m + 1t * (loop == 1)}
-cfvf pg_pass inject_fvf {1t * (loop == 1) + 1a}
-vfvf inject_fvf vss dc 0 ac {loop == 1}
+vfvf pg_pass pg dc 0 ac {(loop == 1) * (inject == 1)}
+ifvf vss pg_pass dc 0 ac {(loop == 1) * (inject == 2)}
 
-lea vg1_ea vg1 1t
-rea vg1_ea vg1 {1m + 1t * (loop == 2)}
-cea vg1 inject_ea {1t * (loop == 2) + 1a}
-vea inject_ea vss dc 0 ac {loop == 2}
+vea vg1 vg1_ea dc 0 ac {(loop == 2) * (inject == 1)}
+iea vss vg1 dc 0 ac {(loop == 2) * (inject == 2)}
 
-lsense rep rep_sense 1t
-rsense rep rep_sense {1m + 1t * (loop == 3)}
-csense rep_sense inject_sense {1t * (loop == 3) + 1a}
-vsense inject_sense vss dc 0 ac {loop == 3}
+vsense rep_sense rep dc 0 ac {(loop == 3) * (inject == 1)}
+isense vss rep_sense dc 0 ac {(loop == 3) * (inject == 2)}
+
+vshift shc_copy shc dc 0 ac {(loop == 4) * (inject == 1)}
+ishift vss shc_copy dc 0 ac {(loop == 4) * (inject == 2)}
 .ends
 
 xcore vin vpass 0 vout vref thr_hi_sel rel_n loops_core
@@ -49,6 +51,7 @@ ecopy_nw copy_nw 0 xcore.xpower.nw 0 1
 xshadow_sink copy_x copy_nw 0 0 sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.8u pd=25.64u
 
 .control
+set sweep_stop = 1g
 
 * light load, loops closed
 op
@@ -60,10 +63,12 @@ let vg1_light = v(xcore.vg1)
 set vg1_light = "$&vg1_light"
 
 * FVF loop at 0.5 mA
+set sweep_start = 1k
 alterparam loop = 1
-reset
-ac dec 20 1k 1g
-let gain = -v(xcore.pg) / v(xcore.pg_pass)
+set opening = v.xcore.vfvf
+set driver = xcore.pg
+set load = xcore.pg_pass
+.include $ROOT/bench/loop_gain.inc
 let magnitude = db(gain)
 let phase = 180 / pi * cph(gain)
 meas ac fvf_light_hz when magnitude = 0 fall = 1
@@ -73,10 +78,12 @@ set fvf_crossover_light = "$&fvf_light_hz"
 set fvf_margin_light = "$&margin"
 
 * error-amplifier loop at 0.5 mA, from 1 Hz for its DC gain
+set sweep_start = 1
 alterparam loop = 2
-reset
-ac dec 20 1 1g
-let gain = -v(xcore.vg1_ea) / v(xcore.vg1)
+set opening = v.xcore.vea
+set driver = xcore.vg1_ea
+set load = xcore.vg1
+.include $ROOT/bench/loop_gain.inc
 let magnitude = db(gain)
 let phase = 180 / pi * cph(gain)
 meas ac ea_hz when magnitude = 0 fall = 1
@@ -88,11 +95,14 @@ set ea_margin = "$&margin"
 set ea_gain_db = "$&dc_gain"
 
 * sensor loop at 0.5 mA
+set sweep_start = 1k
 alterparam loop = 3
-reset
-ac dec 20 1k 1g
-let gain = -v(xcore.rep) / v(xcore.rep_sense)
+set opening = v.xcore.vsense
+set driver = xcore.rep
+set load = xcore.rep_sense
+.include $ROOT/bench/loop_gain.inc
 let magnitude = db(gain)
+let phase = 180 / pi * cph(gain)
 meas ac sense_hz when magnitude = 0 fall = 1
 set sense_crossover = "$&sense_hz"
 
@@ -123,15 +133,15 @@ end
 
 * FVF loop at the heavy load
 alterparam loop = 1
-reset
-ac dec 20 1k 1g
-let gain = -v(xcore.pg) / v(xcore.pg_pass)
+set opening = v.xcore.vfvf
+set driver = xcore.pg
+set load = xcore.pg_pass
+.include $ROOT/bench/loop_gain.inc
 let magnitude = db(gain)
 let phase = 180 / pi * cph(gain)
 meas ac fvf_heavy_hz when magnitude = 0 fall = 1
 meas ac fvf_heavy_phase find phase at = fvf_heavy_hz
 let margin = 180 + fvf_heavy_phase
-let heavy_vout = v(vout)[0]
 
 echo "vout_light = $vout_light"
 echo "pass_light = $pass_light"

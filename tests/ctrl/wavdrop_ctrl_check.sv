@@ -16,6 +16,7 @@ module wavdrop_ctrl_check;
     logic        cmp_hi = 1'b0;
     logic        cmp_lo = 1'b0;
     logic        cmp_i = 1'b0;
+    logic [7:0]  droop_on = '0;
     logic [15:0] fine_on;
     logic [7:0]  coarse_on;
     logic        thr_hi_sel;
@@ -40,6 +41,7 @@ module wavdrop_ctrl_check;
         .cmp_hi(cmp_hi),
         .cmp_lo(cmp_lo),
         .cmp_i(cmp_i),
+        .droop_on(droop_on),
         .fine_on(fine_on),
         .coarse_on(coarse_on),
         .thr_hi_sel(thr_hi_sel),
@@ -366,6 +368,115 @@ module wavdrop_ctrl_check;
         vout_high = 1'b0;
         vout_low = 1'b0;
         mpa_level = IN_ZONE;
+
+        // droop units adopted at the third falling edge
+        // ldo_droop turns on units above the code, and each code bit clears its
+        // own droop latch once the code holds the unit.
+        load(2, 3);
+        cycles(3);
+        droop_on = 8'b0001_1100;
+        cycle();
+        check(2, 3, "droop units in the synchroniser, edge one");
+        cycle();
+        check(2, 3, "droop units in the synchroniser, edge two");
+        cycle();
+        check(5, 3, "droop units adopted at the third edge");
+        droop_on = '0;
+        cycles(4);
+        check(5, 3, "adopted code holds");
+
+        // no CMP_LO add in the adopting cycle
+        load(3, 3);
+        mpa_level = ABOVE_HI;
+        cycles(2);
+        expected_coarse = code[8:5];
+        expected_fine = code[4:0];
+        droop_on = 8'b0011_1000;
+        for (int k = 1; k <= 2; k++) begin
+            cycle();
+            step_up_expected();
+            check(expected_coarse, expected_fine, "fine loop runs while droop units synchronise");
+        end
+        vout_low = 1'b1;
+        cycle();
+        check(6, expected_fine, "adoption with neither a CMP_LO add nor a fine step");
+        droop_on = '0;
+        cycle();
+        check(7, expected_fine, "CMP_LO adds on the edge after the adoption");
+        vout_low = 1'b0;
+        mpa_level = IN_ZONE;
+
+        // adoption stops at the first gap
+        load(2, 3);
+        cycles(3);
+        droop_on = 8'b0001_0100;
+        cycles(3);
+        check(3, 3, "adoption up to the gap in code OR droop");
+        droop_on = 8'b0001_0000;
+        cycles(3);
+        check(3, 3, "no adoption beyond a gap");
+        droop_on = '0;
+
+        // adoption during the release block
+        vout_low = 1'b1;
+        mpa_level = ABOVE_HI;
+        release_pulse();
+        cycles(2);
+        check(0, 0, "release held clear before the block");
+        expected_coarse = 0;
+        expected_fine = 0;
+        for (int k = 1; k <= 32; k++) begin
+            if (k == 4)
+                droop_on = 8'b0000_0011;
+            cycle();
+            if (k == 6) begin
+                expected_coarse = 2;
+                droop_on = '0;
+            end else
+                step_up_expected();
+            check(expected_coarse, expected_fine, $sformatf("block cycle %0d with droop units", k));
+        end
+        cycle();
+        expected_coarse++;
+        check(expected_coarse, expected_fine, "coarse add after the block with droop units");
+        vout_low = 1'b0;
+        mpa_level = IN_ZONE;
+
+        // no adoption under FREEZE, an interrupted FORCE or TEST_MODE
+        // The droop vector stays up here, although ldo_droop clears it under
+        // each pin, so that the controller's own gate is what is checked.
+        load(2, 2);
+        freeze = 1'b1;
+        droop_on = 8'b0000_1100;
+        cycles(5);
+        check(2, 2, "no adoption while FREEZE is high");
+        droop_on = '0;
+        cycles(2);
+        freeze = 1'b0;
+        cycles(3);
+        check(2, 2, "no adoption after FREEZE once the droop vector fell");
+        force_code = {4'd2, 5'd2};
+        force_in = 1'b1;
+        cycle();
+        release_pulse();
+        cycles(2);
+        droop_on = 8'b0000_0011;
+        cycles(5);
+        check(0, 0, "no adoption while an interrupted FORCE is high");
+        droop_on = '0;
+        cycles(2);
+        force_in = 1'b0;
+        cycles(3);
+        load(2, 2);
+        test_mode = 1'b1;
+        droop_on = 8'b0000_1100;
+        cycles(5);
+        check(2, 2, "no adoption while TEST_MODE is high");
+        droop_on = '0;
+        cycles(2);
+        test_mode = 1'b0;
+        cycle();
+        check(0, 0, "test mode fall clears the code after the droop check");
 
         // test mode exit clears the code
         load(4, 4);
