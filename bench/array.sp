@@ -36,7 +36,7 @@ vxref x_ref 0 {0.35 * vdd}
 vfilter vref_f 0 0.6
 xbias vin 0 nb pb ldo_bias
 xpower vin vin varray 0 vout vin pg vin x vout x_ref vref_f shc shc nb vin fon0 fon1 fon2 fon3 fon4 fon5 fon6 fon7 fon8 fon9 fon10 fon11 fon12 fon13 fon14 fon15
-+ con0 con1 con2 con3 con4 con5 con6 con7 wavdrop_power
++ con0 con1 con2 con3 con4 con5 con6 con7 p1 p1 wavdrop_power
 
 .control
 set num_threads=1

@@ -19,7 +19,8 @@ vsearch_load search_load 0 {iload}  $ the load as a node voltage, for the code s
 * loop openings
 * Each loop is opened by double injection (bench/loop_gain.inc): a series voltage source from the driving side to
 * the loaded side and a shunt current source into the loaded side, so that both sides keep every device and wire.
-* loop chooses the opening (1 FVF, 2 error amplifier, 3 sensor, 4 shift replica) and inject the run. The sources
+* loop chooses the opening (1 FVF, 2 error amplifier, 3 sensor, 4 shift replica, 5 the buffer's super source
+* follower, at its source p1) and inject the run. The sources
 * of the other openings stay in place at zero.
 .param loop=0
 .param inject=0
@@ -30,7 +31,7 @@ xbias vin vss nb pb ldo_bias
 xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap ldo_divider
 xea vin vss vref_f fb vg1_ea nb vss ldo_ea
 xpower vin vpass varray vss vout vg1 pg pg_pass x rep x_ref vref_f shc shc_copy nb rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
-+ coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 wavdrop_power
++ coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7 p1 p1_shift wavdrop_power
 xsense vin vss vout rep rep_sense s nb ldo_isense
 
 vfvf pg_pass pg dc 0 ac {(loop == 1) * (inject == 1)}
@@ -44,6 +45,9 @@ isense vss rep_sense dc 0 ac {(loop == 3) * (inject == 2)}
 
 vshift shc_copy shc dc 0 ac {(loop == 4) * (inject == 1)}
 ishift vss shc_copy dc 0 ac {(loop == 4) * (inject == 2)}
+
+vbuffer p1 p1_shift dc 0 ac {(loop == 5) * (inject == 1)}
+ibuffer vss p1 dc 0 ac {(loop == 5) * (inject == 2)}
 .ends
 
 xcore vin vpass varray 0 vout vref thr_hi_sel rel_n
@@ -95,5 +99,14 @@ set load = xcore.shc_copy
 .include $ROOT/bench/margin.inc
 echo "shift_pm_deg = $&margin"
 echo "shift_crossover_mhz = $&crossover"
+
+alterparam loop = 5
+set opening = v.xcore.vbuffer
+set driver = xcore.p1_shift
+set load = xcore.p1
+.include $ROOT/bench/loop_gain.inc
+.include $ROOT/bench/margin.inc
+echo "buffer_pm_deg = $&margin"
+echo "buffer_crossover_mhz = $&crossover"
 .endc
 .end

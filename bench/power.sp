@@ -11,7 +11,7 @@ vout vout 0 0.8
 vxref x_ref 0 {0.35 * vdd}
 vfilter vref_f 0 0.6
 xpower vin vin varray 0 vout vin pg vin x vout x_ref vref_f shc shc 0 vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
-+ vin vin vin vin vin vin vin vin wavdrop_power
++ vin vin vin vin vin vin vin vin p1 p1 wavdrop_power
 
 .control
 op

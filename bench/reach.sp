@@ -12,7 +12,7 @@ vgate vg1 0 0
 xbias vin 0 nb pb ldo_bias
 xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap ldo_divider
 vselect thr_hi_sel 0 {vdd}
-xpower vin vpass vin 0 vout vg1 pg pg x rep x_ref vref_f shc shc nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
+xpower vin vpass vin 0 vout vg1 pg pg x rep x_ref vref_f shc shc nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 p1 p1 wavdrop_power
 
 * shadow of the sink msk, for its saturation voltage
 * It reads the extracted power stage's nets, which name x and nw as the schematic does. It has the sink's size,

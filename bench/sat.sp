@@ -24,7 +24,7 @@ ecopy_pw copy_pw 0 xcore.xpower.pw 0 1
 ecopy_nw copy_nw 0 xcore.xpower.nw 0 1
 ecopy_nlong copy_nlong 0 xcore.xpower.nlong 0 1
 ecopy_d copy_d 0 xcore.xpower.xfvf_d 0 1
-ecopy_p1 copy_p1 0 xcore.xpower.xfvf_p1 0 1
+ecopy_p1 copy_p1 0 xcore.p1 0 1
 ecopy_c1 copy_c1 0 xcore.xpower.xfvf_c1 0 1
 xshadow_m1 copy_x copy_vg1 copy_vout copy_vout sg13_lv_pmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u
 xshadow_sink copy_x copy_nw 0 0 sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.8u pd=25.64u
@@ -38,7 +38,6 @@ xshadow_shift_sink copy_p1 copy_shc copy_c1 0 sg13_lv_nmos w=48u l=3u ng=12 as=1
 * The hierarchical schematic knows these nets only as xfvf.d and so on. A 0 V source joins each to its extracted
 * name, so that the deck runs on both netlists. On the extracted netlist the schematic names are loose nodes.
 vjoin_d xcore.xpower.xfvf_d xcore.xpower.xfvf.d 0
-vjoin_p1 xcore.xpower.xfvf_p1 xcore.xpower.xfvf.p1 0
 vjoin_c1 xcore.xpower.xfvf_c1 xcore.xpower.xfvf.c1 0
 
 .control

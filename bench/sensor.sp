@@ -14,7 +14,7 @@ xbias vin 0 nb pb ldo_bias
 * shift inputs, X_REF at 0.35 VIN as from the divider
 vxref x_ref 0 {0.35 * vdd}
 vfilter vref_f 0 0.6
-xpower vin vpass vin 0 vout vg1 pg pg_pass x rep x_ref vref_f shc 0 nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
+xpower vin vpass vin 0 vout vg1 pg pg_pass x rep x_ref vref_f shc 0 nb vin 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 p1 p1 wavdrop_power
 xsense vin 0 vout rep rep s nb ldo_isense
 
 .control

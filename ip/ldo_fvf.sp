@@ -1,4 +1,4 @@
-.subckt ldo_fvf vin vpass vss vout vg1 pg pg_pass x rep shc pw nw nlong nb
+.subckt ldo_fvf vin vpass vss vout vg1 pg pg_pass x rep shc pw nw nlong nb p1 p1_shift
 
 * pass device MPA
 * 500 fingers of 4 um; 24 mA into VOUT 0.62 V at ss, 125 C, VIN 1.08 V with X at the sink's edge
@@ -44,7 +44,7 @@ xrx x vss vss rppd w=1u l=10.055u b=1 ps=0.3u
 * rsh and PG = X + Vsg(mf) - (I(msh) - I(mf) - I(mctl)) rsh, either side of X + Vsg(mf)
 xrpu vin pg vss rppd w=0.5u l=28.425u b=1 ps=0.3u  $ 30 kohm, 7 to 30 uA over PG's range
 xmsh p1 pw vin vin sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=183.8u pd=175.2u  $ long, because the shift is the small difference of msh, mf and mctl, and their mismatch moves X
-xrsh pg p1 vss rppd w=0.5u l=28.215u b=3 ps=0.3u  $ 60 kohm, a shift from -0.4 to +0.6 V
+xrsh pg p1_shift vss rppd w=0.5u l=28.215u b=3 ps=0.3u  $ 60 kohm, a shift from -0.4 to +0.6 V
 xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmfs d nlong vss vss sg13_lv_nmos w=76.8u l=8u ng=24 as=15.55p ad=14.59p ps=92.92u pd=85.92u  $ long, on its own 8 um diode, so that its share of X's mismatch stays near 1.5 mV
 xmfb pg d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C; at 10 um the FVF limit-cycled there with MPA at 20 mA

@@ -438,16 +438,16 @@ def analog(d):
     row = Row(d, y, "vout")
     row.tap()
     row.mos(64, 0.26, 16, "vout", "x", "vg1")
-    row.run("fvf_p1")
+    row.run("p1")
     row.tap()
-    row.mos(32, 0.13, 8, "fvf_p1", "fvf_d", "x")
+    row.mos(32, 0.13, 8, "p1", "fvf_d", "x")
     row.run(None)
     row.tap()
     row.mos(8, 0.13, 2, "vss", "pg", "fvf_d")
     row.mos(24, 2, 6, "vss", "x", "nw")
     row.tap()
     row.resistor("rppd", 1, 10.055, 1, "x", "vss")
-    row.resistor("rppd", 0.5, 28.215, 3, "pg", "fvf_p1")
+    row.resistor("rppd", 0.5, 28.215, 3, "pg", "p1_shift")
     row.resistor("rppd", 0.5, 28.425, 1, "vin", "pg")
     row.resistor("rppd", 0.5, 28.215, 3, "r1", "sh_p1")
     row.resistor("rppd", 0.5, 28.215, 3, "pg_copy", "r1")
@@ -464,13 +464,13 @@ def analog(d):
         row = Row(d, y, "vin")
         for part in pattern:
             row.tap()
-            row.mos(20, 4, 5, "vin", "fvf_p1" if part == "M" else "sh_p1", "pw")
+            row.mos(20, 4, 5, "vin", "p1" if part == "M" else "sh_p1", "pw")
         row.tap()
         close(row)
 
     # shift sinks, main first, and the long-channel diodes
     row = Row(d, y)
-    for net_b, net_a in (("fvf_p1", "fvf_c1"), ("fvf_p1", "fvf_c1"), ("sh_p1", "sh_c1")):
+    for net_b, net_a in (("p1", "fvf_c1"), ("p1", "fvf_c1"), ("sh_p1", "sh_c1")):
         row.tap()
         row.mos(24, 3, 6, net_a, net_b, "shc_copy")
     row.tap()
@@ -494,10 +494,10 @@ def analog(d):
     return spine, link, right
 
 
-NETS = ["x", "fvf_d", "pg", "vg1", "gpu", "pu", "gbias", "fvf_p1", "nw", "nlong", "pw", "sh_d", "pg_copy", "sh_p1",
+NETS = ["x", "fvf_d", "pg", "vg1", "gpu", "pu", "gbias", "p1", "p1_shift", "nw", "nlong", "pw", "sh_d", "pg_copy", "sh_p1",
         "x_ref", "shc_copy", "shc", "fvf_c1", "sh_c1", "c2", "ds", "dtap", "r1", "tail", "sa", "sb", "da", "vref_f",
         "nb", "vout", "vin", "vss"]
-PORTS = ["vin", "vss", "vg1", "x", "x_ref", "vref_f", "shc", "shc_copy", "nb"]
+PORTS = ["vin", "vss", "vg1", "x", "x_ref", "vref_f", "shc", "shc_copy", "nb", "p1", "p1_shift"]
 
 
 # switch array

@@ -18,7 +18,7 @@ vfilter vref_f 0 0.6
 xbias vin 0 nb pb ldo_bias
 xpower vin vin varray 0 vout vin pg vin x vout x_ref vref_f shc shc nb vin
 + fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine fine
-+ first coarse coarse coarse coarse coarse coarse coarse wavdrop_power
++ first coarse coarse coarse coarse coarse coarse coarse p1 p1 wavdrop_power
 
 .control
 * unit means into 0.60 V

@@ -20,7 +20,7 @@ rea vg1_ea vg1 {1m + 1t * hold}
 vheld held 0 {vg1_held}
 rheld held vg1 {1t - (1t - 1m) * hold}
 xpower vin vpass vin 0 vout vg1 pg pg x rep x_ref vref_f shc shc nb rel_n
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 p1 p1 wavdrop_power
 xsense vin 0 vout rep rep s nb ldo_isense
 
 .control

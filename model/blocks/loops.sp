@@ -27,7 +27,7 @@ xbias vin vss nb pb ldo_bias
 xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel droop_tap ldo_divider
 xea vin vss vref_f fb vg1_ea nb vss ldo_ea
 xpower vin vpass vin vss vout vg1 pg pg_pass x rep x_ref vref_f shc shc_copy nb rel_n
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss wavdrop_power
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss p1 p1 wavdrop_power
 xsense vin vss vout rep rep_sense s nb ldo_isense
 
 vfvf pg_pass pg dc 0 ac {(loop == 1) * (inject == 1)}

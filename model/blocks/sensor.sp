@@ -13,7 +13,7 @@ vref vref_source 0 0.6
 rref vref_source vref 10k
 xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr vin droop_tap ldo_divider
 xpower vin vpass vin 0 vout vg1 pg pg_pass x rep x_ref vref_f shc shc nb vin
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wavdrop_power
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 p1 p1 wavdrop_power
 xsense vin 0 vout rep rep s nb ldo_isense
 
 .control
