@@ -13,12 +13,13 @@ xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr 0 droop_tap l
 
 * VOUT
 * idle at 0.80 V, a ramp of 65 mV/us to 0.735 V and back for trip and hysteresis, a release at 3 us, then a
-* droop of 10 mV/ns at 3.5 us, about the slope of 20 mA into the 1 nF output capacitor halfway through the load edge
-vvout vout 0 pwl(0 0.8 0.6u 0.8 1.6u 0.735 1.8u 0.735 2.8u 0.8 3.5u 0.8 3.51u 0.7 3.7u 0.7)
+* droop of 10 mV/ns at 3.5 us, about the slope of 20 mA into the 1 nF output capacitor halfway through the load edge,
+* and a second release at 3.6 us while VOUT stays below the trip
+vvout vout 0 pwl(0 0.8 0.6u 0.8 1.6u 0.735 1.8u 0.735 2.8u 0.8 3.5u 0.8 3.51u 0.7 3.8u 0.7)
 
 * clock at 20 MHz, release pulse, test pins low, code empty
 vclk clk 0 pulse(0 {vdd} 25n 0.3n 0.3n 24.7n 50n)
-vrel rel 0 pwl(0 0 3u 0 3.0003u {vdd} 3.1u {vdd} 3.1003u 0)
+vrel rel 0 pwl(0 0 3u 0 3.0003u {vdd} 3.1u {vdd} 3.1003u 0 3.6u 0 3.6003u {vdd} 3.62u {vdd} 3.6203u 0)
 vfreeze freeze 0 0
 vforce force 0 0
 vtest test_mode 0 0
@@ -33,7 +34,7 @@ xdroop droop_vin 0 droop_tap vref_f nb clk rel freeze force test_mode
 save v(vin) v(vout) v(xdroop.below) i(vdroop)
 + drive_on0 drive_on1 drive_on2 drive_on3 drive_on4 drive_on5 drive_on6 drive_on7
 + droop_on0 droop_on1 droop_on2 droop_on3 droop_on4 droop_on5 droop_on6 droop_on7
-tran 0.1n 3.7u
+tran 0.1n 3.8u
 meas tran vin_top find v(vin) at=0.5u
 let half = vin_top/2
 
@@ -78,6 +79,18 @@ end
 let shortest_ns = shortest*1e9
 let longest_ns = longest*1e9
 
+* a release while VOUT stays low clears the units and leaves the path armed, so they return after the next
+* falling edge
+let cleared = 0
+let back = 0
+foreach q droop_on0 droop_on1 droop_on2 droop_on3 droop_on4 droop_on5 droop_on6 droop_on7
+  meas tran during find v($q) at=3.63u
+  meas tran later find v($q) at=3.78u
+  let cleared = cleared + (during lt half)
+  let back = back + (later gt half)
+end
+let droop_rearm_units = back*(cleared eq 8)
+
 echo "droop_trip_mv = $&droop_trip_mv"
 echo "droop_hyst_mv = $&droop_hyst_mv"
 echo "droop_delay_ns = $&droop_delay_ns"
@@ -85,5 +98,6 @@ echo "droop_unit_ns = $&shortest_ns"
 echo "droop_unit_ns = $&longest_ns"
 echo "droop_iq_ua = $&droop_iq_ua"
 echo "droop_release_left = $&droop_release_left"
+echo "droop_rearm_units = $&droop_rearm_units"
 .endc
 .end

@@ -436,3 +436,44 @@ Layout builds at the same time
 The first sign-off run with two planted faults that rebuild the drawing lost one of them: the kit's PCell library
 writes a preprocessed module as via_stack_code_pre.py in the temporary folder and removes it after loading, and
 the second build found it gone. The Makefile now gives each layout build a temporary folder of its own.
+
+Loop margins and the droop path
+===============================
+
+The notes below were met while the loops were measured by double injection and the droop path was added. The
+FVF figures are pm runs with the power stage extracted, MPA at its searched set current and a 20 mA load unless a
+note says otherwise.
+
+FVF margin with the pass gate loaded
+------------------------------------
+
+Opened by double injection at MPA's gate, the FVF has 27.4 degrees at tt and 20 mA, crossing at 43 MHz, where the
+old opening with MPA's gate driven from an ideal source printed 56. The second pole is MPA's gate, about 4 pF
+with its Miller part, against the buffer's output resistance. Three attempts were made to reach 50 degrees, each
+at tt and slow_cold, the corners with the least margin, and the headroom bench at fast_hot, where the buffer has
+the least headroom.
+
+1. The adaptive load mpd at three times its width (60 um) gave 53.4, 53.6, 57.8 and 72.7 degrees at tt,
+   slow_cold, fast_hot and slow_hot, and 56.9 degrees or more at 0.5 mA. The pull-down mfb then sinks mpd's
+   larger current, its gate d rises, and the follower mf kept -25.8 mV beyond saturation at fast_hot and VIN
+   1.08 V, against 50 mV.
+2. mfb widened with mpd, so that d stays low. With mpd at 72 um and mfb at 20 um the FVF had 52.2 and 51.5
+   degrees at tt and slow_cold and the buffer 55.6 and 58.2 mV of headroom at fast_hot. mpd carries 1/28 of
+   MPA's current, and at 0.5 mA that is 13 uA more than today, which takes iq at tt (299.7 uA) over its 300 uA.
+   With mfb at 12 um the headroom fell to 19 to 25 mV, and with mfb at 24 um it fell to 47 mV at VIN 1.32 V.
+3. The damping resistor rx raised, so that M1's bias pays for mpd's current. At 7 kohm with mpd at 88 um the
+   FVF had 50.8 and 50.0 degrees and the buffer 58.0 and 53.3 mV, for 2 uA more iq. At 8 kohm with mpd at 100 um
+   iq falls by 2.5 uA, but the margin is 49.5 and 48.7 degrees.
+
+A load on PG needs current to give conductance, since mpd sits in weak inversion at MPA's set current, and the
+levers that cost no current trade the margin against the buffer's headroom at fast_hot. The FVF margin stays
+pending at its present figures. The next lever is a load on PG that is switched in only while the array carries
+current, since at 0.5 mA the margin holds without it, or a smaller MPA once the droop path carries the step.
+
+Code search with MPA out of regulation
+--------------------------------------
+
+The DC benches searched the 20 mA code from MPA's current at code 0. Where MPA cannot carry 20 mA at code 0, VOUT
+fell below 0.1 V, the load model stopped drawing, and the search started from a count that cut MPA off and
+stopped there. The headroom bench then read -400 mV for M1 at fast_hot and 1.08 V. The unit current is now read
+at the array's own pin with one coarse unit on, and the start follows from the deck's load.

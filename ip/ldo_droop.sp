@@ -1,9 +1,9 @@
 .subckt ldo_droop_unit vin vss trip previous disarmed code_on droop_on drive_on
 
 * delay from the unit below
-* 15 kohm and 60 fF with the inverters give 1.0 ns at ff 125 C and 2.0 ns at ss -40 C; poly and MIM move by about
-* 10 % over the corners, and the rest of the spread is the gates
-xrd previous late vss rppd w=0.5u l=56u
+* 45 kohm and 60 fF with the inverters give 2.9 ns at tt and 3.8 ns at ss 125 C, longer than the comparator's
+* let-go, so at most one unit lands after VOUT is back above the trip
+xrd previous late vss rppd w=0.5u l=84u
 xcd late vss cap_cmim w=6.4u l=6.4u
 xi1p late_n late vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xi1n late_n late vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -56,19 +56,22 @@ xmlb above da vin vin sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 
 * tail boost while tripped
 * three times the tail while below is high, so above swings back within a unit interval when VOUT recovers
-xmtb boost nb vss vss sg13_lv_nmos w=4.8u l=2u ng=1 as=1.63p ad=1.63p ps=11.08u pd=11.08u
+xmtb boost nb vss vss sg13_lv_nmos w=3.2u l=2u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u
 xmts tail below boost vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hysteresis
-* once tripped, a twentieth more width on the vref side needs the tap a few mV above vref to let go
-xmh hyst vref tail vss sg13_lv_nmos w=0.1u l=1u ng=1 as=0.034p ad=0.034p ps=0.68u pd=0.68u
+* once tripped, a twentieth more W/L on the vref side needs the tap a few mV above vref to let go
+xmh hyst vref tail vss sg13_lv_nmos w=0.2u l=2u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
 xms above below hyst vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * second stage, below = not above with gain
-* Its sink draws current only while below is high, so it costs nothing while idle and is made large for a fast
-* fall of below. The first stage's gain makes the mismatch with the mirror a small input offset.
-xs2p below above vin vin sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2n below nb vss vss sg13_lv_nmos w=6.4u l=2u ng=1 as=2.18p ad=2.18p ps=14.28u pd=14.28u  $ 16 uA at tt
+* Its sink draws current only while below is high, so it costs nothing while idle. The sink is boosted with the
+* tail, a little less, so the second stage still switches near the first stage's balance once tripped and a few mV
+* of hysteresis remain at slow_hot.
+xs2p below above vin vin sg13_lv_pmos w=1u l=0.25u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2n below nb vss vss sg13_lv_nmos w=2.4u l=2u ng=1 as=0.816p ad=0.816p ps=5.68u pd=5.68u  $ 1.5 times the tail
+xs2b sink_boost nb vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xs2s below below sink_boost vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * clean copies of below and high
 xb1p high below vin vin sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
