@@ -462,13 +462,15 @@ the least headroom.
    MPA's current, and at 0.5 mA that is 13 uA more than today, which takes iq at tt (299.7 uA) over its 300 uA.
    With mfb at 12 um the headroom fell to 19 to 25 mV, and with mfb at 24 um it fell to 47 mV at VIN 1.32 V.
 3. The damping resistor rx raised, so that M1's bias pays for mpd's current. At 7 kohm with mpd at 88 um the
-   FVF had 50.8 and 50.0 degrees and the buffer 58.0 and 53.3 mV, for 2 uA more iq. At 8 kohm with mpd at 100 um
+   FVF had 50.8 and 49.97 degrees and the buffer 58.0 and 53.3 mV, for 2 uA more iq. At 8 kohm with mpd at 100 um
    iq falls by 2.5 uA, but the margin is 49.5 and 48.7 degrees.
 
 A load on PG needs current to give conductance, since mpd sits in weak inversion at MPA's set current, and the
 levers that cost no current trade the margin against the buffer's headroom at fast_hot. The FVF margin stays
-pending at its present figures. The next lever is a load on PG that is switched in only while the array carries
-current, since at 0.5 mA the margin holds without it, or a smaller MPA once the droop path carries the step.
+pending at its present figures. A load switched in only while the array carries current would not serve alone,
+since the margin at slow_cold and 0.5 mA is 35 degrees. The next lever is a smaller MPA, now that the droop path
+carries the step, with the current that the comparators' static preamplifiers draw (21 uA each at tt) as the
+budget for a load on PG.
 
 Code search with MPA out of regulation
 --------------------------------------
@@ -477,3 +479,53 @@ The DC benches searched the 20 mA code from MPA's current at code 0. Where MPA c
 fell below 0.1 V, the load model stopped drawing, and the search started from a count that cut MPA off and
 stopped there. The headroom bench then read -400 mV for M1 at fast_hot and 1.08 V. The unit current is now read
 at the array's own pin with one coarse unit on, and the start follows from the deck's load.
+
+Droop path that added every unit and then cleared itself
+--------------------------------------------------------
+
+The first droop path added one coarse unit every 1.3 ns at tt while its comparator took 3 to 4.6 ns to let go, and
+at small overdrive its output sat mid-rail. On step_up at tt four units (about 20 mA) came on within 6 ns of the
+first, VOUT rose to 0.827 V, MPA was cut off and the release fired before any falling edge. The release cleared the
+units and the arm flop, which could set again only with VOUT above the trip, so MPA alone took VOUT to 0.683 V at tt
+and to about 0 V at slow_hot. The comparator now has a second stage, whose sink and the first stage's tail are
+boosted only while it is tripped, and its trip is set by the pair's balance and not by an inverter's threshold.
+The unit interval (2.3 to 4.2 ns over the corners) is longer than the let-go. A release clears the units and
+blocks new ones until the first falling edge after it ends, and leaves the arm state alone, which only FREEZE,
+FORCE and TEST_MODE clear. step_up then undershoots 59 mV at tt and 124 mV at slow_hot.
+
+Droop latches set at the operating point
+----------------------------------------
+
+With VIN at its final value from time 0, the operating point picked either state of the droop path's latches, and
+the droop bench found every unit on at the start and printed its trip from the fast droop (714.8 mV). The droop
+bench ramps VIN, as the chip's supply does, and the harness starts the arm flop cleared.
+
+Release that fired four times
+-----------------------------
+
+At slow_cold the release fired four times in 250 ns on step_down. The detector now adds 0.8 of a copy of X's branch
+current while the release is asserted, 14.7 to 34.1 mV of hysteresis over the corners (a full copy gave 40.1 mV at
+fast_hot). step_down at slow_cold still counts four releases: once MPA is cut off, VOUT falls back through about
+0.81 V, MPA turns on in bursts of 1.4 to 3.4 mA that lift VOUT by about 20 mV and cut it off again, and each
+burst takes X through both trips. The bursts are the FVF's low margin, and the release edges stay pending with it.
+
+Model block runs with repeated names
+------------------------------------
+
+The model's block runs stopped twice on a figure printed twice: the droop block printed droop_trip from a measure
+and from an echo, and the loop block included the pm bench's margin deck once a loop, each printing crossing. The
+droop block's measure has a name of its own, and the loop block measures each loop's crossover and phase under
+its own names.
+
+Quiescent-current window
+------------------------
+
+The iq bench ran 2 us at 0.5 ns steps with the routed controller in transistors and took 27 minutes at tt. Its mean
+over 1 to 2 us was 299.64 uA, and over 0.8 to 1.3 us 299.68 uA, so the run now ends at 1.3 us and takes 16 minutes.
+
+Load edge at a favourable clock phase
+-------------------------------------
+
+The step_up edge sat at 2.000 us, on a falling clock edge. A sweep of ten edge times from 2.000 to 2.045 us at tt,
+each run to 2.5 us, gave 110.8 to 111.5 mV of undershoot and 127.8 mV at 2.045 us, where the droop path of that
+time fired twice. The bench's edge is 2.045 us. The sweep was not repeated with the present droop path.
