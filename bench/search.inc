@@ -13,7 +13,29 @@ alterparam fine = 0
 reset
 op
 let unit = i(varray) / 10
-let start = floor((v(search_load) - 2.4m) / unit) - 3
+let first = floor((v(search_load) - 2.4m) / unit)
+let first = first * (first gt 0)
+let first = first * (first lt 90) + 90 * (first ge 90)
+set unit_text = "$&unit"
+set first_text = "$&first"
+
+* the unit again, at the count that estimate gives
+* With VOUT out of regulation at one coarse unit, each unit sees more drain voltage and carries more than at
+* 0.80 V, so the first estimate falls short by up to a third, and the scan would need many more steps.
+let first = $first_text
+if first gt 0
+  let coarse_count = (first gt 16) * ceil((first - 16) / 10)
+  let fine_count = first - 10 * coarse_count
+  set coarse_text = "$&coarse_count"
+  set fine_text = "$&fine_count"
+  alterparam coarse = $coarse_text
+  alterparam fine = $fine_text
+  reset
+  op
+  let unit = i(varray) / $first_text
+  set unit_text = "$&unit"
+end
+let start = floor((v(search_load) - 2.4m) / $unit_text) - 3
 let start = start * (start gt 0)
 let start = start * (start lt 90) + 90 * (start ge 90)
 set units_text = "$&start"

@@ -155,7 +155,8 @@ plan, found the five cases below. The shift is now set by a replica of MPA and t
        rises into the release trip repeatedly.
      - The replica follows VIN at once. X_REF and the release threshold are fractions of VIN, so the trip moves
        with VIN too.
-     - line.vout_dev_mv at tt.
+     - line.vout_dev_mv at tt, which is missed and pending (264 mV against 24 mV): the ramp raises the
+       array's current and cuts MPA off through another path (finding 19 of the review of the built macro).
    * - 16
      - moderate
      - A VG1 clamp 50 mV below its DC level leaves about 205 mV of undershoot when the load returns 300 ns
@@ -168,3 +169,76 @@ Two faults of the revised plan were met in simulation rather than in review. X_R
 hold PG at its set-current level while VOUT was collapsed, so start-up at 20 mA stopped near 30 mV; X_REF is
 now 0.35 VIN. The replica amplifier compared the slice's drain with VOUT, a positive feedback around the FVF;
 it now compares it with the filtered reference. Both are described in doc/failures.rst.
+
+Review of the built macro
+-------------------------
+
+The review of the whole macro, power stage extracted and every row run at three corners, found that some of the
+figures met were not the circuit's, and a review of the revised plan added five cases. The findings below are
+those that the loop margins, the droop path, the release hysteresis and the fourth corner answer. Findings 18,
+19 and 24 (supply rejection, the line ramp, single-event pulses at the pass gate) wait for the release that
+sheds and the error amplifier referenced to ground, and their rows stand in signoff/pending. The figures are
+from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 17
+     - serious
+     - The pm bench opened the FVF between PG and MPA's gate and drove the gate from an ideal source, so the
+       buffer never saw MPA's gate capacitance, and the margins printed were about twice the circuit's.
+     - Every loop of the pm bench (FVF, error amplifier, sensor, shift replica and the buffer's own super
+       source follower, opened at its source p1) and of the model's loop block is measured by double
+       injection, with every device and wire on both sides. The FVF's margin is not restored: three
+       attempts in doc/failures.rst met it only at the cost of the buffer's headroom or of iq.
+     - pm at every corner, extracted; tests/test_loop_gain.py runs a two-pole loop of known margin through
+       the same injection and margin decks. pm_fvf, pm_buffer and mpa_ring_ratio are pending.
+   * - 20
+     - serious
+     - With the code at 0 and 20 mA the FVF is out of regulation at DC, so each step's undershoot was set by
+       the controller's first coarse add, and the load edge sat on a falling clock edge.
+     - ldo_droop adds coarse units within the clock period while VOUT is below 0.745 V, and the controller
+       adopts them. The step_up edge is at the worst of ten phases swept at tt.
+     - step_up at every corner, slow_hot included, against 180 mV and against the 120 mV goal.
+   * - 21
+     - moderate
+     - At slow_cold the release fired four times in 250 ns on step_down.
+     - The release detector has 14.7 to 34.1 mV of hysteresis at X. The repeated releases remain, because
+       MPA bursts on and off while the FVF's margin is low.
+     - release.release_hyst_mv and step_down.release_edges at every corner; release_edges is pending.
+   * - 22
+     - serious
+     - A fixed set of droop units sized for ss, 125 C puts 32 to 37 mA into a 20 mA load at the fast
+       corners, cuts MPA off and fires the release.
+     - One more unit each 2.3 to 4.2 ns while VOUT stays below the trip, an interval longer than the
+       comparator's let-go, so at most one unit lands after VOUT recovers.
+     - step_up at every corner; droop.droop_unit_ns and droop.droop_trip_mv at every corner.
+   * - 23
+     - serious
+     - An asynchronous droop drive that lets go at the clock edge, or before a late adoption, leaves 10 mA
+       missing; CMP_LO adds a unit at the same edge; under FREEZE or FORCE adoption never comes.
+     - Make before break: each unit's code bit clears its droop drive, adoption goes through a two-flop
+       synchroniser on the falling edge, no CMP_LO addition in the adopting cycle, and FREEZE, FORCE and
+       TEST_MODE clear the arm state. A release clears the droop's units and blocks new ones until the
+       first falling edge after it ends.
+     - tests/ctrl/wavdrop_ctrl_check.sv; the controller's bench around the model, with droop units rising
+       at 19 leads before a falling edge from 0 to 49.9 ns; droop.droop_release_clear and droop.droop_rearm.
+   * - 25
+     - serious
+     - iq was 280 uA of 300 at tt, and a 15 uA droop path, the hysteresis and the routed wire load would
+       exceed it.
+     - The droop path idles on one tail of 0.8 of the bias branch, its second stage drawing only while
+       tripped, 2.3 to 8.0 uA over the corners.
+     - droop.droop_iq_ua at every corner; iq at tt with the droop path and the routed controller.
+   * - 26
+     - moderate
+     - A fourth corner takes CI from 22.5 to over 50 minutes.
+     - The iq run ends at 1.3 us. The 20 mA benches still start from reset and not from a code loaded by
+       FORCE.
+     - The README gives the wall time of the sign-off run and the sum of its bench times.

@@ -4,7 +4,8 @@ Wavdrop is a hybrid low-dropout regulator macro for IHP SG13G2. It makes a 0.80 
 a VIN of 1.08 to 1.32 V, at 0.5 to 20 mA of load and from -40 to 125 C. A flipped-voltage-follower (FVF) pass
 stage answers every load step at once. A clocked array of 16 fine and 8 coarse PMOS units then takes over the
 DC current, until the pass device MPA is back in a dead zone below its set current of about 2 mA. Below that
-load the array stays idle. A SystemVerilog controller holds the code, and test pins freeze it, force it and
+load the array stays idle. A droop path adds coarse units within the clock period while VOUT is below 0.745 V,
+and the controller adopts them at its next edges. A SystemVerilog controller holds the code, and test pins freeze it, force it and
 read it back.
 
 The power stage (MPA with its replica, M1, the buffer, the sink and damping, the shift replica and the switch
@@ -12,8 +13,9 @@ array with its drivers) is drawn by a klayout.db script from the kit's PCells, c
 extracted, and every bench simulates that extracted netlist. The other blocks are hand-written schematics. The
 controller is co-simulated through d_cosim, and has been placed and routed by the kit's stock OpenROAD flow. A
 real-number SystemVerilog model of the whole regulator takes its parameters from block runs at the same corner.
-Every row of the specification runs at tt, slow_cold and fast_hot, with mismatch where a row asks for it. The
-pass device's reach (a project row) is still missed and stands in signoff/pending.
+Every row of the specification runs at tt, slow_cold, fast_hot and slow_hot, with mismatch where a row asks for
+it. The FVF's phase margin, measured with MPA's gate in place, is missed at 20 mA at every corner, and it and the
+other rows not yet met stand in signoff/pending with their figures.
 
 doc/datasheet.rst is the datasheet.
 
@@ -34,7 +36,8 @@ doc/datasheet.rst is the datasheet.
    │          │             │    ldo_shift: slice of MPA at 2 mA held at 0.8 V,     fine[15:0], coarse[7:0],
    │          │             │    half-scale buffer copy with its input at X_REF     thr_hi_sel
    │          │             └──► ldo_release (X against X_REF + 0.125 VIN) ──► rel_n (array off), rel
-   ├─► ldo_divider: tap_hi, fb, tap_lo, thr_hi, thr_lo from VOUT; X_REF, release_ref from VIN
+   ├─► ldo_divider: tap_hi, fb, tap_lo, thr_hi, droop_tap, thr_lo from VOUT; X_REF, release_ref from VIN
+   ├─► ldo_droop: droop_tap against VREF ──► coarse units within the period, droop_on[7:0] to the controller
    │         fb ──► ldo_ea ◄── VREF (RC filtered), held for about 1 us of rel
    │                  └──► VG1
 ```
@@ -150,7 +153,8 @@ matter. The power stage carries none, since its wiring comes from the extraction
 | ldo_ea | two-stage Miller amplifier, NMOS input pair of 16 um2 a device, output VG1, held by hold |
 | ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, rhigh string from VIN for X_REF (0.35 VIN) and the release threshold (0.475 VIN), RC filter on VREF, threshold multiplexer |
 | ldo_cmp | NMOS-input (ldo_cmp_n) and PMOS-input (ldo_cmp_p) StrongARM comparators with a static preamplifier and a latch |
-| ldo_release | NMOS pair comparing X with the release threshold, test-mode mask, rel and rel_n, and hold, which follows rel for about 1 us |
+| ldo_release | NMOS pair comparing X with the release threshold, with hysteresis from a copy of X's branch current while asserted, test-mode mask, rel and rel_n, and hold, which follows rel for about 1 us |
+| ldo_droop | two-stage comparator on a VOUT tap at 0.8054 VOUT against VREF, an arm flop set at a falling edge with VOUT above the trip, and eight units in thermometer order, each waiting an RC delay for the one below and driving its coarse unit with the code's bit |
 | ldo_bias | beta multiplier with rppd and start-up branch |
 | ldo_clk | clock buffer for the comparators and the controller |
 | wavdrop_power | ldo_fvf, ldo_shift and ldo_array, the drawn block |
@@ -169,6 +173,15 @@ coarse unit while MPA was last above I_hi and no release block is running, and t
 against I_hi (2.75 mA) and I_lo (1.00 mA), with a carry to fine 7 and a borrow to fine 9. The counts saturate
 at 0/0 and 8/16. A release, the rel_n gate of every driver, turns the array off in transistors without waiting
 for the controller.
+
+The droop path (ldo_droop) watches VOUT continuously. Below 0.745 V it turns on the first coarse unit that the code
+does not hold, and one more each 2.3 to 4.2 ns while VOUT stays below, so that at most one unit lands after VOUT
+has recovered. Each unit's drive is the OR of its code bit and its droop latch, and the latch lets go only when
+the code bit is on, so the hand-over is make before break. The controller takes the latches through a two-flop
+synchroniser on the falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A
+release clears the latches and blocks new ones until the first falling edge after it ends. FREEZE, FORCE and
+TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip, so start-up cannot trip
+it. It draws 2.3 to 8.0 uA.
 
 doc/design_review.rst holds the reviews of the plan and of its revision, doc/failures.rst the design failures met
 so far, and doc/crossings.rst the crossing runs.
@@ -192,8 +205,9 @@ follower's drain d 96 fF and its source p1 97 fF.
 | supplies | VPASS and VOUT over the pass device and VARRAY and VOUT over the array, 13 to 14 um of Metal3 each for 25 mA at the kit's 2 mA/um (technology LEF), with Via2 arrays at 0.4 mA a cut; the two VOUT straps are one |
 | wells and ties | an NWell for each body net (VIN, VPASS, VARRAY, VOUT and each follower's source), ties within 20 um of every active |
 
-Every port is labelled on metal in the top cell. pg and pg_pass, and shc and shc_copy, are separate ports that
-the level above joins, so that the pm bench can open the FVF and shift loops there. pg ends beside the pass
+Every port is labelled on metal in the top cell. pg and pg_pass, shc and shc_copy, and p1 and p1_shift (the
+follower's source and the shift resistor's end) are separate ports that the level above joins, so that the pm
+bench can open the FVF, shift and follower loops there. pg ends beside the pass
 device's gate line for that join.
 
 signoff/wavdrop_power.toml (kind analog) holds the drawn block alone: DRC in the kit's KLayout deck, LVS by Magic
@@ -218,7 +232,7 @@ that carries pg, VOUT and VSS across, and the pass device above it.
 ## Verification
 
 Sign-off needs the `signoff` command, which is installed on the build machine and not part of this project.
-`signoff run signoff/wavdrop.toml` runs every bench at tt, slow_cold and fast_hot, with fixed-seed mismatch
+`signoff run signoff/wavdrop.toml` runs every bench at tt, slow_cold, fast_hot and slow_hot, with fixed-seed mismatch
 where a row asks for it, and ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failure stands in signoff/pending, which lists each row not met yet with its reason and each part not
 built yet.
@@ -232,17 +246,27 @@ driver inputs and search the 20 mA code as the controller settles (bench/search.
 stage alone with X held at the sink's edge. The figures that a .meas cannot make come from measure/step.py,
 which has its own tests.
 
+The pm bench opens each loop by double injection (bench/loop_gain.inc): a series voltage source and a shunt
+current source at a node inside the loop, two AC runs, and every device and wire left on both sides. The FVF is
+opened at MPA's gate, the error amplifier at VG1, the sensor at the replica's drain, the shift replica at shc and
+the buffer's super source follower at its source p1. tests/test_loop_gain.py runs a two-pole loop of known margin
+through the same decks.
+
 Four command benches complete the rows. model (measure/model_bench.py) runs the block decks in model/blocks/,
 the extracted step_up at tt and the real-number model on the same step, and prints the model's undershoot error.
-ctrl runs the controller's self-checking bench around the model, ctrl_reset the reset test on the RTL and the
-routed netlist, and ctrl_flow times the routed controller at the flow's slow and fast corners with a 5 % derate
-and counts the router's violations.
+ctrl (measure/model_blocks.py --controller-bench) runs the same block decks in its own invocation and then the
+controller's self-checking bench around the model with their parameters; tests/cases/model_tt.txt is a record of
+one such block run, read only by the model's tests and `make ctrl-bench`. ctrl_reset runs the reset test on the
+RTL and the routed netlist, and ctrl_flow times the routed controller at the flow's slow and fast corners with a
+5 % derate and counts the router's violations.
 
-Four faults are planted, each a patch in tests/faults/ that signoff applies to a copy. shift_amp_inputs_swapped
+Five faults are planted, each a patch in tests/faults/ that signoff applies to a copy. shift_amp_inputs_swapped
 swaps the shift amplifier's inputs, and shift_x_err_nominal fails. array_unit_half_width enters every array unit
-at the width of one of its fingers, in the schematic and the drawing alike, and array_full_code fails. It also
-halves the unit currents that the model takes from its block runs. carry_borrow_counts_swapped makes the carry
-load fine 9 and the borrow fine 7, and the controller's bench fails. pass_drain_vias_missing leaves out the Via2
+at the width of one of its fingers, in the schematic and the drawing alike, and array_full_code fails; a second
+entry aims the same patch at model_fine_unit, the fine unit's current that the model takes from its block run.
+carry_borrow_counts_swapped makes the carry load fine 9 and the borrow fine 7, and the controller's bench fails.
+droop_boost_on_high gates the droop comparator's tail boost with the wrong node, so the boost runs while the path
+idles, and droop_current fails. pass_drain_vias_missing leaves out the Via2
 arrays between the pass device's drain stripes and the VOUT strap, and LVS of wavdrop_power fails.
 
 ## Set-up and use
