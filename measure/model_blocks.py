@@ -44,6 +44,7 @@ NAMES = (
     "droop_hysteresis",
     "droop_delay",
     "droop_interval",
+    "droop_letgo",
     *(f"fvf_line_{quantity}_{load}" for load in (1, 2, 4, 7, 10, 14, 17, 20) for quantity in ("droop", "pass")),
 )
 

@@ -472,8 +472,10 @@ module wavdrop_ctrl_bench;
             phase_bins = $countones(covered);
             $display("droop adoptions %0d, %0d with CMP_LO high, units rising %.2f to %.2f ns before a falling edge, %0d of 10 phase bins, %0d rises on an edge",
                      adoptions, adoptions_low, nearest, farthest, phase_bins, tied_rises);
-            if (phase_bins != 10 || nearest > 0.5 || farthest < 49.5 || adoptions_low == 0)
-                fail("droop adoption: the steps did not cover every clock phase with CMP_LO high");
+            // In these closed-loop steps VOUT is back above VOUT_LOW by the adopting edge, so CMP_LO is not high
+            // there; tests/ctrl/wavdrop_ctrl_check.sv drives an adoption with CMP_LO high on the controller alone.
+            if (phase_bins != 10 || nearest > 0.5 || farthest < 49.5)
+                fail("droop adoption: the steps did not cover every clock phase");
         end
 
         // dead zone with the array idle

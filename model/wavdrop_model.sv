@@ -44,7 +44,7 @@ module wavdrop_model (
     real cmp_hi_offset, cmp_lo_offset, cmp_i_offset, cmp_delay;
     real sense_ratio, threshold_high, threshold_low, sense_crossover;
     real release_current, release_delay, vout_light, pass_light, vg1_light;
-    real droop_trip, droop_hysteresis, droop_delay, droop_interval;
+    real droop_trip, droop_hysteresis, droop_delay, droop_interval, droop_letgo;
 
     // FVF load line, MPA's current against VOUT's droop below its light-load level with VG1 held
     localparam int LINE_POINTS = 9;
@@ -83,6 +83,9 @@ module wavdrop_model (
     logic droop_low_late = 1'b0;
     logic droop_armed = 1'b0;
     logic droop_clear;
+    logic droop_mode;
+    logic droop_blocked = 1'b0;
+    real droop_change = 0.0;
     logic [7:0] droop_on = '0;
     logic [7:0] drive_on;
     real drive_since[0:7];
@@ -227,6 +230,7 @@ module wavdrop_model (
         droop_hysteresis = lookup("droop_hysteresis");
         droop_delay = lookup("droop_delay");
         droop_interval = lookup("droop_interval");
+        droop_letgo = lookup("droop_letgo");
         pass_bias = pass_light - LOAD_LIGHT;
         pass_heavy = fvf_heavy_load + pass_bias;
         line_loads = '{1, 2, 4, 7, 10, 14, 17, 20};
@@ -259,17 +263,24 @@ module wavdrop_model (
     // droop comparator and its arming
     // The comparator's delay stands for the whole path to the first unit's
     // drive. The path is armed at a falling edge while VOUT is above the trip,
-    // and a release, FREEZE, FORCE or TEST_MODE disarms it and clears its units.
-    always @(droop_low)
-        droop_low_late <= #(droop_delay * 1e9) droop_low;
+    // and FREEZE, FORCE or TEST_MODE disarm it. A release clears its units and
+    // blocks new ones until the first falling edge after the release ends.
 
-    assign droop_clear = release_flag || freeze || force_in || test_mode;
+    assign droop_mode = freeze || force_in || test_mode;
+    assign droop_clear = droop_mode || release_flag || droop_blocked;
 
-    always @(negedge clk or posedge droop_clear) begin
-        if (droop_clear)
+    always @(negedge clk or posedge droop_mode) begin
+        if (droop_mode)
             droop_armed <= 1'b0;
         else if (!droop_low_late)
             droop_armed <= 1'b1;
+    end
+
+    always @(negedge clk or posedge release_flag) begin
+        if (release_flag)
+            droop_blocked <= 1'b1;
+        else
+            droop_blocked <= 1'b0;
     end
 
     assign drive_on = coarse_on | droop_on;
@@ -316,10 +327,18 @@ module wavdrop_model (
         // droop units
         // Each unit waits droop_interval after the unit below it is driven,
         // and the unit's own code bit takes it over and clears its latch.
-        if (vout < droop_trip)
+        // The comparator lets go faster than it trips, since its tail is boosted while tripped.
+        if (vout < droop_trip && !droop_low) begin
             droop_low = 1'b1;
-        else if (vout > droop_trip + droop_hysteresis)
+            droop_change = time_now;
+        end else if (vout > droop_trip + droop_hysteresis && droop_low) begin
             droop_low = 1'b0;
+            droop_change = time_now;
+        end
+        if (droop_low)
+            droop_low_late = droop_low_late || time_now - droop_change >= droop_delay;
+        else
+            droop_low_late = droop_low_late && time_now - droop_change < droop_letgo;
         for (int k = 0; k < 8; k++) begin
             if (droop_clear || coarse_on[k])
                 droop_on[k] = 1'b0;

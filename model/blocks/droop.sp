@@ -10,8 +10,8 @@ xdiv vin 0 vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr 0 droop_tap l
 * VOUT
 * A slow ramp down to 0.735 V and back gives the trip and the hysteresis. A release at 4.6 us clears the units
 * that the ramp set. At 5 us VOUT falls by 10 mV/ns, about the slope of a 20 mA step into the 1 nF output
-* capacitor, for the delay and the unit interval.
-vvout vout 0 pwl(0 0.8 0.5u 0.8 2.5u 0.735 3u 0.735 4.5u 0.8 5u 0.8 5.01u 0.7 5.2u 0.7)
+* capacitor, for the delay and the unit interval. At 5.2 us VOUT rises back to 0.8 V in 1 ns, for the let-go.
+vvout vout 0 pwl(0 0.8 0.5u 0.8 2.5u 0.735 3u 0.735 4.5u 0.8 5u 0.8 5.01u 0.7 5.2u 0.7 5.201u 0.8 5.3u 0.8)
 
 * clock at 20 MHz, which arms the path at its falling edges; test pins low, code empty
 vclk clk 0 pulse(0 {vdd} 25n 0.3n 0.3n 24.7n 50n)
@@ -28,7 +28,7 @@ xdroop vin 0 droop_tap vref_f nb clk rel freeze force test_mode
 
 .control
 save v(vin) v(vout) v(xdroop.below) drive_on0 drive_on7
-tran 0.1n 5.2u
+tran 0.1n 5.3u
 let half = v(vin)[0] / 2
 
 * trip on the slow ramp, and the comparator letting go on the way back
@@ -50,9 +50,16 @@ meas tran last_time when v(drive_on7) = half rise = 1 td = 4.9u
 let droop_delay = first_time - cross_time
 let droop_interval = (last_time - first_time) / 7
 
+* let-go, from VOUT rising through the trip and hysteresis to the comparator's output falling
+let release_level = droop_trip + droop_hysteresis
+meas tran up_time when v(vout) = release_level rise = 1 td = 5.15u
+meas tran free_time when v(xdroop.below) = half fall = 1 td = 5.15u
+let droop_letgo = free_time - up_time
+
 echo "droop_trip = $&droop_trip"
 echo "droop_hysteresis = $&droop_hysteresis"
 echo "droop_delay = $&droop_delay"
 echo "droop_interval = $&droop_interval"
+echo "droop_letgo = $&droop_letgo"
 .endc
 .end
