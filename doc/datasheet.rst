@@ -13,7 +13,9 @@ once through the pass device MPA. A clocked array of 16 fine and 8 coarse PMOS u
 current, until MPA is back inside a dead zone around its set current of about 2 mA. Below about 2.75 mA of
 load MPA carries the whole load, and the array stays idle. A replica of MPA at its set current sets the level
 shift of the FVF's buffer, so the FVF keeps its headroom at every corner and VIN. A release detector turns the
-array off within a nanosecond when MPA is cut off, and holds the error amplifier while it lasts. Test pins
+array off within a nanosecond when MPA is cut off, and holds the error amplifier while it lasts. A droop path
+adds coarse units within the clock period while VOUT is below 0.745 V, and the controller adopts them at its
+next edges. Test pins
 freeze the code, force it from a parallel bus and read it back.
 
 Ports
@@ -107,11 +109,14 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one clean-clone run of `signoff run signoff/wavdrop.toml` (the CI run of commit
-afe7219, 8 cores). Extracted means that the power stage is simulated as extracted from its layout and the other
-blocks as their schematics. Schematic means that the bench holds no drawn block. Model means the real-number
-model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V and 125 C, unless
-the conditions set VIN. Where a cell has two values, they follow the conditions in the order given.
+Every figure below comes from the sign-off run of the working tree at commit d2a8797 (`signoff run
+signoff/wavdrop.toml`, 8 cores), whose circuits and benches are those of this release except the model, with the
+acc figures from `signoff sim signoff/wavdrop.toml acc` at commit f05b872 and the model's undershoot error from
+the model bench with this release's model. Extracted means that the power stage is simulated as extracted from
+its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
+means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
+and 125 C, slow_hot at ss, 1.08 V and 125 C, unless the conditions set VIN. Where a cell has two values, they
+follow the conditions in the order given.
 
 .. list-table::
    :header-rows: 1
@@ -123,6 +128,7 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot
    * - VOUT error, settled
      - 0.5 and 20 mA, step_up
      - 24 mV
@@ -130,83 +136,95 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 5.4 mV
      - 3.6 mV
      - 8.6 mV
+     - 10.4 mV
    * - VOUT error, mean -/+ 3 sigma
      - 0.5 and 20 mA, both VIN, 10 samples, acc
      - -24 to 24 mV
      - extracted
-     - -15.8 to 7.0 mV
-     - -13.3 to 8.9 mV
-     - -21.8 to 3.7 mV
+     - -12.0 to 0.1 mV
+     - -9.5 to 2.0 mV
+     - -18.3 to -3.5 mV
+     - -16.9 to -2.9 mV
    * - MPA set current
      - 20 mA, step_up
      - 1.0 to 3.5 mA
      - extracted
      - 2.27 mA
-     - 2.17 mA
+     - 2.16 mA
      - 2.20 mA
+     - 1.98 mA
    * - Undershoot
      - 0.5 to 20 mA in 10 ns, step_up
      - 180 mV
      - extracted
-     - 72 mV
-     - 122 mV
-     - 86 mV
+     - 59 mV
+     - 76 mV
+     - 96 mV
+     - 123 mV
    * - Overshoot
      - 20 to 0.5 mA in 10 ns, step_down
      - 180 mV
      - extracted
-     - 77 mV
-     - 84 mV
-     - 77 mV
+     - 79 mV
+     - 90 mV
+     - 78 mV
+     - 89 mV
    * - Settling to 8 mV
      - after the step up and down
      - 2 us
      - extracted
-     - 0.17 and 0.17 us
-     - 0.17 and 0.33 us
-     - 0.71 and 0.18 us
+     - 0.10 and 0.19 us
+     - 0.29 and 0.33 us
+     - 1.62 and 0.21 us
+     - 0.05 and 0.30 us
    * - Ripple
      - 20 mA, settled, step_up
      - 10 mV
      - extracted
-     - 1.4 mV
-     - 1.2 mV
-     - 2.3 mV
+     - 1.0 mV
+     - 0.8 mV
+     - 1.5 mV
+     - 0.6 mV
    * - Return step
      - 20 to 0.5 mA and back, under and over, return_step
      - 180 mV
      - extracted
-     - 81 and 77 mV
-     - 157 and 88 mV
-     - 89 and 78 mV
+     - 76 and 79 mV
+     - 147 and 90 mV
+     - 99 and 142 mV
+     - 279 and 89 mV (missed)
    * - Array off after release
      - step_down
      - 4 ns
      - extracted
-     - 0.39 ns
-     - 0.59 ns
+     - 0.38 ns
+     - 0.62 ns
      - 0.30 ns
+     - 0.57 ns
    * - FVF phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
-     - 81 and 56 deg
-     - 69 and 51 deg
-     - 84 and 64 deg
+     - 52 and 27 deg (missed)
+     - 35 and 28 deg (missed)
+     - 70 and 32 deg (missed)
+     - 67 and 46 deg (missed)
    * - EA phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
      - 86 and 88 deg
-     - 86 and 87 deg
-     - 84 and 88 deg
+     - 87 and 88 deg
+     - 85 and 89 deg
+     - 87 and 89 deg
    * - Start-up to 2 %
-     - 0.5 and 20 mA, 2 us VIN ramp, startup
+     - 0.5 and 20 mA, startup
      - 5 us
      - extracted
-     - 3.15 and 2.91 us
-     - 4.39 and 3.71 us
-     - 2.73 and 2.46 us
+     - 3.20 and 2.93 us
+     - 3.89 and 3.68 us
+     - 2.87 and 2.48 us
+     - 3.58 and 2.93 us
    * - Headroom, M1, buffer and sink
      - VIN 1.08 V, worst of 0.5 and 20 mA, sat
      - 50 mV
@@ -214,6 +232,7 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 225 / 121 / 230 mV
      - 268 / 58 / 266 mV
      - 170 / 52 / 161 mV
+     - 188 / 87 / 181 mV
    * - Headroom, M1, buffer and sink
      - VIN 1.32 V, sat
      - 50 mV
@@ -221,13 +240,15 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 137 / 240 / 319 mV
      - 179 / 208 / 356 mV
      - 88 / 81 / 239 mV
+     - 102 / 214 / 273 mV
    * - Quiescent current
      - 0.5 mA, clocked, iq
      - 300 uA
      - extracted
-     - 280 uA
+     - 295 uA
      - (typical only)
-     - 399 uA (stretch)
+     - 423 uA (stretch, missed)
+     - (typical only)
    * - Array full code
      - VIN 1.08 V into 0.80 V, array
      - 20 mA
@@ -235,6 +256,7 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 30.8 mA
      - 26.4 mA
      - 38.2 mA
+     - 24.1 mA
    * - Array unit spread
      - worst of 5 samples, array
      - 25 %
@@ -242,6 +264,7 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 7.2 %
      - 5.1 %
      - 9.6 %
+     - 5.4 %
    * - Array smallest step
      - 5 samples, array
      - above 0
@@ -249,6 +272,7 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 571 uA
      - 501 uA
      - 697 uA
+     - 444 uA
    * - Comparator decision
      - 10 mV overdrive, cmp
      - 5 ns
@@ -256,6 +280,23 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 0.58 ns
      - 0.92 ns
      - 0.46 ns
+     - 0.95 ns
+   * - Droop trip
+     - VOUT falling slowly, droop
+     - 735 to 755 mV
+     - schematic
+     - 742.7 mV
+     - 741.2 mV
+     - 745.7 mV
+     - 743.2 mV
+   * - Droop path current
+     - armed and idle, droop
+     - 10 uA
+     - schematic
+     - 4.0 uA
+     - 2.3 uA
+     - 8.0 uA
+     - 4.5 uA
    * - PSR, stretch
      - 100 kHz, 20 mA, psr
      - 30 dB
@@ -263,24 +304,29 @@ the conditions set VIN. Where a cell has two values, they follow the conditions 
      - 16.0 dB
      - 11.5 dB
      - 18.3 dB
+     - 11.8 dB
    * - Line step, stretch
      - 1.08 to 1.32 V, line
      - 24 mV
      - extracted
-     - 264 mV
+     - 222 mV
+     - (typical only)
      - (typical only)
      - (typical only)
    * - Model undershoot error
      - step_up, model against extracted, model
      - 25 mV
      - model
-     - 1.0 mV
+     - 27.1 mV (missed)
+     - (typical only)
      - (typical only)
      - (typical only)
 
-The stretch rows (PSR, line step, quiescent current at fast_hot) are not met. The pass device's reach, a row of
-the project, is not met either: MPA carries 15.6, 20.4 and 9.8 mA into 0.62 V at VIN 1.08 V with X at the sink's
-edge, against 24 mA. doc/failures.rst gives the analysis.
+The stretch rows (PSR, line step, quiescent current at fast_hot) are not met. Neither are the FVF's phase margin,
+the return step at slow_hot and the model's undershoot error, and signoff/pending holds each with its figures and
+cause. The pass device's reach, a row of the project, is not met either: MPA carries 15.6, 20.4, 9.8 and 10.5 mA
+into 0.62 V at VIN 1.08 V with X at the sink's edge, against 24 mA, and the droop path carries the load step
+where MPA cannot. doc/failures.rst gives the analysis.
 
 Controller
 ----------
@@ -368,8 +414,10 @@ parasitics, are below.
 Typical performance
 -------------------
 
-The plots are made by `make datasheet-plots` (scripts/plot_datasheet.py and scripts/plot_step.py) from the
-records of the CI run of commit afe7219 and of `make limit-cycles`.
+The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py. The load step is from the model bench
+with this release's model (`signoff sim signoff/wavdrop.toml model --corner tt`). The other plots are from the
+records of the CI run of commit afe7219, before the droop path and the loop openings by double injection, and of
+`make limit-cycles` on the model of that commit; they have not been made again.
 
 .. figure:: model_step_tt.png
 
@@ -458,21 +506,24 @@ records show where the code comes to rest, not a dither that noise could start.
 Verification
 ------------
 
-Every figure of the electrical characteristics comes from `signoff run signoff/wavdrop.toml` on a clean clone
-(the CI run of commit afe7219). The benches are plain ngspice decks in bench/, and the transient benches co-simulate the
+The electrical characteristics name the runs that made them. No clean-clone CI run of this release has been made.
+The benches are plain ngspice decks in bench/, and the transient benches co-simulate the
 controller through d_cosim with the routed controller's slow-corner clock-to-output delay of 2.1 ns. The iq bench
 simulates the routed controller as kit-cell transistors.
 
-The controller has two benches of its own. model/wavdrop_ctrl_bench.sv runs the real-number model with its
-typical parameters (tests/cases/model_tt.txt) through the dead zone, carry and borrow, saturation at 0/0 and
-8/16, FREEZE, FORCE and its clamp, TEST_MODE and its exit, release clears during FREEZE and FORCE, and RST_N,
-and checks every falling edge against the update rules while no pin or clear acts. model/wavdrop_ctrl_reset.sv
+The controller has two benches of its own. model/wavdrop_ctrl_bench.sv runs the real-number model with the
+parameters of block runs made in the same invocation (the ctrl bench) through the dead zone, carry and borrow, saturation at 0/0 and
+8/16, FREEZE, FORCE and its clamp, TEST_MODE and its exit, release clears during FREEZE and FORCE, RST_N, and
+19 load steps whose first droop unit rises 0 to 49.9 ns before a falling edge, and checks the droop path's make
+before break and adoption, and every falling edge against the update rules while no pin or clear acts. model/wavdrop_ctrl_reset.sv
 drives every mix of the control inputs and unknown values on the inputs that a reset overrides, and checks that
 no output of the RTL or of the routed netlist is unknown after reset.
 
-Three planted faults in signoff/wavdrop.toml must each fail their row. array_unit_half_width enters every array
+Five planted faults in signoff/wavdrop.toml must each fail their row. array_unit_half_width enters every array
 unit at the width of one of its two fingers, in the schematic and the drawing, and array_full_code fails. It also
 moves the model's unit currents, from 0.493 to 0.252 mA for a fine unit into 0.80 V at tt (model_blocks on a
-patched copy). shift_amp_inputs_swapped swaps the shift amplifier's inputs, and shift_x_err_nominal fails.
+patched copy), and a second entry aims the patch at model_fine_unit, that current as the ctrl bench's block run
+makes it. droop_boost_on_high gates the droop comparator's tail boost with the wrong node, and droop_current fails
+(11.9 uA at tt on a patched copy). shift_amp_inputs_swapped swaps the shift amplifier's inputs, and shift_x_err_nominal fails.
 carry_borrow_counts_swapped makes the carry load fine 9 and the borrow fine 7, and the controller bench fails.
 signoff/wavdrop_power.toml plants pass_drain_vias_missing, which LVS catches.

@@ -44,79 +44,88 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-Figures from the clean-clone `.ci/run` of commit afe7219 (`signoff run signoff/wavdrop.toml`, 8 cores), with the
-controller co-simulated through d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn,
-its fingers joined by `make extract`) and schematic for the other blocks, which are not drawn yet. model_undershoot
-compares the real-number model with those transistors, and the ctrl rows come from the controller's own
-benches and its stock flow.
-Each figure names its bench; tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C and fast_hot at ff,
-1.32 V, 125 C, unless the row sets VIN. Where a row has two values they are the row's two conditions in the
-order given. Every row not met stands in signoff/pending.
+The figures below come from one sign-off run of the working tree at commit d2a8797 (`signoff run
+signoff/wavdrop.toml`, 8 cores), whose power stage and benches are those of the last commit, except the acc rows,
+which come from `signoff sim signoff/wavdrop.toml acc` at all four corners on commit f05b872 (the same circuit
+before the follower's ports were split), and the model, ctrl and forced-code rows, named below. The controller is
+co-simulated through d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers
+joined by `make extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C,
+slow_cold at ss, 1.08 V, -40 C, fast_hot at ff, 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row
+sets VIN. Where a row has two values they are the row's two conditions in the order given. Every row not met
+stands in signoff/pending with its figures. A clean-clone `.ci/run` of this state has not been run (see
+Verification).
 
-| Row (bench) | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV |
-| main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.17 mA | 2.20 mA |
-| vout_accuracy_light and _heavy, 0.5 and 20 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -15.8 to 7.0 mV | -13.3 to 8.9 mV | -21.8 to 3.7 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 71.7 mV | 121.8 mV | 85.6 mV |
-| settle_up (step_up) | at most 2 us | 0.17 us | 0.17 us | 0.71 us |
-| ripple at 20 mA (step_up) | at most 10 mV | 1.4 mV | 1.2 mV | 2.3 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 76.5 mV | 83.8 mV | 77.1 mV |
-| settle_down (step_down) | at most 2 us | 0.17 us | 0.33 us | 0.18 us |
-| release_off, release to array current below 10 % (step_down) | at most 4 ns | 0.39 ns | 0.59 ns | 0.30 ns |
-| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV |
-| headroom_buffer (sat) | at least 50 mV | 121 and 240 mV | 58 and 208 mV | 52 and 81 mV |
-| headroom_sink (sat) | at least 50 mV | 230 and 319 mV | 266 and 356 mV | 161 and 239 mV |
-| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 56 deg | 69 and 51 deg | 84 and 64 deg |
-| pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 86 and 87 deg | 84 and 88 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.15 and 2.91 us | 4.39 and 3.71 us | 2.73 and 2.46 us |
-| iq (iq) | at most 300 uA | 280 uA | (typical only) | 399 uA (iq_fast_hot, stretch) |
-| array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 571 uA | 501 uA | 697 uA |
-| array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 7.2 % | 5.1 % | 9.6 % |
-| array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
-| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB | 11.5 dB | 18.3 dB |
-| line_step, stretch (line) | at most 24 mV | 264 mV | (typical only) | (typical only) |
-| power_full_code, the drawn stage alone, VIN 1.08 V (power, signoff/wavdrop_power.toml) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA |
-| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 1.0 mV (model 72.8, transistors 71.7 mV) | (typical only) | (typical only) |
-| ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | (once) | (once) |
-| ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | (once) | (once) |
-| ctrl_route, routing violations of the controller (ctrl_flow) | 0 | 0 | (once) | (once) |
-| ctrl_setup, worst setup slack at the flow's slow corner, 5 % derate (ctrl_flow) | at least 0 ns | 17.64 ns | (once) | (once) |
-| ctrl_hold, worst hold slack at the flow's fast corner, 5 % derate (ctrl_flow) | at least 0 ns | 0.136 ns | (once) | (once) |
+| Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|
+| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV | 10.4 mV |
+| main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.16 mA | 2.20 mA | 1.98 mA |
+| vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.2 to -3.5 mV | -16.8 to -2.9 mV |
+| vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.3 to -3.6 mV | -16.9 to -3.0 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.4 mV | 76.1 mV | 96.2 mV | 122.8 mV |
+| settle_up (step_up) | at most 2 us | 0.10 us | 0.29 us | 1.62 us | 0.05 us |
+| ripple at 20 mA (step_up) | at most 10 mV | 1.0 mV | 0.8 mV | 1.5 mV | 0.6 mV |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.4 mV | 90.4 mV | 77.8 mV | 89.2 mV |
+| settle_down (step_down) | at most 2 us | 0.19 us | 0.33 us | 0.21 us | 0.30 us |
+| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV | 188 and 102 mV |
+| headroom_buffer (sat) | at least 50 mV | 121 and 240 mV | 58 and 208 mV | 52 and 81 mV | 87 and 214 mV |
+| headroom_sink (sat) | at least 50 mV | 230 and 319 mV | 266 and 356 mV | 161 and 239 mV | 181 and 273 mV |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 52.3 and 26.9 deg, missed | 35.2 and 27.7 deg, missed | 70.3 and 31.6 deg, missed | 67.3 and 46.5 deg, missed |
+| pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 87 and 88 deg | 85 and 89 deg | 87 and 89 deg |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.20 and 2.93 us | 3.89 and 3.68 us | 2.87 and 2.48 us | 3.58 and 2.93 us |
+| iq (iq) | at most 300 uA | 295 uA | | 423 uA (iq_fast_hot, stretch, missed) | |
+| array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 571 uA | 501 uA | 697 uA | 444 uA |
+| array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 7.2 % | 5.1 % | 9.6 % | 5.4 % |
+| array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA | 24.1 mA |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB, missed | 11.5 dB, missed | 18.3 dB, missed | 11.8 dB, missed |
+| line_step, stretch (line) | at most 24 mV | 222 mV, missed | | | |
+| model_undershoot, model less extracted transistors on step_up (model, commit f4c4fd0 with the model of the last commit) | at most 25 mV | 27.1 mV (model 86.5, transistors 59.4 mV), missed | | | |
+| ctrl_bench, failed checks of the controller's bench around the model (`make ctrl-bench` on the last commit) | 0 | 0 | | | |
 
 The project's own rows:
 
-| Row (bench) | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 80 and 79 deg | 83 and 83 deg | 66 and 65 deg |
-| pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 91 deg | 89 and 90 deg |
-| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.5 and -11.2 mV | -10.3 and -9.7 mV | -17.7 and -21.3 mV |
-| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -24.3 to 7.9 mV | (typical only) | (typical only) |
-| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed |
-| cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns |
-| cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 |
-| forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA |
-| freeze_overshoot (step_down_freeze) | at most 180 mV | 77 mV | 84 mV | 77 mV |
-| return_undershoot and return_overshoot (return_step) | at most 180 mV | 81 and 77 mV | 157 and 88 mV | 89 and 78 mV |
-| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 59 and 58 mV | 62 and 57 mV | 69 and 60 mV |
-| idle_code (step_up) | 0 | 0 | 0 | 0 |
-| cosim_count (cosim) | exactly 8 | 8 | 8 | 8 |
+| Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|
+| undershoot_goal (step_up) | at most 120 mV | 59.4 mV | 76.1 mV | 96.2 mV | 122.8 mV, missed |
+| mpa_ring_ratio (step_up) | at most 0.2 | 1.13, missed | 1.52, missed | 2.06, missed | 0 |
+| release_edges (step_down) | exactly 1 | 1 | 4, missed | 1 | 1 |
+| release_off (step_down) | at most 4 ns | 0.38 ns | 0.62 ns | 0.30 ns | 0.57 ns |
+| release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
+| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 81 deg | 84 and 84 deg | 73 and 71 deg | 80 and 80 deg |
+| pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 88 and 90 deg | 89 and 90 deg | 87 and 90 deg | 100 and 94 deg |
+| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 42.4 and 74.4 deg, missed | 41.3 and 101.8 deg, missed | 59.9 and 69.5 deg | 49.7 deg and no unity crossing, missed |
+| droop_trip (droop) | 735 to 755 mV | 742.7 mV | 741.2 mV | 745.7 mV | 743.2 mV |
+| droop_hysteresis (droop) | 2 to 10 mV | 8.4 mV | 5.3 mV | 12.5 mV, missed | 2.7 mV |
+| droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.6 ns | 7.0 ns | 4.9 ns | 6.2 ns |
+| droop_unit_interval (droop) | 2.5 to 4.5 ns | 2.87 ns | 4.14 ns | 2.27 ns, missed | 3.83 ns |
+| droop_current (droop) | at most 10 uA | 4.0 uA | 2.3 uA | 8.0 uA | 4.5 uA |
+| droop_trips_iq and droop_trips_startup at 0.5 mA (iq, startup) | 0 | 0 and 0 | 0 | 0 and 0 | 0 |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.5 and -11.2 mV | -10.3 and -9.7 mV | -17.7 and -21.3 mV | -20.3 and -21.0 mV |
+| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -27.2 to 1.1 mV | -32.7 to 6.9 mV, missed | -37.6 to -5.6 mV, missed | -39.8 to -5.9 mV, missed |
+| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed | 10.5 mA, missed |
+| cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns | 0.95 ns |
+| cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 | 4.8, missed |
+| return_undershoot and return_overshoot (return_step) | at most 180 mV | 76 and 79 mV | 147 and 90 mV | 99 and 142 mV | 279 and 89 mV, missed |
+| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 58 and 59 mV | 63 and 59 mV | 70 and 60 mV | 100 and 61 mV |
+| idle_code (step_up) | 0 | 0 | 0 | 0 | 0 |
 
-forced_code_exit and freeze_code_clear are 0 at every corner. CI runs shift_x_err's mismatch samples at tt.
-Its 3 sigma over ten samples is the thinnest margin: the samples' draws follow the order of the devices in the
-netlist, so each new drawing draws anew, and the figure moved between -24 mV and -38 mV from one drawing to the
-next (the -38 mV run, of an earlier drawing, missed the row). pm_fvf at slow_cold and 20 mA (51 deg) and headroom_buffer at fast_hot and 1.08 V (52 mV) are
-the next thinnest.
+The iq bench also runs at slow_cold and slow_hot for the droop trip count, and the line bench at tt only. The
+return and partial figures come from measure/step.py run on that run's records. forced_code and
+step_down_freeze were cut from that run; their separate runs are named in the Verification section.
+doc/model_step_tt.png is from the model bench named below. The datasheet's other plots (start-up, FVF loop,
+array code, light load) are from the clean-clone run of commit afe7219, before the droop path and the loop
+openings by double injection, and doc/limit_cycles.rst is from the model of that commit.
 
 ![Load step at typical](doc/model_step_tt.png)
 
-doc/model_step_tt.png is the step_up run at tt (power stage extracted) of the model bench in the clean-clone
-sign-off above, with the real-number model on the same step, plotted by `make datasheet-plots`. After the 10 ns
-step to 20 mA, VOUT dips by 72 mV while MPA
-takes the whole load. VOUT passes below 0.75 V, so CMP_LO adds a coarse unit, and VOUT is back within 8 mV
-after 0.18 us. The fine count then rises one unit a clock, with carries into the coarse units, until the sensor
-reads MPA below I_hi. MPA settles at 2.3 mA and the code holds still at 36 units from 3.4 us on, with about
-1 mV of ripple from the comparators' kicks. The model undershoots by 72.8 mV and settles at the same code.
+doc/model_step_tt.png is the step_up run at tt (power stage extracted) of the model bench at commit f4c4fd0 with
+the model of the last commit (`signoff sim signoff/wavdrop.toml model --corner tt`), with the real-number model
+on the same step, plotted by scripts/plot_datasheet.py. The load rises from 0.5 to 20 mA in 10 ns at 2.045 us.
+MPA takes the whole load at once and VOUT sags to the droop path's trip within about 50 ns, falling to 0.735 V.
+The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 5 mA, and the controller
+adopts the units two edges later, so the code jumps to 31 units. The fine count then rises one unit a clock
+until the sensor reads MPA below I_hi, and the code holds still at 36 units from 2.5 us on, with MPA at 2.3 mA.
+The model's FVF answers the edge more slowly, so its first dip is deeper (86.5 mV against 59.4 mV) and its
+droop path trips earlier, and it settles at the same code.
 
 ## Ports
 
@@ -284,6 +293,12 @@ make crossings        # the crossing runs, outside CI; results in doc/crossings.
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit afe7219 with an empty HOME took 22.5 minutes on 8 cores (1348 s, of which
-the controller's flow in `make build` took about 80 s) and ended SIGNOFF OPEN for signoff/wavdrop.toml and
-SIGNOFF PASS for signoff/wavdrop_power.toml. The commits after it change only documents and plots.
+A clean-clone `.ci/run` of commit afe7219 (three corners) with an empty HOME took 22.5 minutes on 8 cores. With
+the fourth corner and the droop path, CI is far over its 30 minute aim. The sign-off run of the working tree at
+commit d2a8797 had run 70 minutes when every bench but partial_step, forced_code, step_down_freeze and
+model_blocks was done, and it was stopped after 84 minutes, before the planted faults; so it printed no wall time
+and no verdict. Its longest benches are the 20 mA transients, which still start from reset rather than from a
+code loaded by FORCE (return_step and partial_step took over 20 minutes a corner), and acc, whose 80 mismatch
+operating points each search the 20 mA code. A clean-clone `.ci/run` of this state has not been run. The planted
+faults were run with `signoff run signoff/wavdrop.toml --only faults`, and forced_code and step_down_freeze with
+`signoff sim` at the four corners, on the last commit.
