@@ -194,22 +194,12 @@ def last_change_time(t, code, t0, t1, step=0.5):
 
 def crossing_time(t, y, level, direction, t0, t1=None):
     """First interpolated crossing of level after t0, rising or falling."""
-    if direction not in ("rising", "falling"):
-        raise ValueError(f"direction must be rising or falling, not {direction!r}")
-    t, y = _trace(t, y)
-    times, values = _window(t, y, t0, t[-1] if t1 is None else t1)
-
-    above = values >= level
-    if direction == "rising":
-        hits = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        hits = np.flatnonzero(above[:-1] & ~above[1:])
-    if not hits.size:
+    crossings = crossing_times(t, y, level, direction, t0, t1)
+    if not crossings:
+        trace_t, trace_y = _trace(t, y)
+        times = _window(trace_t, trace_y, t0, trace_t[-1] if t1 is None else t1)[0]
         raise MeasureError(f"no {direction} crossing of {level:.6g} in [{_us(times[0])}, {_us(times[-1])}]")
-
-    first = hits[0]
-    fraction = (level - values[first]) / (values[first + 1] - values[first])
-    return float(times[first] + fraction * (times[first + 1] - times[first]))
+    return crossings[0]
 
 
 def release_to_off_delay(t, release, iarray, vdd, t0):
