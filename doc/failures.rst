@@ -491,7 +491,8 @@ and to about 0 V at slow_hot. The comparator now has a second stage, whose sink 
 boosted only while it is tripped, and its trip is set by the pair's balance and not by an inverter's threshold.
 The unit interval (2.3 to 4.2 ns over the corners) is longer than the let-go. A release clears the units and
 blocks new ones until the first falling edge after it ends, and leaves the arm state alone, which only FREEZE,
-FORCE and TEST_MODE clear. step_up then undershoots 59 mV at tt and 124 mV at slow_hot.
+FORCE and TEST_MODE clear. step_up then undershoots 59.4, 76.1, 96.2 and 122.8 mV at tt, slow_cold, fast_hot
+and slow_hot.
 
 Droop latches set at the operating point
 ----------------------------------------
@@ -529,3 +530,17 @@ Load edge at a favourable clock phase
 The step_up edge sat at 2.000 us, on a falling clock edge. A sweep of ten edge times from 2.000 to 2.045 us at tt,
 each run to 2.5 us, gave 110.8 to 111.5 mV of undershoot and 127.8 mV at 2.045 us, where the droop path of that
 time fired twice. The bench's edge is 2.045 us. The sweep was not repeated with the present droop path.
+
+Model's droop path out of step with the transistors
+---------------------------------------------------
+
+With the droop path in the model as first written, every one of the controller bench's 19 load steps fired the
+release within eight edges, because the model kept the droop comparator's trip delay (5.7 ns) for its let-go and
+added two units more than the transistors, and a release also disarmed it. The transistors' step_up at tt, with
+the release saved, shows no release. The droop block run now measures the let-go (1.7 ns at tt), the model lets go
+after it, and a release only blocks the model's units until the next falling edge, as in the circuit. The bench's
+coverage check also asked for an adoption with CMP_LO high, which these closed-loop steps never reach, since VOUT is
+back above VOUT_LOW by the adopting edge; that case stays with the controller's own check in tests/ctrl. The
+model's undershoot is still 27.1 mV deeper than the transistors' at tt (86.5 against 59.4 mV), against 25 mV: its
+FVF, a linear loop fitted to the block run, carries 11.7 mA 10 ns after the edge where the transistors carry
+19.8 mA, and before the droop path the first coarse add, about 100 ns later, set both undershoots.
