@@ -107,10 +107,13 @@ The project's own rows:
 | return_undershoot and return_overshoot (return_step) | at most 180 mV | 76 and 79 mV | 147 and 90 mV | 99 and 142 mV | 279 and 89 mV, missed |
 | partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 58 and 59 mV | 63 and 59 mV | 70 and 60 mV | 100 and 61 mV |
 | idle_code (step_up) | 0 | 0 | 0 | 0 | 0 |
+| forced_code_current, VIN 1.08 V (forced_code, separate run) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
+| freeze_overshoot (step_down_freeze, separate run) | at most 180 mV | 79 mV | 90 mV | 78 mV | 89 mV |
 
 The iq bench also runs at slow_cold and slow_hot for the droop trip count, and the line bench at tt only. The
 return and partial figures come from measure/step.py run on that run's records. forced_code and
-step_down_freeze were cut from that run; their separate runs are named in the Verification section.
+step_down_freeze were cut from that run and ran separately on the last commit (`signoff sim` at the four
+corners); forced_code_exit and freeze_code_clear are 0 at every corner.
 doc/model_step_tt.png is from the model bench named below. The datasheet's other plots (start-up, FVF loop,
 array code, light load) are from the clean-clone run of commit afe7219, before the droop path and the loop
 openings by double injection, and doc/limit_cycles.rst is from the model of that commit.
