@@ -80,6 +80,9 @@ Verification).
 | line_step, stretch (line) | at most 24 mV | 222 mV, missed | | | |
 | model_undershoot, model less extracted transistors on step_up (model, commit f4c4fd0 with the model of the last commit) | at most 25 mV | 27.1 mV (model 86.5, transistors 59.4 mV), missed | | | |
 | ctrl_bench, failed checks of the controller's bench around the model (`make ctrl-bench` on the last commit) | 0 | 0 | | | |
+| ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset, separate run on the last commit) | 0 | 0 | | | |
+| ctrl_route, routing violations of the controller (ctrl_flow, separate run on the last commit) | 0 | 0 | | | |
+| ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.80 and 0.128 ns | | | |
 
 The project's own rows:
 
