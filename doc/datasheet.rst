@@ -335,6 +335,10 @@ The controller (rtl/wavdrop_ctrl.sv) acts on the falling edge of CLK. The compar
 and their latches hold the results through the falling edge, so the array and the selected current threshold
 settle for half a period before the next evaluation. The code is a coarse count of 0 to 8 and a fine count of 0
 to 16. Each coarse unit carries ten fine units, so the array current is that of (10 x coarse + fine) fine units.
+The droop path's unit latches reach the controller through a two-flop synchroniser on the falling edge. When
+the code's coarse units together with the synchronised droop units form a longer thermometer than the coarse
+count, the edge adopts that count, keeps the fine count and makes no CMP_LO addition; FREEZE, FORCE and
+TEST_MODE take precedence, and a release clears the synchroniser with the code.
 
 .. list-table:: Code register, read on CODE[8:0] and loaded from FORCE_CODE[8:0]
    :header-rows: 1
@@ -390,7 +394,7 @@ code holds still.
 
 The controller is implemented by the kit's stock OpenROAD flow (scripts/ctrl_flow.sh, set up in
 flow/wavdrop_ctrl/) at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
-It has 303 cells (3,545 um2 of cells in a die of 14,784 um2). The flow's results, timed by the ctrl_flow bench in its own sessions with the routed
+The flow's results, timed by the ctrl_flow bench in its own sessions with the routed
 parasitics, are below.
 
 .. list-table::
@@ -401,9 +405,9 @@ parasitics, are below.
    * - Routing violations
      - 0
    * - Worst setup slack, slow corner
-     - 17.64 ns
+     - 17.80 ns
    * - Worst hold slack, fast corner
-     - 0.136 ns
+     - 0.128 ns
    * - Clock-to-output delay, slow corner
      - 2.07 ns (2.1 ns in the co-simulation)
    * - Self-checking bench around the model (ctrl)
