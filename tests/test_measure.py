@@ -470,25 +470,31 @@ def test_step_down_counts_release_edges(tmp_path, capsys, pulses, expected):
     assert figures(out)["release_edges"] == expected
 
 
+def assert_rejects_missing_and_garbled(tmp_path, mode, record, column, order, row, bad):
+    """The step run fails on a record without column, and on one whose line row holds bad in that column."""
+    missing = dict(record)
+    del missing[column]
+    done = run_step(mode, write_record(tmp_path / "missing.txt", missing), "--edge", EDGE, "--end", END)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert f"no column {column}" in done.stderr
+
+    path = write_record(tmp_path / "garbled.txt", record, order=order)
+    lines = path.read_text().splitlines()
+    fields = lines[row].split()
+    fields[order.index(column)] = bad
+    lines[row] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    done = run_step(mode, path, "--edge", EDGE, "--end", END)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert f"garbled.txt:{row + 1}: '{bad}' is not a number" in done.stderr
+
+
 def test_step_down_missing_and_garbled_release(tmp_path):
     record = chatter_record([(5 * NS, 200 * NS)])
-    missing = dict(record)
-    del missing["release"]
-    done = run_step("down", write_record(tmp_path / "missing.txt", missing), "--edge", EDGE, "--end", END)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "no column release" in done.stderr
-
-    path = write_record(tmp_path / "garbled.txt", record, order=["time", "vout", "release", "iarray"])
-    lines = path.read_text().splitlines()
-    fields = lines[3].split()
-    fields[2] = "1.08V"
-    lines[3] = " " + " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-    done = run_step("down", path, "--edge", EDGE, "--end", END)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "garbled.txt:4: '1.08V' is not a number" in done.stderr
+    assert_rejects_missing_and_garbled(tmp_path, "down", record, "release", ["time", "vout", "release", "iarray"],
+                                       3, "1.08V")
 
 
 # ringing of MPA's current after the last code change
@@ -575,23 +581,7 @@ def test_ring_ratio_needs_a_deviation(tmp_path, capsys):
 
 def test_ring_ratio_missing_and_garbled_current(tmp_path):
     record = ring_record(damped(0.45))
-    missing = dict(record)
-    del missing["impa"]
-    done = run_step("up", write_record(tmp_path / "missing.txt", missing), "--edge", EDGE, "--end", END)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "no column impa" in done.stderr
-
-    path = write_record(tmp_path / "garbled.txt", record, order=["time", "vout", "impa", "code"])
-    lines = path.read_text().splitlines()
-    fields = lines[5].split()
-    fields[2] = "2.0e-3m"
-    lines[5] = " " + " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-    done = run_step("up", path, "--edge", EDGE, "--end", END)
-    assert done.returncode != 0
-    assert done.stdout == ""
-    assert "garbled.txt:6: '2.0e-3m' is not a number" in done.stderr
+    assert_rejects_missing_and_garbled(tmp_path, "up", record, "impa", ["time", "vout", "impa", "code"], 5, "2.0e-3m")
 
 
 # command line, start-up
