@@ -7,8 +7,8 @@ vin vin 0 {vdd}
 
 * load
 * 0.5 mA idles with the code at 0 until the edge, then 10 ns to 20 mA, then the array takes over
-* The edge sits at the worst clock phase. At tt, edges from 2.000 to 2.045 us in 5 ns steps undershot by 110.8 to
-* 111.5 mV, and by 127.8 mV at 2.045 us, where the droop path fired a second time after the first release.
+* The edge sits at the worst clock phase of a sweep at tt made with an earlier droop path: edges from 2.000 to
+* 2.045 us in 5 ns steps undershot by 110.8 to 111.5 mV, and by 127.8 mV at 2.045 us, where that path fired twice.
 * The post command's --edge carries the same time.
 .param edge=2.045u
 iload vout 0 pwl(0 0.5m {edge} 0.5m {edge+10n} 20m)
