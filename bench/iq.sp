@@ -12,7 +12,12 @@ xcontroller clk cmp_hi cmp_i cmp_lo force freeze rel rst_n test_mode thr_hi_sel
 + code8 code7 code6 code5 code4 code3 code2 code1 code0
 + droop_on7 droop_on6 droop_on5 droop_on4 droop_on3 droop_on2 droop_on1 droop_on0
 + fine_on15 fine_on14 fine_on13 fine_on12 fine_on11 fine_on10 fine_on9 fine_on8 fine_on7 fine_on6 fine_on5 fine_on4 fine_on3 fine_on2 fine_on1 fine_on0
-+ force_code8 force_code7 force_code6 force_code5 force_code4 force_code3 force_code2 force_code1 force_code0 vin 0 wavdrop_ctrl
++ force_code8 force_code7 force_code6 force_code5 force_code4 force_code3 force_code2 force_code1 force_code0 vin_ctrl 0 wavdrop_ctrl
+
+* controller's supply ramp
+* The controller's supply comes up from 0 in the first 50 ns, while reset is held, as at power-up. With its
+* flops powered at the operating point, source stepping failed to converge at slow_cold.
+vctrl_ramp vin vin_ctrl pwl(0 {vdd} 50n 0)
 
 iload vout 0 0.5m
 

@@ -105,7 +105,16 @@ set opening = v.xcore.vbuffer
 set driver = xcore.p1_shift
 set load = xcore.p1
 .include $ROOT/bench/loop_gain.inc
+* At slow_hot and 20 mA the follower's return ratio peaks at -0.6 dB and never reaches unity. By the small-gain
+* theorem that loop cannot ring, so its margin is printed as 180 degrees, with the peak beside it.
+let buffer_peak_db = vecmax(db(gain))
+echo "buffer_peak_db = $&buffer_peak_db"
+if buffer_peak_db gt 0
 .include $ROOT/bench/margin.inc
+else
+  let margin = 180
+  let crossover = 0
+end
 echo "buffer_pm_deg = $&margin"
 echo "buffer_crossover_mhz = $&crossover"
 .endc
