@@ -108,7 +108,7 @@ datasheet-plots: python
 	$(PYTHON) scripts/plot_datasheet.py --title "FVF loop at tt, power stage extracted (pm bench)" \
 	  loop $(SPEC_RUN)/pm/tt_iload_0.0005/pm_fvf.txt $(SPEC_RUN)/pm/tt_iload_0.02/pm_fvf.txt --output doc/fvf_loop_tt.png
 	$(PYTHON) scripts/plot_datasheet.py --title "array current into 0.60 V, VIN 1.08 V, extracted (array bench)" \
-	  array $(foreach corner,tt slow_cold fast_hot,$(corner)=$(SPEC_RUN)/array/$(corner)_vdd_1.08/array_code.txt) \
+	  array $(foreach corner,tt slow_cold fast_hot slow_hot,$(corner)=$(SPEC_RUN)/array/$(corner)_vdd_1.08/array_code.txt) \
 	  --output doc/array_code.png
 	$(PYTHON) scripts/plot_datasheet.py --title "model at tt, 3.0 mA for 1 ms (make limit-cycles)" \
 	  record build/limit_cycles/records/tt_3000ua.txt --output doc/light_load_tt.png

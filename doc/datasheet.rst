@@ -109,10 +109,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the sign-off run of the working tree at commit d2a8797 (`signoff run
-signoff/wavdrop.toml`, 8 cores), whose circuits and benches are those of this release except the model, with the
-acc figures from `signoff sim signoff/wavdrop.toml acc` at commit f05b872 and the model's undershoot error from
-the model bench with this release's model. Extracted means that the power stage is simulated as extracted from
+Every figure below comes from the clean-clone CI run of commit 96a782a (`signoff run signoff/wavdrop.toml`,
+8 cores), whose circuits and benches are those of this release. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
 and 125 C, slow_hot at ss, 1.08 V and 125 C, unless the conditions set VIN. Where a cell has two values, they
@@ -261,18 +259,18 @@ follow the conditions in the order given.
      - worst of 5 samples, array
      - 25 %
      - extracted
-     - 7.2 %
-     - 5.1 %
-     - 9.6 %
-     - 5.4 %
+     - 6.0 %
+     - 4.6 %
+     - 7.5 %
+     - 4.9 %
    * - Array smallest step
      - 5 samples, array
      - above 0
      - extracted
-     - 571 uA
-     - 501 uA
-     - 697 uA
-     - 444 uA
+     - 561 uA
+     - 495 uA
+     - 680 uA
+     - 438 uA
    * - Comparator decision
      - 10 mV overdrive, cmp
      - 5 ns
@@ -418,15 +416,16 @@ parasitics, are below.
 Typical performance
 -------------------
 
-The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py. The load step is from the model bench
-with this release's model (`signoff sim signoff/wavdrop.toml model --corner tt`). The other plots are from the
-records of the CI run of commit afe7219, before the droop path and the loop openings by double injection, and of
-`make limit-cycles` on the model of that commit; they have not been made again.
+The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The load
+step, start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 96a782a. The
+light-load plot is from `make limit-cycles` on the model of commit afe7219, before the droop path, and has not
+been made again.
 
 .. figure:: model_step_tt.png
 
-   Load step from 0.5 to 20 mA at tt, extracted transistors and the real-number model. After the step the array
-   takes the load, one fine unit a clock, and MPA returns to its set current.
+   Load step from 0.5 to 20 mA at tt, extracted transistors and the real-number model. The droop path adds
+   coarse units within tens of nanoseconds, the controller adopts them, and the fine count then rises one unit a
+   clock until MPA is back at its set current.
 
 .. figure:: startup_tt.png
 
@@ -434,8 +433,8 @@ records of the CI run of commit afe7219, before the droop path and the loop open
 
 .. figure:: fvf_loop_tt.png
 
-   FVF loop gain and phase at tt, extracted, at 0.5 mA and at 20 mA with the array carrying the load above
-   MPA's set current.
+   FVF loop gain and phase at tt, extracted, opened by double injection at MPA's gate, at 0.5 mA and at 20 mA
+   with the array carrying the load above MPA's set current.
 
 .. figure:: array_code.png
 
@@ -474,6 +473,11 @@ The model holds these equations:
   off.
 * The release asserts once MPA's current has stayed below its trip current for the detector's delay. TEST_MODE
   masks it.
+* The droop path trips once VOUT has stayed below its trip for its delay and lets go once VOUT has stayed above
+  the trip and its hysteresis for its let-go, all four from the droop block run. While tripped and armed, it
+  drives the next coarse unit one unit interval after the last. A unit the code already drives clears its droop
+  latch. The path arms at a falling edge while it is not tripped, FREEZE, FORCE and TEST_MODE disarm it, and a
+  release clears its units and blocks new ones until the first falling edge after the release ends.
 
 The parameters come from block simulations at the same corner, run by the model bench
 (measure/model_bench.py, whose decks are in model/blocks/) with the power stage extracted. The same bench runs
@@ -486,11 +490,11 @@ the whole transistor step_up at tt and the model on the same step.
      - Extracted
      - Model
    * - Undershoot
-     - 71.7 mV
-     - 72.8 mV
+     - 59.4 mV
+     - 86.5 mV
    * - Settling to 8 mV
-     - 0.17 us
-     - 0.19 us
+     - 0.10 us
+     - 0.13 us
    * - MPA set current
      - 2.27 mA
      - 2.19 mA
@@ -498,8 +502,11 @@ the whole transistor step_up at tt and the model on the same step.
      - 36 units
      - 36 units
 
-The undershoot error is 1.0 mV against the limit of 25 mV. The model holds no ripple from the comparators'
-kick-back, which is about 1.4 mV in the transistors.
+The figures are from the model bench of the clean-clone CI run of commit 96a782a. The undershoot error is
+27.1 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
+carries 11.7 mA 10 ns after the edge where the transistors carry 19.8 mA, so its first dip is deeper and its
+droop path trips earlier. The model holds no ripple from the comparators' kick-back, which is about 1.4 mV in the
+transistors.
 
 Long light-load records look for limit cycles (`make limit-cycles`, results in doc/limit_cycles.rst). Each is
 1 ms of the model at a constant load, from 0.5 to 3.5 mA in steps of 0.25 mA and at 20 mA, with the block runs
@@ -510,7 +517,7 @@ records show where the code comes to rest, not a dither that noise could start.
 Verification
 ------------
 
-The electrical characteristics name the runs that made them. No clean-clone CI run of this release has been made.
+The electrical characteristics name the runs that made them.
 The benches are plain ngspice decks in bench/, and the transient benches co-simulate the
 controller through d_cosim with the routed controller's slow-corner clock-to-output delay of 2.1 ns. The iq bench
 simulates the routed controller as kit-cell transistors.

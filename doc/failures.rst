@@ -544,3 +544,20 @@ back above VOUT_LOW by the adopting edge; that case stays with the controller's 
 model's undershoot is still 27.1 mV deeper than the transistors' at tt (86.5 against 59.4 mV), against 25 mV: its
 FVF, a linear loop fitted to the block run, carries 11.7 mA 10 ns after the edge where the transistors carry
 19.8 mA, and before the droop path the first coarse add, about 100 ns later, set both undershoots.
+
+Follower loop with no unity crossing
+------------------------------------
+
+At slow_hot and 20 mA the super source follower's return ratio peaks at -0.6 dB and never reaches unity. The pm
+bench's crossing measure then failed, and with it every margin of that run, so the FVF, error amplifier, sensor and
+shift margins had no value there either. A loop whose return ratio stays below unity cannot ring, so the bench now
+prints the follower's peak and takes its margin as 180 degrees in that case.
+
+Quiescent-current operating point at slow_cold
+----------------------------------------------
+
+With the droop path in the core and the routed controller in transistors, the iq bench's operating point at
+slow_cold failed to converge: gmin stepping, source stepping and the transient operating point all stopped. At tt
+it converged only by source stepping. The controller's supply now rises from 0 in the first 50 ns while reset is
+held, as at power-up, so the operating point is found with the controller unpowered, and it then converges at
+slow_cold by source stepping.

@@ -44,23 +44,21 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from one sign-off run of the working tree at commit d2a8797 (`signoff run
-signoff/wavdrop.toml`, 8 cores), whose power stage and benches are those of the last commit, except the acc rows,
-which come from `signoff sim signoff/wavdrop.toml acc` at all four corners on commit f05b872 (the same circuit
-before the follower's ports were split), and the model, ctrl and forced-code rows, named below. The controller is
-co-simulated through d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers
-joined by `make extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C,
-slow_cold at ss, 1.08 V, -40 C, fast_hot at ff, 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row
-sets VIN. Where a row has two values they are the row's two conditions in the order given. Every row not met
-stands in signoff/pending with its figures. A clean-clone `.ci/run` of this state has not been run (see
-Verification).
+The figures below come from the clean-clone `.ci/run` of commit 96a782a with an empty HOME on 8 cores (`signoff
+run signoff/wavdrop.toml`), whose circuits and benches are those of the last commit. The one exception is
+shift_x_err, whose mismatch samples ran at tt alone in that run; its four corners come from `signoff sim
+signoff/wavdrop.toml shift` on the last commit. The controller is co-simulated through d_cosim. Every figure is
+extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make extract`) and schematic for the
+other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C, fast_hot at ff,
+1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a row has two values they are the
+row's two conditions in the order given. Every row not met stands in signoff/pending with its figures.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
 | main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV | 10.4 mV |
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.16 mA | 2.20 mA | 1.98 mA |
 | vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.2 to -3.5 mV | -16.8 to -2.9 mV |
-| vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.3 to -3.6 mV | -16.9 to -3.0 mV |
+| vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.3 to -3.6 mV | -16.9 to -2.9 mV |
 | undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.4 mV | 76.1 mV | 96.2 mV | 122.8 mV |
 | settle_up (step_up) | at most 2 us | 0.10 us | 0.29 us | 1.62 us | 0.05 us |
 | ripple at 20 mA (step_up) | at most 10 mV | 1.0 mV | 0.8 mV | 1.5 mV | 0.6 mV |
@@ -73,15 +71,15 @@ Verification).
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 87 and 88 deg | 85 and 89 deg | 87 and 89 deg |
 | startup, 0.5 and 20 mA (startup) | at most 5 us | 3.20 and 2.93 us | 3.89 and 3.68 us | 2.87 and 2.48 us | 3.58 and 2.93 us |
 | iq (iq) | at most 300 uA | 295 uA | | 423 uA (iq_fast_hot, stretch, missed) | |
-| array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 571 uA | 501 uA | 697 uA | 444 uA |
-| array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 7.2 % | 5.1 % | 9.6 % | 5.4 % |
+| array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 561 uA | 495 uA | 680 uA | 438 uA |
+| array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.0 % | 4.6 % | 7.5 % | 4.9 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA | 24.1 mA |
 | psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB, missed | 11.5 dB, missed | 18.3 dB, missed | 11.8 dB, missed |
 | line_step, stretch (line) | at most 24 mV | 222 mV, missed | | | |
-| model_undershoot, model less extracted transistors on step_up (model, commit f4c4fd0 with the model of the last commit) | at most 25 mV | 27.1 mV (model 86.5, transistors 59.4 mV), missed | | | |
-| ctrl_bench, failed checks of the controller's bench around the model (`make ctrl-bench` on the last commit) | 0 | 0 | | | |
-| ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset, separate run on the last commit) | 0 | 0 | | | |
-| ctrl_route, routing violations of the controller (ctrl_flow, separate run on the last commit) | 0 | 0 | | | |
+| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 27.1 mV (model 86.5, transistors 59.4 mV), missed | | | |
+| ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | | | |
+| ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | | | |
+| ctrl_route, routing violations of the controller (ctrl_flow) | 0 | 0 | | | |
 | ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.80 and 0.128 ns | | | |
 
 The project's own rows:
@@ -95,7 +93,7 @@ The project's own rows:
 | release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
 | pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 81 deg | 84 and 84 deg | 73 and 71 deg | 80 and 80 deg |
 | pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 88 and 90 deg | 89 and 90 deg | 87 and 90 deg | 100 and 94 deg |
-| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 42.4 and 74.4 deg, missed | 41.3 and 101.8 deg, missed | 59.9 and 69.5 deg | 49.7 deg and no unity crossing, missed |
+| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 42.4 and 74.4 deg, missed | 41.3 and 101.8 deg, missed | 59.9 and 69.5 deg | 49.7 and 180 deg (no unity crossing), missed |
 | droop_trip (droop) | 735 to 755 mV | 742.7 mV | 741.2 mV | 745.7 mV | 743.2 mV |
 | droop_hysteresis (droop) | 2 to 10 mV | 8.4 mV | 5.3 mV | 12.5 mV, missed | 2.7 mV |
 | droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.6 ns | 7.0 ns | 4.9 ns | 6.2 ns |
@@ -110,27 +108,27 @@ The project's own rows:
 | return_undershoot and return_overshoot (return_step) | at most 180 mV | 76 and 79 mV | 147 and 90 mV | 99 and 142 mV | 279 and 89 mV, missed |
 | partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 58 and 59 mV | 63 and 59 mV | 70 and 60 mV | 100 and 61 mV |
 | idle_code (step_up) | 0 | 0 | 0 | 0 | 0 |
-| forced_code_current, VIN 1.08 V (forced_code, separate run) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
-| freeze_overshoot (step_down_freeze, separate run) | at most 180 mV | 79 mV | 90 mV | 78 mV | 89 mV |
+| forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
+| freeze_overshoot (step_down_freeze) | at most 180 mV | 79 mV | 90 mV | 78 mV | 89 mV |
 
-The iq bench also runs at slow_cold and slow_hot for the droop trip count, and the line bench at tt only. The
-return and partial figures come from measure/step.py run on that run's records. forced_code and
-step_down_freeze were cut from that run and ran separately on the last commit (`signoff sim` at the four
-corners); forced_code_exit and freeze_code_clear are 0 at every corner.
-doc/model_step_tt.png is from the model bench named below. The datasheet's other plots (start-up, FVF loop,
-array code, light load) are from the clean-clone run of commit afe7219, before the droop path and the loop
-openings by double injection, and doc/limit_cycles.rst is from the model of that commit.
+The iq bench also runs at slow_cold and slow_hot for the droop trip count (226.8 and 284.7 uA there, which no
+row judges), and the line bench at tt only. The return and partial figures come from measure/step.py run on that
+run's records. forced_code_exit and freeze_code_clear are 0 at every corner. The comparators' mismatch row
+(cmp_decisions_mismatch, 12 samples) runs at tt only and makes no wrong decision there.
+
+The datasheet's plots of the load step, start-up, FVF loop and array come from the records of the same run,
+plotted by the first four commands of `make datasheet-plots` with SPEC_RUN set to that run's spec folder. The light-load plot and doc/limit_cycles.rst
+are from the model of commit afe7219, before the droop path, and have not been made again.
 
 ![Load step at typical](doc/model_step_tt.png)
 
-doc/model_step_tt.png is the step_up run at tt (power stage extracted) of the model bench at commit f4c4fd0 with
-the model of the last commit (`signoff sim signoff/wavdrop.toml model --corner tt`), with the real-number model
-on the same step, plotted by scripts/plot_datasheet.py. The load rises from 0.5 to 20 mA in 10 ns at 2.045 us.
-MPA takes the whole load at once and VOUT sags to the droop path's trip within about 50 ns, falling to 0.735 V.
-The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 5 mA, and the controller
-adopts the units two edges later, so the code jumps to 31 units. The fine count then rises one unit a clock
-until the sensor reads MPA below I_hi, and the code holds still at 36 units from 2.5 us on, with MPA at 2.3 mA.
-The model's FVF answers the edge more slowly, so its first dip is deeper (86.5 mV against 59.4 mV) and its
+doc/model_step_tt.png is the step_up run at tt (power stage extracted) of that run's model bench, with the
+real-number model on the same step, plotted by scripts/plot_datasheet.py. The load rises from 0.5 to 20 mA in 10 ns
+at 2.045 us. MPA takes the whole load at once and VOUT sags to the droop path's trip within about 50 ns, falling to
+0.735 V. The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 5 mA, and the
+controller adopts the units two edges later, so the code jumps to 31 units. The fine count then rises one unit a
+clock until the sensor reads MPA below I_hi, and the code holds still at 36 units from 2.5 us on, with MPA at
+2.3 mA. The model's FVF answers the edge more slowly, so its first dip is deeper (86.5 mV against 59.4 mV) and its
 droop path trips earlier, and it settles at the same code.
 
 ## Ports
@@ -256,7 +254,7 @@ The benches are plain ngspice decks in bench/. The whole-circuit transient bench
 d_cosim (step_up, step_down, return_step, partial_step, step_down_freeze, forced_code, startup, line), with the
 routed controller's slow-corner clock-to-output delay, which the flow writes into build/ctrl/cosim_delay.inc
 (2.1 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
-netlist through Yosys's SPICE writer. The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the
+netlist through Yosys's SPICE writer, with the controller's supply rising in the first 50 ns under reset. The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the
 driver inputs and search the 20 mA code as the controller settles (bench/search.inc). reach drives the power
 stage alone with X held at the sink's edge. The figures that a .meas cannot make come from measure/step.py,
 which has its own tests.
@@ -299,12 +297,11 @@ make crossings        # the crossing runs, outside CI; results in doc/crossings.
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit afe7219 (three corners) with an empty HOME took 22.5 minutes on 8 cores. With
-the fourth corner and the droop path, CI is far over its 30 minute aim. The sign-off run of the working tree at
-commit d2a8797 had run 70 minutes when every bench but partial_step, forced_code, step_down_freeze and
-model_blocks was done, and it was stopped after 84 minutes, before the planted faults; so it printed no wall time
-and no verdict. Its longest benches are the 20 mA transients, which still start from reset rather than from a
-code loaded by FORCE (return_step and partial_step took over 20 minutes a corner), and acc, whose 80 mismatch
-operating points each search the 20 mA code. A clean-clone `.ci/run` of this state has not been run. The planted
-faults were run with `signoff run signoff/wavdrop.toml --only faults`, and forced_code and step_down_freeze with
-`signoff sim` at the four corners, on the last commit.
+A clean-clone `.ci/run` of commit 96a782a with an empty HOME took 84 minutes on 8 cores, 81 of them in
+`signoff run` (4836 s: the specification 4243 s, the planted faults 579 s), against an aim of 30 minutes, and it
+ended in SIGNOFF FAIL on one item: the pending row of shift_x_err, whose samples ran at tt alone there, where the
+row is met. The row now runs its samples at every corner. Two single-corner iq runs shared the machine for the
+first 15 minutes. The bench runs summed to about 560 minutes of one core. The longest are the 20 mA transients,
+which still start from reset rather than from a code loaded by FORCE (return_step 71 minutes over four corners,
+partial_step 67, step_up 46, step_down 32), start-up (eight runs, 72 minutes), acc (80 mismatch operating points
+that each search the 20 mA code, 56 minutes) and iq (54 minutes).
