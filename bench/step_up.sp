@@ -9,13 +9,14 @@ vin vin 0 {vdd}
 * 0.5 mA idles with the code at 0 until the edge, then 10 ns to 20 mA, then the array takes over
 * The edge sits at the worst clock phase of a sweep at tt made with an earlier droop path: edges from 2.000 to
 * 2.045 us in 5 ns steps undershot by 110.8 to 111.5 mV, and by 127.8 mV at 2.045 us, where that path fired twice.
+* The edge now falls 20 clock periods earlier at the same phase, as VOUT has settled at 0.5 mA by 1 us.
 * The post command's --edge carries the same time.
-.param edge=2.045u
+.param edge=1.045u
 iload vout 0 pwl(0 0.5m {edge} 0.5m {edge+10n} 20m)
 
 .control
 save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8 xcore.xdroop.trip
-tran 0.5n 7u
+tran 0.5n 4.5u
 .include $ROOT/bench/record.inc
 wrdata step_up.txt vout impa code
 .include $ROOT/bench/droop_count.inc

@@ -258,7 +258,8 @@ Take-over longer than the step run
 
 At slow_cold the fine unit is about 0.28 mA, so the array took 66 clocks to take over the 18 mA, and the code
 last moved at 5.4 us, 3.4 us after the step. The 6 us step_up run then left less than the 0.5 us of steady code
-that the ripple window needs. The run now lasts 7 us.
+that the ripple window needs. The run was lengthened to 7 us, and later shortened again (CI longer than its
+aim, below).
 
 Pass device reach
 -----------------
@@ -294,8 +295,8 @@ After the 20 to 0.5 mA step at slow_cold, and after the start-up overshoot, the 
 Each cycle X rose, d fell to VSS, ccp kicked mpu and PG went to VIN, so MPA was off for about 25 ns. VOUT then
 sagged, mfb pulled PG down to 0.44 V and MPA pulsed to 10 mA. VOUT swung by about 35 mV peak to peak and X
 crossed the release threshold every cycle. The first cut had the same fault, hidden by its 5 us step_down run,
-which ended while VOUT was still 37 mV high. step_down now runs to 6 us, where settle_down at slow_cold was
-2.99 us.
+which ended while VOUT was still 37 mV high. step_down then ran to 6 us, where settle_down at slow_cold was
+2.99 us. It now ends at 5 us again (CI longer than its aim, below).
 
 These were tried, each in one step_down run at slow_cold:
 
@@ -529,7 +530,8 @@ Load edge at a favourable clock phase
 
 The step_up edge sat at 2.000 us, on a falling clock edge. A sweep of ten edge times from 2.000 to 2.045 us at tt,
 each run to 2.5 us, gave 110.8 to 111.5 mV of undershoot and 127.8 mV at 2.045 us, where the droop path of that
-time fired twice. The bench's edge is 2.045 us. The sweep was not repeated with the present droop path.
+time fired twice. The bench's edge was set to 2.045 us and has since moved 20 clock periods earlier, to 1.045 us,
+at the same clock phase. The sweep was not repeated with the present droop path.
 
 Model's droop path out of step with the transistors
 ---------------------------------------------------
@@ -561,3 +563,22 @@ slow_cold failed to converge: gmin stepping, source stepping and the transient o
 it converged only by source stepping. The controller's supply now rises from 0 in the first 50 ns while reset is
 held, as at power-up, so the operating point is found with the controller unpowered, and it then converges at
 slow_cold by source stepping.
+
+CI longer than its aim
+----------------------
+
+The clean-clone `.ci/run` of commit 9dab7c6 took 95 minutes on 8 cores against an aim of 30 minutes, 90 of them
+in `signoff run`. In that run's records VOUT at 0.5 mA had settled by 1 us on step_up, within 0.02 mV, and after
+the edge the code stopped moving within 1.6 us at every corner. On step_down the code had settled by 1.95 us, it
+stayed at 0 from 13 ns after the falling edge, and VOUT's mean over the last 0.5 us differed by at most 0.09 mV
+between runs ending at 5 and at 6 us. step_up's edge therefore moved 20 clock periods earlier, to 1.045 us at the
+same clock phase, and its run ends at 4.5 us instead of 7 us, which also shortens the model bench's transistor
+run. step_down ends at 5 us instead of 6 us. Runs of the shorter decks at the four corners moved no figure by more
+than 0.09 mV, 1 ns or 0.004 in the ring ratio.
+
+The 20 mA benches still start from reset, and the settling of the code before their first edge sets much of
+their length (return_step, partial_step, step_down_freeze and forced_code). On return_step at slow_cold the code
+settles 1.85 to 1.95 us after each return, which sets its 2.5 us gap. A start from the searched code loaded
+through FORCE was not built, since acc's search drives the code from sources in place of the controller, so the
+code would have to come from a separate search run before each transient. Start-up at slow_cold and 20 mA last
+moves its code at 6.1 us, so its 8 us run was kept.

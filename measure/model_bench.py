@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STEP_DECK = ROOT / "bench" / "step_up.sp"
 
 # the load of bench/step_up.sp
-STEP_EDGE = 2.045e-6
-STEP_END = 7e-6
+STEP_EDGE = 1.045e-6
+STEP_END = 4.5e-6
 STEP_LOAD = [(0.0, 0.5e-3), (STEP_EDGE, 0.5e-3), (STEP_EDGE + 10e-9, 20e-3)]
 VOUT_TARGET = 0.8
 
