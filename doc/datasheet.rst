@@ -109,8 +109,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 96a782a (`signoff run signoff/wavdrop.toml`,
-8 cores), whose circuits and benches are those of this release. Extracted means that the power stage is simulated as extracted from
+Every figure below comes from the clean-clone CI run of commit 9dab7c6 (`signoff run signoff/wavdrop.toml`,
+8 cores), whose circuits are those of this release. The figures of step_up, step_down and the model bench, whose
+decks were shortened after that run, come from `signoff sim` runs of those benches at each corner on commit
+d0d2018. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
 and 125 C, slow_hot at ss, 1.08 V and 125 C, unless the conditions set VIN. Where a cell has two values, they
@@ -132,7 +134,7 @@ follow the conditions in the order given.
      - 24 mV
      - extracted
      - 5.4 mV
-     - 3.6 mV
+     - 3.5 mV
      - 8.6 mV
      - 10.4 mV
    * - VOUT error, mean -/+ 3 sigma
@@ -181,8 +183,8 @@ follow the conditions in the order given.
      - extracted
      - 1.0 mV
      - 0.8 mV
-     - 1.5 mV
-     - 0.6 mV
+     - 1.6 mV
+     - 0.7 mV
    * - Return step
      - 20 to 0.5 mA and back, under and over, return_step
      - 180 mV
@@ -416,8 +418,9 @@ parasitics, are below.
 Typical performance
 -------------------
 
-The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The load
-step, start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 96a782a. The
+The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The
+start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 9dab7c6, and the load
+step plot from the model bench run at tt on commit d0d2018. The
 light-load plot is from `make limit-cycles` on the model of commit afe7219, before the droop path, and has not
 been made again.
 
@@ -502,7 +505,7 @@ the whole transistor step_up at tt and the model on the same step.
      - 36 units
      - 36 units
 
-The figures are from the model bench of the clean-clone CI run of commit 96a782a. The undershoot error is
+The figures are from the model bench run at tt on commit d0d2018. The undershoot error is
 27.1 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
 carries 11.7 mA 10 ns after the edge where the transistors carry 19.8 mA, so its first dip is deeper and its
 droop path trips earlier. The model holds no ripple from the comparators' kick-back, which is about 1.4 mV in the

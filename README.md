@@ -44,10 +44,11 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 96a782a with an empty HOME on 8 cores (`signoff
-run signoff/wavdrop.toml`), whose circuits and benches are those of the last commit. The one exception is
-shift_x_err, whose mismatch samples ran at tt alone in that run; its four corners come from `signoff sim
-signoff/wavdrop.toml shift` on the last commit. The controller is co-simulated through d_cosim. Every figure is
+The figures below come from the clean-clone `.ci/run` of commit 9dab7c6 with an empty HOME on 8 cores (`signoff
+run signoff/wavdrop.toml`), whose circuits are those of the last commit. The exceptions are the figures of step_up,
+step_down and the model bench, whose decks were shortened after that run. They come from `signoff sim
+signoff/wavdrop.toml BENCH --corner CORNER` at each corner on commit d0d2018, where they moved by at most 0.09 mV,
+1 ns and 0.004 in the ring ratio from those of the longer decks. The controller is co-simulated through d_cosim. Every figure is
 extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make extract`) and schematic for the
 other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C, fast_hot at ff,
 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a row has two values they are the
@@ -55,13 +56,13 @@ row's two conditions in the order given. Every row not met stands in signoff/pen
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.6 mV | 8.6 mV | 10.4 mV |
+| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.5 mV | 8.6 mV | 10.4 mV |
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.16 mA | 2.20 mA | 1.98 mA |
 | vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.2 to -3.5 mV | -16.8 to -2.9 mV |
 | vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.3 to -3.6 mV | -16.9 to -2.9 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.4 mV | 76.1 mV | 96.2 mV | 122.8 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.4 mV | 76.2 mV | 96.2 mV | 122.8 mV |
 | settle_up (step_up) | at most 2 us | 0.10 us | 0.29 us | 1.62 us | 0.05 us |
-| ripple at 20 mA (step_up) | at most 10 mV | 1.0 mV | 0.8 mV | 1.5 mV | 0.6 mV |
+| ripple at 20 mA (step_up) | at most 10 mV | 1.0 mV | 0.8 mV | 1.6 mV | 0.7 mV |
 | overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.4 mV | 90.4 mV | 77.8 mV | 89.2 mV |
 | settle_down (step_down) | at most 2 us | 0.19 us | 0.33 us | 0.21 us | 0.30 us |
 | headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV | 188 and 102 mV |
@@ -86,8 +87,8 @@ The project's own rows:
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| undershoot_goal (step_up) | at most 120 mV | 59.4 mV | 76.1 mV | 96.2 mV | 122.8 mV, missed |
-| mpa_ring_ratio (step_up) | at most 0.2 | 1.13, missed | 1.52, missed | 2.06, missed | 0 |
+| undershoot_goal (step_up) | at most 120 mV | 59.4 mV | 76.2 mV | 96.2 mV | 122.8 mV, missed |
+| mpa_ring_ratio (step_up) | at most 0.2 | 1.13, missed | 1.51, missed | 2.06, missed | 0 |
 | release_edges (step_down) | exactly 1 | 1 | 4, missed | 1 | 1 |
 | release_off (step_down) | at most 4 ns | 0.38 ns | 0.62 ns | 0.30 ns | 0.57 ns |
 | release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
@@ -116,18 +117,20 @@ row judges), and the line bench at tt only. The return and partial figures come 
 run's records. forced_code_exit and freeze_code_clear are 0 at every corner. The comparators' mismatch row
 (cmp_decisions_mismatch, 12 samples) runs at tt only and makes no wrong decision there.
 
-The datasheet's plots of the load step, start-up, FVF loop and array come from the records of the same run,
-plotted by the first four commands of `make datasheet-plots` with SPEC_RUN set to that run's spec folder. The light-load plot and doc/limit_cycles.rst
+The datasheet's plots of start-up, FVF loop and array come from the records of the same run, plotted by the
+second to fourth commands of `make datasheet-plots` with SPEC_RUN set to that run's spec folder. The two load-step
+plots come from the model bench and step_up runs at tt on commit d0d2018, plotted by the first command of `make
+datasheet-plots` and by the plot command of `make step`. The light-load plot and doc/limit_cycles.rst
 are from the model of commit afe7219, before the droop path, and have not been made again.
 
 ![Load step at typical](doc/model_step_tt.png)
 
 doc/model_step_tt.png is the step_up run at tt (power stage extracted) of that run's model bench, with the
 real-number model on the same step, plotted by scripts/plot_datasheet.py. The load rises from 0.5 to 20 mA in 10 ns
-at 2.045 us. MPA takes the whole load at once and VOUT sags to the droop path's trip within about 50 ns, falling to
+at 1.045 us. MPA takes the whole load at once and VOUT sags to the droop path's trip within about 50 ns, falling to
 0.735 V. The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 5 mA, and the
 controller adopts the units two edges later, so the code jumps to 31 units. The fine count then rises one unit a
-clock until the sensor reads MPA below I_hi, and the code holds still at 36 units from 2.5 us on, with MPA at
+clock until the sensor reads MPA below I_hi, and the code holds still at 36 units from 1.5 us on, with MPA at
 2.3 mA. The model's FVF answers the edge more slowly, so its first dip is deeper (86.5 mV against 59.4 mV) and its
 droop path trips earlier, and it settles at the same code.
 
@@ -297,11 +300,13 @@ make crossings        # the crossing runs, outside CI; results in doc/crossings.
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit 96a782a with an empty HOME took 84 minutes on 8 cores, 81 of them in
-`signoff run` (4836 s: the specification 4243 s, the planted faults 579 s), against an aim of 30 minutes, and it
-ended in SIGNOFF FAIL on one item: the pending row of shift_x_err, whose samples ran at tt alone there, where the
-row is met. The row now runs its samples at every corner. Two single-corner iq runs shared the machine for the
-first 15 minutes. The bench runs summed to about 560 minutes of one core. The longest are the 20 mA transients,
-which still start from reset rather than from a code loaded by FORCE (return_step 71 minutes over four corners,
-partial_step 67, step_up 46, step_down 32), start-up (eight runs, 72 minutes), acc (80 mismatch operating points
-that each search the 20 mA code, 56 minutes) and iq (54 minutes).
+A clean-clone `.ci/run` of commit 9dab7c6 with an empty HOME took 95 minutes on 8 cores, 90 of them in `signoff
+run` (5420 s, of which the specification took 4852 s and the planted faults 555 s), against an aim of 30 minutes.
+It ended in SIGNOFF OPEN for wavdrop, with 51 of 63 specification items passed and the other 12 in
+signoff/pending, the faults caught 5 of 5, and SIGNOFF PASS for wavdrop_power. The bench runs summed to about 640
+minutes of one core, taken from the run folders' file times while eight runs shared the machine. The longest are
+start-up (eight runs, 94 minutes), the 20 mA transients, which still start from reset rather than from a code
+loaded by FORCE (return_step 83 minutes over four corners, partial_step 76, step_up 45, step_down 41,
+step_down_freeze 33, forced_code 30), iq (67), acc (80 mismatch operating points that each search the 20 mA
+code, 56) and the model bench (51). step_up and step_down were shortened after that run (doc/failures.rst, CI
+longer than its aim), and no whole CI run has timed the shorter decks.
