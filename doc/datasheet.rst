@@ -111,8 +111,8 @@ Electrical characteristics
 
 Every figure below comes from the clean-clone CI run of commit 9dab7c6 (`signoff run signoff/wavdrop.toml`,
 8 cores), whose circuits are those of this release. The figures of step_up, step_down and the model bench, whose
-decks were shortened after that run, come from `signoff sim` runs of those benches at each corner on commit
-d0d2018. Extracted means that the power stage is simulated as extracted from
+decks were shortened after that run, come from `signoff sim` runs of those benches on commit d0d2018, at each
+corner for the step benches and at tt for the model bench. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
 and 125 C, slow_hot at ss, 1.08 V and 125 C, unless the conditions set VIN. Where a cell has two values, they

@@ -47,8 +47,9 @@ doc/datasheet.rst is the datasheet.
 The figures below come from the clean-clone `.ci/run` of commit 9dab7c6 with an empty HOME on 8 cores (`signoff
 run signoff/wavdrop.toml`), whose circuits are those of the last commit. The exceptions are the figures of step_up,
 step_down and the model bench, whose decks were shortened after that run. They come from `signoff sim
-signoff/wavdrop.toml BENCH --corner CORNER` at each corner on commit d0d2018, where they moved by at most 0.09 mV,
-1 ns and 0.004 in the ring ratio from those of the longer decks. The controller is co-simulated through d_cosim. Every figure is
+signoff/wavdrop.toml BENCH --corner CORNER` on commit d0d2018, at each corner for the step benches and at tt for the
+model bench, where they moved by at most 0.09 mV, 1 ns and 0.004 in the ring ratio from those of the longer decks.
+The controller is co-simulated through d_cosim. Every figure is
 extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make extract`) and schematic for the
 other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C, fast_hot at ff,
 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a row has two values they are the
