@@ -22,11 +22,11 @@ vctrl_ramp vin vin_ctrl pwl(0 {vdd} 50n 0)
 iload vout 0 0.5m
 
 .control
-* The mean over ten clock periods from 0.8 us read 0.04 uA above the one from 1 to 2 us at tt, and earlier
-* windows read higher still, as the bias settles from above.
+* The mean over these four clock periods read within 0.01 uA of the one over ten periods from 0.8 to 1.3 us at
+* tt, and the one from 0.6 to 0.8 us 0.14 uA below it.
 save i(vin) xcore.xdroop.trip
-tran 0.5n 1.3u
-meas tran supply avg i(vin) from = 0.8u to = 1.3u
+tran 0.5n 1u
+meas tran supply avg i(vin) from = 0.8u to = 1u
 let iq_ua = -supply * 1e6 - 500
 echo "iq_ua = $&iq_ua"
 .include $ROOT/bench/droop_count.inc
