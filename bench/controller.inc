@@ -6,11 +6,6 @@
 * rejected, ngspice lands before the time the logic has already reached, which d_cosim cannot undo.
 .include $ROOT/build/ctrl/cosim_delay.inc
 
-* tolerance of the co-simulated transients
-* These decks measure tens of millivolts and nanoseconds, and at 1e-3 they run in about half the time. The DC and
-* AC decks keep the configuration's 1e-4, at which acc's mismatch operating points all converge at slow_cold.
-.option reltol=1e-3
-
 .model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5 * vdd} t_rise=100p t_fall=100p)
 .model controller d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wavdrop_ctrl_cosim.vvp"] delay={controller_delay})

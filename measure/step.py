@@ -124,6 +124,13 @@ def step_down(record, edge, end, vref, vin=None):
     ]
 
 
+def rise_release_edges(record, edge, end):
+    # A load rise should fire no release, which may then never assert, so its level is not taken from the
+    # record. The release output swings from VSS to VIN, and half the lowest VIN lies below half of any VIN.
+    t = record["time"]
+    return [("release_edges", len(crossing_times(t, record["release"], LOWEST_VIN / 2, "rising", edge, end)))]
+
+
 def load_pulses(record, pulses):
     """Worst undershoot and overshoot over load drops that return, each against VOUT before its drop."""
     t, vout = record["time"], record["vout"]
@@ -222,7 +229,7 @@ def parse(argv):
 
 def measure(arguments):
     columns = {
-        "up": ("vout", "impa", "code"),
+        "up": ("vout", "impa", "code", "release"),
         "down": ("vout", "release", "iarray"),
         "pulses": ("vout",),
         "freeze": ("vout", "code"),
@@ -236,7 +243,8 @@ def measure(arguments):
     end = t[-1] if arguments.end is None else arguments.end
 
     if arguments.mode == "up":
-        return step_up(record, arguments.edge, end, arguments.vref)
+        return (step_up(record, arguments.edge, end, arguments.vref)
+                + rise_release_edges(record, arguments.edge, end))
     if arguments.mode == "down":
         return step_down(record, arguments.edge, end, arguments.vref, arguments.vin)
     if arguments.mode == "freeze":

@@ -113,7 +113,7 @@ def step_up_record(hold_before=4e-3, hold_after=-2e-3, last_change=7.2 * US):
                     np.where(t < EDGE + DIP_TIME, before - DIP * (t - EDGE) / DIP_TIME,
                              after - (after - bottom) * np.exp(-(t - EDGE - DIP_TIME) / TAU_UP)))
     vout = vout + pwl(t, ripple)
-    return {"time": t, "vout": vout, "impa": pwl(t, impa), "code": pwl(t, code)}
+    return {"time": t, "vout": vout, "impa": pwl(t, impa), "code": pwl(t, code), "release": np.zeros_like(t)}
 
 
 def settle_up_expected(hold_before, hold_after):
@@ -173,7 +173,7 @@ def test_reads_ngspice_record():
 
 def test_finds_columns_by_name(tmp_path):
     record = step_up_record()
-    path = write_record(tmp_path / "up.txt", record, order=["code", "vout", "time", "impa"])
+    path = write_record(tmp_path / "up.txt", record, order=["code", "release", "vout", "time", "impa"])
     loaded = read_wrdata(path, ("vout", "impa", "code"))
     for name in record:
         assert np.allclose(loaded[name], record[name], rtol=1e-11, atol=0)
@@ -361,8 +361,8 @@ def test_step_up_figures(tmp_path, capsys, before, after, worst):
     status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END, "--vref", 0.8)
     assert status == 0, err
     result = figures(out)
-    assert list(result) == ["hold_err_mv", "undershoot_mv", "settle_us",
-                            "ripple_mv", "mpa_set_ma", "idle_code_changes", "mpa_ring_ratio"]
+    assert list(result) == ["hold_err_mv", "undershoot_mv", "settle_us", "ripple_mv", "mpa_set_ma",
+                            "idle_code_changes", "mpa_ring_ratio", "release_edges"]
     assert result["hold_err_mv"] == pytest.approx(abs(worst) * 1e3, abs=1e-3)
     assert result["undershoot_mv"] == pytest.approx(100, abs=1e-3)
     assert result["settle_us"] == pytest.approx(settle_up_expected(before, after) / US, rel=1e-4)
@@ -370,6 +370,40 @@ def test_step_up_figures(tmp_path, capsys, before, after, worst):
     assert result["mpa_set_ma"] == pytest.approx(2.1005, abs=1e-4)
     assert result["idle_code_changes"] == 3
     assert result["mpa_ring_ratio"] == 0
+    assert result["release_edges"] == 0
+
+
+def release_pulses(t, pulses, vin):
+    points = [(0.0, 0.0)]
+    for start, width in pulses:
+        points += [(start, 0.0), (start + 1 * NS, vin), (start + width, vin), (start + width + 1 * NS, 0.0)]
+    points.append((END, 0.0))
+    return pwl(t, points)
+
+
+@pytest.mark.parametrize("vin, pulses, expected", [
+    (1.08, [(EDGE - 1 * US, 50 * NS), (EDGE + 30 * NS, 15 * NS), (EDGE + 80 * NS, 15 * NS)], 2),
+    (1.32, [(EDGE - 1 * US, 50 * NS), (EDGE + 30 * NS, 15 * NS), (EDGE + 80 * NS, 15 * NS)], 2),
+    (1.32, [(EDGE + 30 * NS, 400 * NS)], 1),
+    (1.08, [(EDGE - 20 * NS, 100 * NS), (EDGE + 200 * NS, 15 * NS), (EDGE + 300 * NS, 15 * NS)], 2),
+    (1.08, [(EDGE - 1 * US, 50 * NS)], 0),
+])
+def test_step_up_counts_release_edges(tmp_path, capsys, vin, pulses, expected):
+    record = step_up_record()
+    t = grid(record["time"], [time for start, width in pulses
+                              for time in (start, start + 1 * NS, start + width, start + width + 1 * NS)])
+    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
+    record["time"] = t
+    record["release"] = release_pulses(t, pulses, vin)
+    path = write_record(tmp_path / "up.txt", record)
+    status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END)
+    assert status == 0, err
+    assert figures(out)["release_edges"] == expected
+
+
+def test_step_up_missing_and_garbled_release(tmp_path):
+    assert_rejects_missing_and_garbled(tmp_path, "up", step_up_record(), "release",
+                                       ["time", "vout", "impa", "code", "release"], 5, "0.0.1")
 
 
 def test_step_up_command(tmp_path):
@@ -581,7 +615,8 @@ def test_ring_ratio_needs_a_deviation(tmp_path, capsys):
 
 def test_ring_ratio_missing_and_garbled_current(tmp_path):
     record = ring_record(damped(0.45))
-    assert_rejects_missing_and_garbled(tmp_path, "up", record, "impa", ["time", "vout", "impa", "code"], 5, "2.0e-3m")
+    assert_rejects_missing_and_garbled(tmp_path, "up", record, "impa", ["time", "vout", "impa", "code", "release"], 5,
+                                       "2.0e-3m")
 
 
 # command line, start-up
