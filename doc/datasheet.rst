@@ -109,10 +109,8 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 9dab7c6 (`signoff run signoff/wavdrop.toml`,
-8 cores), whose circuits are those of this release. The figures of step_up, step_down and the model bench, whose
-decks were shortened after that run, come from `signoff sim` runs of those benches on commit d0d2018, at each
-corner for the step benches and at tt for the model bench. Extracted means that the power stage is simulated as extracted from
+Every figure below comes from the clean-clone CI run of commit 91cf754 (`signoff run signoff/wavdrop.toml`,
+8 cores), whose circuits are those of this release. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
 and 125 C, slow_hot at ss, 1.08 V and 125 C, unless the conditions set VIN. Where a cell has two values, they
@@ -189,9 +187,9 @@ follow the conditions in the order given.
      - 20 to 0.5 mA and back, under and over, return_step
      - 180 mV
      - extracted
-     - 76 and 79 mV
+     - 75 and 79 mV
      - 147 and 90 mV
-     - 99 and 142 mV
+     - 100 and 142 mV
      - 279 and 89 mV (missed)
    * - Array off after release
      - step_down
@@ -309,7 +307,7 @@ follow the conditions in the order given.
      - 1.08 to 1.32 V, line
      - 24 mV
      - extracted
-     - 222 mV
+     - 223 mV
      - (typical only)
      - (typical only)
      - (typical only)
@@ -326,7 +324,9 @@ The stretch rows (PSR, line step, quiescent current at fast_hot) are not met. Ne
 the return step at slow_hot and the model's undershoot error, and signoff/pending holds each with its figures and
 cause. The pass device's reach, a row of the project, is not met either: MPA carries 15.6, 20.4, 9.8 and 10.5 mA
 into 0.62 V at VIN 1.08 V with X at the sink's edge, against 24 mA, and the droop path carries the load step
-where MPA cannot. doc/failures.rst gives the analysis.
+where MPA cannot. At fast_hot the droop path and the release take turns for about 450 ns after a load rise, nine
+releases fire, VOUT moves between 0.70 and 0.94 V, and it settles 1.62 us after the edge. doc/failures.rst gives
+the analysis.
 
 Controller
 ----------
@@ -419,8 +419,7 @@ Typical performance
 -------------------
 
 The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The
-start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 9dab7c6, and the load
-step plot from the model bench run at tt on commit d0d2018. The
+load step, start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 91cf754. The
 light-load plot is from `make limit-cycles` on the model of commit afe7219, before the droop path, and has not
 been made again.
 
@@ -505,7 +504,7 @@ the whole transistor step_up at tt and the model on the same step.
      - 36 units
      - 36 units
 
-The figures are from the model bench run at tt on commit d0d2018. The undershoot error is
+The figures are from that run's model bench at tt. The undershoot error is
 27.1 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
 carries 11.7 mA 10 ns after the edge where the transistors carry 19.8 mA, so its first dip is deeper and its
 droop path trips earlier. The model holds no ripple from the comparators' kick-back, which is about 1.4 mV in the

@@ -216,9 +216,12 @@ from the sign-off run named in the README.
      - serious
      - A fixed set of droop units sized for ss, 125 C puts 32 to 37 mA into a 20 mA load at the fast
        corners, cuts MPA off and fires the release.
-     - One more unit each 2.3 to 4.2 ns while VOUT stays below the trip, an interval longer than the
-       comparator's let-go, so at most one unit lands after VOUT recovers.
-     - step_up at every corner; droop.droop_unit_ns and droop.droop_trip_mv at every corner.
+     - One more unit each 2.3 to 4.2 ns while VOUT stays below the trip. At fast_hot the comparator lets go
+       4.9 ns after VOUT recovers through its trip, so four units land, VOUT rises to 0.84 V, and the
+       release clears them before they are adopted, nine times after one load rise (doc/failures.rst). A
+       release that sheds is the planned fix.
+     - step_up at every corner, with its release count (rise_release_edges, pending at fast_hot);
+       droop.droop_unit_ns and droop.droop_trip_mv at every corner.
    * - 23
      - serious
      - An asynchronous droop drive that lets go at the clock edge, or before a late adoption, leaves 10 mA
@@ -239,6 +242,7 @@ from the sign-off run named in the README.
    * - 26
      - moderate
      - A fourth corner takes CI from 22.5 to over 50 minutes.
-     - The iq run ends at 1.3 us. The 20 mA benches still start from reset and not from a code loaded by
-       FORCE.
+     - The iq run ends at 1 us, step_up and step_down end once their figures have settled, and the
+       co-simulated transients integrate at trtol 7 in place of the 1 that XSPICE sets. CI takes 68 minutes,
+       against an aim of 30. The 20 mA benches still start from reset and not from a code loaded by FORCE.
      - The README gives the wall time of the sign-off run and the sum of its bench times.

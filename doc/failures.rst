@@ -510,6 +510,23 @@ current while the release is asserted, 14.7 to 34.1 mV of hysteresis over the co
 fast_hot). step_down at slow_cold still counts four releases: once MPA is cut off, VOUT falls back through about
 0.81 V, MPA turns on in bursts of 1.4 to 3.4 mA that lift VOUT by about 20 mV and cut it off again, and each
 burst takes X through both trips. The bursts are the FVF's low margin, and the release edges stay pending with it.
+The count is three since the co-simulated runs integrate at trtol 7 (CI longer than its aim), which moved the
+overshoot there by 0.2 mV, so the bursts sit close to the release's trip.
+
+Release and droop path in turn at fast_hot
+------------------------------------------
+
+A step_up run at fast_hot that stopped on a too small time step (CI longer than its aim) was run again to 2.2 us
+with the release, the droop comparator and its units saved. For about 450 ns after the load edge VOUT moved
+between 0.695 and 0.937 V with the code at 0. The droop comparator tripped 16 ns after the edge, and four coarse
+units, 8 to 9 mA each at that corner, came on within 4.8 ns. VOUT rose to 0.837 V, MPA was cut off, and the
+release fired 17 ns after the trip, before the falling edge that would have adopted the units. It cleared them
+and blocked new ones until the first falling edge after it ended. VOUT had fallen back to about 0.70 V by then, so
+the droop path tripped at once and added four or five units again. Nine releases fired by 1.49 us, the code first
+moved at 1.60 us, one fine unit a clock, and VOUT settled 1.62 us after the edge. Neither settle_up nor the
+undershoot (96 mV) caught this, and the step benches measured no overshoot after a load rise. step_up now counts
+the release's rising edges after the load rise as a project row at 0 (rise_release_edges), which stays pending at
+fast_hot. A release that sheds one unit at a time and leaves the rest to the adopting edge is the planned fix.
 
 Model block runs with repeated names
 ------------------------------------
@@ -523,7 +540,9 @@ Quiescent-current window
 ------------------------
 
 The iq bench ran 2 us at 0.5 ns steps with the routed controller in transistors and took 27 minutes at tt. Its mean
-over 1 to 2 us was 299.64 uA, and over 0.8 to 1.3 us 299.68 uA, so the run now ends at 1.3 us and takes 16 minutes.
+over 1 to 2 us was 299.64 uA, and over 0.8 to 1.3 us 299.68 uA, so the run was cut to 1.3 us and took 16 minutes.
+It now ends at 1 us and takes the mean over 0.8 to 1.0 us, four clock periods, which read within 0.01 uA of the
+mean over 0.8 to 1.3 us at tt. The mean over 0.6 to 0.8 us read 0.14 uA below it.
 
 Load edge at a favourable clock phase
 -------------------------------------
@@ -582,3 +601,19 @@ settles 1.85 to 1.95 us after each return, which sets its 2.5 us gap. A start fr
 through FORCE was not built, since acc's search drives the code from sources in place of the controller, so the
 code would have to come from a separate search run before each transient. Start-up at slow_cold and 20 mA last
 moves its code at 6.1 us, so its 8 us run was kept.
+
+XSPICE lowers ngspice's truncation-error tolerance trtol from its default of 7 to 1 in any deck with A devices, so
+every co-simulated transient held its local error seven times tighter than the other decks. The configuration now
+sets xtrtol to 7, which XSPICE keeps. In single runs of step_up at tt on the shared machine this took 223 s and 19498
+points in place of 314 s and 30493 points, and moved the undershoot by 0.04 mV and the ring ratio by 0.001. With
+reltol 1e-3 as well in the co-simulated decks, step_up at tt took 150 s, and the clean-clone run of commit 9cf50b6
+spent 2294 s in the specification. In that run step_up at fast_hot stopped at 1.255 us on a too small time step,
+during the limit cycle of the note "Release and droop path in turn at fast_hot". The same deck ran through with
+either tolerance alone, so the co-simulated decks keep reltol 1e-4. reltol 1e-3 in every deck also failed the
+operating point of one of ten mismatch samples of acc at slow_cold and 1.08 V. KLU stopped step_up's operating
+point on a too small time step. Without gmin stepping, step_up's operating point took 4.2 s in place of 9.8 s,
+but 12 of acc's 20 mismatch operating points at slow_cold then failed. Neither was kept.
+
+The clean-clone `.ci/run` of commit 91cf754 took 68 minutes, 3265 s of it in the specification against 4852 s for
+commit 9dab7c6, and it is still more than twice the aim. The FORCE-loaded start of the 20 mA transients and the
+shorter return_step gap remain to be built.

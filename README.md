@@ -44,14 +44,10 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 9dab7c6 with an empty HOME on 8 cores (`signoff
-run signoff/wavdrop.toml`), whose circuits are those of the last commit. The exceptions are the figures of step_up,
-step_down and the model bench, whose decks were shortened after that run. They come from `signoff sim
-signoff/wavdrop.toml BENCH --corner CORNER` on commit d0d2018, at each corner for the step benches and at tt for the
-model bench, where they moved by at most 0.09 mV, 1 ns and 0.004 in the ring ratio from those of the longer decks.
-The controller is co-simulated through d_cosim. Every figure is
-extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make extract`) and schematic for the
-other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C, fast_hot at ff,
+The figures below come from the clean-clone `.ci/run` of commit 91cf754 with an empty HOME on 8 cores (`signoff
+run signoff/wavdrop.toml`), whose circuits are those of the last commit. The controller is co-simulated through
+d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make
+extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C, fast_hot at ff,
 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a row has two values they are the
 row's two conditions in the order given. Every row not met stands in signoff/pending with its figures.
 
@@ -61,10 +57,10 @@ row's two conditions in the order given. Every row not met stands in signoff/pen
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.16 mA | 2.20 mA | 1.98 mA |
 | vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.2 to -3.5 mV | -16.8 to -2.9 mV |
 | vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.3 to -3.6 mV | -16.9 to -2.9 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.4 mV | 76.2 mV | 96.2 mV | 122.8 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.4 mV | 76.2 mV | 96.5 mV | 122.7 mV |
 | settle_up (step_up) | at most 2 us | 0.10 us | 0.29 us | 1.62 us | 0.05 us |
 | ripple at 20 mA (step_up) | at most 10 mV | 1.0 mV | 0.8 mV | 1.6 mV | 0.7 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.4 mV | 90.4 mV | 77.8 mV | 89.2 mV |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.3 mV | 90.2 mV | 77.6 mV | 89.0 mV |
 | settle_down (step_down) | at most 2 us | 0.19 us | 0.33 us | 0.21 us | 0.30 us |
 | headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV | 188 and 102 mV |
 | headroom_buffer (sat) | at least 50 mV | 121 and 240 mV | 58 and 208 mV | 52 and 81 mV | 87 and 214 mV |
@@ -77,7 +73,7 @@ row's two conditions in the order given. Every row not met stands in signoff/pen
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.0 % | 4.6 % | 7.5 % | 4.9 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA | 24.1 mA |
 | psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB, missed | 11.5 dB, missed | 18.3 dB, missed | 11.8 dB, missed |
-| line_step, stretch (line) | at most 24 mV | 222 mV, missed | | | |
+| line_step, stretch (line) | at most 24 mV | 223 mV, missed | | | |
 | model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 27.1 mV (model 86.5, transistors 59.4 mV), missed | | | |
 | ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | | | |
 | ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | | | |
@@ -88,9 +84,10 @@ The project's own rows:
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| undershoot_goal (step_up) | at most 120 mV | 59.4 mV | 76.2 mV | 96.2 mV | 122.8 mV, missed |
-| mpa_ring_ratio (step_up) | at most 0.2 | 1.13, missed | 1.51, missed | 2.06, missed | 0 |
-| release_edges (step_down) | exactly 1 | 1 | 4, missed | 1 | 1 |
+| undershoot_goal (step_up) | at most 120 mV | 59.4 mV | 76.2 mV | 96.5 mV | 122.7 mV, missed |
+| mpa_ring_ratio (step_up) | at most 0.2 | 1.13, missed | 1.51, missed | 2.07, missed | 0 |
+| release_edges (step_down) | exactly 1 | 1 | 3, missed | 1 | 1 |
+| rise_release_edges (step_up) | 0 | 0 | 0 | 9, missed | 0 |
 | release_off (step_down) | at most 4 ns | 0.38 ns | 0.62 ns | 0.30 ns | 0.57 ns |
 | release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
 | pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 81 deg | 84 and 84 deg | 73 and 71 deg | 80 and 80 deg |
@@ -107,22 +104,21 @@ The project's own rows:
 | pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed | 10.5 mA, missed |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns | 0.95 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 | 4.8, missed |
-| return_undershoot and return_overshoot (return_step) | at most 180 mV | 76 and 79 mV | 147 and 90 mV | 99 and 142 mV | 279 and 89 mV, missed |
-| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 58 and 59 mV | 63 and 59 mV | 70 and 60 mV | 100 and 61 mV |
+| return_undershoot and return_overshoot (return_step) | at most 180 mV | 75 and 79 mV | 147 and 90 mV | 100 and 142 mV | 279 and 89 mV, missed |
+| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 58 and 59 mV | 63 and 59 mV | 70 and 59 mV | 100 and 61 mV |
 | idle_code (step_up) | 0 | 0 | 0 | 0 | 0 |
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
 | freeze_overshoot (step_down_freeze) | at most 180 mV | 79 mV | 90 mV | 78 mV | 89 mV |
 
-The iq bench also runs at slow_cold and slow_hot for the droop trip count (226.8 and 284.7 uA there, which no
+The iq bench also runs at slow_cold and slow_hot for the droop trip count (226.7 and 284.7 uA there, which no
 row judges), and the line bench at tt only. The return and partial figures come from measure/step.py run on that
 run's records. forced_code_exit and freeze_code_clear are 0 at every corner. The comparators' mismatch row
 (cmp_decisions_mismatch, 12 samples) runs at tt only and makes no wrong decision there.
 
-The datasheet's plots of start-up, FVF loop and array come from the records of the same run, plotted by the
-second to fourth commands of `make datasheet-plots` with SPEC_RUN set to that run's spec folder. The two load-step
-plots come from the model bench and step_up runs at tt on commit d0d2018, plotted by the first command of `make
-datasheet-plots` and by the plot command of `make step`. The light-load plot and doc/limit_cycles.rst
-are from the model of commit afe7219, before the droop path, and have not been made again.
+The datasheet's plots of load step, start-up, FVF loop and array come from the records of the same run, plotted by
+the first four commands of `make datasheet-plots` with SPEC_RUN set to that run's spec folder, and doc/step_up_tt.png
+from its step_up record at tt by the plot command of `make step`. The light-load plot and doc/limit_cycles.rst are
+from the model of commit afe7219, before the droop path, and have not been made again.
 
 ![Load step at typical](doc/model_step_tt.png)
 
@@ -192,9 +188,11 @@ at 0/0 and 8/16. A release, the rel_n gate of every driver, turns the array off 
 for the controller.
 
 The droop path (ldo_droop) watches VOUT continuously. Below 0.745 V it turns on the first coarse unit that the code
-does not hold, and one more each 2.3 to 4.2 ns while VOUT stays below, so that at most one unit lands after VOUT
-has recovered. Each unit's drive is the OR of its code bit and its droop latch, and the latch lets go only when
-the code bit is on, so the hand-over is make before break. The controller takes the latches through a two-flop
+does not hold, and one more each 2.3 to 4.2 ns while VOUT stays below. The interval is meant to let at most one
+unit land after VOUT has recovered, but at fast_hot the comparator lets go 4.9 ns after VOUT rises through its
+trip, so two units land after it, four of 8 to 9 mA in all on a 20 mA step. Each unit's drive is the OR of its
+code bit and its droop latch, and the latch lets go only when the code bit is on, so the hand-over is make before
+break. The controller takes the latches through a two-flop
 synchroniser on the falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A
 release clears the latches and blocks new ones until the first falling edge after it ends. FREEZE, FORCE and
 TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip, so start-up cannot trip
@@ -301,13 +299,12 @@ make crossings        # the crossing runs, outside CI; results in doc/crossings.
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit 9dab7c6 with an empty HOME took 95 minutes on 8 cores, 90 of them in `signoff
-run` (5420 s, of which the specification took 4852 s and the planted faults 555 s), against an aim of 30 minutes.
-It ended in SIGNOFF OPEN for wavdrop, with 51 of 63 specification items passed and the other 12 in
-signoff/pending, the faults caught 5 of 5, and SIGNOFF PASS for wavdrop_power. The bench runs summed to about 640
+A clean-clone `.ci/run` of commit 91cf754 with an empty HOME took 68 minutes on 8 cores, 65 of them in `signoff
+run` (3902 s, of which the specification took 3265 s and the planted faults 619 s), against an aim of 30 minutes.
+It ended in SIGNOFF OPEN for wavdrop, with 51 of 64 specification items passed and the other 13 in
+signoff/pending, the faults caught 5 of 5, and SIGNOFF PASS for wavdrop_power. The bench runs summed to about 414
 minutes of one core, taken from the run folders' file times while eight runs shared the machine. The longest are
-start-up (eight runs, 94 minutes), the 20 mA transients, which still start from reset rather than from a code
-loaded by FORCE (return_step 83 minutes over four corners, partial_step 76, step_up 45, step_down 41,
-step_down_freeze 33, forced_code 30), iq (67), acc (80 mismatch operating points that each search the 20 mA
-code, 56) and the model bench (51). step_up and step_down were shortened after that run (doc/failures.rst, CI
-longer than its aim), and no whole CI run has timed the shorter decks.
+acc (80 mismatch operating points that each search the 20 mA code, 58 minutes), start-up (eight runs, 57), the
+20 mA transients, which still start from reset rather than from a code loaded by FORCE (return_step 51 minutes over
+four corners, partial_step 48, step_down 23, step_down_freeze 21, step_up 21, forced_code 20), and iq (four runs,
+47). doc/failures.rst (CI longer than its aim) gives what shortened the run and what was tried.
