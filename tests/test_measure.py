@@ -373,12 +373,22 @@ def test_step_up_figures(tmp_path, capsys, before, after, worst):
     assert result["release_edges"] == 0
 
 
-def release_pulses(t, pulses, vin):
+def release_points(pulses, vin):
     points = [(0.0, 0.0)]
     for start, width in pulses:
         points += [(start, 0.0), (start + 1 * NS, vin), (start + width, vin), (start + width + 1 * NS, 0.0)]
     points.append((END, 0.0))
-    return pwl(t, points)
+    return points
+
+
+def with_release(record, pulses, vin):
+    """record on a grid that holds every corner of the release pulses (start, width), with those pulses."""
+    points = release_points(pulses, vin)
+    t = grid(record["time"], corners(points))
+    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
+    record["time"] = t
+    record["release"] = pwl(t, points)
+    return record
 
 
 @pytest.mark.parametrize("vin, pulses, expected", [
@@ -389,13 +399,7 @@ def release_pulses(t, pulses, vin):
     (1.08, [(EDGE - 1 * US, 50 * NS)], 0),
 ])
 def test_step_up_counts_release_edges(tmp_path, capsys, vin, pulses, expected):
-    record = step_up_record()
-    t = grid(record["time"], [time for start, width in pulses
-                              for time in (start, start + 1 * NS, start + width, start + width + 1 * NS)])
-    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
-    record["time"] = t
-    record["release"] = release_pulses(t, pulses, vin)
-    path = write_record(tmp_path / "up.txt", record)
+    path = write_record(tmp_path / "up.txt", with_release(step_up_record(), pulses, vin))
     status, out, err = run_main(capsys, "up", path, "--edge", EDGE, "--end", END)
     assert status == 0, err
     assert figures(out)["release_edges"] == expected
@@ -476,19 +480,12 @@ def test_step_down_release_never_asserts(tmp_path, capsys):
     assert "never asserted" in err
 
 
+
+
 def chatter_record(pulses):
     """Step-down record whose release rises at each (start, width) after the edge, plus one before it."""
-    record = step_down_record()
-    points = [(0.0, 0.0)]
-    for start, width in [(-1 * US, 50 * NS)] + pulses:
-        rise, fall = EDGE + start, EDGE + start + width
-        points += [(rise, 0.0), (rise + 1 * NS, 1.08), (fall, 1.08), (fall + 1 * NS, 0.0)]
-    points.append((END, 0.0))
-    t = grid(record["time"], corners(points))
-    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
-    record["time"] = t
-    record["release"] = pwl(t, points)
-    return record
+    return with_release(step_down_record(),
+                        [(EDGE + start, width) for start, width in [(-1 * US, 50 * NS)] + pulses], 1.08)
 
 
 @pytest.mark.parametrize("pulses, expected", [
