@@ -381,13 +381,19 @@ def release_points(pulses, vin):
     return points
 
 
+def on_grid(record, *parts):
+    """record interpolated onto its own times joined with parts."""
+    t = grid(record["time"], *parts)
+    moved = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
+    moved["time"] = t
+    return moved
+
+
 def with_release(record, pulses, vin):
     """record on a grid that holds every corner of the release pulses (start, width), with those pulses."""
     points = release_points(pulses, vin)
-    t = grid(record["time"], corners(points))
-    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
-    record["time"] = t
-    record["release"] = pwl(t, points)
+    record = on_grid(record, corners(points))
+    record["release"] = pwl(record["time"], points)
     return record
 
 
@@ -480,8 +486,6 @@ def test_step_down_release_never_asserts(tmp_path, capsys):
     assert "never asserted" in err
 
 
-
-
 def chatter_record(pulses):
     """Step-down record whose release rises at each (start, width) after the edge, plus one before it."""
     return with_release(step_down_record(),
@@ -538,10 +542,9 @@ RING_HALF = 10 * NS
 
 def ring_record(current):
     # the array's drivers answer 2 ns after the code
-    record = step_up_record(last_change=RING_START - 2 * NS)
-    t = grid(record["time"], np.arange(RING_START, RING_START + 0.3 * US, 0.05 * NS))
-    record = {name: np.interp(t, record["time"], values) for name, values in record.items() if name != "time"}
-    record["time"] = t
+    record = on_grid(step_up_record(last_change=RING_START - 2 * NS),
+                     np.arange(RING_START, RING_START + 0.3 * US, 0.05 * NS))
+    t = record["time"]
     elapsed = np.maximum(t - RING_START, 0)
     record["impa"] = np.where(t < RING_START, RING_FINAL + RING_KICK, RING_FINAL + current(elapsed))
     return record
