@@ -1,9 +1,9 @@
 * controller through d_cosim
 * The bridges get 100 ps, because XSPICE would give each 1 ns.
 * The controller gets the routed controller's clock-to-output delay at the slow corner, which the flow writes
-* into cosim_delay.inc. The flow keeps it above the benches' largest time step, 0.5 ns from tran 0.5n. A step
-* that ends more than the delay after an output is cut back by d_cosim, and if the shorter step is then
-* rejected, ngspice lands before the time the logic has already reached, which d_cosim cannot undo.
+* into cosim_delay.inc. The flow keeps it above the benches' largest time step, the 1 ns that each tran
+* sets. A step that ends more than the delay after an output is cut back by d_cosim, and if the shorter step is
+* then rejected, ngspice lands before the time the logic has already reached, which d_cosim cannot undo.
 .include $ROOT/build/ctrl/cosim_delay.inc
 
 .model to_digital adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=100p fall_delay=100p)

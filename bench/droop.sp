@@ -34,7 +34,7 @@ xdroop droop_vin 0 droop_tap vref_f nb clk rel freeze force test_mode
 save v(vin) v(vout) v(xdroop.below) i(vdroop)
 + drive_on0 drive_on1 drive_on2 drive_on3 drive_on4 drive_on5 drive_on6 drive_on7
 + droop_on0 droop_on1 droop_on2 droop_on3 droop_on4 droop_on5 droop_on6 droop_on7
-tran 0.1n 3.8u
+tran 0.1n 3.8u 0 0.5n
 meas tran vin_top find v(vin) at=0.5u
 let half = vin_top/2
 

@@ -44,7 +44,7 @@ ivref 0 vref pwl(0 -1.125u 1.5u -1.125u 1.51u 22.5u 3.5u 22.5u 3.51u 1.125u)
 
 .control
 save vout vin i(vpass) i(varray) rel code0 code1 code2 code3 code4 code5 code6 code7 code8
-tran 0.5n 5.5u
+tran 0.5n 5.5u 0 1n
 .include $ROOT/bench/record.inc
 let iarray = i(varray)
 wrdata forced_code.txt iarray code vout impa release

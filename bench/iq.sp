@@ -25,7 +25,7 @@ iload vout 0 0.5m
 * The mean over these four clock periods read within 0.01 uA of the one over ten periods from 0.8 to 1.3 us at
 * tt, and the one from 0.6 to 0.8 us 0.14 uA below it.
 save i(vin) xcore.xdroop.trip
-tran 0.5n 1u
+tran 0.5n 1u 0 1n
 meas tran supply avg i(vin) from = 0.8u to = 1u
 let iq_ua = -supply * 1e6 - 500
 echo "iq_ua = $&iq_ua"

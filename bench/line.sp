@@ -13,7 +13,7 @@ iload vout 0 pwl(0 0.5m 50n 0.5m 60n 20m)
 
 .control
 save vout vin
-tran 0.5n 8u
+tran 0.5n 8u 0 1n
 meas tran start find v(vout) at = 2.9u
 let deviation = abs(v(vout) - start)
 meas tran peak max deviation from = 3u to = 8u

@@ -14,7 +14,7 @@ iload vout 0 pwl(0 0.5m 50n 0.5m 60n 20m 3u 20m 3.01u 17m 5u 17m 5.01u 20m 7u 20
 
 .control
 save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8
-tran 0.5n 11u
+tran 0.5n 11u 0 1n
 .include $ROOT/bench/record.inc
 wrdata partial_step.txt vout impa code release
 .endc

@@ -18,7 +18,7 @@ iload vout 0 pwl(0 0.5m 50n 0.5m 60n 20m
 
 .control
 save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8
-tran 0.5n 10.5u
+tran 0.5n 10.5u 0 1n
 .include $ROOT/bench/record.inc
 wrdata return_step.txt vout impa code release
 .endc

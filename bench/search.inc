@@ -1,7 +1,8 @@
 * code search at 20 mA
 * Keeps the smallest count at which the sensor reads MPA below I_hi, as the controller settles (fine 0 to 16, then
 * a carry to coarse plus one and fine 7). One coarse unit first gives the unit current, and the scan then starts
-* three units below the count that leaves MPA at 2.4 mA. A bisection over 0 to 96 units visited counts that
+* one unit below the count that leaves MPA at 2.4 mA, where the sensor's threshold mostly falls, so that two
+* operating points mostly settle it. A bisection over 0 to 96 units visited counts that
 * carry far more than the load, and at slow_cold, 1.32 V their operating points failed to converge for 30 minutes.
 * Loop state lives in shell variables, because each op starts a new plot and drops the vectors of the last.
 
@@ -35,7 +36,7 @@ if first gt 0
   let unit = i(varray) / $first_text
   set unit_text = "$&unit"
 end
-let start = floor((v(search_load) - 2.4m) / $unit_text) - 3
+let start = floor((v(search_load) - 2.4m) / $unit_text) - 1
 let start = start * (start gt 0)
 let start = start * (start lt 90) + 90 * (start ge 90)
 set units_text = "$&start"

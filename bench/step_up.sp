@@ -16,7 +16,7 @@ iload vout 0 pwl(0 0.5m {edge} 0.5m {edge+10n} 20m)
 
 .control
 save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8 xcore.xdroop.trip
-tran 0.5n 4.5u
+tran 0.5n 4.5u 0 1n
 .include $ROOT/bench/record.inc
 wrdata step_up.txt vout impa code release
 .include $ROOT/bench/droop_count.inc

@@ -29,8 +29,9 @@ make -f "$FLOW_HOME/Makefile" \
 echo "flow wall time $(($(date +%s) - start)) s"
 
 # clock-to-output delay for d_cosim
-# The floor of 0.6 ns keeps the delay above the benches' 0.5 ns time step. d_cosim cuts a longer step back to
-# the delay after an output, and a rejected step would then land before the time the logic has reached.
+# The floor of 1.1 ns keeps the delay above the benches' largest time step of 1 ns. d_cosim cuts a longer
+# step back to the delay after an output, and a rejected step would then land before the time the logic has
+# reached.
 delay=$(CTRL_TIMING_CORNER=slow openroad -exit -no_init -threads 1 "$root/scripts/ctrl_timing.tcl" |
   sed -n 's/^clock_to_output_ns = //p')
 if [ -z "$delay" ]; then
@@ -40,7 +41,7 @@ fi
 awk -v delay="$delay" 'BEGIN {
   tenths = int(delay * 10)
   if (tenths < delay * 10) tenths++
-  if (tenths < 6) tenths = 6
+  if (tenths < 11) tenths = 11
   printf "* the routed controller'"'"'s slowest clock-to-output delay at the slow corner, %.3f ns\n", delay
   printf ".param controller_delay=%.1fn\n", tenths / 10
 }' > "$root/build/ctrl/cosim_delay.inc"

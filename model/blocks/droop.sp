@@ -28,7 +28,7 @@ xdroop vin 0 droop_tap vref_f nb clk rel freeze force test_mode
 
 .control
 save v(vin) v(vout) v(xdroop.below) drive_on0 drive_on7
-tran 0.1n 5.3u
+tran 0.1n 5.3u 0 0.5n
 let half = v(vin)[0] / 2
 
 * trip on the slow ramp, and the comparator letting go on the way back
