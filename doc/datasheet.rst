@@ -109,7 +109,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 91cf754 (`signoff run signoff/wavdrop.toml`,
+Every figure below comes from the clean-clone CI run of commit 8c8c136 (`signoff run signoff/wavdrop.toml`,
 8 cores), whose circuits are those of this release. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
@@ -157,7 +157,7 @@ follow the conditions in the order given.
      - extracted
      - 59 mV
      - 76 mV
-     - 96 mV
+     - 97 mV
      - 123 mV
    * - Overshoot
      - 20 to 0.5 mA in 10 ns, step_down
@@ -189,7 +189,7 @@ follow the conditions in the order given.
      - extracted
      - 75 and 79 mV
      - 147 and 90 mV
-     - 100 and 142 mV
+     - 100 and 143 mV
      - 279 and 89 mV (missed)
    * - Array off after release
      - step_down
@@ -220,7 +220,7 @@ follow the conditions in the order given.
      - 5 us
      - extracted
      - 3.20 and 2.93 us
-     - 3.89 and 3.68 us
+     - 3.88 and 3.68 us
      - 2.87 and 2.48 us
      - 3.58 and 2.93 us
    * - Headroom, M1, buffer and sink
@@ -315,7 +315,7 @@ follow the conditions in the order given.
      - step_up, model against extracted, model
      - 25 mV
      - model
-     - 27.1 mV (missed)
+     - 27.2 mV (missed)
      - (typical only)
      - (typical only)
      - (typical only)
@@ -325,7 +325,7 @@ the return step at slow_hot and the model's undershoot error, and signoff/pendin
 cause. The pass device's reach, a row of the project, is not met either: MPA carries 15.6, 20.4, 9.8 and 10.5 mA
 into 0.62 V at VIN 1.08 V with X at the sink's edge, against 24 mA, and the droop path carries the load step
 where MPA cannot. At fast_hot the droop path and the release take turns for about 450 ns after a load rise, nine
-releases fire, VOUT moves between 0.70 and 0.94 V, and it settles 1.62 us after the edge. doc/failures.rst gives
+releases fire, VOUT moves between 0.69 and 0.94 V, and it settles 1.62 us after the edge. doc/failures.rst gives
 the analysis.
 
 Controller
@@ -409,7 +409,7 @@ parasitics, are below.
    * - Worst hold slack, fast corner
      - 0.128 ns
    * - Clock-to-output delay, slow corner
-     - 2.07 ns (2.1 ns in the co-simulation)
+     - 2.00 ns (2.0 ns in the co-simulation)
    * - Self-checking bench around the model (ctrl)
      - 0 failures
    * - Reset test, RTL and routed netlist (ctrl_reset)
@@ -419,7 +419,7 @@ Typical performance
 -------------------
 
 The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The
-load step, start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 91cf754. The
+load step, start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 8c8c136. The
 light-load plot is from `make limit-cycles` on the model of commit afe7219, before the droop path, and has not
 been made again.
 
@@ -492,7 +492,7 @@ the whole transistor step_up at tt and the model on the same step.
      - Extracted
      - Model
    * - Undershoot
-     - 59.4 mV
+     - 59.3 mV
      - 86.5 mV
    * - Settling to 8 mV
      - 0.10 us
@@ -505,8 +505,8 @@ the whole transistor step_up at tt and the model on the same step.
      - 36 units
 
 The figures are from that run's model bench at tt. The undershoot error is
-27.1 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
-carries 11.7 mA 10 ns after the edge where the transistors carry 19.8 mA, so its first dip is deeper and its
+27.2 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
+carries 11.4 mA 10 ns after the edge where the transistors carry 19.7 mA, so its first dip is deeper and its
 droop path trips earlier. The model holds no ripple from the comparators' kick-back, which is about 1.4 mV in the
 transistors.
 
@@ -521,7 +521,7 @@ Verification
 
 The electrical characteristics name the runs that made them.
 The benches are plain ngspice decks in bench/, and the transient benches co-simulate the
-controller through d_cosim with the routed controller's slow-corner clock-to-output delay of 2.1 ns. The iq bench
+controller through d_cosim with the routed controller's slow-corner clock-to-output delay of 2.0 ns. The iq bench
 simulates the routed controller as kit-cell transistors.
 
 The controller has two benches of its own. model/wavdrop_ctrl_bench.sv runs the real-number model with the

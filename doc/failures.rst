@@ -615,5 +615,44 @@ point on a too small time step. Without gmin stepping, step_up's operating point
 but 12 of acc's 20 mismatch operating points at slow_cold then failed. Neither was kept.
 
 The clean-clone `.ci/run` of commit 91cf754 took 68 minutes, 3265 s of it in the specification against 4852 s for
-commit 9dab7c6, and it is still more than twice the aim. The FORCE-loaded start of the 20 mA transients and the
-shorter return_step gap remain to be built.
+commit 9dab7c6, and it is still more than twice the aim.
+
+ngspice's own statistics of step_up at tt show where a co-simulated run spends its time. Of 238 s of analysis,
+201 s went to loading the matrix, which evaluates the kit's PSP transistors, and 20 s to factoring it, over 75326
+iterations and 23500 time points. Half of the 19498 accepted points lay within a few nanoseconds of a clock edge
+at steps under 50 ps, where the comparators regenerate, and most of the others ran at the 0.5 ns largest step
+that tran 0.5n sets. A faster linear solver cannot shorten such a run, and KLU in the iq deck stopped on a too small
+time step at 29.6 ns. The co-simulated decks and iq now let the step grow to 1 ns, which stays below the
+controller's delay of 2.0 ns, and the flow's floor for that delay is 1.1 ns. step_up at tt then took 203 s in place
+of 243 s with 15580 points, its undershoot moved by 0.03 mV and its ring ratio from 1.133 to 1.120. A 2 ns step
+took 194 s and moved the ring ratio to 1.072, so it was not kept. iq at tt took 612 s in place of 644 s and read
+295.37 uA in place of 295.36 uA. The droop decks had held 0.1 ns steps and now take at most 0.5 ns. The droop
+bench at tt took 40 s in place of 106 s, and its hysteresis moved by 0.015 mV, its delay by 16 ps and its unit
+interval by 11 ps.
+
+Against the run of commit 91cf754, the clean-clone run of these decks moved the overshoot by at most 0.4 mV, the
+ring ratio at fast_hot from 2.07 to 2.01, the model's undershoot error from 27.1 to 27.2 mV and the droop units'
+interval at slow_cold from 4.14 to 4.11 ns. step_down at slow_cold counted four releases in place of three. The
+new one follows a let-go of the release of 1.1 ns at 3.141 us, before MPA's first burst, and release_edges was
+already pending there.
+
+At 0.5 mA start-up leaves the code at 0, and VOUT's mean over 5.5 to 6 us lay within 0.07 mV of its mean over 7.5
+to 8 us at the four corners, so those runs now end at 6 us. The start-up time moved by at most 2 ns.
+
+The code search started three units below its estimate, which mostly lands on the count that the search keeps, so
+it spent four operating points climbing. It now starts one unit below. acc kept the same counts and figures at tt
+and in two mismatch samples at slow_cold and both VIN, with 6 operating points in place of 8 at tt and 7 in place
+of 9 at slow_cold, where the four runs took 43 s in place of 53 s. A dc sweep over the count, each point starting
+from the last one's solution, was tried in place of single operating points. One unit more failed Newton's
+iteration from the previous solution even with 400 iterations, ngspice fell back to gmin stepping at every point,
+and the sweep took longer than the operating points did. Gates that ramp between counts did not help. It was not
+kept.
+
+The clean-clone `.ci/run` of commit 8c8c136 took 48 minutes, 2508 s of it in the specification and 220 s in the
+planted faults, against 3265 s and 619 s for commit 91cf754. The faults had waited on the droop bench, whose four
+corners a fault runs one after another. The bench runs summed to about 319 minutes of one core against 414, so
+the run is still half as long again as the aim.
+
+The FORCE-loaded start of the 20 mA transients and the shorter return_step gap remain to be built. Each of those
+runs would first need the code search, about 45 s of operating points at tt, against about 2 us of transient,
+about 90 s at tt, that the start saves.

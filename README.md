@@ -44,7 +44,7 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 91cf754 with an empty HOME on 8 cores (`signoff
+The figures below come from the clean-clone `.ci/run` of commit 8c8c136 with an empty HOME on 8 cores (`signoff
 run signoff/wavdrop.toml`), whose circuits are those of the last commit. The controller is co-simulated through
 d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make
 extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C, fast_hot at ff,
@@ -57,24 +57,24 @@ row's two conditions in the order given. Every row not met stands in signoff/pen
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.16 mA | 2.20 mA | 1.98 mA |
 | vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.2 to -3.5 mV | -16.8 to -2.9 mV |
 | vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.3 to -3.6 mV | -16.9 to -2.9 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.4 mV | 76.2 mV | 96.5 mV | 122.7 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.3 mV | 76.2 mV | 96.5 mV | 122.8 mV |
 | settle_up (step_up) | at most 2 us | 0.10 us | 0.29 us | 1.62 us | 0.05 us |
 | ripple at 20 mA (step_up) | at most 10 mV | 1.0 mV | 0.8 mV | 1.6 mV | 0.7 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 79.3 mV | 90.2 mV | 77.6 mV | 89.0 mV |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 78.9 mV | 90.1 mV | 77.5 mV | 88.8 mV |
 | settle_down (step_down) | at most 2 us | 0.19 us | 0.33 us | 0.21 us | 0.30 us |
 | headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV | 188 and 102 mV |
 | headroom_buffer (sat) | at least 50 mV | 121 and 240 mV | 58 and 208 mV | 52 and 81 mV | 87 and 214 mV |
 | headroom_sink (sat) | at least 50 mV | 230 and 319 mV | 266 and 356 mV | 161 and 239 mV | 181 and 273 mV |
 | pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 52.3 and 26.9 deg, missed | 35.2 and 27.7 deg, missed | 70.3 and 31.6 deg, missed | 67.3 and 46.5 deg, missed |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 87 and 88 deg | 85 and 89 deg | 87 and 89 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.20 and 2.93 us | 3.89 and 3.68 us | 2.87 and 2.48 us | 3.58 and 2.93 us |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.20 and 2.93 us | 3.88 and 3.68 us | 2.87 and 2.48 us | 3.58 and 2.93 us |
 | iq (iq) | at most 300 uA | 295 uA | | 423 uA (iq_fast_hot, stretch, missed) | |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 561 uA | 495 uA | 680 uA | 438 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.0 % | 4.6 % | 7.5 % | 4.9 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA | 24.1 mA |
 | psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB, missed | 11.5 dB, missed | 18.3 dB, missed | 11.8 dB, missed |
 | line_step, stretch (line) | at most 24 mV | 223 mV, missed | | | |
-| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 27.1 mV (model 86.5, transistors 59.4 mV), missed | | | |
+| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 27.2 mV (model 86.5, transistors 59.3 mV), missed | | | |
 | ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | | | |
 | ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | | | |
 | ctrl_route, routing violations of the controller (ctrl_flow) | 0 | 0 | | | |
@@ -84,9 +84,9 @@ The project's own rows:
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| undershoot_goal (step_up) | at most 120 mV | 59.4 mV | 76.2 mV | 96.5 mV | 122.7 mV, missed |
-| mpa_ring_ratio (step_up) | at most 0.2 | 1.13, missed | 1.51, missed | 2.07, missed | 0 |
-| release_edges (step_down) | exactly 1 | 1 | 3, missed | 1 | 1 |
+| undershoot_goal (step_up) | at most 120 mV | 59.3 mV | 76.2 mV | 96.5 mV | 122.8 mV, missed |
+| mpa_ring_ratio (step_up) | at most 0.2 | 1.12, missed | 1.51, missed | 2.01, missed | 0 |
+| release_edges (step_down) | exactly 1 | 1 | 4, missed | 1 | 1 |
 | rise_release_edges (step_up) | 0 | 0 | 0 | 9, missed | 0 |
 | release_off (step_down) | at most 4 ns | 0.38 ns | 0.62 ns | 0.30 ns | 0.57 ns |
 | release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
@@ -95,8 +95,8 @@ The project's own rows:
 | pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 42.4 and 74.4 deg, missed | 41.3 and 101.8 deg, missed | 59.9 and 69.5 deg | 49.7 and 180 deg (no unity crossing), missed |
 | droop_trip (droop) | 735 to 755 mV | 742.7 mV | 741.2 mV | 745.7 mV | 743.2 mV |
 | droop_hysteresis (droop) | 2 to 10 mV | 8.4 mV | 5.3 mV | 12.5 mV, missed | 2.7 mV |
-| droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.6 ns | 7.0 ns | 4.9 ns | 6.2 ns |
-| droop_unit_interval (droop) | 2.5 to 4.5 ns | 2.87 ns | 4.14 ns | 2.27 ns, missed | 3.83 ns |
+| droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.6 ns | 7.0 ns | 4.8 ns | 6.2 ns |
+| droop_unit_interval (droop) | 2.5 to 4.5 ns | 2.86 ns | 4.11 ns | 2.27 ns, missed | 3.84 ns |
 | droop_current (droop) | at most 10 uA | 4.0 uA | 2.3 uA | 8.0 uA | 4.5 uA |
 | droop_trips_iq and droop_trips_startup at 0.5 mA (iq, startup) | 0 | 0 and 0 | 0 | 0 and 0 | 0 |
 | shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.5 and -11.2 mV | -10.3 and -9.7 mV | -17.7 and -21.3 mV | -20.3 and -21.0 mV |
@@ -104,7 +104,7 @@ The project's own rows:
 | pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed | 10.5 mA, missed |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns | 0.95 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 | 4.8, missed |
-| return_undershoot and return_overshoot (return_step) | at most 180 mV | 75 and 79 mV | 147 and 90 mV | 100 and 142 mV | 279 and 89 mV, missed |
+| return_undershoot and return_overshoot (return_step) | at most 180 mV | 75 and 79 mV | 147 and 90 mV | 100 and 143 mV | 279 and 89 mV, missed |
 | partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 58 and 59 mV | 63 and 59 mV | 70 and 59 mV | 100 and 61 mV |
 | idle_code (step_up) | 0 | 0 | 0 | 0 | 0 |
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
@@ -128,7 +128,7 @@ at 1.045 us. MPA takes the whole load at once and VOUT sags to the droop path's 
 0.735 V. The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 5 mA, and the
 controller adopts the units two edges later, so the code jumps to 31 units. The fine count then rises one unit a
 clock until the sensor reads MPA below I_hi, and the code holds still at 36 units from 1.5 us on, with MPA at
-2.3 mA. The model's FVF answers the edge more slowly, so its first dip is deeper (86.5 mV against 59.4 mV) and its
+2.3 mA. The model's FVF answers the edge more slowly, so its first dip is deeper (86.5 mV against 59.3 mV) and its
 droop path trips earlier, and it settles at the same code.
 
 ## Ports
@@ -255,7 +255,7 @@ built yet.
 The benches are plain ngspice decks in bench/. The whole-circuit transient benches run the controller through
 d_cosim (step_up, step_down, return_step, partial_step, step_down_freeze, forced_code, startup, line), with the
 routed controller's slow-corner clock-to-output delay, which the flow writes into build/ctrl/cosim_delay.inc
-(2.1 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
+(2.0 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
 netlist through Yosys's SPICE writer, with the controller's supply rising in the first 50 ns under reset. The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the
 driver inputs and search the 20 mA code as the controller settles (bench/search.inc). reach drives the power
 stage alone with X held at the sink's edge. The figures that a .meas cannot make come from measure/step.py,
@@ -299,12 +299,12 @@ make crossings        # the crossing runs, outside CI; results in doc/crossings.
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit 91cf754 with an empty HOME took 68 minutes on 8 cores, 65 of them in `signoff
-run` (3902 s, of which the specification took 3265 s and the planted faults 619 s), against an aim of 30 minutes.
+A clean-clone `.ci/run` of commit 8c8c136 with an empty HOME took 48 minutes on 8 cores, 46 of them in `signoff
+run` (2741 s, of which the specification took 2508 s and the planted faults 220 s), against an aim of 30 minutes.
 It ended in SIGNOFF OPEN for wavdrop, with 51 of 64 specification items passed and the other 13 in
-signoff/pending, the faults caught 5 of 5, and SIGNOFF PASS for wavdrop_power. The bench runs summed to about 414
+signoff/pending, the faults caught 5 of 5, and SIGNOFF PASS for wavdrop_power. The bench runs summed to about 319
 minutes of one core, taken from the run folders' file times while eight runs shared the machine. The longest are
-acc (80 mismatch operating points that each search the 20 mA code, 58 minutes), start-up (eight runs, 57), the
-20 mA transients, which still start from reset rather than from a code loaded by FORCE (return_step 51 minutes over
-four corners, partial_step 48, step_down 23, step_down_freeze 21, step_up 21, forced_code 20), and iq (four runs,
-47). doc/failures.rst (CI longer than its aim) gives what shortened the run and what was tried.
+iq (four runs, 45 minutes), start-up (eight runs, 42), the 20 mA transients, which still start from reset rather
+than from a code loaded by FORCE (return_step 40 minutes over four corners, partial_step 40, step_down 18,
+step_down_freeze 18, forced_code 16, step_up 15), and acc (80 mismatch operating points that each search the 20 mA
+code, 37). doc/failures.rst (CI longer than its aim) gives what shortened the run and what was tried.
