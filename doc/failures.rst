@@ -653,6 +653,14 @@ planted faults, against 3265 s and 619 s for commit 91cf754. The faults had wait
 corners a fault runs one after another. The bench runs summed to about 319 minutes of one core against 414, so
 the run is still half as long again as the aim.
 
-The FORCE-loaded start of the 20 mA transients and the shorter return_step gap remain to be built. Each of those
-runs would first need the code search, about 45 s of operating points at tt, against about 2 us of transient,
-about 90 s at tt, that the start saves.
+A FORCE-loaded start was tried on a copy of step_down at tt, outside the project's benches. Sources held the array
+gates at the searched code of 36 units from the operating point, with 20 mA from the start, until 240 ns. FORCE
+rose after the reset and loaded the same code at the falling edge of 200 ns, and the controller's outputs then took
+over the gates. The code held at 36 units, no release fired, and VOUT's mean lay 0.57, 0.23 and 0.10 mV below its
+settled value over 0.3 to 0.5, 0.5 to 0.7 and 0.7 to 0.9 us. With the load edge at 1 us the overshoot read 80.5 mV
+against 78.9 mV from reset, the settling 0.19 us against 0.19 us and the hold error 5.39 mV against 5.39 mV. The
+start saves about 1.5 us before the first edge of each 20 mA run, about 70 s at tt, against about 50 s for the
+code search that it needs, and it does not shorten the gaps between return_step's and partial_step's pulses,
+which the code's settling after each return sets. Over the 17 runs of step_down, step_down_freeze, return_step,
+partial_step and line the saving comes to about 6 of the 319 minutes of one core at tt's rates, so it was not
+built.
