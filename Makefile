@@ -12,7 +12,7 @@ STEP_RECORD := build/signoff/wavdrop.sim.step_up/spec/step_up/tt/step_up.txt
 POWER_GDS := build/gds/wavdrop_power.gds
 POWER_SCHEMATIC := ip/wavdrop_power.sp ip/ldo_fvf.sp ip/ldo_shift.sp ip/ldo_array.sp
 
-.PHONY: build layout layout-plot extract python step test test-ctrl test-measure ctrl-flow ctrl-reset ctrl-bench signoff limit-cycles datasheet-plots crossings clean
+.PHONY: build layout layout-plot extract python step test test-ctrl test-measure ctrl-flow ctrl-reset ctrl-bench signoff limit-cycles model-check datasheet-plots crossings clean
 
 build: build/wavdrop_ctrl_cosim.vvp ctrl-flow build/ctrl/wavdrop_ctrl_routed.sp build/ctrl/sg13g2_stdcell.sp extract
 
@@ -96,6 +96,24 @@ limit-cycles: build python
 	$(PYTHON) scripts/limit_cycles.py --out build/limit_cycles/records --table doc/limit_cycles.rst --jobs 6 \
 	  --runs "signoff sim signoff/wavdrop.toml model_blocks --corner CORNER, power stage extracted" \
 	  $(foreach entry,$(MODEL_CORNERS),$(entry):build/limit_cycles/blocks_$(firstword $(subst :, ,$(entry)))/spec/model_blocks/$(firstword $(subst :, ,$(entry)))/blocks.txt)
+
+# the model beside the extracted transistors on step_up and step_down at each corner, outside CI; results in
+# doc/model_check.rst
+# signoff sim exits non-zero when a row misses, which must not stop the comparison; a run that left no record
+# fails model_check.py instead.
+MODEL_CHECK_CORNERS := tt:1.20 slow_cold:1.08 fast_hot:1.32 slow_hot:1.08
+MODEL_CHECK := build/model_check
+
+model-check: build python
+	mkdir -p $(MODEL_CHECK)
+	for entry in $(MODEL_CHECK_CORNERS); do for bench in model_blocks step_up step_down; do echo $$bench $${entry%%:*}; \
+	  done; done | xargs -P 4 -n 2 sh -c 'signoff sim signoff/wavdrop.toml $$0 --corner $$1 --out $(MODEL_CHECK)/$$0_$$1 \
+	  > $(MODEL_CHECK)/$$0_$$1.log 2>&1 || tail -n 2 $(MODEL_CHECK)/$$0_$$1.log'
+	$(PYTHON) scripts/model_check.py --out $(MODEL_CHECK)/records --table doc/model_check.rst \
+	  --runs "Each corner's records come from signoff sim of model_blocks, step_up and step_down at that corner at commit $(shell git rev-parse --short HEAD), power stage extracted." \
+	  $(foreach entry,$(MODEL_CHECK_CORNERS),$(call model_check_corner,$(firstword $(subst :, ,$(entry))),$(lastword $(subst :, ,$(entry)))))
+
+model_check_corner = $(1):$(2):$(MODEL_CHECK)/model_blocks_$(1)/spec/model_blocks/$(1)/blocks.txt:$(MODEL_CHECK)/step_up_$(1)/spec/step_up/$(1)/step_up.txt:$(MODEL_CHECK)/step_down_$(1)/spec/step_down/$(1)/step_down.txt
 
 # the datasheet's plots, from the records of a whole signoff run and of make limit-cycles
 SPEC_RUN := build/signoff/wavdrop/spec

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import limit_cycles  # noqa: E402
+import model_check  # noqa: E402
 from measure.model import compile_model, run_model, write_load, write_parameters  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
@@ -139,6 +140,70 @@ def test_short_record_fails():
 def test_garbled_corner_fails(text):
     with pytest.raises(Exception, match="NAME:VIN:PARAMETERS"):
         limit_cycles.parse_corner(text)
+
+
+# model check
+
+def dip(edge, depth, recovery, length, sign=-1.0):
+    """VOUT at 0.8 V with a dip (sign -1) or a rise (sign +1) of depth at edge that decays with recovery."""
+    t = np.arange(0.0, length + 0.5e-9, 1e-9)
+    after = np.clip(t - edge, 0.0, None)
+    shape = np.where(t >= edge, np.exp(-after / recovery) * np.minimum(after / 5e-9, 1.0), 0.0)
+    return {"time": t, "vout": 0.8 + sign * depth * shape}
+
+
+def test_undershoot_and_settling_from_a_known_dip():
+    record = dip(model_check.STEP_EDGE, 0.060, 0.1e-6, model_check.STEP_END)
+    figures = model_check.up_figures(record)
+    assert figures["undershoot_mv"] == pytest.approx(60 * np.exp(-0.05), rel=0.01)
+    # 60 mV decaying to the 8 mV band takes ln(60 / 8) time constants
+    assert figures["up_settle_us"] == pytest.approx(0.1 * np.log(60 / 8), abs=0.01)
+
+
+def test_overshoot_reads_a_rise_and_not_a_dip():
+    rise = model_check.down_figures(dip(model_check.DOWN_EDGE, 0.030, 0.2e-6, model_check.DOWN_END, sign=1.0))
+    fall = model_check.down_figures(dip(model_check.DOWN_EDGE, 0.030, 0.2e-6, model_check.DOWN_END))
+    assert rise["overshoot_mv"] == pytest.approx(30 * np.exp(-0.025), rel=0.01)
+    assert fall["overshoot_mv"] < 0.5
+
+
+def test_unsettled_record_prints_as_not_settled():
+    record = dip(model_check.STEP_EDGE, 0.060, 0.1e-6, model_check.STEP_END)
+    # VOUT still drifting at 0.3 V over the window ends 15 mV from its last tenth's mean
+    drift = np.clip(record["time"] - model_check.STEP_EDGE, 0.0, None) / (model_check.STEP_END - model_check.STEP_EDGE)
+    record["vout"] -= 0.3 * drift
+    figures = model_check.up_figures(record)
+    assert figures["up_settle_us"] is None
+    assert model_check.cell("up_settle_us", figures["up_settle_us"]) == "not settled"
+
+
+def test_table_keeps_transistor_and_model_apart():
+    transistor = {"undershoot_mv": 59.3, "up_settle_us": 0.35, "overshoot_mv": 78.9, "down_settle_us": 0.19}
+    model = {"undershoot_mv": 86.5, "up_settle_us": None, "overshoot_mv": 70.0, "down_settle_us": 0.25}
+    rows = model_check.table([("tt", transistor, model)], "runs").split("* - tt")[1].split()
+    assert [cell for cell in rows if cell != "-"] == ["59.3", "86.5", "0.35", "not", "settled", "78.9", "70.0",
+                                                      "0.19", "0.25"]
+
+
+def test_short_check_record_fails():
+    record = dip(model_check.DOWN_EDGE, 0.030, 0.2e-6, model_check.DOWN_END - 0.5e-6, sign=1.0)
+    with pytest.raises(MeasureError, match="record ends at"):
+        model_check.down_figures(record)
+
+
+def test_model_check_fails_without_parameters(image, tmp_path, capsys):
+    up = tmp_path / "up.txt"
+    up.write_text("time vout\n" + "".join(f"{k * 1e-7:.9g} 0.8\n" for k in range(50)))
+    corner = f"tt:1.2:{tmp_path / 'missing.txt'}:{up}:{up}"
+    assert model_check.main([corner, "--out", str(tmp_path / "out"), "--table", str(tmp_path / "t.rst"),
+                             "--runs", "runs"]) == 1
+    assert "no such parameter file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["tt:1.2:parameters.txt:up.txt", "tt:volts:parameters.txt:up.txt:down.txt"])
+def test_garbled_check_corner_fails(text):
+    with pytest.raises(Exception, match="NAME:VIN:PARAMETERS:STEP_UP:STEP_DOWN"):
+        model_check.parse_corner(text)
 
 
 # model bench
