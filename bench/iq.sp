@@ -22,11 +22,12 @@ vctrl_ramp vin vin_ctrl pwl(0 {vdd} 50n 0)
 iload vout 0 0.5m
 
 .control
-* The mean over these four clock periods read within 0.01 uA of the one over ten periods from 0.8 to 1.3 us at
-* tt, and the one from 0.6 to 0.8 us 0.14 uA below it.
+* The mean over these four clock periods still rises after the reset, settling with a time constant of about
+* 0.2 us. In a run to 1.2 us at tt it read 0.14 uA below the mean over 1.0 to 1.2 us, and the
+* same window read 0.14 uA apart in runs that ended at 1.0 and 1.2 us, so a later window buys no accuracy.
 save i(vin) xcore.xdroop.trip
-tran 0.5n 1u 0 1n
-meas tran supply avg i(vin) from = 0.8u to = 1u
+tran 0.5n 0.8u 0 1n
+meas tran supply avg i(vin) from = 0.6u to = 0.8u
 let iq_ua = -supply * 1e6 - 500
 echo "iq_ua = $&iq_ua"
 .include $ROOT/bench/droop_count.inc
