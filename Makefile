@@ -12,7 +12,7 @@ STEP_RECORD := build/signoff/wavdrop.sim.step_up/spec/step_up/tt/step_up.txt
 POWER_GDS := build/gds/wavdrop_power.gds
 POWER_SCHEMATIC := ip/wavdrop_power.sp ip/ldo_fvf.sp ip/ldo_shift.sp ip/ldo_array.sp
 
-.PHONY: build layout layout-plot extract python step test test-ctrl test-measure ctrl-flow ctrl-reset ctrl-bench signoff limit-cycles datasheet-plots crossings clean
+.PHONY: build layout layout-plot extract python step test test-ctrl test-measure ctrl-flow ctrl-reset ctrl-bench signoff limit-cycles datasheet-plots crossings single-event clean
 
 build: build/wavdrop_ctrl_cosim.vvp ctrl-flow build/ctrl/wavdrop_ctrl_routed.sp build/ctrl/sg13g2_stdcell.sp extract
 
@@ -122,6 +122,22 @@ crossings: build python
 	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	xargs -P 4 -n 2 sh -c 'signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
 	  > build/crossings/$$0_$$1.txt 2>&1; grep -E "^$$0 " build/crossings/$$0_$$1.txt || tail -n 3 build/crossings/$$0_$$1.txt'
+
+# single-event pulses at the pass gate, each corner, load and charge, two runs at a time in a fixed order
+SINGLE_EVENT_CORNERS := tt slow_cold fast_hot slow_hot
+SINGLE_EVENT_LOADS := 0.0005 0.02
+SINGLE_EVENT_CHARGES := 1e-13 3e-13 1e-12
+SINGLE_EVENT_RUNS := $(foreach corner,$(SINGLE_EVENT_CORNERS),$(foreach load,$(SINGLE_EVENT_LOADS),\
+  $(foreach charge,$(SINGLE_EVENT_CHARGES),$(corner):$(load):$(charge))))
+
+single-event: build python
+	mkdir -p build/single_event
+	for run in $(SINGLE_EVENT_RUNS); do echo $$run; done | xargs -P 2 -I{} sh -c \
+	  'set -- $$(echo {} | tr : " "); name=build/single_event/$$1_$$2_$$3; start=$$(date +%s); \
+	  signoff sim signoff/wavdrop.toml single_event --corner $$1 --at iload=$$2 --at charge=$$3 --out $$name \
+	  > $$name.txt 2>&1; echo $$(( $$(date +%s) - start )) > $$name.time; tail -n 2 $$name.txt'
+	$(PYTHON) scripts/single_event_table.py --commit $$(git rev-parse --short HEAD) --output doc/single_event.rst \
+	  $(foreach run,$(SINGLE_EVENT_RUNS),$(run):build/single_event/$(subst :,_,$(run)))
 
 clean:
 	rm -rf build/wavdrop_ctrl_cosim.vvp build/ctrl build/python.stamp $(POWER_GDS) build/extracted

@@ -70,12 +70,42 @@ def link_cosim_files(text, folder):
     return SIM_ARGS.sub(replace, text)
 
 
-def compose(deck, header, netlist, root):
-    """Title line, the corner's header and the cells, then the deck's own lines."""
+def compose(deck, header, netlist, root, parameters=None):
+    """Title line, the corner's header and the cells, then the deck's own lines.
+
+    Parameters given are set after the deck's lines, so that they override the deck's own values as signoff's
+    parameters do in a bench deck.
+    """
     title, _, body = expand(deck, root).partition("\n")
     if not title.strip() or title.lstrip().startswith("."):
         raise DeckError(f"{deck} has no title line")
+    if parameters:
+        lines = body.splitlines()
+        end = next((index for index in range(len(lines) - 1, -1, -1) if lines[index].strip()), None)
+        if end is None or lines[end].strip().lower() != ".end":
+            raise DeckError(f"{deck} does not close with .end, so its parameters cannot be set")
+        settings = [f".param {name}={value}" for name, value in parameters.items()]
+        body = "\n".join(lines[:end] + settings + lines[end:]) + "\n"
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def header_parameters(header):
+    """Parameters that a signoff header sets, by name, as text."""
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise DeckError(f"cannot read {header}: {error.strerror}") from error
+    parameters = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].lower() != ".param":
+            continue
+        for field in fields[1:]:
+            name, equals, value = field.partition("=")
+            if not equals or not name or not value:
+                raise DeckError(f"{header}: cannot read the parameter {field!r}")
+            parameters[name] = value
+    return parameters
 
 
 def parse_values(output):
@@ -107,7 +137,7 @@ def check_output(output, returncode):
         raise DeckError("no analysis ran")
 
 
-def run_deck(deck, environment=None, root=ROOT):
+def run_deck(deck, environment=None, root=ROOT, parameters=None):
     """Runs one deck in $SIGNOFF_DIR and returns its printed values by name."""
     environment = dict(os.environ if environment is None else environment)
     missing = [name for name in ENVIRONMENT if not environment.get(name)]
@@ -123,7 +153,8 @@ def run_deck(deck, environment=None, root=ROOT):
     folder.mkdir(parents=True, exist_ok=True)
 
     # run folder copy
-    text = compose(deck, Path(environment["SIGNOFF_HEADER"]).resolve(), Path(environment["SIGNOFF_NETLIST"]).resolve(), root)
+    text = compose(deck, Path(environment["SIGNOFF_HEADER"]).resolve(), Path(environment["SIGNOFF_NETLIST"]).resolve(), root,
+                   parameters)
     text = link_cosim_files(text, folder)
     run = folder / f"{deck.stem}.sp"
     run.write_text(text)

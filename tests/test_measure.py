@@ -877,3 +877,171 @@ def test_forced_command_failures(tmp_path):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "no column iarray" in done.stderr
+
+
+# synthetic single-event run
+
+SE_FIRST = 1.01 * US
+SE_GAP = 2.5 * US
+SE_END = SE_FIRST + 2 * SE_GAP
+SE_OFFSET = 5e-3
+SE_RISE = 5 * NS
+SINGLE_EVENT = ROOT / "measure" / "single_event.py"
+
+
+def single_event_record(on=(0.06, 0.2 * US), off=(0.12, 0.3 * US), codes=(36, 0, 36, 35), release_pulses=(1, 0)):
+    """VOUT 5 mV above 0.800 V, a rise after the first pulse and a fall after the second, each decaying.
+
+    codes are the code before the pulses, its value after the first pulse, at the end of the first window and at
+    the end of the second. Each pulse's release fires that many 4 ns pulses from 2 ns after it.
+    """
+    before, cleared, first_end, second_end = codes
+    code = [(0.0, before), (SE_FIRST + 5 * NS, before), (SE_FIRST + 6 * NS, cleared),
+            (SE_FIRST + 1.5 * US, first_end), (SE_FIRST + SE_GAP + 100 * NS, first_end),
+            (SE_FIRST + SE_GAP + 101 * NS, second_end), (SE_END, second_end)]
+    release = [(0.0, 0.0)]
+    for pulse, count in zip((SE_FIRST, SE_FIRST + SE_GAP), release_pulses):
+        for k in range(count):
+            start = pulse + 2 * NS + 20 * k * NS
+            release += [(start, 0.0), (start + 0.1 * NS, 1.2), (start + 4 * NS, 1.2), (start + 4.1 * NS, 0.0)]
+    release.append((SE_END, 0.0))
+
+    t = grid(np.linspace(0, SE_END, 1201), np.linspace(SE_FIRST, SE_FIRST + 1.5 * US, 6001),
+             np.linspace(SE_FIRST + SE_GAP, SE_FIRST + SE_GAP + 1.5 * US, 6001), corners(code, release),
+             SE_FIRST + SE_RISE, SE_FIRST + SE_GAP + SE_RISE)
+    vout = np.full_like(t, 0.8 + SE_OFFSET)
+    for pulse, (amplitude, tau), sign in ((SE_FIRST, on, 1), (SE_FIRST + SE_GAP, off, -1)):
+        rising = (t >= pulse) & (t < pulse + SE_RISE)
+        decaying = t >= pulse + SE_RISE
+        vout += sign * np.where(rising, amplitude * (t - pulse) / SE_RISE, 0.0)
+        vout += sign * np.where(decaying, amplitude * np.exp(-(t - pulse - SE_RISE) / tau), 0.0)
+    return {"time": t, "vout": vout, "code": pwl(t, code), "release": pwl(t, release)}
+
+
+def single_event_arguments(path, pulses=(SE_FIRST, SE_FIRST + SE_GAP), window=SE_GAP):
+    return ["measure", path, "--window", window] + [value for pulse in pulses for value in ("--pulse", pulse)]
+
+
+def run_single_event(capsys, *arguments):
+    from measure import single_event
+    status = single_event.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def se_settle(amplitude, tau):
+    return SE_RISE + tau * math.log(amplitude / 8e-3)
+
+
+@pytest.mark.parametrize("on, off, codes, changes, worst", [
+    ((0.06, 0.2 * US), (0.12, 0.3 * US), (36, 0, 36, 35), (0, -1), 1),
+    ((0.12, 0.3 * US), (0.06, 0.2 * US), (36, 0, 33, 36), (-3, 0), 3),
+])
+def test_single_event_figures(tmp_path, capsys, on, off, codes, changes, worst):
+    path = write_record(tmp_path / "single_event.txt", single_event_record(on, off, codes))
+    status, out, err = run_single_event(capsys, *single_event_arguments(path))
+    assert status == 0, err
+    result = figures(out)
+
+    # the first pulse lifts VOUT from 5 mV above 0.800 V, the second pulls it down from there
+    assert result["on_excursion_mv"] == pytest.approx((on[0] + SE_OFFSET) * 1e3, abs=0.01)
+    assert result["off_excursion_mv"] == pytest.approx((off[0] - SE_OFFSET) * 1e3, abs=0.05)
+    assert result["excursion_mv"] == pytest.approx(max(on[0] + SE_OFFSET, off[0] - SE_OFFSET) * 1e3, abs=0.05)
+    assert result["on_settle_us"] == pytest.approx(se_settle(*on) / US, abs=2e-3)
+    assert result["off_settle_us"] == pytest.approx(se_settle(*off) / US, abs=2e-3)
+    assert result["settle_us"] == pytest.approx(max(se_settle(*on), se_settle(*off)) / US, abs=2e-3)
+    assert (result["on_code_change"], result["off_code_change"]) == changes
+    assert result["code_change_units"] == worst
+    assert result["code_before"] == 36
+    assert (result["on_release_edges"], result["off_release_edges"]) == (1, 0)
+    assert (result["start_release_edges"], result["start_code_changes"]) == (0, 0)
+    assert result["start_drift_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("release_pulses", [(3, 0), (0, 2)])
+def test_single_event_release_edges_by_window(tmp_path, capsys, release_pulses):
+    path = write_record(tmp_path / "single_event.txt", single_event_record(release_pulses=release_pulses))
+    status, out, err = run_single_event(capsys, *single_event_arguments(path))
+    assert status == 0, err
+    result = figures(out)
+    assert (result["on_release_edges"], result["off_release_edges"]) == release_pulses
+
+
+def test_single_event_start_disturbed(tmp_path, capsys):
+    # a release, a code step and a 1 mV rise of VOUT within the half microsecond before the first pulse
+    record = single_event_record()
+    t = record["time"]
+    late = (t > SE_FIRST - 0.2 * US) & (t < SE_FIRST)
+    record["vout"] = np.where(late, record["vout"] + 1e-3, record["vout"])
+    record["code"] = np.where(late, 37.0, record["code"])
+    record["release"] = np.where((t > SE_FIRST - 0.3 * US) & (t < SE_FIRST - 0.29 * US), 1.2, record["release"])
+    path = write_record(tmp_path / "single_event.txt", record)
+    status, out, err = run_single_event(capsys, *single_event_arguments(path))
+    assert status == 0, err
+    result = figures(out)
+    assert result["start_release_edges"] == 1
+    assert result["start_code_changes"] == 2
+    # 1 mV over 0.2 of the later 0.25 us, less the earlier half's share of none
+    assert result["start_drift_mv"] == pytest.approx(0.8, abs=0.01)
+    assert result["code_before"] == 37
+
+
+def test_single_event_not_settled(tmp_path, capsys):
+    # a decay of 2 us leaves VOUT 34 mV from its level before the pulses at the window's end, which must fail
+    path = write_record(tmp_path / "single_event.txt", single_event_record(off=(0.12, 2 * US)))
+    status, out, err = run_single_event(capsys, *single_event_arguments(path))
+    assert status != 0
+    assert out == ""
+    assert "from the settled value" in err
+
+
+@pytest.mark.parametrize("pulses, window, message", [
+    ((SE_FIRST,), SE_GAP, "1 pulses given"),
+    ((SE_FIRST, SE_FIRST + SE_GAP, SE_END), SE_GAP, "3 pulses given"),
+    ((SE_FIRST, SE_FIRST + 2 * US), SE_GAP, "comes within the window"),
+    ((SE_FIRST + SE_GAP, SE_FIRST), SE_GAP, "comes within the window"),
+    ((SE_FIRST, SE_FIRST + SE_GAP + 0.1 * US), SE_GAP, "outside the record"),
+    ((SE_FIRST, SE_FIRST + SE_GAP), 0.4 * US, "not longer than"),
+])
+def test_single_event_bad_pulses(tmp_path, capsys, pulses, window, message):
+    path = write_record(tmp_path / "single_event.txt", single_event_record())
+    status, out, err = run_single_event(capsys, *single_event_arguments(path, pulses, window))
+    assert status != 0
+    assert out == ""
+    assert message in err
+
+
+def test_single_event_command(tmp_path):
+    path = write_record(tmp_path / "single_event.txt", single_event_record())
+    done = subprocess.run([sys.executable, str(SINGLE_EVENT), *map(str, single_event_arguments(path))],
+                          capture_output=True, text=True, timeout=30)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["excursion_mv"] == pytest.approx(115, abs=0.01)
+
+
+@pytest.mark.parametrize("change", ["missing", "no_release", "garbled", "empty"])
+def test_single_event_bad_record(tmp_path, capsys, change):
+    path = tmp_path / "single_event.txt"
+    record = single_event_record()
+    if change == "no_release":
+        del record["release"]
+    if change != "missing":
+        write_record(path, record)
+    if change == "garbled":
+        lines = path.read_text().splitlines()
+        lines[500] = lines[500].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines) + "\n")
+    if change == "empty":
+        path.write_text("")
+    status, out, err = run_single_event(capsys, *single_event_arguments(path))
+    assert status != 0
+    assert out == ""
+    assert err.startswith("single_event.py: ")
+
+
+def test_single_event_run_needs_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    status, out, err = run_single_event(capsys, "run")
+    assert status != 0
+    assert out == ""
+    assert "SIGNOFF_HEADER and SIGNOFF_DIR must be set" in err

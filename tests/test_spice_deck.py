@@ -9,7 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import model_blocks  # noqa: E402
-from measure.spice_deck import DeckError, check_output, link_cosim_files, parse_values, run_deck  # noqa: E402
+from measure.spice_deck import (  # noqa: E402
+    DeckError,
+    check_output,
+    header_parameters,
+    link_cosim_files,
+    parse_values,
+    run_deck,
+)
 
 CASES = ROOT / "tests" / "cases"
 SPICE_DECK = ROOT / "measure" / "spice_deck.py"
@@ -47,6 +54,44 @@ def test_run_folder_holds_deck_and_log(environment):
     assert "rload middle 0 6k" in text
     assert "$ROOT" not in text
     assert "middle_voltage" in (folder / "spice_divider.log").read_text()
+
+
+def test_parameters_override_the_header_and_deck(environment):
+    # vdd 1.5 V in place of the header's 1.2 V
+    values = run_deck(CASES / "spice_divider.sp", environment, parameters={"vdd": 1.5})
+    text = (Path(environment["SIGNOFF_DIR"]) / "spice_divider.sp").read_text().splitlines()
+
+    assert values["middle_voltage"] == pytest.approx(1.0, rel=1e-4)
+    assert text[-2:] == [".param vdd=1.5", ".end"]
+
+
+def test_parameters_need_a_closing_end(environment, tmp_path):
+    deck = tmp_path / "open.sp"
+    deck.write_text("divider without its end\nvsupply supply 0 {vdd}\n")
+    with pytest.raises(DeckError, match="does not close with .end"):
+        run_deck(deck, environment, parameters={"vdd": 1.5})
+
+
+def test_header_parameters(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 27\n.param vdd=1.08\n.param charge=1e-13\n.PARAM iload=0.02 x=1\n")
+    assert header_parameters(header) == {"vdd": "1.08", "charge": "1e-13", "iload": "0.02", "x": "1"}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param vdd\n", "cannot read the parameter 'vdd'"),
+    (".param =1.2\n", "cannot read the parameter '=1.2'"),
+])
+def test_header_parameters_garbled(tmp_path, text, message):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(DeckError, match=message):
+        header_parameters(header)
+
+
+def test_header_parameters_missing(tmp_path):
+    with pytest.raises(DeckError, match="cannot read"):
+        header_parameters(tmp_path / "none.spice")
 
 
 def test_transient_known_answer(environment):
