@@ -13,7 +13,7 @@ bload vout 0 i = {iload} * min(max(v(vout) / 0.1, 0), 1)
 * pulses
 * Double exponentials of 10 ps rise and 200 ps fall, the first pulling PG down and turning MPA hard on, the
 * second 2.5 us later pulling PG up and cutting MPA off. PG holds about 4 pF, so 1 pC moves it about 0.25 V.
-* Each starts 10 ns after a falling clock edge. The post command's --pulse carries the same times.
+* Each starts 10 ns after a falling clock edge. measure/single_event.py sets first and gap and measures at them.
 .param charge=1p first=1.01u gap=2.5u
 .param peak={charge / (200p - 10p)}
 ipull xcore.pg 0 exp(0 {peak} {first} 10p {first} 200p)
@@ -31,31 +31,56 @@ ipush 0 xcore.pg exp(0 {peak} {first + gap} 10p {first + gap} 200p)
 * units is the count that bench/search.sp finds at the same load, which measure/single_event.py passes in.
 .param units=0
 .param coarse={(units > 16) * ceil((units - 16) / 10)} fine={units - 10 * coarse}
+* The held levels are sources of their own, because B-sources read {vdd*(coarse>6)} as true at 69 units.
+vheld_fine0 held_fine0 0 {vdd*(fine>0)}
+vheld_fine1 held_fine1 0 {vdd*(fine>1)}
+vheld_fine2 held_fine2 0 {vdd*(fine>2)}
+vheld_fine3 held_fine3 0 {vdd*(fine>3)}
+vheld_fine4 held_fine4 0 {vdd*(fine>4)}
+vheld_fine5 held_fine5 0 {vdd*(fine>5)}
+vheld_fine6 held_fine6 0 {vdd*(fine>6)}
+vheld_fine7 held_fine7 0 {vdd*(fine>7)}
+vheld_fine8 held_fine8 0 {vdd*(fine>8)}
+vheld_fine9 held_fine9 0 {vdd*(fine>9)}
+vheld_fine10 held_fine10 0 {vdd*(fine>10)}
+vheld_fine11 held_fine11 0 {vdd*(fine>11)}
+vheld_fine12 held_fine12 0 {vdd*(fine>12)}
+vheld_fine13 held_fine13 0 {vdd*(fine>13)}
+vheld_fine14 held_fine14 0 {vdd*(fine>14)}
+vheld_fine15 held_fine15 0 {vdd*(fine>15)}
+vheld_coarse0 held_coarse0 0 {vdd*(coarse>0)}
+vheld_coarse1 held_coarse1 0 {vdd*(coarse>1)}
+vheld_coarse2 held_coarse2 0 {vdd*(coarse>2)}
+vheld_coarse3 held_coarse3 0 {vdd*(coarse>3)}
+vheld_coarse4 held_coarse4 0 {vdd*(coarse>4)}
+vheld_coarse5 held_coarse5 0 {vdd*(coarse>5)}
+vheld_coarse6 held_coarse6 0 {vdd*(coarse>6)}
+vheld_coarse7 held_coarse7 0 {vdd*(coarse>7)}
 vhand hand 0 pwl(0 1 350n 1 351n 0)
-bfine0 fine_on0 0 v = v(hand) * {vdd*(fine>0)} + (1 - v(hand)) * v(ctrl_fine_on0)
-bfine1 fine_on1 0 v = v(hand) * {vdd*(fine>1)} + (1 - v(hand)) * v(ctrl_fine_on1)
-bfine2 fine_on2 0 v = v(hand) * {vdd*(fine>2)} + (1 - v(hand)) * v(ctrl_fine_on2)
-bfine3 fine_on3 0 v = v(hand) * {vdd*(fine>3)} + (1 - v(hand)) * v(ctrl_fine_on3)
-bfine4 fine_on4 0 v = v(hand) * {vdd*(fine>4)} + (1 - v(hand)) * v(ctrl_fine_on4)
-bfine5 fine_on5 0 v = v(hand) * {vdd*(fine>5)} + (1 - v(hand)) * v(ctrl_fine_on5)
-bfine6 fine_on6 0 v = v(hand) * {vdd*(fine>6)} + (1 - v(hand)) * v(ctrl_fine_on6)
-bfine7 fine_on7 0 v = v(hand) * {vdd*(fine>7)} + (1 - v(hand)) * v(ctrl_fine_on7)
-bfine8 fine_on8 0 v = v(hand) * {vdd*(fine>8)} + (1 - v(hand)) * v(ctrl_fine_on8)
-bfine9 fine_on9 0 v = v(hand) * {vdd*(fine>9)} + (1 - v(hand)) * v(ctrl_fine_on9)
-bfine10 fine_on10 0 v = v(hand) * {vdd*(fine>10)} + (1 - v(hand)) * v(ctrl_fine_on10)
-bfine11 fine_on11 0 v = v(hand) * {vdd*(fine>11)} + (1 - v(hand)) * v(ctrl_fine_on11)
-bfine12 fine_on12 0 v = v(hand) * {vdd*(fine>12)} + (1 - v(hand)) * v(ctrl_fine_on12)
-bfine13 fine_on13 0 v = v(hand) * {vdd*(fine>13)} + (1 - v(hand)) * v(ctrl_fine_on13)
-bfine14 fine_on14 0 v = v(hand) * {vdd*(fine>14)} + (1 - v(hand)) * v(ctrl_fine_on14)
-bfine15 fine_on15 0 v = v(hand) * {vdd*(fine>15)} + (1 - v(hand)) * v(ctrl_fine_on15)
-bcoarse0 coarse_on0 0 v = v(hand) * {vdd*(coarse>0)} + (1 - v(hand)) * v(ctrl_coarse_on0)
-bcoarse1 coarse_on1 0 v = v(hand) * {vdd*(coarse>1)} + (1 - v(hand)) * v(ctrl_coarse_on1)
-bcoarse2 coarse_on2 0 v = v(hand) * {vdd*(coarse>2)} + (1 - v(hand)) * v(ctrl_coarse_on2)
-bcoarse3 coarse_on3 0 v = v(hand) * {vdd*(coarse>3)} + (1 - v(hand)) * v(ctrl_coarse_on3)
-bcoarse4 coarse_on4 0 v = v(hand) * {vdd*(coarse>4)} + (1 - v(hand)) * v(ctrl_coarse_on4)
-bcoarse5 coarse_on5 0 v = v(hand) * {vdd*(coarse>5)} + (1 - v(hand)) * v(ctrl_coarse_on5)
-bcoarse6 coarse_on6 0 v = v(hand) * {vdd*(coarse>6)} + (1 - v(hand)) * v(ctrl_coarse_on6)
-bcoarse7 coarse_on7 0 v = v(hand) * {vdd*(coarse>7)} + (1 - v(hand)) * v(ctrl_coarse_on7)
+bfine0 fine_on0 0 v = v(hand) * v(held_fine0) + (1 - v(hand)) * v(ctrl_fine_on0)
+bfine1 fine_on1 0 v = v(hand) * v(held_fine1) + (1 - v(hand)) * v(ctrl_fine_on1)
+bfine2 fine_on2 0 v = v(hand) * v(held_fine2) + (1 - v(hand)) * v(ctrl_fine_on2)
+bfine3 fine_on3 0 v = v(hand) * v(held_fine3) + (1 - v(hand)) * v(ctrl_fine_on3)
+bfine4 fine_on4 0 v = v(hand) * v(held_fine4) + (1 - v(hand)) * v(ctrl_fine_on4)
+bfine5 fine_on5 0 v = v(hand) * v(held_fine5) + (1 - v(hand)) * v(ctrl_fine_on5)
+bfine6 fine_on6 0 v = v(hand) * v(held_fine6) + (1 - v(hand)) * v(ctrl_fine_on6)
+bfine7 fine_on7 0 v = v(hand) * v(held_fine7) + (1 - v(hand)) * v(ctrl_fine_on7)
+bfine8 fine_on8 0 v = v(hand) * v(held_fine8) + (1 - v(hand)) * v(ctrl_fine_on8)
+bfine9 fine_on9 0 v = v(hand) * v(held_fine9) + (1 - v(hand)) * v(ctrl_fine_on9)
+bfine10 fine_on10 0 v = v(hand) * v(held_fine10) + (1 - v(hand)) * v(ctrl_fine_on10)
+bfine11 fine_on11 0 v = v(hand) * v(held_fine11) + (1 - v(hand)) * v(ctrl_fine_on11)
+bfine12 fine_on12 0 v = v(hand) * v(held_fine12) + (1 - v(hand)) * v(ctrl_fine_on12)
+bfine13 fine_on13 0 v = v(hand) * v(held_fine13) + (1 - v(hand)) * v(ctrl_fine_on13)
+bfine14 fine_on14 0 v = v(hand) * v(held_fine14) + (1 - v(hand)) * v(ctrl_fine_on14)
+bfine15 fine_on15 0 v = v(hand) * v(held_fine15) + (1 - v(hand)) * v(ctrl_fine_on15)
+bcoarse0 coarse_on0 0 v = v(hand) * v(held_coarse0) + (1 - v(hand)) * v(ctrl_coarse_on0)
+bcoarse1 coarse_on1 0 v = v(hand) * v(held_coarse1) + (1 - v(hand)) * v(ctrl_coarse_on1)
+bcoarse2 coarse_on2 0 v = v(hand) * v(held_coarse2) + (1 - v(hand)) * v(ctrl_coarse_on2)
+bcoarse3 coarse_on3 0 v = v(hand) * v(held_coarse3) + (1 - v(hand)) * v(ctrl_coarse_on3)
+bcoarse4 coarse_on4 0 v = v(hand) * v(held_coarse4) + (1 - v(hand)) * v(ctrl_coarse_on4)
+bcoarse5 coarse_on5 0 v = v(hand) * v(held_coarse5) + (1 - v(hand)) * v(ctrl_coarse_on5)
+bcoarse6 coarse_on6 0 v = v(hand) * v(held_coarse6) + (1 - v(hand)) * v(ctrl_coarse_on6)
+bcoarse7 coarse_on7 0 v = v(hand) * v(held_coarse7) + (1 - v(hand)) * v(ctrl_coarse_on7)
 bselect thr_hi_sel 0 v = v(hand) * {vdd} + (1 - v(hand)) * v(ctrl_thr_hi_sel)
 
 * test pins
