@@ -135,8 +135,9 @@ single-event: build python
 	for run in $(SINGLE_EVENT_RUNS); do echo $$run; done | xargs -P 2 -I{} sh -c \
 	  'set -- $$(echo {} | tr : " "); name=build/single_event/$$1_$$2_$$3; start=$$(date +%s); \
 	  signoff sim signoff/wavdrop.toml single_event --corner $$1 --at iload=$$2 --at charge=$$3 --out $$name \
-	  > $$name.txt 2>&1; echo $$(( $$(date +%s) - start )) > $$name.time; tail -n 2 $$name.txt'
-	$(PYTHON) scripts/single_event_table.py --commit $$(git rev-parse --short HEAD) --output doc/single_event.rst \
+	  > $$name.txt 2>&1; echo $$(( $$(date +%s) - start )) > $$name.time; git rev-parse --short HEAD > $$name.commit; \
+	  tail -n 2 $$name.txt'
+	$(PYTHON) scripts/single_event_table.py --output doc/single_event.rst \
 	  $(foreach run,$(SINGLE_EVENT_RUNS),$(run):build/single_event/$(subst :,_,$(run)))
 
 clean:

@@ -23,11 +23,13 @@ ipush 0 xcore.pg exp(0 {peak} {first + gap} 10p {first + gap} 200p)
 * The operating point holds the array's gates at the searched code through these sources. FORCE rises after
 * the reset's clear, loads the same code at the falling edges of 300 to 400 ns, and the controller's outputs
 * take over the gates at 350 ns, while FORCE still pins the code. FORCE falls before the edge of 450 ns.
-* At tt and 20 mA with 36 units, the start fired no release and the code held at 36 from its load at 302 ns until
-* the first pulse. VOUT's mean sat 5.4 mV below 0.800 V at the operating point and rose to 2.98 mV below over
-* 0.9 to 1.0 us, 0.25 mV from its mean over the run's last 0.5 us, once the clock and the controller's threshold
-* select ran. At 0.5 mA with the code at 0, VOUT's mean dipped 0.45 mV after FORCE fell and lay within 0.05 mV of
-* its operating point over 0.9 to 1.0 us.
+* In the runs of make single-event no release fired before the first pulse. At 20 mA the search keeps one unit
+* less than the controller holds (35 at tt, 64 at slow_cold, 21 at fast_hot, 69 at slow_hot), the controller adds
+* it at the first falling edge after FORCE falls, 452 ns, and the code then holds. With 0.1 pC, VOUT's mean over
+* 0.9 to 1.0 us lay 0.13, 0.63, 0.07 and 0.39 mV from its mean over the run's last 0.5 us at tt, slow_cold,
+* fast_hot and slow_hot, against 2.6 to 2.9 mV at the operating point, where the clock and the threshold select
+* stood still. At 0.5 mA the code stays at 0, and VOUT's mean over 0.9 to 1.0 us lay within 0.08 mV of its final
+* mean at the four corners.
 * units is the count that bench/search.sp finds at the same load, which measure/single_event.py passes in.
 .param units=0
 .param coarse={(units > 16) * ceil((units - 16) / 10)} fine={units - 10 * coarse}

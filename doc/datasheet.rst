@@ -516,6 +516,19 @@ of each corner. None of the 42 records changes its code after its first 100 us, 
 highest MPA current at rest is 2.87 mA (fast_hot, 2.75 mA of load, array idle). The model holds no noise, so the
 records show where the code comes to rest, not a dither that noise could start.
 
+Single-event pulses into the pass gate (bench/single_event.sp) are double-exponential currents of about 10 ps
+rise and 200 ps fall. The first pulls PG down and turns MPA hard on, and the second, 2.5 us later, pulls it up and
+cuts MPA off. Each run starts from the code that bench/search.sp finds at its load by operating points, loaded by
+FORCE. `make single-event` runs 0.1, 0.3 and 1 pC at the four corners and both loads and writes
+doc/single_event.rst, which names each run and its commit (c0d1444, and 0193a1f for slow_hot at 20 mA), with the
+power stage extracted. At 0.1 and 0.3 pC VOUT moves by at most 14.3 mV and no release fires. At 1 pC every pulse
+that pulls PG down fires the release, and at 20 mA the release clears the whole code. VOUT then moves by 145.0 mV
+at slow_cold and 137.1 mV at fast_hot, where eight releases and the droop path take turns for 370 ns, and by
+310.7 mV at slow_hot, where MPA reaches only 10.5 mA and the code ends 5 units above its value before the pulse.
+At tt the run stopped on a too small time step 162 ns after the pulse, after three releases. The single-event rows
+at 20 mA stay in signoff/pending. At 0.5 mA VOUT moves by at most 60.9 mV and is back within 8 mV of its level
+after at most 0.23 us.
+
 Verification
 ------------
 

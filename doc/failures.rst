@@ -664,3 +664,26 @@ code search that it needs, and it does not shorten the gaps between return_step'
 which the code's settling after each return sets. Over the 17 runs of step_down, step_down_freeze, return_step,
 partial_step and line the saving comes to about 6 of the 319 minutes of one core at tt's rates, so it was not
 built.
+
+Single-event pulses that clear the code
+---------------------------------------
+
+A 1 pC pulse that pulls the pass gate down drove MPA to 78 mA for a nanosecond at tt and 20 mA and lifted VOUT by
+60 mV, and X rose through the release's trip 4 to 6 ns after the pulse at every corner. The release lasts about 6 ns, which
+is enough to clear the whole code at 20 mA. VOUT then falls until the droop path's units arrive. At slow_hot,
+where MPA reaches only 10.5 mA, it fell to 0.489 V (310.7 mV), the droop path took the code to 80 units, and the
+code stepped back to 75, not to its 70 before the pulse, since MPA's 0.98 mA there lies inside the dead zone. At
+fast_hot the droop path's units took VOUT to 0.937 V and the release and the droop path took turns eight times in
+370 ns, as after a load rise there (Release and droop path in turn at fast_hot). At tt three releases fired in
+111 ns and the run stopped on a too small time step 162 ns after the pulse. A pulse that pulls the gate up cuts
+MPA off, and the FVF's answer overshoots, which fired the release at slow_cold and 20 mA and at tt, slow_cold
+and slow_hot at 0.5 mA as well. The release that
+sheds only when it is latched at two successive edges is the planned fix, and the single-event rows at 20 mA stay
+pending.
+
+The bench starts from the searched code. d_cosim runs its Icarus simulation once in an ngspice process, and a
+second analysis, with or without a reset between, finds the controller gone, so the code search runs as a deck of
+its own (bench/search.sp) before the transient, and measure/single_event.py passes the count in. Behavioural
+sources first held the array's gates at that count, but they read the coarse count 6 as 7 at 69 units, so the
+slow_hot run at 20 mA started with ten units too many, MPA cut off and the release firing every 22 ns. Plain
+sources now give the held levels, and every count from 0 to 96 was checked against its gates and FORCE_CODE.

@@ -48,6 +48,14 @@ def read_wall_time(folder):
         return None
 
 
+def read_commit(folder):
+    path = folder.parent / f"{folder.name}.commit"
+    try:
+        return path.read_text().split()[0]
+    except (OSError, IndexError):
+        return "unknown"
+
+
 def verdict(figures):
     misses = []
     worst_excursion = max(figures["on_excursion_mv"], figures["off_excursion_mv"])
@@ -67,7 +75,7 @@ def verdict(figures):
 def row(corner, load, charge, folder):
     figures, error = read_figures(folder)
     wall = read_wall_time(folder)
-    run = f"``single_event --corner {corner} --at iload={load:g} --at charge={charge:g}``"
+    run = f"``single_event --corner {corner} --at iload={load:g} --at charge={charge:g}`` at {read_commit(folder)}"
     wall_text = "" if wall is None else f"{wall:.0f}"
     if figures is None:
         return [run, "", "", "", "", "", "", wall_text, f"no figures: {error}"]
@@ -84,17 +92,19 @@ def row(corner, load, charge, folder):
     ]
 
 
-def table(runs, commit):
-    header = ["Run", "Code", "Start drift (mV)", "Excursion (mV)", "Settling (us)", "Code change", "Releases", "Wall (s)", "Result"]
+def table(runs):
+    header = ["Run", "Searched code", "Start drift (mV)", "Excursion (mV)", "Settling (us)", "Code change", "Releases", "Wall (s)",
+              "Result"]
     lines = [
         "Single-event pulses",
         "===================",
         "",
         "This file is written by scripts/single_event_table.py (make single-event) from runs of the single_event",
-        f"bench of ``signoff/wavdrop.toml`` at commit {commit}, with the power stage extracted and the other blocks",
-        "as schematics. Each run searches the code at its load by operating points, starts from that code loaded",
-        "by FORCE, and injects a double-exponential current of the given charge into the pass gate, about 10 ps",
-        "rising and 200 ps falling, first pulling it down (MPA on) and 2.5 us later pulling it up (MPA off).",
+        "bench of ``signoff/wavdrop.toml`` at the commit that each row names, with the power stage extracted and the",
+        "other blocks as schematics. Each run searches the code at its load by operating points, starts from that",
+        "code loaded by FORCE, and injects a double-exponential current of the given charge into the pass gate,",
+        "about 10 ps rising and 200 ps falling, first pulling it down (MPA on) and 2.5 us later pulling it up (MPA",
+        "off).",
         "",
         "Each pair of figures gives the first pulse, then the second. The excursion is VOUT's largest distance",
         "from 0.800 V in the 2.5 us after the pulse. The settling time runs until VOUT stays within 8 mV of its",
@@ -116,10 +126,9 @@ def table(runs, commit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Table of the single-event runs for doc/single_event.rst.")
     parser.add_argument("runs", nargs="+", type=parse_run, help="CORNER:LOAD:CHARGE:FOLDER of each run, in order")
-    parser.add_argument("--commit", required=True, help="commit the runs were made at")
     parser.add_argument("--output", type=Path, required=True)
     arguments = parser.parse_args(argv)
-    arguments.output.write_text(table(arguments.runs, arguments.commit))
+    arguments.output.write_text(table(arguments.runs))
     return 0
 
 

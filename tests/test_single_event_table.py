@@ -22,6 +22,7 @@ def write_run(folder, figures, wall=283, extra=""):
     log.write_text("".join(f"{name} = {value}\n" for name, value in figures.items()) + extra)
     if wall is not None:
         (folder.parent / f"{folder.name}.time").write_text(f"{wall}\n")
+        (folder.parent / f"{folder.name}.commit").write_text("abc1234\n")
     return folder
 
 
@@ -31,7 +32,7 @@ def cells_of(folder):
 
 def test_row_of_a_passing_run(tmp_path):
     cells = cells_of(write_run(tmp_path / "tt_0.02_1e-12", FIGURES))
-    assert cells == ["``single_event --corner tt --at iload=0.02 --at charge=1e-12``", "36", "0.62", "120.2 / 90.1",
+    assert cells == ["``single_event --corner tt --at iload=0.02 --at charge=1e-12`` at abc1234", "36", "0.62", "120.2 / 90.1",
                      "0.095 / 0.076", "+0 / +0", "1 / 1", "283", "pass"]
 
 
@@ -56,6 +57,7 @@ def test_row_without_figures_names_the_error(tmp_path):
     cells = cells_of(folder)
     assert cells[-1] == "no figures: single_event.py: still -12 mV from the settled value 0.797 at 6.01 us"
     assert cells[1:-1] == [""] * 7
+    assert cells[0].endswith(" at unknown")
 
 
 def test_row_of_a_missing_run(tmp_path):
@@ -71,12 +73,12 @@ def test_row_with_a_garbled_figure(tmp_path):
 def test_table_lists_runs_in_order(tmp_path):
     first = write_run(tmp_path / "a", FIGURES)
     second = tmp_path / "b"
-    text = single_event_table.table([("tt", 0.02, 1e-12, first), ("slow_hot", 5e-4, 1e-13, second)], "abc1234")
-    assert "at commit abc1234" in text
+    text = single_event_table.table([("tt", 0.02, 1e-12, first), ("slow_hot", 5e-4, 1e-13, second)])
+    assert "charge=1e-12`` at abc1234" in text
     assert text.index("--corner tt --at iload=0.02 --at charge=1e-12") < text.index(
         "--corner slow_hot --at iload=0.0005 --at charge=1e-13")
 
 
 def test_bad_run_argument():
     with pytest.raises(SystemExit):
-        single_event_table.main(["tt:0.02:folder", "--commit", "x", "--output", "/dev/null"])
+        single_event_table.main(["tt:0.02:folder", "--output", "/dev/null"])

@@ -294,6 +294,7 @@ make test             # measurement, model, plot and controller tests
 make limit-cycles     # 1 ms light-load records of the model at each corner, outside CI; doc/limit_cycles.rst
 make datasheet-plots  # the datasheet's plots, after a whole signoff run and make limit-cycles
 make crossings        # the crossing runs, outside CI; results in doc/crossings.rst
+make single-event     # single-event pulses of 0.1, 0.3 and 1 pC at each corner and load; doc/single_event.rst
 ```
 
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
