@@ -525,9 +525,9 @@ power stage extracted. At 0.1 and 0.3 pC VOUT moves by at most 14.3 mV and no re
 that pulls PG down fires the release, and at 20 mA the release clears the whole code. VOUT then moves by 145.0 mV
 at slow_cold and 137.1 mV at fast_hot, where eight releases and the droop path take turns for 370 ns, and by
 310.7 mV at slow_hot, where MPA reaches only 10.5 mA and the code ends 5 units above its value before the pulse.
-At tt the run stopped on a too small time step 162 ns after the pulse, after three releases. The single-event rows
-at 20 mA stay in signoff/pending. At 0.5 mA VOUT moves by at most 60.9 mV and is back within 8 mV of its level
-after at most 0.23 us.
+At tt the run stopped on a too small time step 162 ns after the pulse, after three releases (263 ns and five
+releases at 0193a1f). The single-event rows at 20 mA stay in signoff/pending. At 0.5 mA VOUT moves by at most
+60.9 mV and is back within 8 mV of its level after at most 0.23 us.
 
 Verification
 ------------

@@ -675,7 +675,8 @@ where MPA reaches only 10.5 mA, it fell to 0.489 V (310.7 mV), the droop path to
 code stepped back to 75, not to its 70 before the pulse, since MPA's 0.98 mA there lies inside the dead zone. At
 fast_hot the droop path's units took VOUT to 0.937 V and the release and the droop path took turns eight times in
 370 ns, as after a load rise there (Release and droop path in turn at fast_hot). At tt three releases fired in
-111 ns and the run stopped on a too small time step 162 ns after the pulse. A pulse that pulls the gate up cuts
+111 ns and the run of commit c0d1444 stopped on a too small time step 162 ns after the pulse. The same run at
+0193a1f, whose held gate levels come from plain sources, fired five releases and stopped 263 ns after it. A pulse that pulls the gate up cuts
 MPA off, and the FVF's answer overshoots, which fired the release at slow_cold and 20 mA and at tt, slow_cold
 and slow_hot at 0.5 mA as well. The release that
 sheds only when it is latched at two successive edges is the planned fix, and the single-event rows at 20 mA stay
