@@ -100,8 +100,18 @@ module wavdrop_ctrl_bench;
         return {coarse, fine};
     endfunction
 
+    // one coarse unit a shed, then half the fine count
+    function automatic logic [8:0] shed_step(input logic [8:0] value);
+        if (value[8:5] != 0)
+            return {value[8:5] - 4'd1, value[4:0]};
+        return {4'd0, value[4:0] >> 1};
+    endfunction
+
     // edge monitor
     int releases = 0;
+    logic release_rose = 1'b0;
+    logic release_seen_last = 1'b0;
+    int sheds = 0;
     logic clear_recent = 1'b0;
     int edges_since_clear = 0;
     logic test_mode_seen = 1'b0;
@@ -170,7 +180,7 @@ module wavdrop_ctrl_bench;
 
     always @(posedge model.release_flag) begin
         releases++;
-        clear_recent = 1'b1;
+        release_rose = 1'b1;
     end
 
     always @(negedge rst_n)
@@ -178,7 +188,7 @@ module wavdrop_ctrl_bench;
 
     always @(negedge clk) begin : edge_monitor
         logic [8:0] previous, stepped, added;
-        logic high, low, up, down, quiet, cleared;
+        logic high, low, up, down, quiet, cleared, seen, shed;
         logic [15:0] fine_expected;
         logic [7:0] coarse_expected;
         logic [7:0] pending, must_units, may_units;
@@ -191,8 +201,16 @@ module wavdrop_ctrl_bench;
         down = !model.thr_hi_sel && !model.cmp_i;
         quiet = !freeze && !force_in && !(test_mode_seen && !test_mode);
         cleared = clear_recent;
-        clear_recent = !rst_n || model.release_flag;
+        clear_recent = !rst_n;
         edges_since_clear = cleared ? 0 : edges_since_clear + 1;
+
+        // An edge sees the release when it is asserted there or rose since the
+        // edge before, and the second of two edges that see it sheds. A reset
+        // and a test-mode fall clear the code ahead of a shed.
+        seen = release_rose || model.release_flag;
+        release_rose = 1'b0;
+        shed = seen && release_seen_last && edges_since_clear >= 2 && !(test_mode_seen && !test_mode);
+        release_seen_last = seen && rst_n;
         test_mode_seen = test_mode;
         edge_index = int'($realtime / PERIOD);
         pending = droop_pending;
@@ -222,12 +240,18 @@ module wavdrop_ctrl_bench;
                            show(code), model.fine_on, model.coarse_on));
 
         // reference step
-        // The synchroniser holds the code clear for two edges after a reset
-        // or release, and the edge after a test-mode fall clears it.
+        // The synchroniser holds the code clear for two edges after a reset,
+        // and the edge after a test-mode fall clears it. A shed comes ahead of
+        // FORCE, FREEZE, adoption and the loop.
         // droop adoption
         // The adopting edge takes the droop's units into the coarse code, keeps
         // the fine code and makes no CMP_LO addition.
-        if (quiet && edges_since_clear >= 2 && (^code) !== 1'bx && may > previous[8:5]
+        if (shed) begin
+            if (code !== shed_step(previous))
+                fail($sformatf("shed from %s gave %s, expected %s", show(previous), show(code),
+                               show(shed_step(previous))));
+            sheds++;
+        end else if (quiet && edges_since_clear >= 2 && (^code) !== 1'bx && may > previous[8:5]
                 && (must > previous[8:5] || code[8:5] > previous[8:5])) begin
             if (code[4:0] !== previous[4:0] || code[8:5] < must || code[8:5] > may)
                 fail($sformatf("droop adoption from %s with cmp_lo=%b gave %s, expected coarse %0d to %0d, fine %0d",
@@ -532,8 +556,8 @@ module wavdrop_ctrl_bench;
         settle("ramp back to 20 mA", 400);
 
         // freeze against load changes
-        // The fall stops short of cutting MPA off, because a release clears
-        // the code through FREEZE.
+        // The fall stops short of cutting MPA off, because a release sheds
+        // through FREEZE.
         settled = code;
         count_before = releases;
         mid_low();
@@ -557,28 +581,88 @@ module wavdrop_ctrl_bench;
         move_load(HEAVY, 2000);
         settle("20 mA after FREEZE", 200);
 
-        // release clear through FREEZE
+        // single-event pulses at the release detector
+        // The release is forced high for a few ns at several phases against
+        // the falling edge, as a single-event pulse at the pass gate would
+        // fire it. Such a pulse sheds nothing. A longer one can leave VOUT
+        // high once the array returns, and a release that this fires at a
+        // second edge may shed once.
+        begin
+            real widths[$];
+            real phases[$];
+            int releases_before, followed;
+            widths = '{3.0, 20.0, 45.0};
+            phases = '{2.0, 15.0, 30.0, 46.0, 49.5};
+            followed = 0;
+            foreach (widths[w])
+                foreach (phases[n]) begin
+                    settled = code;
+                    count_before = sheds;
+                    releases_before = releases;
+                    @(negedge clk);
+                    #(phases[n]);
+                    force model.release_flag = 1'b1;
+                    #(widths[w]);
+                    release model.release_flag;
+                    cycles(3);
+                    if (releases - releases_before > 1) begin
+                        followed++;
+                        $display("%.0f ns pulse %.1f ns after an edge: %0d releases after it, %0d sheds, code %s from %s",
+                                 widths[w], phases[n], releases - releases_before - 1, sheds - count_before,
+                                 show(code), show(settled));
+                        if (widths[w] < 5.0)
+                            fail($sformatf("%.0f ns pulse %.1f ns after an edge fired a release after it",
+                                           widths[w], phases[n]));
+                    end else if (sheds != count_before || units(code) + 2 < units(settled))
+                        fail($sformatf("%.0f ns pulse %.1f ns after an edge: code %s from %s, %0d sheds",
+                                       widths[w], phases[n], show(code), show(settled), sheds - count_before));
+                    settle($sformatf("20 mA after a %.0f ns pulse", widths[w]), 400);
+                end
+            $display("single-event pulses: %0d of %0d followed by a release", followed, widths.size() * phases.size());
+            settled = code;
+            count_before = sheds;
+            @(negedge clk);
+            #10;
+            force model.release_flag = 1'b1;
+            #100;
+            release model.release_flag;
+            cycles(2);
+            if (sheds - count_before != 1)
+                fail($sformatf("100 ns release at 20 mA: %0d sheds, expected 1", sheds - count_before));
+            $display("100 ns release at 20 mA: code %s from %s", show(code), show(settled));
+            settle("20 mA after a 100 ns release", 400);
+        end
+
+        // load release sheds through FREEZE
+        // FREEZE holds the code against the loop, so the sheds alone must take
+        // the array below the light load before the release stops firing.
+        settled = code;
+        count_before = sheds;
         mid_low();
         freeze = 1'b1;
         move_load(LIGHT, 10);
         wait_release("release with FREEZE high");
         #1;
-        expect_code(0, "release with FREEZE high, at once");
-        cycles(2);
+        expect_code(settled, "release with FREEZE high, at once");
+        cycles(40);
         begin_hold();
         cycles(40);
-        end_hold("release with FREEZE high, code clear");
-        expect_code(0, "release with FREEZE high");
+        end_hold("release with FREEZE high, code shed");
+        if (units(code) * unit > LIGHT || sheds == count_before)
+            fail($sformatf("release with FREEZE high: code %s after %0d sheds from %s", show(code),
+                           sheds - count_before, show(settled)));
+        $display("release with FREEZE high: %0d sheds from %s to %s", sheds - count_before, show(settled), show(code));
         freeze = 1'b0;
         cycles(20);
         expect_code(0, "FREEZE low at light load");
         move_load(HEAVY, 10);
         settle("step to 20 mA after the FREEZE release", 400);
 
-        // release clear through FORCE
-        // A force that the release interrupted stays clear while FORCE is high.
+        // load release sheds through FORCE
+        // A force that a shed interrupted is not loaded again while FORCE stays high.
         settled = code;
         force_code = settled;
+        count_before = sheds;
         mid_low();
         force_in = 1'b1;
         cycles(3);
@@ -586,12 +670,14 @@ module wavdrop_ctrl_bench;
         move_load(LIGHT, 10);
         wait_release("release with FORCE high");
         #1;
-        expect_code(0, "release with FORCE high, at once");
-        cycles(2);
+        expect_code(settled, "release with FORCE high, at once");
+        cycles(40);
         begin_hold();
         cycles(20);
         end_hold("release with FORCE high, force not reloaded");
-        expect_code(0, "release with FORCE high");
+        if (units(code) * unit > LIGHT || sheds == count_before)
+            fail($sformatf("release with FORCE high: code %s after %0d sheds from %s", show(code),
+                           sheds - count_before, show(settled)));
         mid_low();
         force_in = 1'b0;
         cycles(20);
@@ -652,23 +738,28 @@ module wavdrop_ctrl_bench;
                            releases - count_before));
 
         // test mode exit with MPA still cut off
+        // The release fires as TEST_MODE falls and the code holds until the
+        // edge, which clears it.
+        settled = code;
         mid_low();
         test_mode = 1'b0;
         #1;
-        if (model.i_pass < 0.1 * I_LO)
-            expect_code(0, "TEST_MODE fall with MPA cut off, at once");
+        if (model.i_pass < 0.1 * I_LO && model.release_flag)
+            expect_code(settled, "TEST_MODE fall with MPA cut off, at once");
         else
-            fail("TEST_MODE fall: MPA no longer cut off");
+            fail("TEST_MODE fall: MPA no longer cut off or no release");
         cycle();
         expect_code(0, "TEST_MODE fall with MPA cut off");
 
-        // The fine loop may start, one unit an edge, but the interrupted
-        // force must not reload while coarse additions are blocked.
+        // The loop may start again, one fine or one coarse unit an edge, but
+        // the force that the clear interrupted must not reload.
         for (int k = 1; k <= 20; k++) begin
+            logic [8:0] last;
+            last = code;
             cycle();
-            if (units(code) > k) begin
-                fail($sformatf("TEST_MODE fall with FORCE still high: code %s %0d edges after the clear",
-                               show(code), k));
+            if (units(code) > units(last) && units(code) != units(last) + 1 && units(code) != units(last) + 10) begin
+                fail($sformatf("TEST_MODE fall with FORCE still high: code %s from %s %0d edges after the clear",
+                               show(code), show(last), k));
                 break;
             end
         end
@@ -724,6 +815,7 @@ module wavdrop_ctrl_bench;
 
         $display("carries %0d, borrows %0d, holds at 0/0 %0d, holds at 8/16 %0d", carries, borrows,
                  floor_holds, ceiling_holds);
+        $display("releases %0d, sheds %0d", releases, sheds);
         $display("CMP_HI removals %0d, CMP_LO coarse additions %0d", removals, additions);
         $display("failures = %0d", failures);
         $finish;

@@ -26,9 +26,13 @@ module wavdrop_ctrl (
 
     logic [3:0] coarse;
     logic [4:0] fine;
-    logic [1:0] release_sync;
-    logic       release_hold;
-    logic       reset_done;
+    logic [1:0] reset_sync;
+    logic       reset_hold;
+    logic       release_rises;
+    logic       release_rises_seen;
+    logic       release_seen;
+    logic       release_seen_last;
+    logic       shed_now;
     logic [5:0] block_count;
     logic       above_hi;
     logic       above_hi_now;
@@ -45,46 +49,69 @@ module wavdrop_ctrl (
     logic [3:0] held_count;
     logic       adopt_now;
 
-    // release and reset clear
-    // The code flops clear at once while rst_n is low or release_in is high.
-    // The synchroniser holds the clear for two falling edges after either ends.
-    // Test mode masks the release detector, so a forced full code can be held
-    // with VOUT driven from outside.
-    wire clear_async = !rst_n || (release_in && !test_mode);
-
-    always_ff @(negedge clk or posedge clear_async) begin
-        if (clear_async)
-            release_sync <= 2'b11;
-        else
-            release_sync <= {release_sync[0], 1'b0};
-    end
-
-    assign release_hold = release_sync[1];
-
-    // reset_done keeps the end of a reset from starting the release block
+    // reset clear
+    // The code flops clear at once while rst_n is low, and the synchroniser
+    // holds the clear for two falling edges after it ends.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            reset_done <= 1'b0;
-        else if (!release_hold)
-            reset_done <= 1'b1;
+            reset_sync <= 2'b11;
+        else
+            reset_sync <= {reset_sync[0], 1'b0};
     end
 
-    // coarse block after release
+    assign reset_hold = reset_sync[1];
+
+    // release seen at each falling edge
+    // rel_n turns the array off in the analog while the release is asserted,
+    // and the code flops never clear on it. An edge sees the release when it
+    // is asserted there or has risen since the edge before, and the second of
+    // two successive edges that see it sheds. A single-event pulse of a few
+    // ns is seen at one edge and sheds nothing, and a release held for about
+    // 100 ns sheds once. Test mode masks the release detector, so a forced
+    // full code can be held with VOUT driven from outside.
+    wire release_set = release_in && !test_mode;
+
+    always_ff @(posedge release_set or negedge rst_n) begin
+        if (!rst_n)
+            release_rises <= 1'b0;
+        else
+            release_rises <= !release_rises;
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            release_rises_seen <= 1'b0;
+            release_seen_last <= 1'b0;
+        end else begin
+            release_rises_seen <= release_rises;
+            release_seen_last <= release_seen;
+        end
+    end
+
+    assign release_seen = release_set || release_rises != release_rises_seen;
+
+    // release_seen is asynchronous to the clock. A release that starts within
+    // a setup time of an edge, one period after an earlier release, can split
+    // the code flops between the shed and the loop step.
+    assign shed_now = release_seen && release_seen_last && !reset_hold;
+
+    // coarse block after a shed
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             block_count <= '0;
-        else if (release_hold && reset_done)
+        else if (shed_now)
             block_count <= BLOCK_CYCLES;
         else if (block_count != '0)
             block_count <= block_count - 6'd1;
     end
 
     // force edge arming
-    // A force that a clear interrupted must be seen low once before it loads again.
+    // A force that a shed or a clear interrupted must be seen low once before
+    // it loads again, or it would put back the code that the release shed.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             force_armed <= 1'b0;
-        else if (release_hold)
+        else if (clear_now || shed_now)
             force_armed <= !force_in;
         else if (!force_in)
             force_armed <= 1'b1;
@@ -125,8 +152,10 @@ module wavdrop_ctrl (
     // droop synchroniser
     // droop_on comes from ldo_droop's latches, asynchronous to the clock. A
     // release clears both the latches and these flops.
-    always_ff @(negedge clk or posedge clear_async) begin
-        if (clear_async) begin
+    wire droop_clear = !rst_n || release_set;
+
+    always_ff @(negedge clk or posedge droop_clear) begin
+        if (droop_clear) begin
             droop_meta <= '0;
             droop_sync <= '0;
         end else begin
@@ -147,8 +176,8 @@ module wavdrop_ctrl (
                 held_count = 4'(k + 1);
     end
 
-    // ldo_droop is disarmed under FORCE and TEST_MODE, and a release and
-    // FREEZE come first in the code update below.
+    // ldo_droop is disarmed under FORCE and TEST_MODE, and a shed and FREEZE
+    // come first in the code update below.
     assign adopt_now = held_count > coarse && !force_in && !test_mode;
 
     // force code clamp
@@ -156,16 +185,25 @@ module wavdrop_ctrl (
     assign force_fine = (force_code[4:0] > FINE_MAX) ? FINE_MAX : force_code[4:0];
 
     // code update
-    assign clear_now = release_hold || test_mode_fall;
+    // A shed takes one coarse unit, and once coarse is 0 it halves the fine
+    // count, so that a load that fell only a little is never left to MPA
+    // alone. A shed acts ahead of FORCE and FREEZE, since a held code that
+    // the load no longer takes would keep the release asserted.
+    assign clear_now = reset_hold || test_mode_fall;
     assign add_allowed = above_hi_now && block_count == '0 && coarse != COARSE_MAX;
 
-    always_ff @(negedge clk or posedge clear_async) begin
-        if (clear_async) begin
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
             coarse <= '0;
             fine <= '0;
         end else if (clear_now) begin
             coarse <= '0;
             fine <= '0;
+        end else if (shed_now) begin
+            if (coarse != '0)
+                coarse <= coarse - 4'd1;
+            else
+                fine <= fine >> 1;
         end else if (force_in && force_armed) begin
             coarse <= force_coarse;
             fine <= force_fine;

@@ -125,11 +125,45 @@ module wavdrop_ctrl_check;
         force_in = 1'b0;
     endtask
 
-    task automatic release_pulse();
-        #3;
+    // release of a given width, returning at once
+    task automatic start_release(input real width);
         release_in = 1'b1;
-        #3;
-        release_in = 1'b0;
+        fork
+            begin
+                #(width);
+                release_in = 1'b0;
+            end
+        join_none
+    endtask
+
+    // release a given time after a falling edge, then two more edges
+    task automatic release_at(input real phase, input real width);
+        @(negedge clk);
+        #(phase);
+        start_release(width);
+        #(width);
+        cycles(2);
+    endtask
+
+    // Falling edges lie at whole periods after the one before the release. An
+    // edge sees the release when it is high there or rose since the edge
+    // before, and an edge sheds when it and the edge before both see it. For
+    // a release from phase to phase + width, 0 < phase < 50, that is every
+    // edge from the second on at which the release is still high.
+    function automatic int sheds_expected(input real phase, input real width);
+        int count;
+        count = 0;
+        for (int k = 2; 50.0 * k < phase + width; k++)
+            count++;
+        return count;
+    endfunction
+
+    // one coarse unit a shed, then half the fine count
+    task automatic shed_expected(inout int coarse, inout int fine);
+        if (coarse > 0)
+            coarse--;
+        else
+            fine = fine / 2;
     endtask
 
     initial begin
@@ -248,66 +282,132 @@ module wavdrop_ctrl_check;
         cycles(5);
         check(4, 9, "freeze holds against fine down");
 
-        // release clears over freeze
+        // short release sheds nothing under freeze
         mpa_level = IN_ZONE;
-        release_in = 1'b1;
+        release_at(20.0, 3.0);
+        check(4, 9, "3 ns release under freeze sheds nothing");
+
+        // long release sheds under freeze
+        // The edge that first sees the release keeps the code, and each edge
+        // after it sheds one coarse unit, then halves the fine count.
+        @(negedge clk);
+        #10;
+        start_release(420.0);
+        expected_coarse = 4;
+        expected_fine = 9;
         #1;
-        check(0, 0, "release clears at once without a clock edge");
-        #3;
-        release_in = 1'b0;
-        cycles(2);
-        check(0, 0, "release held clear through the synchroniser");
+        check(4, 9, "release keeps the code without a clock edge");
+        cycle();
+        check(4, 9, "edge that first sees the release keeps the code");
+        for (int k = 2; k <= 8; k++) begin
+            cycle();
+            shed_expected(expected_coarse, expected_fine);
+            check(expected_coarse, expected_fine, $sformatf("shed under freeze at edge %0d", k));
+        end
+        cycles(3);
+        check(0, 1, "sheds end with the release");
         freeze = 1'b0;
         cycles(40);
 
-        // release clears over force
+        // release width and phase
+        // The code in the dead zone holds between sheds.
+        begin
+            real widths[$];
+            real phases[$];
+            int sheds, coarse, fine;
+            widths = '{3.0, 20.0, 48.0, 50.0, 55.0, 100.0, 160.0, 250.0, 400.0};
+            phases = '{1.0, 12.0, 25.0, 37.0, 49.0};
+            foreach (widths[w])
+                foreach (phases[n]) begin
+                    load(3, 12);
+                    release_at(phases[n], widths[w]);
+                    sheds = sheds_expected(phases[n], widths[w]);
+                    coarse = 3;
+                    fine = 12;
+                    for (int k = 0; k < sheds; k++)
+                        shed_expected(coarse, fine);
+                    check(coarse, fine, $sformatf("%.0f ns release %.0f ns after an edge, %0d sheds",
+                                                  widths[w], phases[n], sheds));
+                end
+        end
+
+        // release bursts
+        // A release that rises again in every period sheds at each edge from
+        // the second on, and one that skips a period sheds nothing.
+        load(3, 12);
+        for (int k = 0; k < 6; k++) begin
+            @(negedge clk);
+            #20;
+            start_release(3.0);
+        end
+        cycles(2);
+        check(0, 3, "six bursts in successive periods shed five times");
+        load(3, 12);
+        for (int k = 0; k < 4; k++) begin
+            @(negedge clk);
+            #20;
+            start_release(3.0);
+            cycle();
+        end
+        cycles(2);
+        check(3, 12, "bursts in every other period shed nothing");
+        cycles(40);
+
+        // release under force
+        // A release that sheds interrupts the force, which must be seen low
+        // before it loads again. A short release leaves the force running.
         force_code = {4'd5, 5'd5};
         force_in = 1'b1;
         cycle();
         check(5, 5, "force loads 5/5");
-        release_pulse();
-        check(0, 0, "release clears over force");
-        cycle();
-        check(0, 0, "release synchroniser edge one");
-        cycle();
-        check(0, 0, "release synchroniser edge two");
+        release_at(30.0, 3.0);
+        check(5, 5, "3 ns release under force sheds nothing");
+        release_at(30.0, 100.0);
+        check(4, 5, "100 ns release under force sheds once");
         for (int k = 0; k < 10; k++) begin
             cycle();
-            check(0, 0, "interrupted force does not reload");
+            check(4, 5, "interrupted force does not reload");
         end
+        release_at(30.0, 160.0);
+        check(2, 5, "160 ns release under an interrupted force sheds twice");
         force_in = 1'b0;
         cycle();
-        check(0, 0, "force low");
+        check(2, 5, "force low");
         force_in = 1'b1;
         cycle();
         check(5, 5, "new force edge reloads");
         force_in = 1'b0;
 
-        // release while force rises during the clear
+        // force that rises during a release
         cycles(40);
-        release_in = 1'b1;
-        cycle();
-        force_in = 1'b1;
-        release_in = 1'b0;
+        @(negedge clk);
+        #10;
+        start_release(300.0);
         cycles(2);
-        check(0, 0, "force seen high during the clear");
-        cycles(3);
-        check(0, 0, "force that began during the clear waits for a new edge");
+        check(4, 5, "first shed before the force");
+        force_in = 1'b1;
+        cycles(5);
+        check(0, 5, "force that rose during the release does not load");
         force_in = 1'b0;
         cycle();
         force_in = 1'b1;
         cycle();
-        check(5, 5, "force edge after the clear loads");
+        check(5, 5, "force edge after the release loads");
         force_in = 1'b0;
         cycles(40);
 
-        // coarse block after release
+        // coarse block after a shed
+        // The comparators show a low VOUT and MPA above I_hi only after the
+        // first edge that sees the release, so that edge changes nothing.
+        load(1, 0);
+        #8;
+        start_release(100.0);
+        cycle();
+        check(1, 0, "edge that first sees the release before the block");
         vout_low = 1'b1;
         mpa_level = ABOVE_HI;
-        release_pulse();
-        check(0, 0, "release clear before the block");
-        cycles(2);
-        check(0, 0, "release held clear before the block");
+        cycle();
+        check(0, 0, "shed before the block");
         expected_coarse = 0;
         expected_fine = 0;
         for (int k = 1; k <= 32; k++) begin
@@ -321,6 +421,19 @@ module wavdrop_ctrl_check;
         cycle();
         expected_coarse++;
         check(expected_coarse, expected_fine, "second coarse add after the block");
+
+        // no block after a release that shed nothing
+        vout_low = 1'b0;
+        load(2, 8);
+        mpa_level = ABOVE_HI;
+        cycles(2);
+        release_at(30.0, 3.0);
+        vout_low = 1'b1;
+        cycle();
+        check(3, code[4:0], "coarse add after a release that shed nothing");
+        vout_low = 1'b0;
+        mpa_level = IN_ZONE;
+        cycle();
 
         // coarse add needs MPA last above I_hi
         vout_low = 1'b0;
@@ -417,12 +530,15 @@ module wavdrop_ctrl_check;
         check(3, 3, "no adoption beyond a gap");
         droop_on = '0;
 
-        // adoption during the release block
+        // adoption during the block after a shed
+        load(1, 0);
+        #8;
+        start_release(100.0);
+        cycle();
         vout_low = 1'b1;
         mpa_level = ABOVE_HI;
-        release_pulse();
-        cycles(2);
-        check(0, 0, "release held clear before the block");
+        cycle();
+        check(0, 0, "shed before the block");
         expected_coarse = 0;
         expected_fine = 0;
         for (int k = 1; k <= 32; k++) begin
@@ -458,11 +574,10 @@ module wavdrop_ctrl_check;
         force_code = {4'd2, 5'd2};
         force_in = 1'b1;
         cycle();
-        release_pulse();
-        cycles(2);
+        release_at(30.0, 100.0);
         droop_on = 8'b0000_0011;
         cycles(5);
-        check(0, 0, "no adoption while an interrupted FORCE is high");
+        check(1, 2, "no adoption while an interrupted FORCE is high");
         droop_on = '0;
         cycles(2);
         force_in = 1'b0;
@@ -499,7 +614,7 @@ module wavdrop_ctrl_check;
         force_in = 1'b1;
         cycle();
         check(8, 16, "full code forced in test mode");
-        release_pulse();
+        release_at(30.0, 3.0);
         check(8, 16, "release pulse ignored in test mode");
         release_in = 1'b1;
         cycles(5);
@@ -510,11 +625,13 @@ module wavdrop_ctrl_check;
         #3;
         test_mode = 1'b0;
         #1;
-        check(0, 0, "release still high clears at once when test mode falls");
-        #3;
+        check(8, 16, "release still high when test mode falls keeps the code until the edge");
+        cycle();
+        check(0, 0, "test mode fall clears with the release still high");
+        cycles(2);
+        check(0, 0, "release still high sheds nothing from 0/0");
         release_in = 1'b0;
         cycles(2);
-        check(0, 0, "release held clear through the synchroniser after test mode");
         force_in = 1'b1;
         cycle();
         check(8, 16, "force edge after test mode loads");
