@@ -338,7 +338,7 @@ to 16. Each coarse unit carries ten fine units, so the array current is that of 
 The droop path's unit latches reach the controller through a two-flop synchroniser on the falling edge. When
 the code's coarse units together with the synchronised droop units form a longer thermometer than the coarse
 count, the edge adopts that count, keeps the fine count and makes no CMP_LO addition; FREEZE, FORCE and
-TEST_MODE take precedence, and a release clears the synchroniser with the code.
+TEST_MODE take precedence, and a release clears the synchroniser.
 
 .. list-table:: Code register, read on CODE[8:0] and loaded from FORCE_CODE[8:0]
    :header-rows: 1
@@ -358,11 +358,12 @@ TEST_MODE take precedence, and a release clears the synchroniser with the code.
 
 In order of priority, each falling edge of CLK does the following:
 
-#. RST_N low, or the release detector asserted, clears the code at once and holds it clear, ahead of FORCE and
-   FREEZE. The clear ends through a two-stage synchroniser. After a release clear, no coarse unit is added for
-   32 cycles.
-#. FORCE high loads FORCE_CODE, each field clamped to its range. A FORCE that a clear interrupted loads again
-   only after FORCE has been low. FREEZE high holds the code.
+#. RST_N low clears the code at once and holds it clear. The clear ends through a two-stage synchroniser. The
+   edge after a fall of TEST_MODE clears the code too.
+#. An edge that sees the release, after an edge that also saw it, sheds one coarse unit, or halves the fine
+   count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. After a shed, no coarse unit is added for 32 cycles.
+#. FORCE high loads FORCE_CODE, each field clamped to its range. A FORCE that a shed or a clear interrupted
+   loads again only after FORCE has been low. FREEZE high holds the code.
 #. CMP_HI (VOUT above 0.85 V) removes one coarse unit, or one fine unit at coarse 0.
 #. CMP_LO (VOUT below 0.75 V) adds one coarse unit, while CMP_I last found MPA above I_hi and no coarse block is
    running.
@@ -373,6 +374,20 @@ In order of priority, each falling edge of CLK does the following:
 The current threshold stays on the one that tripped and alternates while neither trips. Inside the dead zone the
 code holds still.
 
+The release detector's rel_n turns every array driver off in the analog while it is asserted, so the array lets
+go within a nanosecond whatever the code. The controller keeps the code through a release and sheds only when
+the release lasts. An edge sees the release when it is asserted at the edge or has risen since the edge before.
+A single-event pulse at the pass gate of a few ns is seen at one edge at most and sheds nothing. A load that
+falls to light load holds X high for about 100 ns, and its release sheds at the second edge. While the array's
+return fires the release again within each period, every edge sheds, so a full load release sheds the code
+down to the light load. One coarse unit a shed keeps a load that fell only partly, or a rise of VIN that fires
+the release, from being left to MPA alone, which reaches only 10 to 16 mA at some corners.
+
+A release sheds under FREEZE as well, because a held code that the load no longer takes would keep the release
+asserted. A release that sheds under FORCE interrupts it, and the code is not loaded again until FORCE has been
+low, for the same reason. A release that sheds nothing leaves FREEZE and FORCE as they were. A release that is
+still asserted when TEST_MODE falls is seen at the next edge, which the fall of TEST_MODE clears.
+
 .. list-table:: Test modes
    :header-rows: 1
 
@@ -381,7 +396,7 @@ code holds still.
      - Use
    * - FREEZE high
      - code held
-     - a release still clears the code
+     - a release still sheds
    * - FORCE high
      - code loaded from FORCE_CODE each cycle
      - array current against code, with VOUT driven from outside
@@ -526,17 +541,20 @@ simulates the routed controller as kit-cell transistors.
 
 The controller has two benches of its own. model/wavdrop_ctrl_bench.sv runs the real-number model with the
 parameters of block runs made in the same invocation (the ctrl bench) through the dead zone, carry and borrow, saturation at 0/0 and
-8/16, FREEZE, FORCE and its clamp, TEST_MODE and its exit, release clears during FREEZE and FORCE, RST_N, and
+8/16, FREEZE, FORCE and its clamp, TEST_MODE and its exit, releases that shed during FREEZE and FORCE, releases
+forced for 3 to 100 ns at several phases against the falling edge, RST_N, and
 19 load steps whose first droop unit rises 0 to 49.9 ns before a falling edge, and checks the droop path's make
-before break and adoption, and every falling edge against the update rules while no pin or clear acts. model/wavdrop_ctrl_reset.sv
+before break and adoption, and every falling edge against the update rules while no pin or clear acts, and every shed. model/wavdrop_ctrl_reset.sv
 drives every mix of the control inputs and unknown values on the inputs that a reset overrides, and checks that
 no output of the RTL or of the routed netlist is unknown after reset.
 
-Five planted faults in signoff/wavdrop.toml must each fail their row. array_unit_half_width enters every array
+Six planted faults in signoff/wavdrop.toml must each fail their row. array_unit_half_width enters every array
 unit at the width of one of its two fingers, in the schematic and the drawing, and array_full_code fails. It also
 moves the model's unit currents, from 0.493 to 0.252 mA for a fine unit into 0.80 V at tt (model_blocks on a
 patched copy), and a second entry aims the patch at model_fine_unit, that current as the ctrl bench's block run
 makes it. droop_boost_on_high gates the droop comparator's tail boost with the wrong node, and droop_current fails
 (11.9 uA at tt on a patched copy). shift_amp_inputs_swapped swaps the shift amplifier's inputs, and shift_x_err_nominal fails.
 carry_borrow_counts_swapped makes the carry load fine 9 and the borrow fine 7, and the controller bench fails.
+shed_on_single_edge sheds at the first edge that sees a release, and the controller bench fails on the
+single-event pulses and on the shed edges (31 failures on a patched copy at the parameters of tests/cases).
 signoff/wavdrop_power.toml plants pass_drain_vias_missing, which LVS catches.

@@ -664,3 +664,60 @@ code search that it needs, and it does not shorten the gaps between return_step'
 which the code's settling after each return sets. Over the 17 runs of step_down, step_down_freeze, return_step,
 partial_step and line the saving comes to about 6 of the 319 minutes of one core at tt's rates, so it was not
 built.
+
+A release that clears the code
+------------------------------
+
+The release detector cleared the whole code asynchronously, so a release of a few ns (a single-event pulse
+pulling the pass gate down), a line ramp or a load that fell only partly left the whole load to MPA, which
+reaches only 10 to 16 mA at some corners. return_step undershot 278.5 mV at slow_hot. The controller now keeps
+the code through a release, which rel_n still gates off in the analog while it is asserted, and sheds one coarse
+unit, or half the fine count at coarse 0, at each falling edge that sees the release after an edge that also saw
+it. On commit 0e50e7a return_step undershoots 118.2 mV at slow_hot, 131.8 mV at slow_cold and 75.1 mV at tt.
+
+A flag set while the release is asserted and cleared at each edge would stay set through an edge that a 3 ns
+pulse straddles, so the edge after it would see the release too and shed a unit. An edge therefore sees the
+release when it is asserted at the edge or has risen since the edge before, which tests/ctrl/wavdrop_ctrl_check.sv
+checks for widths of 3 to 400 ns at five phases.
+
+A load that falls only partly fires the release in bursts. At 20 to 17 mA at tt the array's excess lifts VOUT
+for 50 ns until MPA is cut off, the release gates the array, MPA takes the load and lets the release go within
+4 to 7 ns, and the array's return fires it again about 20 ns later. The bursts are seen at successive edges, and
+the second edge that sees them sheds one coarse unit, 150 ns after the load fell, after which they stop. partial_step then undershoots 66.9 mV at tt
+(controller delay 2.0 ns) and 89.0 mV at slow_cold, against 58 and 63 mV with the clearing release.
+
+A full release sheds over several releases
+------------------------------------------
+
+One coarse unit a shed protects a load that fell only partly, but a load that falls from 20 to 0.5 mA needs
+several sheds. The first release holds X high for about 110 ns and sheds once. When it lets go, the array
+returns with the code left, cuts MPA off again and fires a new release within 5 to 10 ns, and every edge then
+sheds until the array's current is below the load. step_down at tt (commit 0e50e7a, controller delay 2.0 ns)
+fires 4 releases over 310 ns from a code of 36 units, and at slow_cold 6 releases over 460 ns from 65 units,
+against one with the clearing release. The overshoot stays at 78.9 and 90.1 mV, and the settling grows from
+0.19 to 0.37 us at tt and from 0.33 to 0.51 us at slow_cold. A larger shed, such as half the coarse count when
+the release is asserted at both edges, would take fewer releases, but it takes 10 mA at once at slow_hot, where
+return_step's load comes back 200 ns after the release. It was not built, and release_edges stands in
+signoff/pending.
+
+The shed does not end the releases after a load rise
+----------------------------------------------------
+
+step_up at fast_hot still fires 9 releases over 440 ns with the shedding controller (commit 0e50e7a, controller
+delay 2.0 ns), and its undershoot, settling and ring ratio are those of the clearing controller. The code stays
+at 0 through all of them. The droop path's coarse units, 8 to 9 mA each there, lift VOUT to 0.84 to 0.94 V and
+fire the release 14 to 16 ns after the path re-arms, and the release clears the droop latches in ldo_droop and
+the controller's synchroniser before the second falling edge can adopt them. The controller has no unit to keep
+or shed, so the fix must come from the droop path (fewer units while VOUT recovers, or latches that a release
+gates and does not clear), and rise_release_edges stays in signoff/pending.
+
+A longer controller delay stops two transients
+----------------------------------------------
+
+The flow on the shedding controller gives a slowest clock-to-output delay of 2.068 ns at the slow corner,
+against 1.997 ns before, so build/ctrl/cosim_delay.inc rounds it up to 2.1 ns. With 2.1 ns, step_up at fast_hot
+stops at 1.0657 us with "timestep too small", 21 ns after the load edge and before any release, and the clearing
+controller's image stops at the same time with the same delay. partial_step at tt stops at 3.154 us, during the
+release bursts after the load falls to 17 mA. Both run through with 2.0 ns (manual reruns of the signoff decks
+with only the delay changed), and the figures above from step_up at fast_hot and partial_step at tt come from
+those reruns. The cause in the solver was not found.

@@ -100,10 +100,12 @@ module wavdrop_ctrl_bench;
         return {coarse, fine};
     endfunction
 
-    // one coarse unit a shed, then half the fine count
+    // one coarse unit a shed, then half the fine count, cleared below 4
     function automatic logic [8:0] shed_step(input logic [8:0] value);
         if (value[8:5] != 0)
             return {value[8:5] - 4'd1, value[4:0]};
+        if (value[4:0] < 4)
+            return '0;
         return {4'd0, value[4:0] >> 1};
     endfunction
 

@@ -23,6 +23,7 @@ module wavdrop_ctrl (
     localparam logic [4:0] FINE_AFTER_CARRY = 5'd7;
     localparam logic [4:0] FINE_AFTER_BORROW = 5'd9;
     localparam logic [5:0] BLOCK_CYCLES = 6'd32;
+    localparam logic [4:0] FINE_CLEARED = 5'd4;
 
     logic [3:0] coarse;
     logic [4:0] fine;
@@ -187,8 +188,9 @@ module wavdrop_ctrl (
     // code update
     // A shed takes one coarse unit, and once coarse is 0 it halves the fine
     // count, so that a load that fell only a little is never left to MPA
-    // alone. A shed acts ahead of FORCE and FREEZE, since a held code that
-    // the load no longer takes would keep the release asserted.
+    // alone. Below four fine units it clears them, since MPA carries that
+    // much at every corner. A shed acts ahead of FORCE and FREEZE, since a
+    // held code that the load no longer takes would keep the release asserted.
     assign clear_now = reset_hold || test_mode_fall;
     assign add_allowed = above_hi_now && block_count == '0 && coarse != COARSE_MAX;
 
@@ -202,6 +204,8 @@ module wavdrop_ctrl (
         end else if (shed_now) begin
             if (coarse != '0)
                 coarse <= coarse - 4'd1;
+            else if (fine < FINE_CLEARED)
+                fine <= '0;
             else
                 fine <= fine >> 1;
         end else if (force_in && force_armed) begin

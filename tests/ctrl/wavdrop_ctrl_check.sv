@@ -158,10 +158,12 @@ module wavdrop_ctrl_check;
         return count;
     endfunction
 
-    // one coarse unit a shed, then half the fine count
+    // one coarse unit a shed, then half the fine count, cleared below 4
     task automatic shed_expected(inout int coarse, inout int fine);
         if (coarse > 0)
             coarse--;
+        else if (fine < 4)
+            fine = 0;
         else
             fine = fine / 2;
     endtask
@@ -305,7 +307,7 @@ module wavdrop_ctrl_check;
             check(expected_coarse, expected_fine, $sformatf("shed under freeze at edge %0d", k));
         end
         cycles(3);
-        check(0, 1, "sheds end with the release");
+        check(0, 0, "sheds end with the release");
         freeze = 1'b0;
         cycles(40);
 
