@@ -54,8 +54,8 @@ Findings of the plan's review
    * - 7
      - serious
      - FREEZE blocked the release clear, leaving VOUT near 1.19 V after a load drop.
-     - The release clear overrides FREEZE and FORCE, and the release also turns the array drivers off in
-       transistors.
+     - A release that lasts sheds the code through FREEZE and FORCE, and the release also turns the array
+       drivers off in transistors while it is asserted.
      - The controller's self-checking test (tests/ctrl) and step_down_freeze at every corner.
    * - 8
      - serious
@@ -102,7 +102,8 @@ Cases of the second reading
      - step_down.release_off_ns, measured from rel to the array current.
    * - 3
      - A small load decrease clears the whole array, and MPA must then take the whole load from off.
-     - A partial decrease that trips the release clears the whole array, and MPA takes the load from off.
+     - A partial decrease that trips the release sheds one coarse unit at each edge that sees it after one that
+       also did, and MPA takes only what the array no longer carries.
      - partial_step at every corner.
    * - 4
      - The release clear defeats FORCE when a tester holds VOUT at 0.8 V with the full code forced.
@@ -176,8 +177,9 @@ Review of the built macro
 The review of the whole macro, power stage extracted and every row run at three corners, found that some of the
 figures met were not the circuit's, and a review of the revised plan added five cases. The findings below are
 those that the loop margins, the droop path, the release hysteresis and the fourth corner answer. Findings 18,
-19 and 24 (supply rejection, the line ramp, single-event pulses at the pass gate) wait for the release that
-sheds and the error amplifier referenced to ground, and their rows stand in signoff/pending. The figures are
+19 and 24 (supply rejection, the line ramp, single-event pulses at the pass gate) wait for the error amplifier
+referenced to ground and the single-event runs, and their rows stand in signoff/pending. The release now sheds
+and does not clear. The figures are
 from the sign-off run named in the README.
 
 .. list-table::
@@ -218,8 +220,8 @@ from the sign-off run named in the README.
        corners, cuts MPA off and fires the release.
      - One more unit each 2.3 to 4.2 ns while VOUT stays below the trip. At fast_hot the comparator lets go
        4.9 ns after VOUT recovers through its trip, so four units land, VOUT rises to 0.84 V, and the
-       release clears them before they are adopted, nine times after one load rise (doc/failures.rst). A
-       release that sheds is the planned fix.
+       release clears them before they are adopted, nine times after one load rise (doc/failures.rst). The
+       release that sheds does not end them, because the code holds no unit while they fire.
      - step_up at every corner, with its release count (rise_release_edges, pending at fast_hot);
        droop.droop_unit_ns and droop.droop_trip_mv at every corner.
    * - 23

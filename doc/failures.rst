@@ -680,6 +680,11 @@ pulse straddles, so the edge after it would see the release too and shed a unit.
 release when it is asserted at the edge or has risen since the edge before, which tests/ctrl/wavdrop_ctrl_check.sv
 checks for widths of 3 to 400 ns at five phases.
 
+The first shedding controller halved the fine count at coarse 0 down to nothing. Under FREEZE, step_down_freeze
+at tt shed 36 units to one fine unit, whose 0.5 mA the light load takes, so the release stopped firing and
+freeze_code_clear read 1 against 0 (commit 0e50e7a). A shed now clears a fine count below four units, which MPA
+carries at every corner, and the run ends at code 0 with an overshoot of 78.8 mV (commit fa3f649).
+
 A load that falls only partly fires the release in bursts. At 20 to 17 mA at tt the array's excess lifts VOUT
 for 50 ns until MPA is cut off, the release gates the array, MPA takes the load and lets the release go within
 4 to 7 ns, and the array's return fires it again about 20 ns later. The bursts are seen at successive edges, and
@@ -711,13 +716,15 @@ the controller's synchroniser before the second falling edge can adopt them. The
 or shed, so the fix must come from the droop path (fewer units while VOUT recovers, or latches that a release
 gates and does not clear), and rise_release_edges stays in signoff/pending.
 
-A longer controller delay stops two transients
-----------------------------------------------
+A longer controller delay stops step_up at fast_hot
+---------------------------------------------------
 
-The flow on the shedding controller gives a slowest clock-to-output delay of 2.068 ns at the slow corner,
-against 1.997 ns before, so build/ctrl/cosim_delay.inc rounds it up to 2.1 ns. With 2.1 ns, step_up at fast_hot
-stops at 1.0657 us with "timestep too small", 21 ns after the load edge and before any release, and the clearing
-controller's image stops at the same time with the same delay. partial_step at tt stops at 3.154 us, during the
-release bursts after the load falls to 17 mA. Both run through with 2.0 ns (manual reruns of the signoff decks
-with only the delay changed), and the figures above from step_up at fast_hot and partial_step at tt come from
-those reruns. The cause in the solver was not found.
+The shedding controller's routed netlist has a longer slowest clock-to-output path than the clearing one, from a
+coarse register through two placement buffers and the thermometer decode to coarse_on. The flow gives 2.068 ns
+on commit 0e50e7a and 2.289 ns on commit fa3f649, against 1.997 ns before, and build/ctrl/cosim_delay.inc rounds
+them up to 2.1 and 2.3 ns. With 2.1 ns, step_up at fast_hot stops at 1.0657 us with "timestep too small", 21 ns
+after the load edge and before any release, and the clearing controller's image stops at the same time with the
+same delay. With 2.3 ns it stops at 1.3641 us. partial_step at tt stops at 3.154 us with 2.1 ns, and runs
+through with 2.0 ns (commit 0e50e7a) and 2.3 ns (commit fa3f649) to the same figures. step_up at fast_hot runs through with 2.0 ns (a manual rerun
+of the signoff deck with only the delay changed), and its figures above come from that rerun. The cause in the
+solver was not found, and the delay that the flow gives is not held to a bound that the transients were run at.

@@ -21,8 +21,9 @@ set_load 0.05 [get_ports {code[*]}]
 
 # port budgets
 # The comparators decide within a few ns of the rising edge and the registers take their results on the
-# falling edge. The test pins follow a tester's rising edge too. rst_n and release_in are asynchronous, but
-# their ends pass a two-register synchroniser, so the same bound keeps their clear paths short.
+# falling edge. The test pins follow a tester's rising edge too. rst_n is asynchronous, but its end passes a
+# two-register synchroniser, and release_in is read at the falling edge through a flag that it sets, so the same
+# bound keeps both paths short.
 set_input_delay -clock clk -max 5.0 $inputs
 set_input_delay -clock clk -min 0.5 $inputs
 

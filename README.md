@@ -180,15 +180,15 @@ copy drives the slice at that current, and the same control, shc, drives the mai
 sits at X_REF whenever MPA carries its set current, at every corner and VIN, and the shift follows VIN at once.
 X_REF is 0.35 VIN, and ldo_release trips when X rises 0.125 VIN above it, which no DC state reaches.
 
-The controller (rtl/wavdrop_ctrl.sv) acts on the falling clock edge. RST_N clears the code at once. A release,
-the rel_n gate of every driver, turns the array off in transistors for as long as it is asserted, without
-waiting for the controller, and the code stays. An edge sees the release when it is asserted there or has risen
-since the edge before, and an edge that sees it after one that also did sheds one coarse unit, or halves the
-fine count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. A single-event pulse of a few ns thus sheds nothing, a load
-release that holds X high for about 100 ns sheds once, and a release that keeps firing sheds at every edge.
+The controller (rtl/wavdrop_ctrl.sv) acts on the falling clock edge. RST_N clears the code at once. A release, the
+rel_n gate of every driver, turns the array off in transistors for as long as it is asserted, without waiting for
+the controller, and the code stays. An edge sees the release when it is asserted there or has risen since the edge
+before, and an edge that sees it after one that also did sheds one coarse unit, or halves the fine count at coarse
+0 and clears it below four units, ahead of FORCE and FREEZE. A single-event pulse of a few ns thus sheds nothing,
+a load release that holds X high for about 100 ns sheds once, and a release that keeps firing sheds at every edge.
 Otherwise CMP_HI removes a coarse unit (a fine unit at coarse 0), CMP_LO adds a coarse unit while MPA was last
-above I_hi and no block after a shed is running, and the fine loop steps on CMP_I against I_hi (2.75 mA) and
-I_lo (1.00 mA), with a carry to fine 7 and a borrow to fine 9. The counts saturate at 0/0 and 8/16.
+above I_hi and no block after a shed is running, and the fine loop steps on CMP_I against I_hi (2.75 mA) and I_lo
+(1.00 mA), with a carry to fine 7 and a borrow to fine 9. The counts saturate at 0/0 and 8/16.
 
 The droop path (ldo_droop) watches VOUT continuously. Below 0.745 V it turns on the first coarse unit that the code
 does not hold, and one more each 2.3 to 4.2 ns while VOUT stays below. The interval is meant to let at most one
