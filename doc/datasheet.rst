@@ -361,7 +361,8 @@ In order of priority, each falling edge of CLK does the following:
 #. RST_N low clears the code at once and holds it clear. The clear ends through a two-stage synchroniser. The
    edge after a fall of TEST_MODE clears the code too.
 #. An edge that sees the release, after an edge that also saw it, sheds one coarse unit, or halves the fine
-   count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. After a shed, no coarse unit is added for 32 cycles.
+   count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. After a shed, no coarse unit is
+   added for 32 cycles.
 #. FORCE high loads FORCE_CODE, each field clamped to its range. A FORCE that a shed or a clear interrupted
    loads again only after FORCE has been low. FREEZE high holds the code.
 #. CMP_HI (VOUT above 0.85 V) removes one coarse unit, or one fine unit at coarse 0.
@@ -377,7 +378,9 @@ code holds still.
 The release detector's rel_n turns every array driver off in the analog while it is asserted, so the array lets
 go within a nanosecond whatever the code. The controller keeps the code through a release and sheds only when
 the release lasts. An edge sees the release when it is asserted at the edge or has risen since the edge before.
-A single-event pulse at the pass gate of a few ns is seen at one edge at most and sheds nothing. A load that
+A single-event pulse at the pass gate of a few ns is seen at one edge at most and sheds nothing. A pulse of
+20 to 45 ns at 20 mA can lift VOUT enough, once the array returns, to fire the release again in the next
+period, which then sheds once (model, ctrl bench at tt). A load that
 falls to light load holds X high for about 100 ns, and its release sheds at the second edge. While the array's
 return fires the release again within each period, every edge sheds, so a full load release sheds the code
 down to the light load. One coarse unit a shed keeps a load that fell only partly, or a rise of VIN that fires

@@ -716,6 +716,18 @@ the controller's synchroniser before the second falling edge can adopt them. The
 or shed, so the fix must come from the droop path (fewer units while VOUT recovers, or latches that a release
 gates and does not clear), and rise_release_edges stays in signoff/pending.
 
+The line ramp still swings VOUT
+-------------------------------
+
+line at tt moves VOUT by 228.9 mV with the shedding controller (commit 0e50e7a, controller delay 2.1 ns), against
+223 mV with the clearing one. A rerun of commit fa3f649 with the release, the code and both currents saved (2.3 ns)
+shows the cause. As VIN rises from 1.08 V the array's current grows from 17.8 to 25 mA at code 5/5 and cuts MPA
+off, and from 3.29 us the release fires in bursts about 18 ns apart. Each burst gates the array, VOUT falls to
+0.76 V, and the array's return lifts it to 0.89 V. CMP_HI and the sheds take the code to 2/7 by 3.9 us, and VOUT
+settles. As VIN falls back the array's current falls below the load, the droop path adds coarse units, and their
+overshoot fires the release, which clears them, as after a load rise. That rerun stopped with "timestep too
+small" at 6.21 us, 131.9 mV from VOUT's start by then. line_step is a stretch row and stays in signoff/pending.
+
 A longer controller delay stops step_up at fast_hot
 ---------------------------------------------------
 
