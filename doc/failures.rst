@@ -673,7 +673,8 @@ pulling the pass gate down), a line ramp or a load that fell only partly left th
 reaches only 10 to 16 mA at some corners. return_step undershot 278.5 mV at slow_hot. The controller now keeps
 the code through a release, which rel_n still gates off in the analog while it is asserted, and sheds one coarse
 unit, or half the fine count at coarse 0, at each falling edge that sees the release after an edge that also saw
-it. On commit 0e50e7a return_step undershoots 118.2 mV at slow_hot, 131.8 mV at slow_cold and 75.1 mV at tt.
+it. return_step now undershoots 75.1 mV at tt and 131.8 mV at slow_cold (commit 0e50e7a, controller delay
+2.1 ns), and 98.5 mV at fast_hot and 118.1 mV at slow_hot (commit fa3f649, 2.3 ns).
 
 A flag set while the release is asserted and cleared at each edge would stay set through an edge that a 3 ns
 pulse straddles, so the edge after it would see the release too and shed a unit. An edge therefore sees the
@@ -700,7 +701,8 @@ returns with the code left, cuts MPA off again and fires a new release within 5 
 sheds until the array's current is below the load. step_down at tt (commit 0e50e7a, controller delay 2.0 ns)
 fires 4 releases over 310 ns from a code of 36 units, and at slow_cold 6 releases over 460 ns from 65 units,
 against one with the clearing release. The overshoot stays at 78.9 and 90.1 mV, and the settling grows from
-0.19 to 0.37 us at tt and from 0.33 to 0.51 us at slow_cold. A larger shed, such as half the coarse count when
+0.19 to 0.37 us at tt and from 0.33 to 0.51 us at slow_cold. Commit fa3f649 (2.3 ns) gives the same counts and
+overshoots, with 0.34 and 0.51 us of settling. A larger shed, such as half the coarse count when
 the release is asserted at both edges, would take fewer releases, but it takes 10 mA at once at slow_hot, where
 return_step's load comes back 200 ns after the release. It was not built, and release_edges stands in
 signoff/pending.
