@@ -690,7 +690,9 @@ A load that falls only partly fires the release in bursts. At 20 to 17 mA at tt 
 for 50 ns until MPA is cut off, the release gates the array, MPA takes the load and lets the release go within
 4 to 7 ns, and the array's return fires it again about 20 ns later. The bursts are seen at successive edges, and
 the second edge that sees them sheds one coarse unit, 150 ns after the load fell, after which they stop. partial_step then undershoots 66.9 mV at tt
-(controller delay 2.0 ns) and 89.0 mV at slow_cold, against 58 and 63 mV with the clearing release.
+(controller delay 2.0 ns) and 89.0 mV at slow_cold, against 58 and 63 mV with the clearing release, and 53.3 mV
+at fast_hot and 78.0 mV at slow_hot (commit fa3f649, 2.3 ns), against 70 and 100 mV, where MPA reaches only 9.8
+and 10.5 mA.
 
 A full release sheds over several releases
 ------------------------------------------
