@@ -688,3 +688,83 @@ its own (bench/search.sp) before the transient, and measure/single_event.py pass
 sources first held the array's gates at that count, but they read the coarse count 6 as 7 at 69 units, so the
 slow_hot run at 20 mA started with ten units too many, MPA cut off and the release firing every 22 ns. Plain
 sources now give the held levels, and every count from 0 to 96 was checked against its gates and FORCE_CODE.
+
+A release that clears the code
+------------------------------
+
+The release detector cleared the whole code asynchronously, so a release of a few ns (a single-event pulse
+pulling the pass gate down), a line ramp or a load that fell only partly left the whole load to MPA, which
+reaches only 10 to 16 mA at some corners. return_step undershot 278.5 mV at slow_hot. The controller now keeps
+the code through a release, which rel_n still gates off in the analog while it is asserted, and sheds one coarse
+unit, or half the fine count at coarse 0, at each falling edge that sees the release after an edge that also saw
+it. return_step now undershoots 75.1 mV at tt and 131.8 mV at slow_cold (commit 0e50e7a, controller delay
+2.1 ns), and 98.5 mV at fast_hot and 118.1 mV at slow_hot (commit fa3f649, 2.3 ns).
+
+A flag set while the release is asserted and cleared at each edge would stay set through an edge that a 3 ns
+pulse straddles, so the edge after it would see the release too and shed a unit. An edge therefore sees the
+release when it is asserted at the edge or has risen since the edge before, which tests/ctrl/wavdrop_ctrl_check.sv
+checks for widths of 3 to 400 ns at five phases.
+
+The first shedding controller halved the fine count at coarse 0 down to nothing. Under FREEZE, step_down_freeze
+at tt shed 36 units to one fine unit, whose 0.5 mA the light load takes, so the release stopped firing and
+freeze_code_clear read 1 against 0 (commit 0e50e7a). A shed now clears a fine count below four units, which MPA
+carries at every corner, and the run ends at code 0 with an overshoot of 78.8 mV (commit fa3f649).
+
+A load that falls only partly fires the release in bursts. At 20 to 17 mA at tt the array's excess lifts VOUT
+for 50 ns until MPA is cut off, the release gates the array, MPA takes the load and lets the release go within
+4 to 7 ns, and the array's return fires it again about 20 ns later. The bursts are seen at successive edges, and
+the second edge that sees them sheds one coarse unit, 150 ns after the load fell, after which they stop. partial_step then undershoots 66.9 mV at tt
+(controller delay 2.0 ns) and 89.0 mV at slow_cold, against 58 and 63 mV with the clearing release, and 53.3 mV
+at fast_hot and 78.0 mV at slow_hot (commit fa3f649, 2.3 ns), against 70 and 100 mV, where MPA reaches only 9.8
+and 10.5 mA.
+
+A full release sheds over several releases
+------------------------------------------
+
+One coarse unit a shed protects a load that fell only partly, but a load that falls from 20 to 0.5 mA needs
+several sheds. The first release holds X high for about 110 ns and sheds once. When it lets go, the array
+returns with the code left, cuts MPA off again and fires a new release within 5 to 10 ns, and every edge then
+sheds until the array's current is below the load. step_down at tt (commit 0e50e7a, controller delay 2.0 ns)
+fires 4 releases over 310 ns from a code of 36 units, and at slow_cold 6 releases over 460 ns from 65 units,
+against one with the clearing release. The overshoot stays at 78.9 and 90.1 mV, and the settling grows from
+0.19 to 0.37 us at tt and from 0.33 to 0.51 us at slow_cold. Commit fa3f649 (2.3 ns) gives the same counts and
+overshoots, with 0.34 and 0.51 us of settling. A larger shed, such as half the coarse count when
+the release is asserted at both edges, would take fewer releases, but it takes 10 mA at once at slow_hot, where
+return_step's load comes back 200 ns after the release. It was not built, and release_edges stands in
+signoff/pending.
+
+The shed does not end the releases after a load rise
+----------------------------------------------------
+
+step_up at fast_hot still fires 9 releases over 440 ns with the shedding controller (commit 0e50e7a, controller
+delay 2.0 ns), and its undershoot, settling and ring ratio are those of the clearing controller. The code stays
+at 0 through all of them. The droop path's coarse units, 8 to 9 mA each there, lift VOUT to 0.84 to 0.94 V and
+fire the release 14 to 16 ns after the path re-arms, and the release clears the droop latches in ldo_droop and
+the controller's synchroniser before the second falling edge can adopt them. The controller has no unit to keep
+or shed, so the fix must come from the droop path (fewer units while VOUT recovers, or latches that a release
+gates and does not clear), and rise_release_edges stays in signoff/pending.
+
+The line ramp still swings VOUT
+-------------------------------
+
+line at tt moves VOUT by 228.9 mV with the shedding controller (commit 0e50e7a, controller delay 2.1 ns), against
+223 mV with the clearing one. A rerun of commit fa3f649 with the release, the code and both currents saved (2.3 ns)
+shows the cause. As VIN rises from 1.08 V the array's current grows from 17.8 to 25 mA at code 5/5 and cuts MPA
+off, and from 3.29 us the release fires in bursts about 18 ns apart. Each burst gates the array, VOUT falls to
+0.76 V, and the array's return lifts it to 0.89 V. CMP_HI and the sheds take the code to 2/7 by 3.9 us, and VOUT
+settles. As VIN falls back the array's current falls below the load, the droop path adds coarse units, and their
+overshoot fires the release, which clears them, as after a load rise. That rerun stopped with "timestep too
+small" at 6.21 us, 131.9 mV from VOUT's start by then. line_step is a stretch row and stays in signoff/pending.
+
+A longer controller delay stops step_up at fast_hot
+---------------------------------------------------
+
+The shedding controller's routed netlist has a longer slowest clock-to-output path than the clearing one, from a
+coarse register through two placement buffers and the thermometer decode to coarse_on. The flow gives 2.068 ns
+on commit 0e50e7a and 2.289 ns on commit fa3f649, against 1.997 ns before, and build/ctrl/cosim_delay.inc rounds
+them up to 2.1 and 2.3 ns. With 2.1 ns, step_up at fast_hot stops at 1.0657 us with "timestep too small", 21 ns
+after the load edge and before any release, and the clearing controller's image stops at the same time with the
+same delay. With 2.3 ns it stops at 1.3641 us. partial_step at tt stops at 3.154 us with 2.1 ns, and runs
+through with 2.0 ns (commit 0e50e7a) and 2.3 ns (commit fa3f649) to the same figures. step_up at fast_hot runs through with 2.0 ns (a manual rerun
+of the signoff deck with only the delay changed), and its figures above come from that rerun. The cause in the
+solver was not found, and the delay that the flow gives is not held to a bound that the transients were run at.
