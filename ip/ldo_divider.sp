@@ -12,6 +12,13 @@ xr4 tap_hi thr_hi vss rppd w=0.5u l=103.2u
 xr5 thr_hi thr_lo vss rppd w=0.5u l=107.1u
 xr6 thr_lo vss vss rppd w=0.5u l=61.2u
 
+* feedback tap held by capacitors in the string's ratio
+* The threshold multiplexer moves thr by 0.22 V at every other clock edge, and its charge kicked fb by 10 to 15 mV
+* through the string. The error amplifier, crossing near 3 MHz, passed that to VOUT as 5.5 mV of ripple at
+* 10 MHz at tt. 3 pF from VOUT and 1 pF to VSS divide as the string does, 0.75, so the loop sees no new pole.
+xcfbt vout fb cap_cmim w=45u l=45u
+xcfbb fb vss cap_cmim w=26u l=26u
+
 * X_REF and the release threshold, 600 kohm from VIN
 * taps as fractions of VIN: release_ref 0.475, x_ref 0.35
 * X_REF comes from VIN and not from VOUT. Taken from VOUT, it fell with VOUT at start-up, the shift's copy then held

@@ -9,6 +9,7 @@ xdiv vin vss vout vref vref_f tap_lo fb tap_hi x_ref release_ref thr thr_hi_sel 
 
 * loops
 xea vin vss vref_f fb vg1 nb hold ldo_ea
+xclamp vss x vg1 ldo_clamp
 xpower vin vpass varray vss vout vg1 pg pg x rep x_ref vref_f shc shc nb rel_n fine_on0 fine_on1 fine_on2 fine_on3 fine_on4 fine_on5 fine_on6 fine_on7 fine_on8 fine_on9 fine_on10 fine_on11 fine_on12 fine_on13 fine_on14 fine_on15
 + drive_on0 drive_on1 drive_on2 drive_on3 drive_on4 drive_on5 drive_on6 drive_on7 p1 p1 wavdrop_power
 xsense vin vss vout rep rep s nb ldo_isense
