@@ -175,10 +175,10 @@ Review of the built macro
 
 The review of the whole macro, power stage extracted and every row run at three corners, found that some of the
 figures met were not the circuit's, and a review of the revised plan added five cases. The findings below are
-those that the loop margins, the droop path, the release hysteresis and the fourth corner answer. Findings 18,
-19 and 24 (supply rejection, the line ramp, single-event pulses at the pass gate) wait for the release that
-sheds and the error amplifier referenced to ground, and their rows stand in signoff/pending. The figures are
-from the sign-off run named in the README.
+those that the loop margins, the droop path, the release hysteresis, the fourth corner and the error amplifier
+referenced to ground answer. Finding 19's release that sheds and finding 24 (single-event pulses at the pass
+gate) wait for later work, and their rows stand in signoff/pending. The figures are from the sign-off run named
+in the README, and those of findings 18 and 19 from the single-bench runs of commit bfa77e1 in doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,24 @@ from the sign-off run named in the README.
        attempts in doc/failures.rst met it only at the cost of the buffer's headroom or of iq.
      - pm at every corner, extracted; tests/test_loop_gain.py runs a two-pole loop of known margin through
        the same injection and margin decks. pm_fvf, pm_buffer and mpa_ring_ratio are pending.
+   * - 18
+     - serious
+     - PSR at 100 kHz and 20 mA was 16 dB, because the error amplifier's second stage was a PMOS from VIN with
+       its Miller capacitor to its gate, so VG1 followed VIN above the crossover (0.127 of the 0.159 of VIN
+       that reached VOUT at tt).
+     - A folded first stage over an NMOS mirror and an NMOS second stage with the Miller capacitor to its
+       gate hold VG1 to VSS (0.0007 of VIN at tt). The crossover is raised to 1.9 to 3.7 MHz, which divides
+       the array's and MPA's paths by more, 1 pF holds VG1 at the FVF crossover, and capacitors in the
+       string's ratio hold fb against the threshold multiplexer's kick.
+     - psr at every corner (37.7, 33.5, 39.9 and 30.8 dB), with the shares of MPA's source, the array and the
+       core; pm_ea and pm_fvf at every corner.
+   * - 19
+     - serious
+     - A 0.24 V line ramp at 20 mA cut MPA off, the release cleared 48 units, MPA could not carry the load, the
+       error amplifier wound VG1 up, and VOUT fell to 0.532 V on the falling ramp.
+     - The amplifier's part: ldo_clamp, a short PMOS from VG1 with its gate at X, stops VG1 one Vsg above X
+       when X rails, so it no longer winds up to VIN. The release that sheds is not built yet.
+     - line at tt (79.0 mV against 24, pending); return_step and partial_step at every corner.
    * - 20
      - serious
      - With the code at 0 and 20 mA the FVF is out of regulation at DC, so each step's undershoot was set by

@@ -664,3 +664,134 @@ code search that it needs, and it does not shorten the gaps between return_step'
 which the code's settling after each return sets. Over the 17 runs of step_down, step_down_freeze, return_step,
 partial_step and line the saving comes to about 6 of the 319 minutes of one core at tt's rates, so it was not
 built.
+
+Error amplifier referenced to ground
+====================================
+
+The notes below were met while the error amplifier's output was referenced to ground (design review, findings 18
+and 19). The figures are single-bench runs (`signoff sim`) at commit bfa77e1 unless a note names the state before
+it, with the power stage extracted and the other blocks schematic.
+
+Supply path through the error amplifier
+---------------------------------------
+
+The amplifier's second stage was a PMOS common source from VIN with its Miller capacitor to its gate, and its
+first stage's output was referenced to VIN by the PMOS mirror, so above the crossover VG1 followed VIN one for
+one. PSR at 100 kHz and 20 mA was 16.0, 11.5, 18.3 and 11.8 dB at tt, slow_cold, fast_hot and slow_hot. A copy of
+the psr deck gave each block its own supply source and read VOUT's share of each at 100 kHz, tt and 20 mA (power
+stage extracted, its devices assigned to the FVF, the shift replica, the array units and their drivers by name).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Before, commit 1993688
+     - After, commit bfa77e1
+   * - error amplifier
+     - 0.127
+     - 0.0007
+   * - array units
+     - 0.029
+     - 0.0097
+   * - MPA's source
+     - 0.025
+     - 0.0056
+   * - FVF, buffer, shift replica and their biases
+     - 0.025
+     - 0.0053
+   * - divider (X_REF at 0.35 VIN)
+     - 0.0074
+     - 0.0016
+   * - bias
+     - 0.0054
+     - 0.0010
+   * - array drivers, release, sensor, comparators, clock, droop path
+     - 0.0001
+     - 0.0001
+   * - whole, as a vector sum
+     - 0.159 (16.0 dB)
+     - 0.013 (37.7 dB)
+
+The first stage is now folded. The NMOS pair drives PMOS cascodes over an NMOS mirror, so its output sits one
+NMOS Vgs above VSS, and the second stage is an NMOS common source with the Miller capacitor to its gate and a
+PMOS load biased from a diode to VIN. The amplifier draws 19.4 uA at tt against 19.7 uA before.
+
+The amplifier's path alone then fell to 0.002, but the other paths set 27.0, 24.0, 28.8 and 19.7 dB at the four
+corners, the array's units above all, whose gates sit at VSS, so that their current follows VIN. All of those
+paths enter inside the amplifier's loop, which divides them by its gain at 100 kHz. The Miller capacitor went
+from 7.35 to 1.6 pF, which puts the crossover at 1.9 to 3.7 MHz and gives 37.7, 33.5, 39.9 and 30.8 dB. The psr
+bench now prints the shares of MPA's source, the array and the rest (psr_pass_db, psr_array_db, psr_core_db),
+since those two have pins of their own. They read 45.1, 40.3 and 53.1 dB at tt and 41.0, 33.0 and 51.5 dB at
+slow_hot.
+
+The old amplifier's mirror also left a systematic offset. Its output o1 sat 0.11 V below the mirror's diode, and
+VOUT settled at 0.7946 V in the psr bench at tt and 0.7895 V at slow_hot. With the folded stage it settles at
+0.8001 and 0.8000 V.
+
+Folding sources at the edge of saturation
+-----------------------------------------
+
+The first folded stage took the cascodes' bias 45 mV below the sources' bias, across 31 kohm of rppd. The sources
+then sat 0.16 V from VIN, at the edge of saturation, and took a third of the pair's signal current, so the stage
+gave 33 uS against the pair's 52 uS, and the crossover fell from 0.67 to 0.45 MHz. 150 kohm of rhigh now holds
+0.19 V between the two biases.
+
+FVF margin and VG1's capacitance
+--------------------------------
+
+With the folded amplifier and no other change, the FVF's margin at 0.5 mA fell from 52.3 to 49.9 degrees at tt and
+from 35.2 to 30.1 at slow_cold, and the buffer's from 42.4 to 37.7 at tt. VG1 is M1's gate, and the second stage
+alone did not hold it still at the FVF crossover. 1 pF from VG1 to VSS, ground-referenced like the rest, raised
+the FVF to 51.2 degrees or more at 20 mA and 56.7 or more at 0.5 mA at every corner (pm_fvf is met), and the
+buffer's own loop to 59.4 degrees or more at 0.5 mA (fast_hot's printed figure aside, below) and to 149.7 degrees
+or no unity crossing at 20 mA.
+
+With the crossover raised, the zero resistor sets the amplifier's margin at fast_hot and 0.5 mA, where the
+crossover is highest. At 7.8 kohm it kept 51.7 degrees with a 1.8 pF capacitor. At 23 kohm the amplifier's gain
+at the FVF crossover, gm R, took the FVF's margin at 0.5 mA to 44.7 degrees at fast_hot and 48.6 at tt. It is
+15.6 kohm, with 61.7 degrees at fast_hot and 0.5 mA.
+
+Ripple from the threshold multiplexer
+-------------------------------------
+
+With the crossover at 3 MHz step_up at tt showed 5.5 mV of ripple at 10 MHz once the code had settled, against
+1.0 mV before. The threshold multiplexer moves thr by 0.22 V at every other falling edge, and its charge kicked
+fb by 10 to 15 mV through the string, which the faster amplifier passed to VG1. A 200 kohm and 1 pF filter on the
+amplifier's reference input changed nothing, since the kick does not come through VREF, and was not kept. 3 pF from
+VOUT to fb and 1 pF from fb to VSS divide as the string does, so the loop sees no new pole, and the ripple is
+0.83 mV.
+
+Buffer margin printed a turn away
+---------------------------------
+
+At fast_hot and 0.5 mA the pm bench prints -291 degrees for the buffer's own loop. Its return ratio has a notch
+near 150 kHz, 76 dB down, where the unwrapped phase turns by half a turn, and at the 25.5 MHz crossing the phase
+stands at -471 degrees, whose principal value -111 degrees is a 69 degree margin, with no crossing of -180 degrees
+while the gain is above one. bench/margin.inc adds 180 degrees to the unwrapped phase, so the row reads the
+wrapped figure. A margin taken from the principal value would also turn a loop that is past -180 degrees into a
+stable one, so the bench was left as it is and pm_buffer stays pending with the figure.
+
+VG1 clamp while X is railed
+---------------------------
+
+When MPA cannot carry the load, X falls to VSS and the amplifier winds VG1 up towards VIN, where it was held until
+the load was carried again, and MPA then stayed fully on through the whole wind-down. ldo_clamp is a short PMOS
+from VG1 to VSS with its gate at X and its body at VG1. It takes the second stage's pull-up once VG1 stands more
+than its Vsg above X, so VG1 stops about 0.25 to 0.37 V above its DC level at tt, slow_cold and slow_hot and not at
+VIN, and once VOUT rises again M1 conducts at once and the FVF takes control. The first clamp was one finger of M1,
+whose Vsg at the pull-up's current (0.39 V at fast_hot) lies 60 mV below VG1's level there. At fast_hot MPA reaches
+only 9.8 mA, X can rail for the few ns before the droop path's units arrive, and that clamp would have pulled M1 on
+against MPA. The clamp is now 2 by 0.5 um, 70 mV above VG1's level at fast_hot. A copy of the line deck at tt, with
+the first clamp and before fb's capacitors, recorded X and VG1. X came down to 56 mV with VG1 at 0.36 V, where
+neither clamp conducts, and VG1 stayed between 0.31 and 0.39 V. VOUT moved 74.8 mV there, and 79.0 mV in the line
+run of commit 9f2e0d2, against 223 mV before.
+
+Model's error amplifier without its zero
+----------------------------------------
+
+The model bench at tt of commit 9f2e0d2 gave a model undershoot of 92.1 mV against the transistors' 60.5 mV (86.5
+against 59.3 mV before). The model's amplifier is one pole taken from the loop's DC gain and crossover. The
+transistors' amplifier has a zero from its 15.6 kohm resistor near 6 MHz, so within a step's first tens of ns it
+answers VOUT's dip at once, with a gain of about 0.8 from VOUT to VG1. The model with that proportional term added
+by hand (0.5 and 0.8) undershot by 73.2 and 64.6 mV on the same parameters. The block run does not measure the
+term yet, so the model is unchanged and model_undershoot stays pending.

@@ -14,8 +14,9 @@ extracted, and every bench simulates that extracted netlist. The other blocks ar
 controller is co-simulated through d_cosim, and has been placed and routed by the kit's stock OpenROAD flow. A
 real-number SystemVerilog model of the whole regulator takes its parameters from block runs at the same corner.
 Every row of the specification runs at tt, slow_cold, fast_hot and slow_hot, with mismatch where a row asks for
-it. The FVF's phase margin, measured with MPA's gate in place, is missed at 20 mA at every corner, and it and the
-other rows not yet met stand in signoff/pending with their figures.
+it. The FVF's phase margin, measured with MPA's gate in place, was missed at 20 mA at every corner in the last
+sign-off run, and is met at every corner since the error amplifier was referenced to ground (commit bfa77e1). The
+rows not yet met stand in signoff/pending with their figures.
 
 doc/datasheet.rst is the datasheet.
 
@@ -39,7 +40,7 @@ doc/datasheet.rst is the datasheet.
    ├─► ldo_divider: tap_hi, fb, tap_lo, thr_hi, droop_tap, thr_lo from VOUT; X_REF, release_ref from VIN
    ├─► ldo_droop: droop_tap against VREF ──► coarse units within the period, droop_on[7:0] to the controller
    │         fb ──► ldo_ea ◄── VREF (RC filtered), held for about 1 us of rel
-   │                  └──► VG1
+   │                  └──► VG1 ◄── ldo_clamp (PMOS, gate at X)
 ```
 
 ## Results
@@ -110,6 +111,30 @@ The project's own rows:
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
 | freeze_overshoot (step_down_freeze) | at most 180 mV | 79 mV | 90 mV | 78 mV | 89 mV |
 
+Commits bfa77e1 and 9f2e0d2 reference the error amplifier to ground and clamp VG1 while X is railed
+(doc/failures.rst, "Error amplifier referenced to ground"). The second commit only resizes the clamp, which is
+off in the DC and AC benches and gave the same step_up and startup figures at tt. Their single-bench runs, not
+yet a sign-off run, change the rows below. The rows not listed were not run again.
+
+| Row (bench) | tt | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| psr (psr) | 37.7 dB | 33.5 dB | 39.9 dB | 30.8 dB |
+| pm_fvf, 0.5 and 20 mA (pm) | 62.9 and 53.4 deg | 58.5 and 51.2 deg | 56.7 and 62.4 deg | 71.4 and 69.5 deg |
+| pm_ea, 0.5 and 20 mA (pm) | 74 and 82 deg | 81 and 85 deg | 62 and 75 deg | 71 and 80 deg |
+| pm_buffer, 0.5 and 20 mA (pm) | 59.4 and 180 deg | 70.9 and 180 deg | -291.1 deg (a turn away from 68.9, missed) and 149.7 deg | 63.6 and 180 deg |
+| vout_accuracy_light and heavy (acc) | -4.4 to 5.3 mV | | | -4.5 to 5.0 mV |
+| undershoot (step_up) | 60.4 mV | 77.4 mV | 69.1 mV | 127.1 mV (undershoot_goal missed) |
+| settle_up (step_up) | 0.17 us | 0.06 us | 0.63 us | 0.09 us |
+| ripple (step_up) | 0.83 mV | 0.75 mV | 1.39 mV | 0.46 mV |
+| main_vout, hold error (step_up) | 2.72 mV | 2.57 mV | 3.16 mV | 2.77 mV |
+| main_set_current (step_up) | 2.40 mA | 2.28 mA | 2.37 mA | 2.14 mA |
+| mpa_ring_ratio (step_up) | 0 | 0 | 0.18 | 0 |
+| rise_release_edges (step_up) | 0 | 0 | 5, missed | 0 |
+| startup, 0.5 and 20 mA (startup) | 2.43 and 2.18 us | | | |
+| iq (iq) | 295.2 uA | | | |
+| line_step (line) | 79.0 mV, missed | | | |
+| model_undershoot (model) | 31.6 mV (model 92.1, transistors 60.5 mV), missed | | | |
+
 The iq bench also runs at slow_cold and slow_hot for the droop trip count (226.7 and 284.7 uA there, which no
 row judges), and the line bench at tt only. The return and partial figures come from measure/step.py run on that
 run's records. forced_code_exit and freeze_code_clear are 0 at every corner. The comparators' mismatch row
@@ -163,8 +188,9 @@ matter. The power stage carries none, since its wiring comes from the extraction
 | ldo_shift | two-finger slice of MPA held at 0.8 V by a degenerated amplifier, half-scale copy of the buffer with its input at X_REF; its output shc sets the shift sinks of the copy and of the main buffer |
 | ldo_array | 16 fine units and 8 coarse units of ten fine-unit instances, NAND drivers of the controller's bit and rel_n |
 | ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 63.6 kohm at S |
-| ldo_ea | two-stage Miller amplifier, NMOS input pair of 16 um2 a device, output VG1, held by hold |
-| ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, rhigh string from VIN for X_REF (0.35 VIN) and the release threshold (0.475 VIN), RC filter on VREF, threshold multiplexer |
+| ldo_ea | NMOS input pair of 16 um2 a device folded through PMOS cascodes onto an NMOS mirror, NMOS second stage with its Miller capacitor to its gate and 1 pF on its output VG1, so that VG1 is referenced to VSS; held by hold |
+| ldo_clamp | short PMOS from VG1 to VSS with its gate at X, which stops VG1 one Vsg above X while X is railed |
+| ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, capacitors that hold the feedback tap in the string's ratio, rhigh string from VIN for X_REF (0.35 VIN) and the release threshold (0.475 VIN), RC filter on VREF, threshold multiplexer |
 | ldo_cmp | NMOS-input (ldo_cmp_n) and PMOS-input (ldo_cmp_p) StrongARM comparators with a static preamplifier and a latch |
 | ldo_release | NMOS pair comparing X with the release threshold, with hysteresis from a copy of X's branch current while asserted, test-mode mask, rel and rel_n, and hold, which follows rel for about 1 us |
 | ldo_droop | two-stage comparator on a VOUT tap at 0.8054 VOUT against VREF, an arm flop set at a falling edge with VOUT above the trip, and eight units in thermometer order, each waiting an RC delay for the one below and driving its coarse unit with the code's bit |
