@@ -24,7 +24,7 @@ xms1 f1 bp vin vin sg13_lv_pmos w=12u l=4u ng=3 as=3.12p ad=3.12p ps=17.08u pd=1
 xms2 f2 bp vin vin sg13_lv_pmos w=12u l=4u ng=3 as=3.12p ad=3.12p ps=17.08u pd=17.08u
 xmc1 o1 bc f1 vin sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmc2 dn bc f2 vin sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn1 o1 dn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 8 um2, so that the mirror adds under a third of the pair's offset
+xmn1 o1 dn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 8 um2, long, for the mirror's matching
 xmn2 dn dn vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * hold
@@ -47,15 +47,15 @@ xml out bp vin vin sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=3
 
 * miller compensation
 * 1.6 pF puts the crossover at 2 to 3.7 MHz, which holds PSR at 100 kHz near 31 dB at ss, 125 C, where the
-* array's own path dominates. 15.6 kohm places the zero near the crossover and keeps 60 degrees at ff, 125 C
+* array's own path dominates. 15.6 kohm puts the zero near 6 MHz and keeps 62 degrees at ff, 125 C
 * and 0.5 mA. A larger resistor raised the amplifier's gain at the FVF crossover and took the FVF's margin at
 * 0.5 mA below 50 degrees.
 xrz g2 cz vss rppd w=1u l=60u
 xcc cz out cap_cmim w=33u l=33u
 
 * output capacitor
-* 1 pF holds VG1, M1's gate, still at the FVF crossover, which the second stage's output alone does not; it
-* took the FVF's margin with the pass gate loaded from 27 to 54 degrees at 20 mA, typical
+* 1 pF holds VG1, M1's gate, still at the FVF crossover, which the second stage's output alone does not. It
+* took the FVF's margin with the pass gate loaded from 27 to 53 degrees at 20 mA, typical.
 xcg out vss cap_cmim w=26u l=26u
 
 * wire loads
