@@ -784,7 +784,10 @@ only 9.8 mA, X can rail for the few ns before the droop path's units arrive, and
 against MPA. The clamp is now 2 by 0.5 um, 70 mV above VG1's level at fast_hot. A copy of the line deck at tt, with
 the first clamp and before fb's capacitors, recorded X and VG1. X came down to 56 mV with VG1 at 0.36 V, where
 neither clamp conducts, and VG1 stayed between 0.31 and 0.39 V. VOUT moved 74.8 mV there, and 79.0 mV in the line
-run of commit 9f2e0d2, against 223 mV before.
+run of commit 9f2e0d2, against 223 mV before. A copy of the return_step deck at slow_hot, commit 9f2e0d2, recorded
+them too. With the load back 50 ns after the release X fell to 1 mV, while the hold kept VG1 between 0.36 and 0.48
+V, so VG1 stood at most 0.43 V above X, below the clamp's 0.62 V there, and VOUT's undershoot was 269.5 mV against
+278.5 mV before. No run has yet shown the clamp conducting, since in none did X stay railed after the hold ended.
 
 Model's error amplifier without its zero
 ----------------------------------------

@@ -133,6 +133,7 @@ yet a sign-off run, change the rows below. The rows not listed were not run agai
 | startup, 0.5 and 20 mA (startup) | 2.43 and 2.18 us | | | |
 | iq (iq) | 295.2 uA | | | |
 | line_step (line) | 79.0 mV, missed | | | |
+| return_undershoot and return_overshoot (return_step) | | | | 269.5 mV, missed, and 93.9 mV |
 | model_undershoot (model) | 31.6 mV (model 92.1, transistors 60.5 mV), missed | | | |
 
 The iq bench also runs at slow_cold and slow_hot for the droop trip count (226.7 and 284.7 uA there, which no
