@@ -128,6 +128,8 @@ datasheet-plots: python
 	$(PYTHON) scripts/plot_datasheet.py --title "array current into 0.60 V, VIN 1.08 V, extracted (array bench)" \
 	  array $(foreach corner,tt slow_cold fast_hot slow_hot,$(corner)=$(SPEC_RUN)/array/$(corner)_vdd_1.08/array_code.txt) \
 	  --output doc/array_code.png
+	$(PYTHON) scripts/plot_datasheet.py --title "supply rejection at 20 mA, code frozen, power stage extracted (psr bench)" \
+	  psr $(foreach corner,tt slow_cold fast_hot slow_hot,$(corner)=$(SPEC_RUN)/psr/$(corner)/psr.txt) --output doc/psr.png
 	$(PYTHON) scripts/plot_datasheet.py --title "model at tt, 3.0 mA for 1 ms (make limit-cycles)" \
 	  record build/limit_cycles/records/tt_3000ua.txt --output doc/light_load_tt.png
 

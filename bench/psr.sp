@@ -15,6 +15,9 @@ vsearch_load search_load 0 {load}  $ the load as a node voltage, for the code se
 ac dec 10 10k 10meg
 let rejection = -db(v(vout))
 meas ac psr_db find rejection at = 100k
+set wr_singlescale
+set wr_vecnames
+wrdata psr.txt rejection
 
 * supply split at 100 kHz
 * MPA's source and the array have pins of their own in the harness, so the AC source moves onto each pin in turn

@@ -51,6 +51,23 @@ def plot_loop(light, heavy, title, output):
     finish(figure, axes, title, output)
 
 
+def plot_rejection(records, title, output):
+    figure, axes = plt.subplots(1, 1, figsize=(6.4, 4.0))
+    for label, record in records:
+        axes.semilogx(record["frequency"], record["rejection"], linewidth=0.8, label=label)
+    axes.set_ylabel("PSR (dB)")
+    axes.set_xlabel("frequency (Hz)")
+    axes.legend(fontsize=8)
+    finish(figure, [axes], title, output)
+
+
+def labelled(texts):
+    pairs = [text.split("=", 1) for text in texts]
+    if any(len(pair) != 2 for pair in pairs):
+        raise MeasureError("records are given as LABEL=RECORD")
+    return pairs
+
+
 def plot_array(records, title, output):
     figure, axes = plt.subplots(1, 1, figsize=(6.4, 4.0))
     for label, record in records:
@@ -105,7 +122,9 @@ def main(argv=None):
     array.add_argument("records", nargs="+")
     record = commands.add_parser("record", help="a long record of the model")
     record.add_argument("record")
-    for command in (comparison, loop, array, record):
+    rejection = commands.add_parser("psr", help="supply rejection against frequency, LABEL=RECORD for each")
+    rejection.add_argument("records", nargs="+")
+    for command in (comparison, loop, array, record, rejection):
         command.add_argument("--output", required=True)
     arguments = parser.parse_args(argv)
 
@@ -119,10 +138,12 @@ def main(argv=None):
             plot_loop(read_wrdata(arguments.light, columns, scale="frequency"),
                       read_wrdata(arguments.heavy, columns, scale="frequency"), arguments.title, arguments.output)
         elif arguments.command == "array":
-            pairs = [text.split("=", 1) for text in arguments.records]
-            if any(len(pair) != 2 for pair in pairs):
-                raise MeasureError("array records are given as LABEL=RECORD")
+            pairs = labelled(arguments.records)
             plot_array([(label, read_array(path)) for label, path in pairs], arguments.title, arguments.output)
+        elif arguments.command == "psr":
+            pairs = labelled(arguments.records)
+            plot_rejection([(label, read_wrdata(path, ("frequency", "rejection"), scale="frequency"))
+                            for label, path in pairs], arguments.title, arguments.output)
         else:
             plot_record(read_wrdata(arguments.record, ("vout", "impa", "code")), arguments.title, arguments.output)
     except MeasureError as error:

@@ -88,3 +88,28 @@ def test_loop_plot_refuses_record_without_frequency(tmp_path):
     done = run_datasheet("loop", record, record, "--output", tmp_path / "loop.png")
     assert done.returncode == 1
     assert "no frequency column" in done.stderr
+
+
+def test_psr_plot_writes_png(tmp_path):
+    record = tmp_path / "psr.txt"
+    record.write_text("frequency rejection\n" + "".join(f"{1e4 * 10 ** (k / 10):.6g} {40 - k:.3g}\n"
+                                                        for k in range(31)))
+    output = tmp_path / "psr.png"
+    done = run_datasheet("psr", f"tt={record}", f"slow_cold={record}", "--output", output)
+    assert done.returncode == 0, done.stderr
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_psr_plot_refuses_record_without_rejection(tmp_path):
+    record = tmp_path / "psr.txt"
+    record.write_text("frequency gain_db\n" + "".join(f"{1e4 * (k + 1)} {k}\n" for k in range(20)))
+    done = run_datasheet("psr", f"tt={record}", "--output", tmp_path / "psr.png")
+    assert done.returncode == 1
+    assert "no column rejection" in done.stderr
+    assert not (tmp_path / "psr.png").exists()
+
+
+def test_psr_plot_needs_labels(tmp_path):
+    done = run_datasheet("psr", tmp_path / "psr.txt", "--output", tmp_path / "psr.png")
+    assert done.returncode == 1
+    assert "LABEL=RECORD" in done.stderr
