@@ -621,17 +621,25 @@ module wavdrop_ctrl_bench;
                     settle($sformatf("20 mA after a %.0f ns pulse", widths[w]), 400);
                 end
             $display("single-event pulses: %0d of %0d followed by a release", followed, widths.size() * phases.size());
+            // The forced release sheds once. The array's return can fire a
+            // release of the model's own, which sheds again if it is still
+            // seen at the edge after the forced one's shed.
             settled = code;
             count_before = sheds;
+            releases_before = releases;
             @(negedge clk);
             #10;
             force model.release_flag = 1'b1;
             #100;
             release model.release_flag;
             cycles(2);
-            if (sheds - count_before != 1)
+            if (releases - releases_before > 1) begin
+                if (sheds == count_before)
+                    fail("100 ns release at 20 mA and the release after it: no shed");
+            end else if (sheds - count_before != 1)
                 fail($sformatf("100 ns release at 20 mA: %0d sheds, expected 1", sheds - count_before));
-            $display("100 ns release at 20 mA: code %s from %s", show(code), show(settled));
+            $display("100 ns release at 20 mA: %0d releases after it, %0d sheds, code %s from %s",
+                     releases - releases_before - 1, sheds - count_before, show(code), show(settled));
             settle("20 mA after a 100 ns release", 400);
         end
 
