@@ -31,7 +31,8 @@ echo "flow wall time $(($(date +%s) - start)) s"
 # clock-to-output delay for d_cosim
 # The floor of 1.1 ns keeps the delay above the benches' largest time step of 1 ns. d_cosim cuts a longer
 # step back to the delay after an output, and a rejected step would then land before the time the logic has
-# reached.
+# reached. The delay is rounded up to the next 0.5 ns, because with 2.1 and 2.3 ns ngspice stopped step_up and
+# startup at fast_hot on a too small time step, while 2.0 and 2.5 ns ran through.
 delay=$(CTRL_TIMING_CORNER=slow openroad -exit -no_init -threads 1 "$root/scripts/ctrl_timing.tcl" |
   sed -n 's/^clock_to_output_ns = //p')
 if [ -z "$delay" ]; then
@@ -39,10 +40,11 @@ if [ -z "$delay" ]; then
   exit 1
 fi
 awk -v delay="$delay" 'BEGIN {
-  tenths = int(delay * 10)
-  if (tenths < delay * 10) tenths++
+  halves = int(delay * 2)
+  if (halves < delay * 2) halves++
+  tenths = halves * 5
   if (tenths < 11) tenths = 11
-  printf "* the routed controller'"'"'s slowest clock-to-output delay at the slow corner, %.3f ns\n", delay
+  printf "* the routed controller'"'"'s slowest clock-to-output delay at the slow corner, %.3f ns, rounded up\n", delay
   printf ".param controller_delay=%.1fn\n", tenths / 10
 }' > "$root/build/ctrl/cosim_delay.inc"
 cat "$root/build/ctrl/cosim_delay.inc"
