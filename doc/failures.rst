@@ -678,9 +678,14 @@ fast_hot the droop path's units took VOUT to 0.937 V and the release and the dro
 111 ns and the run of commit c0d1444 stopped on a too small time step 162 ns after the pulse. The same run at
 0193a1f, whose held gate levels come from plain sources, fired five releases and stopped 263 ns after it. A pulse that pulls the gate up cuts
 MPA off, and the FVF's answer overshoots, which fired the release at slow_cold and 20 mA and at tt, slow_cold
-and slow_hot at 0.5 mA as well. The release that
-sheds only when it is latched at two successive edges is the planned fix, and the single-event rows at 20 mA stay
-pending.
+and slow_hot at 0.5 mA as well.
+
+With the release that sheds and the error amplifier referenced to ground (commit cae941b, single runs of the
+single_event bench at each corner), the release fires once for a few ns after the pulse that pulls the gate down,
+no edge sheds, and VOUT moves by 62.7, 71.9, 67.2 and 55.5 mV at 20 mA at tt, slow_cold, fast_hot and slow_hot,
+settling within 0.032 us. MPA rings up to about 5 mA after the pulse at tt, the controller adds one fine unit 43
+ns after it, and MPA then rests at 1.93 mA against 2.38 mA before, both inside the dead zone. So the code ends one
+unit above its value before the pulses at tt and fast_hot, and single_event_code stays pending there.
 
 The bench starts from the searched code. d_cosim runs its Icarus simulation once in an ngspice process, and a
 second analysis, with or without a reset between, finds the controller gone, so the code search runs as a deck of
@@ -767,7 +772,11 @@ after the load edge and before any release, and the clearing controller's image 
 same delay. With 2.3 ns it stops at 1.3641 us. partial_step at tt stops at 3.154 us with 2.1 ns, and runs
 through with 2.0 ns (commit 0e50e7a) and 2.3 ns (commit fa3f649) to the same figures. step_up at fast_hot runs through with 2.0 ns (a manual rerun
 of the signoff deck with only the delay changed), and its figures above come from that rerun. The cause in the
-solver was not found, and the delay that the flow gives is not held to a bound that the transients were run at.
+solver was not found. With the error amplifier referenced to ground as well (commit cae941b), startup at
+fast_hot and 20 mA stopped the same way at 2.136 us with 2.3 ns and ran through with 2.0 and
+2.5 ns, and step_up at fast_hot ran through with 2.3 and 2.5 ns. scripts/ctrl_flow.sh now rounds the flow's
+delay up to the next 0.5 ns, 2.5 ns for 2.289 ns, which keeps the co-simulation's delay above the routed
+netlist's. A delay that lands on a value the transients have not run at may still stop a run.
 
 Error amplifier referenced to ground
 ====================================
@@ -902,3 +911,12 @@ transistors' amplifier has a zero from its 15.6 kohm resistor near 6 MHz, so wit
 answers VOUT's dip at once, with a gain of about 0.8 from VOUT to VG1. The model with that proportional term added
 by hand (0.5 and 0.8) undershot by 73.2 and 64.6 mV on the same parameters. The block run does not measure the
 term yet, so the model is unchanged and model_undershoot stays pending.
+
+Droop trip during start-up at fast_hot
+--------------------------------------
+
+At fast_hot and 0.5 mA the droop path trips once during start-up (commit cae941b, startup bench), where it had
+never tripped before the error amplifier was referenced to ground. VOUT overshoots to 0.835 V at 1.8 us while VIN
+still ramps, MPA falls to 0.16 mA, and VOUT sags to 0.734 V at 2.08 us, below the trip at 0.745 V, before MPA
+comes back. The start-up time is 2.23 us. The run at 20 mA counts one trip as well, and tt, slow_cold and slow_hot
+count none. droop_trips_startup stands in signoff/pending, and no fix was tried.
