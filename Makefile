@@ -143,7 +143,9 @@ crossings: build python
 	xargs -P 4 -n 2 sh -c 'signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
 	  > build/crossings/$$0_$$1.txt 2>&1; grep -E "^$$0 " build/crossings/$$0_$$1.txt || tail -n 3 build/crossings/$$0_$$1.txt'
 
-# single-event pulses at the pass gate, each corner, load and charge, two runs at a time in a fixed order
+# single-event pulses at the pass gate, each corner, load and charge, SINGLE_EVENT_JOBS runs at a time in a fixed
+# order
+SINGLE_EVENT_JOBS ?= 2
 SINGLE_EVENT_CORNERS := tt slow_cold fast_hot slow_hot
 SINGLE_EVENT_LOADS := 0.0005 0.02
 SINGLE_EVENT_CHARGES := 1e-13 3e-13 1e-12
@@ -152,7 +154,7 @@ SINGLE_EVENT_RUNS := $(foreach corner,$(SINGLE_EVENT_CORNERS),$(foreach load,$(S
 
 single-event: build python
 	mkdir -p build/single_event
-	for run in $(SINGLE_EVENT_RUNS); do echo $$run; done | xargs -P 2 -I{} sh -c \
+	for run in $(SINGLE_EVENT_RUNS); do echo $$run; done | xargs -P $(SINGLE_EVENT_JOBS) -I{} sh -c \
 	  'set -- $$(echo {} | tr : " "); name=build/single_event/$$1_$$2_$$3; start=$$(date +%s); \
 	  signoff sim signoff/wavdrop.toml single_event --corner $$1 --at iload=$$2 --at charge=$$3 --out $$name \
 	  > $$name.txt 2>&1; echo $$(( $$(date +%s) - start )) > $$name.time; git rev-parse --short HEAD > $$name.commit; \
