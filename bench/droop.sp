@@ -34,7 +34,9 @@ xdroop droop_vin 0 droop_tap vref_f nb clk rel freeze force test_mode
 save v(vin) v(vout) v(xdroop.below) i(vdroop)
 + drive_on0 drive_on1 drive_on2 drive_on3 drive_on4 drive_on5 drive_on6 drive_on7
 + droop_on0 droop_on1 droop_on2 droop_on3 droop_on4 droop_on5 droop_on6 droop_on7
-tran 0.1n 3.8u 0 0.5n
+* With the capacitors that hold the divider's feedback tap, a 0.5 ns largest step stopped this deck at fast_hot on
+* a too small time step at 1.45 us, at node vref. 0.2 ns runs through.
+tran 0.1n 3.8u 0 0.2n
 meas tran vin_top find v(vin) at=0.5u
 let half = vin_top/2
 
