@@ -109,7 +109,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 8c8c136 (`signoff run signoff/wavdrop.toml`,
+Every figure below comes from the clean-clone CI run of commit bae35b5 (`signoff run signoff/wavdrop.toml`,
 8 cores), whose circuits are those of this release. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
@@ -131,66 +131,90 @@ follow the conditions in the order given.
      - 0.5 and 20 mA, step_up
      - 24 mV
      - extracted
-     - 5.4 mV
-     - 3.5 mV
-     - 8.6 mV
-     - 10.4 mV
+     - 2.7 mV
+     - 2.6 mV
+     - 3.2 mV
+     - 2.8 mV
    * - VOUT error, mean -/+ 3 sigma
      - 0.5 and 20 mA, both VIN, 10 samples, acc
      - -24 to 24 mV
      - extracted
-     - -12.0 to 0.1 mV
-     - -9.5 to 2.0 mV
-     - -18.3 to -3.5 mV
-     - -16.9 to -2.9 mV
+     - -4.4 to 5.3 mV
+     - -4.9 to 5.6 mV
+     - -4.0 to 5.1 mV
+     - -4.5 to 5.0 mV
    * - MPA set current
      - 20 mA, step_up
      - 1.0 to 3.5 mA
      - extracted
-     - 2.27 mA
-     - 2.16 mA
-     - 2.20 mA
-     - 1.98 mA
+     - 2.40 mA
+     - 2.28 mA
+     - 2.37 mA
+     - 2.14 mA
    * - Undershoot
      - 0.5 to 20 mA in 10 ns, step_up
      - 180 mV
      - extracted
-     - 59 mV
-     - 76 mV
-     - 97 mV
-     - 123 mV
+     - 60 mV
+     - 77 mV
+     - 69 mV
+     - 127 mV
    * - Overshoot
      - 20 to 0.5 mA in 10 ns, step_down
      - 180 mV
      - extracted
-     - 79 mV
-     - 90 mV
+     - 69 mV
+     - 77 mV
+     - 71 mV
      - 78 mV
-     - 89 mV
    * - Settling to 8 mV
      - after the step up and down
      - 2 us
      - extracted
-     - 0.10 and 0.19 us
-     - 0.29 and 0.33 us
-     - 1.62 and 0.21 us
-     - 0.05 and 0.30 us
+     - 0.17 and 0.27 us
+     - 0.07 and 0.44 us
+     - 0.48 and 0.24 us
+     - 0.09 and 0.44 us
    * - Ripple
      - 20 mA, settled, step_up
      - 10 mV
      - extracted
-     - 1.0 mV
      - 0.8 mV
-     - 1.6 mV
-     - 0.7 mV
+     - 0.6 mV
+     - 1.4 mV
+     - 0.5 mV
    * - Return step
      - 20 to 0.5 mA and back, under and over, return_step
      - 180 mV
      - extracted
-     - 75 and 79 mV
-     - 147 and 90 mV
-     - 100 and 143 mV
-     - 279 and 89 mV (missed)
+     - 63 and 71 mV
+     - 109 and 78 mV
+     - 70 and 130 mV
+     - no figure (run stopped)
+   * - Partial load fall
+     - 20 to 17 and 10 mA and back, under and over, partial_step
+     - 180 mV
+     - extracted
+     - no figure (run stopped)
+     - no figure (run stopped)
+     - 43 and 59 mV
+     - 62 and 59 mV
+   * - Load fall carried by MPA
+     - 10 to 0.5 mA, code frozen at 0, pass_fall
+     - 180 mV
+     - extracted
+     - 29 mV
+     - 25 mV
+     - 36 mV
+     - 51 mV
+   * - Single-event pulse, 1 pC at the pass gate
+     - 0.5 and 20 mA, largest excursion, single_event
+     - 180 mV
+     - extracted
+     - 62 and 62 mV
+     - 56 and 75 mV
+     - 74 and 70 mV
+     - 63 and 55 mV
    * - Array off after release
      - step_down
      - 4 ns
@@ -198,54 +222,54 @@ follow the conditions in the order given.
      - 0.38 ns
      - 0.62 ns
      - 0.30 ns
-     - 0.57 ns
+     - 0.58 ns
    * - FVF phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
-     - 52 and 27 deg (missed)
-     - 35 and 28 deg (missed)
-     - 70 and 32 deg (missed)
-     - 67 and 46 deg (missed)
+     - 63 and 53 deg
+     - 58 and 51 deg
+     - 57 and 62 deg
+     - 71 and 69 deg
    * - EA phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
-     - 86 and 88 deg
-     - 87 and 88 deg
-     - 85 and 89 deg
-     - 87 and 89 deg
+     - 74 and 82 deg
+     - 81 and 85 deg
+     - 62 and 75 deg
+     - 71 and 80 deg
    * - Start-up to 2 %
      - 0.5 and 20 mA, startup
      - 5 us
      - extracted
-     - 3.20 and 2.93 us
-     - 3.88 and 3.68 us
-     - 2.87 and 2.48 us
-     - 3.58 and 2.93 us
+     - 2.43 and 2.18 us
+     - 3.64 and 2.44 us
+     - 2.23 and 2.40 us
+     - 2.84 and 2.78 us
    * - Headroom, M1, buffer and sink
      - VIN 1.08 V, worst of 0.5 and 20 mA, sat
      - 50 mV
      - extracted
-     - 225 / 121 / 230 mV
-     - 268 / 58 / 266 mV
-     - 170 / 52 / 161 mV
-     - 188 / 87 / 181 mV
+     - 231 / 123 / 232 mV
+     - 272 / 58 / 263 mV
+     - 182 / 64 / 169 mV
+     - 199 / 88 / 183 mV
    * - Headroom, M1, buffer and sink
      - VIN 1.32 V, sat
      - 50 mV
      - extracted
-     - 137 / 240 / 319 mV
-     - 179 / 208 / 356 mV
-     - 88 / 81 / 239 mV
-     - 102 / 214 / 273 mV
+     - 143 / 236 / 316 mV
+     - 182 / 208 / 355 mV
+     - 97 / 82 / 256 mV
+     - 110 / 207 / 269 mV
    * - Quiescent current
      - 0.5 mA, clocked, iq
      - 300 uA
      - extracted
-     - 295 uA
+     - 296 uA
      - (typical only)
-     - 423 uA (stretch, missed)
+     - 422 uA (stretch, missed)
      - (typical only)
    * - Array full code
      - VIN 1.08 V into 0.80 V, array
@@ -285,7 +309,7 @@ follow the conditions in the order given.
      - schematic
      - 742.7 mV
      - 741.2 mV
-     - 745.7 mV
+     - 745.6 mV
      - 743.2 mV
    * - Droop path current
      - armed and idle, droop
@@ -299,15 +323,15 @@ follow the conditions in the order given.
      - 100 kHz, 20 mA, psr
      - 30 dB
      - extracted
-     - 16.0 dB
-     - 11.5 dB
-     - 18.3 dB
-     - 11.8 dB
+     - 37.7 dB
+     - 33.5 dB
+     - 39.9 dB
+     - 30.8 dB
    * - Line step, stretch
      - 1.08 to 1.32 V, line
      - 24 mV
      - extracted
-     - 223 mV
+     - 62.6 mV (missed)
      - (typical only)
      - (typical only)
      - (typical only)
@@ -315,18 +339,21 @@ follow the conditions in the order given.
      - step_up, model against extracted, model
      - 25 mV
      - model
-     - 27.2 mV (missed)
+     - 31.6 mV (missed)
      - (typical only)
      - (typical only)
      - (typical only)
 
-The stretch rows (PSR, line step, quiescent current at fast_hot) are not met. Neither are the FVF's phase margin,
-the return step at slow_hot and the model's undershoot error, and signoff/pending holds each with its figures and
-cause. The pass device's reach, a row of the project, is not met either: MPA carries 15.6, 20.4, 9.8 and 10.5 mA
-into 0.62 V at VIN 1.08 V with X at the sink's edge, against 24 mA, and the droop path carries the load step
-where MPA cannot. At fast_hot the droop path and the release take turns for about 450 ns after a load rise, nine
-releases fire, VOUT moves between 0.69 and 0.94 V, and it settles 1.62 us after the edge. doc/failures.rst gives
-the analysis.
+The line step and the quiescent current at fast_hot, both stretch rows, are not met, and neither are the model's
+undershoot error, the undershoot goal of 120 mV at slow_hot and the pass device's reach. MPA carries 15.6, 20.4,
+9.8 and 10.5 mA into 0.62 V at VIN 1.08 V with X at the sink's edge, against 24 mA, and the droop path carries the
+load step where MPA cannot. In that run ngspice stopped return_step at slow_hot and partial_step at tt and
+slow_cold on a too small time step, so those cells have no figure. signoff/pending holds each of these with its
+figures and cause, and doc/failures.rst gives the analysis.
+
+.. figure:: psr.png
+
+   Supply rejection against frequency at 20 mA, code frozen, extracted, at the four corners (psr bench).
 
 Controller
 ----------
@@ -437,7 +464,8 @@ Typical performance
 -------------------
 
 The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The
-load step, start-up, FVF loop and array plots are from the records of the clean-clone CI run of commit 8c8c136. The
+load step, start-up, FVF loop, array and supply rejection plots are from the records of the clean-clone CI run of
+commit bae35b5. The
 light-load plot is from `make limit-cycles` on the model of commit afe7219, before the droop path, and has not
 been made again.
 
@@ -510,23 +538,30 @@ the whole transistor step_up at tt and the model on the same step.
      - Extracted
      - Model
    * - Undershoot
-     - 59.3 mV
-     - 86.5 mV
+     - 60.5 mV
+     - 92.1 mV
    * - Settling to 8 mV
-     - 0.10 us
-     - 0.13 us
+     - 0.17 us
+     - 0.05 us
    * - MPA set current
-     - 2.27 mA
-     - 2.19 mA
+     - 2.40 mA
+     - 2.34 mA
    * - Code after the take-over
      - 36 units
      - 36 units
 
-The figures are from that run's model bench at tt. The undershoot error is
-27.2 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
-carries 11.4 mA 10 ns after the edge where the transistors carry 19.7 mA, so its first dip is deeper and its
-droop path trips earlier. The model holds no ripple from the comparators' kick-back, which is about 1.4 mV in the
-transistors.
+The figures are from the model bench at tt of the clean-clone CI run of commit bae35b5. The undershoot error is
+31.6 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
+carries 11.0 mA 10 ns after the edge where the transistors carry 19.0 mA, so its first dip is deeper. The model's
+error amplifier is a single pole, while the transistors' amplifier, referenced to ground, passes about 0.8 of
+VOUT's step to VG1 through its zero resistor in the first tens of nanoseconds, which no block run measures yet.
+The model holds no ripple from the comparators' kick-back, which is about 0.8 mV in the transistors at tt.
+
+doc/model_check.rst sets the model beside the extracted transistors on step_up and step_down at tt and fast_hot,
+from the records of the same CI run and block runs of model_blocks on that commit. On step_down the model
+overshoots by 246 and 302 mV against the transistors' 69 and 71 mV, because its release trips on MPA's current,
+which falls through the FVF's second pole, and so turns the array off tens of ns after the transistors' release
+does. The block runs at slow_cold and slow_hot stopped in the release block deck on a too small time step.
 
 Long light-load records look for limit cycles (`make limit-cycles`, results in doc/limit_cycles.rst). Each is
 1 ms of the model at a constant load, from 0.5 to 3.5 mA in steps of 0.25 mA and at 20 mA, with the block runs
@@ -537,22 +572,23 @@ records show where the code comes to rest, not a dither that noise could start.
 Single-event pulses into the pass gate (bench/single_event.sp) are double-exponential currents of about 10 ps
 rise and 200 ps fall. The first pulls PG down and turns MPA hard on, and the second, 2.5 us later, pulls it up and
 cuts MPA off. Each run starts from the code that bench/search.sp finds at its load by operating points, loaded by
-FORCE. `make single-event` runs 0.1, 0.3 and 1 pC at the four corners and both loads and writes
-doc/single_event.rst, which names each run and its commit (c0d1444, and 0193a1f for slow_hot at 20 mA), with the
-power stage extracted. At 0.1 and 0.3 pC VOUT moves by at most 14.3 mV and no release fires. At 1 pC every pulse
-that pulls PG down fires the release, and at 20 mA the release clears the whole code. VOUT then moves by 145.0 mV
-at slow_cold and 137.1 mV at fast_hot, where eight releases and the droop path take turns for 370 ns, and by
-310.7 mV at slow_hot, where MPA reaches only 10.5 mA and the code ends 5 units above its value before the pulse.
-At tt the run stopped on a too small time step 162 ns after the pulse, after three releases (263 ns and five
-releases at 0193a1f). The single-event rows at 20 mA stay in signoff/pending. At 0.5 mA VOUT moves by at most
-60.9 mV and is back within 8 mV of its level after at most 0.23 us.
+FORCE. In the clean-clone CI run of commit bae35b5, 1 pC moves VOUT by at most 73.8 mV at 0.5 mA and 74.7 mV at
+20 mA over the four corners, and VOUT is back within 8 mV after at most 0.15 us. The release fires for a few ns
+after the pulse that pulls PG down and no edge sheds. At tt and fast_hot and 20 mA the controller then adds one
+fine unit, and MPA rests lower in the dead zone, so single_event_code stays pending there.
+
+`make single-event` runs 0.1, 0.3 and 1 pC at the four corners and both loads and writes doc/single_event.rst,
+which names each run and its commit. Its records are from commits c0d1444 and 0193a1f, before the release shed and
+before the error amplifier was referenced to ground, and the target has not run again since. In those runs 0.1 and
+0.3 pC moved VOUT by at most 14.3 mV with no release, and at 1 pC and 20 mA the release cleared the whole code.
 
 Verification
 ------------
 
 The electrical characteristics name the runs that made them.
 The benches are plain ngspice decks in bench/, and the transient benches co-simulate the
-controller through d_cosim with the routed controller's slow-corner clock-to-output delay of 2.0 ns. The iq bench
+controller through d_cosim with the routed controller's slow-corner clock-to-output delay, 2.289 ns, rounded up to
+2.5 ns. The iq bench
 simulates the routed controller as kit-cell transistors.
 
 The controller has two benches of its own. model/wavdrop_ctrl_bench.sv runs the real-number model with the

@@ -195,10 +195,12 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
        buffer never saw MPA's gate capacitance, and the margins printed were about twice the circuit's.
      - Every loop of the pm bench (FVF, error amplifier, sensor, shift replica and the buffer's own super
        source follower, opened at its source p1) and of the model's loop block is measured by double
-       injection, with every device and wire on both sides. The FVF's margin is not restored: three
-       attempts in doc/failures.rst met it only at the cost of the buffer's headroom or of iq.
+       injection, with every device and wire on both sides. Three attempts on the buffer (doc/failures.rst)
+       met the FVF's margin only at the cost of the buffer's headroom or of iq. 1 pF on VG1, with the error
+       amplifier referenced to ground (finding 18), restores it: 53.4, 51.2, 62.4 and 69.5 deg at 20 mA.
      - pm at every corner, extracted; tests/test_loop_gain.py runs a two-pole loop of known margin through
-       the same injection and margin decks. pm_fvf, pm_buffer and mpa_ring_ratio are pending.
+       the same injection and margin decks; mpa_ring_ratio in step_up (at most 0.18). pm_buffer prints a
+       turn away from its margin at fast_hot and 0.5 mA and is pending.
    * - 18
      - serious
      - PSR at 100 kHz and 20 mA was 16 dB, because the error amplifier's second stage was a PMOS from VIN with
@@ -214,9 +216,11 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
      - serious
      - A 0.24 V line ramp at 20 mA cut MPA off, the release cleared 48 units, MPA could not carry the load, the
        error amplifier wound VG1 up, and VOUT fell to 0.532 V on the falling ramp.
-     - The amplifier's part: ldo_clamp, a short PMOS from VG1 with its gate at X, stops VG1 one Vsg above X
-       when X rails, so it no longer winds up to VIN. The release that sheds is not built yet.
-     - line at tt (79.0 mV against 24, pending); return_step and partial_step at every corner.
+     - ldo_clamp, a short PMOS from VG1 with its gate at X, stops VG1 one Vsg above X when X rails, so it no
+       longer winds up to VIN. The release keeps the code and sheds one coarse unit at each falling edge that
+       sees it after one that also did, so a small excess never leaves the whole load to MPA.
+     - line at tt (62.6 mV against 24, pending); return_step and partial_step at every corner, some of whose
+       runs stopped on a too small time step (pending).
    * - 20
      - serious
      - With the code at 0 and 20 mA the FVF is out of regulation at DC, so each step's undershoot was set by
@@ -227,17 +231,19 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
    * - 21
      - moderate
      - At slow_cold the release fired four times in 250 ns on step_down.
-     - The release detector has 14.7 to 34.1 mV of hysteresis at X. The repeated releases remain, because
-       MPA bursts on and off while the FVF's margin is low.
+     - The release detector has 14.7 to 34.1 mV of hysteresis at X. With the release that sheds, a full load
+       fall now takes three to five releases, one shed of a coarse unit each, until the array's current is
+       below the load.
      - release.release_hyst_mv and step_down.release_edges at every corner; release_edges is pending.
    * - 22
      - serious
      - A fixed set of droop units sized for ss, 125 C puts 32 to 37 mA into a 20 mA load at the fast
        corners, cuts MPA off and fires the release.
      - One more unit each 2.3 to 4.2 ns while VOUT stays below the trip. At fast_hot the comparator lets go
-       4.9 ns after VOUT recovers through its trip, so four units land, VOUT rises to 0.84 V, and the
-       release clears them before they are adopted, nine times after one load rise (doc/failures.rst). The
-       release that sheds does not end them, because the code holds no unit while they fire.
+       4.9 ns after VOUT recovers through its trip, so several units land, VOUT rises, and the release clears
+       them before they are adopted, four times after one load rise (nine before the error amplifier was
+       referenced to ground). The release that sheds does not end them, because the code holds no unit while
+       they fire.
      - step_up at every corner, with its release count (rise_release_edges, pending at fast_hot);
        droop.droop_unit_ns and droop.droop_trip_mv at every corner.
    * - 23
@@ -250,6 +256,16 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
        first falling edge after it ends.
      - tests/ctrl/wavdrop_ctrl_check.sv; the controller's bench around the model, with droop units rising
        at 19 leads before a falling edge from 0 to 49.9 ns; droop.droop_release_clear and droop.droop_rearm.
+   * - 24
+     - serious
+     - A 1 pC pulse pulling PG down at 20 mA fires the release for a few ns, the code clears, and the whole
+       load lands on MPA.
+     - rel_n gates the array only while the release is asserted, and the code sheds only at an edge that sees
+       the release after one that also did, so a pulse of a few ns sheds nothing. VOUT moves by at most 74.7 mV
+       at 1 pC and settles within 0.15 us.
+     - single_event at every corner, 0.5 and 20 mA, from the searched code loaded by FORCE; make single-event
+       for 0.1, 0.3 and 1 pC (doc/single_event.rst). single_event_code is pending at tt and fast_hot, where the
+       controller adds one fine unit after the pulse.
    * - 25
      - serious
      - iq was 280 uA of 300 at tt, and a 15 uA droop path, the hysteresis and the routed wire load would
@@ -260,7 +276,8 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
    * - 26
      - moderate
      - A fourth corner takes CI from 22.5 to over 50 minutes.
-     - The iq run ends at 1 us, step_up and step_down end once their figures have settled, and the
-       co-simulated transients integrate at trtol 7 in place of the 1 that XSPICE sets. CI takes 68 minutes,
-       against an aim of 30. The 20 mA benches still start from reset and not from a code loaded by FORCE.
+     - The iq run ends at 0.8 us, step_up and step_down end once their figures have settled, the co-simulated
+       transients integrate at trtol 7 in place of the 1 that XSPICE sets and take at most 1 ns steps, and the
+       single-event runs start from the searched code loaded by FORCE. CI takes 50 minutes with the single-event
+       runs, against an aim of 30. The other 20 mA benches still start from reset.
      - The README gives the wall time of the sign-off run and the sum of its bench times.

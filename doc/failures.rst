@@ -665,6 +665,17 @@ which the code's settling after each return sets. Over the 17 runs of step_down,
 partial_step and line the saving comes to about 6 of the 319 minutes of one core at tt's rates, so it was not
 built.
 
+iq averages over 0.6 to 0.8 us and its run ends at 0.8 us. In a run to 1.2 us at tt its four-period mean settled
+after the reset with a time constant of about 0.2 us, and the window at 0.6 to 0.8 us read 0.14 uA below the one
+at 1.0 to 1.2 us, while the same window read 0.14 uA apart in runs that ended at 1.0 and 1.2 us. iq at tt took
+10.3 minutes on the shared machine in place of about 11.
+
+The clean-clone `.ci/run` of commit bae35b5 took 50 minutes, 2619 s of it in the specification and 289 s in the
+planted faults, with the single-event runs (eight runs, 38 minutes of one core), pass_fall and a sixth fault
+added. Its bench runs summed to about 337 minutes of one core. The gaps of return_step and partial_step were not
+shortened with the release that sheds: in a return_step run at slow_hot of commit cae941b the code still moved
+until 7.95 us after the return at 5.7 us, within the 2.5 us gap. The aim of 30 minutes is not met.
+
 Single-event pulses that clear the code
 ---------------------------------------
 

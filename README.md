@@ -45,117 +45,101 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 8c8c136 with an empty HOME on 8 cores (`signoff
+The figures below come from the clean-clone `.ci/run` of commit bae35b5 with an empty HOME on 8 cores (`signoff
 run signoff/wavdrop.toml`), whose circuits are those of the last commit. The controller is co-simulated through
 d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make
-extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V, -40 C, fast_hot at ff,
-1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a row has two values they are the
-row's two conditions in the order given. Every row not met stands in signoff/pending with its figures.
+extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss,
+1.08 V, -40 C, fast_hot at ff, 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a
+row has two values they are the row's two conditions in the order given. Every row not met stands in
+signoff/pending with its figures.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| main_vout, settled VOUT error (step_up) | at most 24 mV | 5.4 mV | 3.5 mV | 8.6 mV | 10.4 mV |
-| main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.27 mA | 2.16 mA | 2.20 mA | 1.98 mA |
-| vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.2 to -3.5 mV | -16.8 to -2.9 mV |
-| vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -12.0 to 0.1 mV | -9.5 to 2.0 mV | -18.3 to -3.6 mV | -16.9 to -2.9 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 59.3 mV | 76.2 mV | 96.5 mV | 122.8 mV |
-| settle_up (step_up) | at most 2 us | 0.10 us | 0.29 us | 1.62 us | 0.05 us |
-| ripple at 20 mA (step_up) | at most 10 mV | 1.0 mV | 0.8 mV | 1.6 mV | 0.7 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 78.9 mV | 90.1 mV | 77.5 mV | 88.8 mV |
-| settle_down (step_down) | at most 2 us | 0.19 us | 0.33 us | 0.21 us | 0.30 us |
-| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 225 and 137 mV | 268 and 179 mV | 170 and 88 mV | 188 and 102 mV |
-| headroom_buffer (sat) | at least 50 mV | 121 and 240 mV | 58 and 208 mV | 52 and 81 mV | 87 and 214 mV |
-| headroom_sink (sat) | at least 50 mV | 230 and 319 mV | 266 and 356 mV | 161 and 239 mV | 181 and 273 mV |
-| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 52.3 and 26.9 deg, missed | 35.2 and 27.7 deg, missed | 70.3 and 31.6 deg, missed | 67.3 and 46.5 deg, missed |
-| pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 86 and 88 deg | 87 and 88 deg | 85 and 89 deg | 87 and 89 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | 3.20 and 2.93 us | 3.88 and 3.68 us | 2.87 and 2.48 us | 3.58 and 2.93 us |
-| iq (iq) | at most 300 uA | 295 uA | | 423 uA (iq_fast_hot, stretch, missed) | |
+| main_vout, settled VOUT error (step_up) | at most 24 mV | 2.7 mV | 2.6 mV | 3.2 mV | 2.8 mV |
+| main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.40 mA | 2.28 mA | 2.37 mA | 2.14 mA |
+| vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -4.4 to 5.3 mV | -4.9 to 5.6 mV | -4.0 to 5.1 mV | -4.5 to 5.0 mV |
+| vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -4.4 to 5.3 mV | -4.9 to 5.6 mV | -4.0 to 5.1 mV | -4.5 to 5.0 mV |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 60.5 mV | 77.4 mV | 69.2 mV | 127.1 mV |
+| settle_up (step_up) | at most 2 us | 0.17 us | 0.07 us | 0.48 us | 0.09 us |
+| ripple at 20 mA (step_up) | at most 10 mV | 0.8 mV | 0.6 mV | 1.4 mV | 0.5 mV |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 69.3 mV | 77.3 mV | 70.7 mV | 77.9 mV |
+| settle_down (step_down) | at most 2 us | 0.27 us | 0.44 us | 0.24 us | 0.44 us |
+| headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 231 and 143 mV | 272 and 182 mV | 182 and 97 mV | 199 and 110 mV |
+| headroom_buffer (sat) | at least 50 mV | 123 and 236 mV | 58 and 208 mV | 64 and 82 mV | 88 and 207 mV |
+| headroom_sink (sat) | at least 50 mV | 232 and 316 mV | 263 and 355 mV | 169 and 256 mV | 183 and 269 mV |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 62.9 and 53.4 deg | 58.5 and 51.2 deg | 56.7 and 62.4 deg | 71.4 and 69.5 deg |
+| pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 74 and 82 deg | 81 and 85 deg | 62 and 75 deg | 71 and 80 deg |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 2.43 and 2.18 us | 3.64 and 2.44 us | 2.23 and 2.40 us | 2.84 and 2.78 us |
+| iq (iq) | at most 300 uA | 295.6 uA | | 421.7 uA (iq_fast_hot, stretch, missed) | |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 561 uA | 495 uA | 680 uA | 438 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.0 % | 4.6 % | 7.5 % | 4.9 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA | 24.1 mA |
-| psr at 100 kHz, stretch (psr) | at least 30 dB | 16.0 dB, missed | 11.5 dB, missed | 18.3 dB, missed | 11.8 dB, missed |
-| line_step, stretch (line) | at most 24 mV | 223 mV, missed | | | |
-| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 27.2 mV (model 86.5, transistors 59.3 mV), missed | | | |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | 37.7 dB | 33.5 dB | 39.9 dB | 30.8 dB |
+| line_step, stretch (line) | at most 24 mV | 62.6 mV, missed | | | |
+| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 31.6 mV (model 92.1, transistors 60.5 mV), missed | | | |
 | ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | | | |
 | ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | | | |
 | ctrl_route, routing violations of the controller (ctrl_flow) | 0 | 0 | | | |
-| ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.80 and 0.128 ns | | | |
+| ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.47 and 0.129 ns | | | |
 
 The project's own rows:
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| undershoot_goal (step_up) | at most 120 mV | 59.3 mV | 76.2 mV | 96.5 mV | 122.8 mV, missed |
-| mpa_ring_ratio (step_up) | at most 0.2 | 1.12, missed | 1.51, missed | 2.01, missed | 0 |
-| release_edges (step_down) | exactly 1 | 1 | 4, missed | 1 | 1 |
-| rise_release_edges (step_up) | 0 | 0 | 0 | 9, missed | 0 |
-| release_off (step_down) | at most 4 ns | 0.38 ns | 0.62 ns | 0.30 ns | 0.57 ns |
+| undershoot_goal (step_up) | at most 120 mV | 60.5 mV | 77.4 mV | 69.2 mV | 127.1 mV, missed |
+| mpa_ring_ratio (step_up) | at most 0.2 | 0 | 0 | 0.18 | 0 |
+| release_edges (step_down) | exactly 1 | 4, missed | 5, missed | 3, missed | 4, missed |
+| rise_release_edges (step_up) | 0 | 0 | 0 | 4, missed | 0 |
+| release_off (step_down) | at most 4 ns | 0.38 ns | 0.62 ns | 0.30 ns | 0.58 ns |
 | release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
-| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 81 deg | 84 and 84 deg | 73 and 71 deg | 80 and 80 deg |
-| pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 88 and 90 deg | 89 and 90 deg | 87 and 90 deg | 100 and 94 deg |
-| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 42.4 and 74.4 deg, missed | 41.3 and 101.8 deg, missed | 59.9 and 69.5 deg | 49.7 and 180 deg (no unity crossing), missed |
-| droop_trip (droop) | 735 to 755 mV | 742.7 mV | 741.2 mV | 745.7 mV | 743.2 mV |
-| droop_hysteresis (droop) | 2 to 10 mV | 8.4 mV | 5.3 mV | 12.5 mV, missed | 2.7 mV |
-| droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.6 ns | 7.0 ns | 4.8 ns | 6.2 ns |
-| droop_unit_interval (droop) | 2.5 to 4.5 ns | 2.86 ns | 4.11 ns | 2.27 ns, missed | 3.84 ns |
+| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 81 deg | 83 and 84 deg | 74 and 72 deg | 80 and 80 deg |
+| pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 90 deg | 88 and 90 deg | 103 and 94 deg |
+| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 59.4 and 180 deg | 70.9 and 180 deg | -291.1 deg (a turn away from 68.9), missed, and 149.7 deg | 63.6 and 180 deg |
+| droop_trip (droop) | 735 to 755 mV | 742.7 mV | 741.2 mV | 745.6 mV | 743.2 mV |
+| droop_hysteresis (droop) | 2 to 10 mV | 8.5 mV | 5.4 mV | 12.6 mV, missed | 2.9 mV |
+| droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.7 ns | 7.2 ns | 4.9 ns | 6.4 ns |
+| droop_unit_interval (droop) | 2.5 to 4.5 ns | 2.86 ns | 4.15 ns | 2.27 ns, missed | 3.84 ns |
 | droop_current (droop) | at most 10 uA | 4.0 uA | 2.3 uA | 8.0 uA | 4.5 uA |
-| droop_trips_iq and droop_trips_startup at 0.5 mA (iq, startup) | 0 | 0 and 0 | 0 | 0 and 0 | 0 |
-| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.5 and -11.2 mV | -10.3 and -9.7 mV | -17.7 and -21.3 mV | -20.3 and -21.0 mV |
-| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -27.2 to 1.1 mV | -32.7 to 6.9 mV, missed | -37.6 to -5.6 mV, missed | -39.8 to -5.9 mV, missed |
+| droop_trips_iq and droop_trips_startup at 0.5 mA (iq, startup) | 0 | 0 and 0 | 0 and 0 | 0 and 1, missed | 0 and 0 |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.9 and -11.5 mV | -10.5 and -9.8 mV | -18.5 and -21.8 mV | -20.9 and -21.4 mV |
+| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -46.2 to 17.0 mV, missed | -33.7 to 11.7 mV, missed | -69.6 to 16.6 mV, missed | -50.5 to 3.9 mV, missed |
 | pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed | 10.5 mA, missed |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns | 0.95 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 | 4.8, missed |
-| return_undershoot and return_overshoot (return_step) | at most 180 mV | 75 and 79 mV | 147 and 90 mV | 100 and 143 mV | 279 and 89 mV, missed |
-| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 58 and 59 mV | 63 and 59 mV | 70 and 59 mV | 100 and 61 mV |
+| return_undershoot and return_overshoot (return_step) | at most 180 mV | 63 and 71 mV | 109 and 78 mV | 70 and 130 mV | no figure, run stopped |
+| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | no figure, run stopped | no figure, run stopped | 43 and 59 mV | 62 and 59 mV |
+| pass_fall_overshoot, 10 to 0.5 mA with the code frozen at 0 (pass_fall) | at most 180 mV | 28.9 mV | 24.8 mV | 35.7 mV | 50.7 mV |
+| single_event_excursion, 1 pC, 0.5 and 20 mA (single_event) | at most 180 mV | 61.6 and 62.0 mV | 55.8 and 74.7 mV | 73.8 and 69.9 mV | 62.9 and 54.8 mV |
+| single_event_settle, 0.5 and 20 mA (single_event) | at most 2 us | 0.10 and 0.02 us | 0.15 and 0.03 us | 0.12 and 0.02 us | 0.12 and 0.02 us |
+| single_event_code, 0.5 and 20 mA (single_event) | 0 | 0 and 1, missed | 0 and 0 | 0 and 1, missed | 0 and 0 |
 | idle_code (step_up) | 0 | 0 | 0 | 0 | 0 |
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
-| freeze_overshoot (step_down_freeze) | at most 180 mV | 79 mV | 90 mV | 78 mV | 89 mV |
+| freeze_overshoot (step_down_freeze) | at most 180 mV | 69 mV | 77 mV | 71 mV | 78 mV |
+| freeze_code_clear (step_down_freeze) | 0 | 0 | 0 | 0 | 2, missed |
 
-Commits bfa77e1 and 9f2e0d2 reference the error amplifier to ground and clamp VG1 while X is railed
-(doc/failures.rst, "Error amplifier referenced to ground"). The second commit only resizes the clamp, which is
-off in the DC and AC benches and gave the same step_up and startup figures at tt. Their single-bench runs, not
-yet a sign-off run, change the rows below. The rows not listed were not run again.
+The iq bench also runs at slow_cold and slow_hot for the droop trip count (228.0 and 283.2 uA there, which no
+row judges), and the line bench at tt only. In that run ngspice stopped return_step at slow_hot at 8.14 us and
+partial_step at tt and slow_cold at 3.65 and 7.05 us on a too small time step, with the co-simulated controller
+delay at 2.5 ns, so those rows have no figure there (doc/failures.rst, "A longer controller delay stops step_up at
+fast_hot"). forced_code_exit is 0 at every corner. The comparators' mismatch row (cmp_decisions_mismatch, 12
+samples) runs at tt only and makes no wrong decision there.
 
-| Row (bench) | tt | slow_cold | fast_hot | slow_hot |
-|---|---|---|---|---|
-| psr (psr) | 37.7 dB | 33.5 dB | 39.9 dB | 30.8 dB |
-| pm_fvf, 0.5 and 20 mA (pm) | 62.9 and 53.4 deg | 58.5 and 51.2 deg | 56.7 and 62.4 deg | 71.4 and 69.5 deg |
-| pm_ea, 0.5 and 20 mA (pm) | 74 and 82 deg | 81 and 85 deg | 62 and 75 deg | 71 and 80 deg |
-| pm_buffer, 0.5 and 20 mA (pm) | 59.4 and 180 deg | 70.9 and 180 deg | -291.1 deg (a turn away from 68.9, missed) and 149.7 deg | 63.6 and 180 deg |
-| vout_accuracy_light and heavy (acc) | -4.4 to 5.3 mV | | | -4.5 to 5.0 mV |
-| undershoot (step_up) | 60.4 mV | 77.4 mV | 69.1 mV | 127.1 mV (undershoot_goal missed) |
-| settle_up (step_up) | 0.17 us | 0.06 us | 0.63 us | 0.09 us |
-| ripple (step_up) | 0.83 mV | 0.75 mV | 1.39 mV | 0.46 mV |
-| main_vout, hold error (step_up) | 2.72 mV | 2.57 mV | 3.16 mV | 2.77 mV |
-| main_set_current (step_up) | 2.40 mA | 2.28 mA | 2.37 mA | 2.14 mA |
-| mpa_ring_ratio (step_up) | 0 | 0 | 0.18 | 0 |
-| rise_release_edges (step_up) | 0 | 0 | 5, missed | 0 |
-| startup, 0.5 and 20 mA (startup) | 2.43 and 2.18 us | | | |
-| iq (iq) | 295.2 uA | | | |
-| line_step (line) | 79.0 mV, missed | | | |
-| return_undershoot and return_overshoot (return_step) | | | | 269.5 mV, missed, and 93.9 mV |
-| model_undershoot (model) | 31.6 mV (model 92.1, transistors 60.5 mV), missed | | | |
-
-The iq bench also runs at slow_cold and slow_hot for the droop trip count (226.7 and 284.7 uA there, which no
-row judges), and the line bench at tt only. The return and partial figures come from measure/step.py run on that
-run's records. forced_code_exit and freeze_code_clear are 0 at every corner. The comparators' mismatch row
-(cmp_decisions_mismatch, 12 samples) runs at tt only and makes no wrong decision there.
-
-The datasheet's plots of load step, start-up, FVF loop and array come from the records of the same run, plotted by
-the first four commands of `make datasheet-plots` with SPEC_RUN set to that run's spec folder, and doc/step_up_tt.png
-from its step_up record at tt by the plot command of `make step`. The light-load plot and doc/limit_cycles.rst are
-from the model of commit afe7219, before the droop path, and have not been made again.
+The datasheet's plots of load step, start-up, FVF loop, array and supply rejection come from the records of the
+same run, plotted by the first five commands of `make datasheet-plots` with SPEC_RUN set to that run's spec
+folder, and doc/step_up_tt.png from its step_up record at tt by the plot command of `make step`. The light-load
+plot and doc/limit_cycles.rst are from the model of commit afe7219, before the droop path, and have not been made
+again.
 
 ![Load step at typical](doc/model_step_tt.png)
 
 doc/model_step_tt.png is the step_up run at tt (power stage extracted) of that run's model bench, with the
 real-number model on the same step, plotted by scripts/plot_datasheet.py. The load rises from 0.5 to 20 mA in 10 ns
-at 1.045 us. MPA takes the whole load at once and VOUT sags to the droop path's trip within about 50 ns, falling to
-0.735 V. The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 5 mA, and the
-controller adopts the units two edges later, so the code jumps to 31 units. The fine count then rises one unit a
-clock until the sensor reads MPA below I_hi, and the code holds still at 36 units from 1.5 us on, with MPA at
-2.3 mA. The model's FVF answers the edge more slowly, so its first dip is deeper (86.5 mV against 59.3 mV) and its
-droop path trips earlier, and it settles at the same code.
+at 1.045 us. MPA takes the whole load at once, and VOUT crosses the droop path's trip 44 ns after the edge and
+falls to 0.740 V. The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 4.4 mA,
+and the controller adopts the units at 1.253 us, so the code jumps to 32 units. The fine count then rises one unit
+a clock until the sensor reads MPA below I_hi, and the code holds still at 36 units from 1.45 us on, with MPA at
+2.4 mA. The model's FVF answers the edge more slowly, so its first dip is deeper (92.1 mV against 60.5 mV), and it
+settles at the same code.
 
 ## Ports
 
@@ -283,9 +267,9 @@ every failure stands in signoff/pending, which lists each row not met yet with i
 built yet.
 
 The benches are plain ngspice decks in bench/. The whole-circuit transient benches run the controller through
-d_cosim (step_up, step_down, return_step, partial_step, step_down_freeze, forced_code, startup, line), with the
-routed controller's slow-corner clock-to-output delay, which the flow writes into build/ctrl/cosim_delay.inc
-(2.0 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
+d_cosim (step_up, step_down, return_step, partial_step, step_down_freeze, pass_fall, forced_code, startup, line
+and single_event), with the routed controller's slow-corner clock-to-output delay rounded up to the next 0.5 ns,
+which the flow writes into build/ctrl/cosim_delay.inc (2.289 ns, so 2.5 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
 netlist through Yosys's SPICE writer, with the controller's supply rising in the first 50 ns under reset. The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the
 driver inputs and search the 20 mA code as the controller settles (bench/search.inc). reach drives the power
 stage alone with X held at the sink's edge. The figures that a .meas cannot make come from measure/step.py,
@@ -297,7 +281,10 @@ opened at MPA's gate, the error amplifier at VG1, the sensor at the replica's dr
 the buffer's super source follower at its source p1. tests/test_loop_gain.py runs a two-pole loop of known margin
 through the same decks.
 
-Four command benches complete the rows. model (measure/model_bench.py) runs the block decks in model/blocks/,
+Five command benches complete the rows. single_event (measure/single_event.py run) searches the code at its load
+by operating points in bench/search.sp, since d_cosim runs its Icarus simulation only once in an ngspice process,
+and then runs bench/single_event.sp from that code loaded by FORCE, with 1 pC into the pass gate pulling it down
+and, 2.5 us later, up. model (measure/model_bench.py) runs the block decks in model/blocks/,
 the extracted step_up at tt and the real-number model on the same step, and prints the model's undershoot error.
 ctrl (measure/model_blocks.py --controller-bench) runs the same block decks in its own invocation and then the
 controller's self-checking bench around the model with their parameters; tests/cases/model_tt.txt is a record of
@@ -305,12 +292,13 @@ one such block run, read only by the model's tests and `make ctrl-bench`. ctrl_r
 RTL and the routed netlist, and ctrl_flow times the routed controller at the flow's slow and fast corners with a
 5 % derate and counts the router's violations.
 
-Five faults are planted, each a patch in tests/faults/ that signoff applies to a copy. shift_amp_inputs_swapped
+Six faults are planted, each a patch in tests/faults/ that signoff applies to a copy. shift_amp_inputs_swapped
 swaps the shift amplifier's inputs, and shift_x_err_nominal fails. array_unit_half_width enters every array unit
 at the width of one of its fingers, in the schematic and the drawing alike, and array_full_code fails; a second
 entry aims the same patch at model_fine_unit, the fine unit's current that the model takes from its block run.
 carry_borrow_counts_swapped makes the carry load fine 9 and the borrow fine 7, and the controller's bench fails.
-droop_boost_on_high gates the droop comparator's tail boost with the wrong node, so the boost runs while the path
+shed_on_single_edge sheds at the first falling edge that sees a release, so that a single-event pulse sheds a
+unit, and the controller's bench fails. droop_boost_on_high gates the droop comparator's tail boost with the wrong node, so the boost runs while the path
 idles, and droop_current fails. pass_drain_vias_missing leaves out the Via2
 arrays between the pass device's drain stripes and the VOUT strap, and LVS of wavdrop_power fails.
 
@@ -325,17 +313,19 @@ make limit-cycles     # 1 ms light-load records of the model at each corner, out
 make datasheet-plots  # the datasheet's plots, after a whole signoff run and make limit-cycles
 make crossings        # the crossing runs, outside CI; results in doc/crossings.rst
 make single-event     # single-event pulses of 0.1, 0.3 and 1 pC at each corner and load; doc/single_event.rst
+make model-check      # the model beside the extracted transistors on step_up and step_down; doc/model_check.rst
 ```
 
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit 8c8c136 with an empty HOME took 48 minutes on 8 cores, 46 of them in `signoff
-run` (2741 s, of which the specification took 2508 s and the planted faults 220 s), against an aim of 30 minutes.
-It ended in SIGNOFF OPEN for wavdrop, with 51 of 64 specification items passed and the other 13 in
-signoff/pending, the faults caught 5 of 5, and SIGNOFF PASS for wavdrop_power. The bench runs summed to about 319
+A clean-clone `.ci/run` of commit bae35b5 with an empty HOME took 50 minutes on 8 cores, 49 of them in `signoff
+run` (2924 s, of which the specification took 2619 s and the planted faults 289 s), against an aim of 30 minutes.
+During its first 20 minutes four runs of model_blocks at the lowest priority shared the machine. It ended in
+SIGNOFF OPEN for wavdrop, with 51 of 68 specification items passed and the other 17 in signoff/pending, the faults
+caught 6 of 6, and SIGNOFF PASS for wavdrop_power. The tests passed 215 and 31. The bench runs summed to about 337
 minutes of one core, taken from the run folders' file times while eight runs shared the machine. The longest are
-iq (four runs, 45 minutes), start-up (eight runs, 42), the 20 mA transients, which still start from reset rather
-than from a code loaded by FORCE (return_step 40 minutes over four corners, partial_step 40, step_down 18,
-step_down_freeze 18, forced_code 16, step_up 15), and acc (80 mismatch operating points that each search the 20 mA
-code, 37). doc/failures.rst (CI longer than its aim) gives what shortened the run and what was tried.
+start-up (eight runs, 49 minutes), iq (four runs, 42), single_event (eight runs, 38), return_step (35),
+partial_step (29) and acc (80 mismatch operating points that each search the 20 mA code, 28). The 20 mA
+transients other than single_event still start from reset rather than from a code loaded by FORCE. doc/failures.rst
+(CI longer than its aim) gives what shortened the run and what was tried.
