@@ -578,9 +578,10 @@ after the pulse that pulls PG down and no edge sheds. At tt and fast_hot and 20 
 fine unit, and MPA rests lower in the dead zone, so single_event_code stays pending there.
 
 `make single-event` runs 0.1, 0.3 and 1 pC at the four corners and both loads and writes doc/single_event.rst,
-which names each run and its commit. Its records are from commits c0d1444 and 0193a1f, before the release shed and
-before the error amplifier was referenced to ground, and the target has not run again since. In those runs 0.1 and
-0.3 pC moved VOUT by at most 14.3 mV with no release, and at 1 pC and 20 mA the release cleared the whole code.
+which names each run and its commit (48d3a8e, whose circuits are those of bae35b5). VOUT moves by at most 8.0 mV
+at 0.1 pC, 20.0 mV at 0.3 pC and 74.7 mV at 1 pC, and is back within 8 mV after at most 0.15 us. At tt and
+fast_hot and 20 mA the code ends one fine unit above its value before the pulses at 0.3 and 1 pC, and those four
+runs fail the code row. Every other run passes.
 
 Verification
 ------------

@@ -27,219 +27,219 @@ its mean over the 0.25 us before that. The rows ask for at most 180 mV, at most 
      - Releases
      - Wall (s)
      - Result
-   * - ``single_event --corner tt --at iload=0.0005 --at charge=1e-13`` at c0d1444
+   * - ``single_event --corner tt --at iload=0.0005 --at charge=1e-13`` at 48d3a8e
      - 0
-     - 0.15
-     - 5.5 / 5.5
+     - 0.19
+     - 3.2 / 2.4
      - 0.000 / 0.000
      - +0 / +0
      - 0 / 0
-     - 243
-     - pass
-   * - ``single_event --corner tt --at iload=0.0005 --at charge=3e-13`` at c0d1444
-     - 0
-     - 0.15
-     - 9.6 / 8.5
-     - 0.020 / 0.021
-     - +0 / +0
-     - 0 / 0
-     - 242
-     - pass
-   * - ``single_event --corner tt --at iload=0.0005 --at charge=1e-12`` at c0d1444
-     - 0
-     - 0.15
-     - 57.7 / 21.2
-     - 0.099 / 0.047
-     - +0 / +0
-     - 1 / 1
-     - 325
-     - pass
-   * - ``single_event --corner tt --at iload=0.02 --at charge=1e-13`` at c0d1444
-     - 35
-     - 0.44
-     - 3.4 / 3.3
-     - 0.000 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 385
-     - pass
-   * - ``single_event --corner tt --at iload=0.02 --at charge=3e-13`` at c0d1444
-     - 35
-     - 0.44
-     - 3.5 / 3.4
-     - 0.000 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 269
-     - pass
-   * - ``single_event --corner tt --at iload=0.02 --at charge=1e-12`` at c0d1444
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 
-     - 102
-     - no figures: single_event.py: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.17245e-06, timestep = 1.25e-21: cause unrecorded.
-   * - ``single_event --corner slow_cold --at iload=0.0005 --at charge=1e-13`` at c0d1444
-     - 0
-     - 0.11
-     - 5.3 / 5.6
-     - 0.000 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 207
-     - pass
-   * - ``single_event --corner slow_cold --at iload=0.0005 --at charge=3e-13`` at c0d1444
-     - 0
-     - 0.11
-     - 10.5 / 6.6
-     - 0.017 / 0.020
-     - +0 / +0
-     - 0 / 0
-     - 221
-     - pass
-   * - ``single_event --corner slow_cold --at iload=0.0005 --at charge=1e-12`` at c0d1444
-     - 0
-     - 0.11
-     - 52.5 / 28.6
-     - 0.230 / 0.128
-     - +0 / +0
-     - 3 / 2
-     - 245
-     - pass
-   * - ``single_event --corner slow_cold --at iload=0.02 --at charge=1e-13`` at c0d1444
-     - 64
-     - 0.71
-     - 4.2 / 3.7
-     - 0.000 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 385
-     - pass
-   * - ``single_event --corner slow_cold --at iload=0.02 --at charge=3e-13`` at c0d1444
-     - 64
-     - 0.71
-     - 13.5 / 10.0
-     - 0.007 / 0.016
-     - +0 / +0
-     - 0 / 0
-     - 448
-     - pass
-   * - ``single_event --corner slow_cold --at iload=0.02 --at charge=1e-12`` at c0d1444
-     - 64
-     - 0.71
-     - 145.0 / 114.7
-     - 0.103 / 0.082
-     - +0 / +0
-     - 1 / 1
-     - 384
-     - pass
-   * - ``single_event --corner fast_hot --at iload=0.0005 --at charge=1e-13`` at c0d1444
-     - 0
-     - 0.14
-     - 8.6 / 8.7
-     - 0.000 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 236
-     - pass
-   * - ``single_event --corner fast_hot --at iload=0.0005 --at charge=3e-13`` at c0d1444
-     - 0
-     - 0.14
-     - 10.0 / 11.8
-     - 0.021 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 219
-     - pass
-   * - ``single_event --corner fast_hot --at iload=0.0005 --at charge=1e-12`` at c0d1444
-     - 0
-     - 0.14
-     - 60.9 / 11.7
-     - 0.112 / 0.030
-     - +0 / +0
-     - 1 / 0
      - 247
      - pass
-   * - ``single_event --corner fast_hot --at iload=0.02 --at charge=1e-13`` at c0d1444
-     - 21
-     - -0.17
-     - 8.3 / 9.1
-     - 0.000 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 304
-     - pass
-   * - ``single_event --corner fast_hot --at iload=0.02 --at charge=3e-13`` at c0d1444
-     - 21
-     - -0.17
-     - 12.3 / 12.9
-     - 0.010 / 0.017
-     - +0 / +0
-     - 0 / 0
-     - 288
-     - pass
-   * - ``single_event --corner fast_hot --at iload=0.02 --at charge=1e-12`` at c0d1444
-     - 21
-     - -0.17
-     - 137.1 / 17.8
-     - 1.553 / 0.021
-     - +0 / +0
-     - 8 / 0
-     - 323
-     - pass
-   * - ``single_event --corner slow_hot --at iload=0.0005 --at charge=1e-13`` at c0d1444
+   * - ``single_event --corner tt --at iload=0.0005 --at charge=3e-13`` at 48d3a8e
      - 0
-     - 0.14
-     - 10.6 / 10.6
-     - 0.000 / 0.000
+     - 0.19
+     - 14.4 / 7.3
+     - 0.018 / 0.000
      - +0 / +0
      - 0 / 0
-     - 214
+     - 247
      - pass
-   * - ``single_event --corner slow_hot --at iload=0.0005 --at charge=3e-13`` at c0d1444
+   * - ``single_event --corner tt --at iload=0.0005 --at charge=1e-12`` at 48d3a8e
      - 0
-     - 0.14
-     - 11.1 / 13.7
-     - 0.014 / 0.000
-     - +0 / +0
-     - 0 / 0
-     - 240
-     - pass
-   * - ``single_event --corner slow_hot --at iload=0.0005 --at charge=1e-12`` at c0d1444
-     - 0
-     - 0.14
-     - 44.7 / 13.6
-     - 0.108 / 0.045
+     - 0.19
+     - 61.6 / 23.0
+     - 0.096 / 0.041
      - +0 / +0
      - 1 / 1
-     - 249
+     - 255
      - pass
-   * - ``single_event --corner slow_hot --at iload=0.02 --at charge=1e-13`` at 0193a1f
-     - 69
-     - 0.53
-     - 10.6 / 11.2
+   * - ``single_event --corner tt --at iload=0.02 --at charge=1e-13`` at 48d3a8e
+     - 36
+     - 0.70
+     - 7.8 / 5.1
      - 0.000 / 0.000
      - +0 / +0
      - 0 / 0
-     - 266
+     - 299
      - pass
-   * - ``single_event --corner slow_hot --at iload=0.02 --at charge=3e-13`` at 0193a1f
-     - 69
-     - 0.53
-     - 14.0 / 14.3
+   * - ``single_event --corner tt --at iload=0.02 --at charge=3e-13`` at 48d3a8e
+     - 36
+     - 0.70
+     - 16.1 / 11.1
+     - 0.007 / 0.014
+     - +0 / +1
+     - 0 / 0
+     - 298
+     - fails code
+   * - ``single_event --corner tt --at iload=0.02 --at charge=1e-12`` at 48d3a8e
+     - 36
+     - 0.70
+     - 62.0 / 30.7
+     - 0.014 / 0.021
+     - +1 / +1
+     - 1 / 0
+     - 302
+     - fails code
+   * - ``single_event --corner slow_cold --at iload=0.0005 --at charge=1e-13`` at 48d3a8e
+     - 0
+     - 0.19
+     - 3.6 / 2.2
+     - 0.000 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 252
+     - pass
+   * - ``single_event --corner slow_cold --at iload=0.0005 --at charge=3e-13`` at 48d3a8e
+     - 0
+     - 0.19
+     - 13.5 / 7.4
+     - 0.015 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 259
+     - pass
+   * - ``single_event --corner slow_cold --at iload=0.0005 --at charge=1e-12`` at 48d3a8e
+     - 0
+     - 0.19
+     - 55.8 / 28.8
+     - 0.153 / 0.081
+     - +0 / +0
+     - 2 / 1
+     - 277
+     - pass
+   * - ``single_event --corner slow_cold --at iload=0.02 --at charge=1e-13`` at 48d3a8e
+     - 64
+     - 0.90
+     - 7.2 / 5.1
+     - 0.000 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 338
+     - pass
+   * - ``single_event --corner slow_cold --at iload=0.02 --at charge=3e-13`` at 48d3a8e
+     - 64
+     - 0.90
+     - 20.0 / 10.5
+     - 0.008 / 0.012
+     - +0 / +0
+     - 0 / 0
+     - 349
+     - pass
+   * - ``single_event --corner slow_cold --at iload=0.02 --at charge=1e-12`` at 48d3a8e
+     - 64
+     - 0.90
+     - 74.7 / 34.1
+     - 0.025 / 0.020
+     - +0 / +0
+     - 1 / 0
+     - 349
+     - pass
+   * - ``single_event --corner fast_hot --at iload=0.0005 --at charge=1e-13`` at 48d3a8e
+     - 0
+     - 0.15
+     - 0.2 / 0.3
+     - 0.000 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 259
+     - pass
+   * - ``single_event --corner fast_hot --at iload=0.0005 --at charge=3e-13`` at 48d3a8e
+     - 0
+     - 0.15
+     - 14.7 / 5.5
+     - 0.023 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 259
+     - pass
+   * - ``single_event --corner fast_hot --at iload=0.0005 --at charge=1e-12`` at 48d3a8e
+     - 0
+     - 0.15
+     - 73.8 / 11.3
+     - 0.117 / 0.028
+     - +0 / +0
+     - 1 / 0
+     - 264
+     - pass
+   * - ``single_event --corner fast_hot --at iload=0.02 --at charge=1e-13`` at 48d3a8e
+     - 22
+     - 0.64
+     - 8.0 / 3.8
+     - 0.000 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 337
+     - pass
+   * - ``single_event --corner fast_hot --at iload=0.02 --at charge=3e-13`` at 48d3a8e
+     - 22
+     - 0.64
+     - 19.2 / 10.6
+     - 0.009 / 0.000
+     - +0 / +1
+     - 0 / 0
+     - 378
+     - fails code
+   * - ``single_event --corner fast_hot --at iload=0.02 --at charge=1e-12`` at 48d3a8e
+     - 22
+     - 0.64
+     - 69.9 / 20.1
+     - 0.017 / 0.022
+     - +1 / +1
+     - 1 / 0
+     - 397
+     - fails code
+   * - ``single_event --corner slow_hot --at iload=0.0005 --at charge=1e-13`` at 48d3a8e
+     - 0
+     - 0.22
+     - 0.1 / 2.0
+     - 0.000 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 279
+     - pass
+   * - ``single_event --corner slow_hot --at iload=0.0005 --at charge=3e-13`` at 48d3a8e
+     - 0
+     - 0.22
+     - 17.7 / 6.6
+     - 0.025 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 284
+     - pass
+   * - ``single_event --corner slow_hot --at iload=0.0005 --at charge=1e-12`` at 48d3a8e
+     - 0
+     - 0.22
+     - 62.9 / 19.2
+     - 0.119 / 0.039
+     - +0 / +0
+     - 1 / 1
+     - 306
+     - pass
+   * - ``single_event --corner slow_hot --at iload=0.02 --at charge=1e-13`` at 48d3a8e
+     - 71
+     - 0.40
+     - 6.6 / 4.8
+     - 0.000 / 0.000
+     - +0 / +0
+     - 0 / 0
+     - 370
+     - pass, start disturbed
+   * - ``single_event --corner slow_hot --at iload=0.02 --at charge=3e-13`` at 48d3a8e
+     - 71
+     - 0.40
+     - 15.7 / 9.6
      - 0.008 / 0.000
      - +0 / +0
      - 0 / 0
-     - 271
-     - pass
-   * - ``single_event --corner slow_hot --at iload=0.02 --at charge=1e-12`` at 0193a1f
-     - 69
-     - 0.53
-     - 310.7 / 13.5
-     - 0.548 / 0.026
-     - +5 / +4
+     - 367
+     - pass, start disturbed
+   * - ``single_event --corner slow_hot --at iload=0.02 --at charge=1e-12`` at 48d3a8e
+     - 71
+     - 0.40
+     - 54.8 / 25.9
+     - 0.018 / 0.021
+     - +0 / +0
      - 1 / 0
-     - 274
-     - fails excursion, code
+     - 358
+     - pass, start disturbed
