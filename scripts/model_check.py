@@ -5,8 +5,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.model import compile_model, run_model, write_load  # noqa: E402
-from measure.model_bench import STEP_EDGE, STEP_END, STEP_LOAD, VOUT_TARGET  # noqa: E402
-from measure.step import SETTLE_BAND, PEAK_SPAN, pre_edge_window  # noqa: E402
+from measure.model_bench import STEP_EDGE, STEP_END, STEP_LOAD  # noqa: E402
+from measure.step import MV, PEAK_SPAN, SETTLE_BAND, US, pre_edge_window  # noqa: E402
 from measure.waveform import (  # noqa: E402
     MeasureError,
     NotSettled,
@@ -17,8 +17,6 @@ from measure.waveform import (  # noqa: E402
     window_min,
 )
 
-MV = 1e-3
-US = 1e-6
 
 # the load of bench/step_down.sp
 DOWN_EDGE = 3e-6
