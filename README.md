@@ -209,8 +209,8 @@ code bit and its droop latch, and the latch lets go only when the code bit is on
 break. The controller takes the latches through a two-flop
 synchroniser on the falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A
 release clears the latches and blocks new ones until the first falling edge after it ends. FREEZE, FORCE and
-TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip, so start-up cannot trip
-it. It draws 2.3 to 8.0 uA.
+TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can still trip
+it, as signoff/pending records. It draws 2.3 to 8.0 uA.
 
 doc/design_review.rst holds the reviews of the plan and of its revision, doc/failures.rst the design failures met
 so far, and doc/crossings.rst the crossing runs.
