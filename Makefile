@@ -134,13 +134,18 @@ datasheet-plots: python
 	  record build/limit_cycles/records/tt_3000ua.txt --output doc/light_load_tt.png
 
 # crossing runs, once outside CI; four runs at a time, each in its own folder
-CROSSING_CORNERS := slow_hot fast_cold slow_passives_fast fast_passives_slow
-CROSSING_BENCHES := sat reach array step_up
+# The headroom benches run at both ends of VIN, the others at the corner's VIN.
+CROSSING_CORNERS := tt_cold tt_hot slow_hot fast_cold slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := reach array step_up
+CROSSING_HEADROOM_BENCHES := sat sat_top
 
 crossings: build python
 	mkdir -p build/crossings
-	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
-	xargs -P 4 -n 2 sh -c 'signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 --out build/crossings/$$0_$$1 \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_HEADROOM_BENCHES); do echo $$bench $$corner 1.08,1.32; done; \
+	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner corner; done; done | \
+	xargs -P 4 -n 3 sh -c 'at=$$( [ $$2 = corner ] || echo "--at vdd=$$2" ); \
+	  signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 $$at --out build/crossings/$$0_$$1 \
 	  > build/crossings/$$0_$$1.txt 2>&1; grep -E "^$$0 " build/crossings/$$0_$$1.txt || tail -n 3 build/crossings/$$0_$$1.txt'
 
 # single-event pulses at the pass gate, each corner, load and charge, SINGLE_EVENT_JOBS runs at a time in a fixed

@@ -14,6 +14,16 @@ simulates extracted, so the figures below are schematic. The corners are:
      - VIN
      - Temperature
      - Resistors and capacitors
+   * - tt_cold
+     - tt
+     - 1.20 V
+     - -40 C
+     - typical
+   * - tt_hot
+     - tt
+     - 1.20 V
+     - 125 C
+     - typical
    * - slow_hot
      - ss
      - 1.08 V
@@ -108,6 +118,52 @@ take over, and the undershoot is 430 mV. The cause is the pass device's reach (1
 edge), which misses 24 mA at slow_hot and fast_passives_slow as it does at tt and fast_hot. Both stand in
 signoff/pending (pg_reach and crossing_step_up_slow_hot).
 
-At slow_passives_fast the shift source msh keeps only 37 mV beyond saturation at 0.5 mA, because the low
-resistors of that corner and the slow, cold follower put p1 at 0.92 V with VIN at 1.08 V. It stands in
-signoff/pending as crossing_sat_slow_passives_fast.
+At slow_passives_fast the shift source msh keeps only 38.5 mV beyond saturation at 0.5 mA and VIN 1.08 V (the
+headroom runs below), because the low resistors of that corner and the slow, cold follower put p1 close to VIN.
+It stands in signoff/pending as crossing_sat_slow_passives_fast.
+
+Headroom
+--------
+
+The sat and sat_top benches ran at both ends of VIN at the crossings below, with the power stage extracted and
+mfb at 9 um, by the commands that ``make crossings`` runs for them (``signoff sim
+crossings/wavdrop_crossings.toml sat --corner CORNER --at vdd=1.08,1.32``, and the same for sat_top). sat takes
+the worst of 0.5 and 20 mA with the searched code. sat_top holds the code at 0 and raises the load until the
+sensor reads MPA at I_hi, the top of the dead zone. The sign-off corners are rows of the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - sat, M1, buffer and sink
+     - sat_top, MPA
+     - sat_top, M1, buffer and sink
+   * - tt_cold
+     - 1.08 and 1.32 V
+     - 262 / 117 / 257 and 173 / 268 / 348 mV
+     - 2.78 and 2.81 mA
+     - 330 / 149 / 257 and 240 / 258 / 340 mV
+   * - tt_hot
+     - 1.08 and 1.32 V
+     - 190 / 86 / 176 and 103 / 145 / 262 mV
+     - 2.66 and 2.72 mA
+     - 286 / 77 / 171 and 198 / 183 / 250 mV
+   * - fast_cold
+     - 1.08 and 1.32 V
+     - 253 / 146 / 258 and 165 / 261 / 345 mV
+     - 3.09 and 3.13 mA
+     - 330 / 136 / 252 and 239 / 244 / 335 mV
+   * - slow_passives_fast
+     - 1.08 and 1.32 V
+     - 261 / 38 / 260 and 170 / 187 / 349 mV
+     - 3.07 and 3.12 mA
+     - 326 / 94 / 260 and 236 / 245 / 341 mV
+   * - fast_passives_slow
+     - 1.08 and 1.32 V
+     - 201 / 75 / 172 and 116 / 71 / 248 mV
+     - 2.43 and 2.48 mA
+     - 296 / 62 / 164 and 210 / 125 / 243 mV
+
+Every device keeps 50 mV except the shift source at slow_passives_fast and 1.08 V, above. The follower keeps the
+least at the top of the dead zone, 62 mV at fast_passives_slow and 77 mV at tt_hot, both at 1.08 V.

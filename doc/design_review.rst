@@ -281,3 +281,8 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
        single-event runs start from the searched code loaded by FORCE. CI takes 50 minutes with the single-event
        runs, against an aim of 30. The other 20 mA benches still start from reset.
      - The README gives the wall time of the sign-off run and the sum of its bench times.
+   * - 27
+     - moderate
+     - With MPA at the top of its dead zone, fast_hot, VIN 1.08 V, the follower kept 48.7 mV.
+     - mfb is 9 um wide, not 8.
+     - sat_top at every corner and both VIN; make crossings.

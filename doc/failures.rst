@@ -931,3 +931,18 @@ never tripped before the error amplifier was referenced to ground. VOUT overshoo
 still ramps, MPA falls to 0.16 mA, and VOUT sags to 0.734 V at 2.08 us, below the trip at 0.745 V, before MPA
 comes back. The start-up time is 2.23 us. The run at 20 mA counts one trip as well, and tt, slow_cold and slow_hot
 count none. droop_trips_startup stands in signoff/pending, and no fix was tried.
+
+Follower headroom at the top of the dead zone
+---------------------------------------------
+
+The sat bench judged the buffer at 0.5 mA and at 20 mA with the searched code, where MPA rests near 2.4 mA. With
+the code at 0 and a load just under the I_hi threshold, MPA carries 2.96 mA at fast_hot and VIN 1.08 V, a state
+the regulator holds at DC, and the follower mf kept 48.7 mV beyond saturation against 50 mV. mpd's hundredth of
+MPA's current flows through mfb, so mfb's gate d rises with MPA's current while X falls with it. The sat_top bench
+now finds that load by bisection at every corner and both ends of VIN.
+
+mfb widened from 8 to 10 um gave the follower 69.5 mV there, but the FVF's margin at slow_cold and 20 mA fell from
+51.2 to 49.9 degrees, as its crossover rose from 45.0 to 47.0 MHz. At 9 um, with the shift copy's pull-down at
+4.5 um, the follower keeps 59.8 mV and the FVF 50.5 degrees at slow_cold (52.8 at tt). The follower's sink gives
+up 9 mV at fast_hot, VIN 1.32 V and 0.5 mA, where the buffer keeps 72.9 mV. These figures are single-bench runs
+with the power stage extracted.

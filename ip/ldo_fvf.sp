@@ -47,7 +47,7 @@ xmsh p1 pw vin vin sg13_lv_pmos w=160u l=4u ng=40 as=31.6p ad=30.4p ps=183.8u pd
 xrsh pg p1_shift vss rppd w=0.5u l=28.215u b=3 ps=0.3u  $ 60 kohm, a shift from -0.4 to +0.6 V
 xmf d x p1 p1 sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmfs d nlong vss vss sg13_lv_nmos w=76.8u l=8u ng=24 as=15.55p ad=14.59p ps=92.92u pd=85.92u  $ long, on its own 8 um diode, so that its share of X's mismatch stays near 1.5 mV
-xmfb pg d vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u  $ narrow enough that d leaves mfs saturated at ff, 125 C; at 10 um the FVF limit-cycled there with MPA at 20 mA
+xmfb pg d vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u  $ wide enough that d leaves mf 50 mV at ff, 125 C, 1.08 V with MPA at the top of its dead zone, where mfb also sinks mpd's current; at 10 um the FVF kept under 50 degrees at ss, -40 C
 xmctl p1 shc c1 vss sg13_lv_nmos w=48u l=3u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  $ degenerated, so the replica loop's gain stays small
 xrd c1 vss vss rppd w=2u l=23.955u b=2 ps=0.3u  $ wide, because a 0.5 um rppd's mismatch moved X by 3 mV sigma
 

@@ -17,7 +17,7 @@ xrsh1 pg_copy r1 vss rppd w=0.5u l=28.215u b=3 ps=0.3u
 xrsh2 r1 p1 vss rppd w=0.5u l=28.215u b=3 ps=0.3u
 xmf d x_ref p1 p1 sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmfs d nlong vss vss sg13_lv_nmos w=38.4u l=8u ng=12 as=8.256p ad=7.296p ps=49.96u pd=42.96u
-xmfb pg_copy d vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmfb pg_copy d vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 xmctl p1 shc_copy c1 vss sg13_lv_nmos w=24u l=3u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xrd1 c1 c2 vss rppd w=2u l=23.955u b=2 ps=0.3u
 xrd2 c2 vss vss rppd w=2u l=23.955u b=2 ps=0.3u
