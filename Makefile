@@ -134,15 +134,15 @@ datasheet-plots: python
 	  record build/limit_cycles/records/tt_3000ua.txt --output doc/light_load_tt.png
 
 # crossing runs, once outside CI; four runs at a time, each in its own folder
-# The headroom benches run at both ends of VIN, the others at the corner's VIN.
-CROSSING_CORNERS := tt_cold tt_hot slow_hot fast_cold slow_passives_fast fast_passives_slow
-CROSSING_BENCHES := reach array step_up
-CROSSING_HEADROOM_BENCHES := sat sat_top
+# The headroom benches and step_up run at both ends of VIN, the others at the corner's VIN.
+CROSSING_CORNERS := tt_cold tt_hot slow_cold slow_hot fast_cold slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := reach array
+CROSSING_VIN_BENCHES := sat sat_top step_up
 
 crossings: build python
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_HEADROOM_BENCHES); do echo $$bench $$corner 1.08,1.32; done; \
+	  for bench in $(CROSSING_VIN_BENCHES); do echo $$bench $$corner 1.08,1.32; done; \
 	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner corner; done; done | \
 	xargs -P 4 -n 3 sh -c 'at=$$( [ $$2 = corner ] || echo "--at vdd=$$2" ); \
 	  signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 $$at --out build/crossings/$$0_$$1 \

@@ -167,3 +167,127 @@ sensor reads MPA at I_hi, the top of the dead zone. The sign-off corners are row
 
 Every device keeps 50 mV except the shift source at slow_passives_fast and 1.08 V, above. The follower keeps the
 least at the top of the dead zone, 62 mV at fast_passives_slow and 77 mV at tt_hot, both at 1.08 V.
+
+Load step
+---------
+
+step_up ran at both ends of VIN at the crossings below, with the power stage extracted, mfb at 9 um and the
+controller that keeps the droop units at a release, by the command that ``make crossings`` runs for it
+(``signoff sim crossings/wavdrop_crossings.toml step_up --corner CORNER --at vdd=1.08,1.32``). The sign-off
+corners and fast_hot at VIN 1.08 V are rows of the README. slow_cold and slow_hot at 1.08 V repeat them and are
+left out here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - Undershoot
+     - Settling
+     - Ripple
+     - MPA set current
+     - Releases
+     - Ring ratio
+   * - tt_cold
+     - 1.08 V
+     - 72.3 mV
+     - 0.07 us
+     - 0.74 mV
+     - 2.52 mA
+     - 0
+     - 0
+   * - tt_cold
+     - 1.32 V
+     - 34.0 mV
+     - 0.08 us
+     - 0.96 mV
+     - 2.44 mA
+     - 0
+     - 0.34
+   * - tt_hot
+     - 1.08 V
+     - 107.2 mV
+     - 0.08 us
+     - 0.65 mV
+     - 1.65 mA
+     - 0
+     - 0.72
+   * - tt_hot
+     - 1.32 V
+     - 58.4 mV
+     - 0.28 us
+     - 0.97 mV
+     - 2.31 mA
+     - 0
+     - 0
+   * - slow_cold
+     - 1.32 V
+     - 32.0 mV
+     - 0.10 us
+     - 0.75 mV
+     - 2.08 mA
+     - 0
+     - 0.36
+   * - slow_hot
+     - 1.32 V
+     - 56.3 mV
+     - 0.22 us
+     - 0.68 mV
+     - 2.18 mA
+     - 0
+     - 0.25
+   * - fast_cold
+     - 1.08 V
+     - 69.7 mV
+     - 0.09 us
+     - 1.00 mV
+     - 2.83 mA
+     - 0
+     - 0
+   * - fast_cold
+     - 1.32 V
+     - 34.6 mV
+     - 0.07 us
+     - 1.33 mV
+     - 2.62 mA
+     - 0
+     - 0.32
+   * - slow_passives_fast
+     - 1.08 V
+     - 37.8 mV
+     - 0.11 us
+     - 1.83 mV
+     - 2.83 mA
+     - 0
+     - 0
+   * - slow_passives_fast
+     - 1.32 V
+     - 30.7 mV
+     - 0.07 us
+     - 1.11 mV
+     - 2.71 mA
+     - 0
+     - 0.32
+   * - fast_passives_slow
+     - 1.08 V
+     - 112.0 mV
+     - 0.13 us
+     - 0.47 mV
+     - 1.14 mA
+     - 3
+     - 0
+   * - fast_passives_slow
+     - 1.32 V
+     - 63.7 mV
+     - 0.02 us
+     - 0.77 mV
+     - 1.55 mA
+     - 0
+     - 0.32
+
+Every crossing meets the step rows (180 mV, 2 us, 10 mV, 1.0 to 3.5 mA), settles within 3.3 mV of 0.80 V, and
+ends with no droop latch on that the code does not hold. At fast_passives_slow and 1.08 V three releases follow the
+droop units during the rise, as at fast_hot and 1.08 V. The ring ratio exceeds the 0.2 of the project's row at
+most crossings at 1.32 V and at tt_hot at 1.08 V. At tt_hot and 1.08 V it reads a ripple of MPA's current of
+about 40 uA peak to peak with the 100 ns period of the threshold multiplexer's alternation, which does not decay,
+and not a ringing of the loop. The records of the other crossings were not examined for it.

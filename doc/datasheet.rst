@@ -362,10 +362,12 @@ The controller (rtl/wavdrop_ctrl.sv) acts on the falling edge of CLK. The compar
 and their latches hold the results through the falling edge, so the array and the selected current threshold
 settle for half a period before the next evaluation. The code is a coarse count of 0 to 8 and a fine count of 0
 to 16. Each coarse unit carries ten fine units, so the array current is that of (10 x coarse + fine) fine units.
-The droop path's unit latches reach the controller through a two-flop synchroniser on the falling edge. When
-the code's coarse units together with the synchronised droop units form a longer thermometer than the coarse
-count, the edge adopts that count, keeps the fine count and makes no CMP_LO addition; FREEZE, FORCE and
-TEST_MODE take precedence, and a release clears the synchroniser.
+The droop path's unit latches reach the controller through a two-flop synchroniser on the falling edge. A
+release clears the synchroniser, and the controller keeps the latches that were on as the first release after
+an edge rose, which the next edge counts as held. When the highest unit held by the code, the synchronised
+latches or the latches kept at a release lies above the coarse count, the edge adopts it as the coarse count,
+keeps the fine count and makes no CMP_LO addition. FREEZE, FORCE and TEST_MODE take precedence, and a shed takes
+one unit from the units so held.
 
 .. list-table:: Code register, read on CODE[8:0] and loaded from FORCE_CODE[8:0]
    :header-rows: 1
@@ -387,11 +389,12 @@ In order of priority, each falling edge of CLK does the following:
 
 #. RST_N low clears the code at once and holds it clear. The clear ends through a two-stage synchroniser. The
    edge after a fall of TEST_MODE clears the code too.
-#. An edge that sees the release, after an edge that also saw it, sheds one coarse unit, or halves the fine
-   count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. After a shed, no coarse unit is
-   added for 32 cycles.
+#. An edge that sees the release, after an edge that also saw it, sheds one coarse unit from those that the
+   code and the droop units hold, or halves the fine count at coarse 0 and clears it below four units, ahead of
+   FORCE and FREEZE. After a shed, no coarse unit is added for 32 cycles.
 #. FORCE high loads FORCE_CODE, each field clamped to its range. A FORCE that a shed or a clear interrupted
    loads again only after FORCE has been low. FREEZE high holds the code.
+#. A droop unit held above the coarse count is adopted, as described above.
 #. CMP_HI (VOUT above 0.85 V) removes one coarse unit, or one fine unit at coarse 0.
 #. CMP_LO (VOUT below 0.75 V) adds one coarse unit, while CMP_I last found MPA above I_hi and no coarse block is
    running.
@@ -404,7 +407,8 @@ code holds still.
 
 The release detector's rel_n turns every array driver off in the analog while it is asserted, so the array lets
 go within a nanosecond whatever the code. The controller keeps the code through a release and sheds only when
-the release lasts. An edge sees the release when it is asserted at the edge or has risen since the edge before.
+the release lasts. An edge sees the release when it is asserted at the edge or has risen since the edge before,
+which a two-bit Gray count of the release's rises tells even after two or three short releases in one period.
 A single-event pulse at the pass gate of a few ns is seen at one edge at most and sheds nothing. A pulse of
 20 to 45 ns at 20 mA can lift VOUT enough, once the array returns, to fire the release again in the next
 period, which then sheds once (model, ctrl bench at tt). A load that

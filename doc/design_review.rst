@@ -286,3 +286,9 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
      - With MPA at the top of its dead zone, fast_hot, VIN 1.08 V, the follower kept 48.7 mV.
      - mfb is 9 um wide, not 8.
      - sat_top at every corner and both VIN; make crossings.
+   * - 28
+     - serious
+     - At ff, 125 C, VIN 1.08 V a release cleared unadopted droop units, VOUT fell 286 mV, and latches
+       stayed unheld.
+     - The controller holds the units on at a release, and fills gaps.
+     - low_vin rows, droop_unheld; tests/ctrl.

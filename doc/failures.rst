@@ -946,3 +946,32 @@ mfb widened from 8 to 10 um gave the follower 69.5 mV there, but the FVF's margi
 4.5 um, the follower keeps 59.8 mV and the FVF 50.5 degrees at slow_cold (52.8 at tt). The follower's sink gives
 up 9 mV at fast_hot, VIN 1.32 V and 0.5 mA, where the buffer keeps 72.9 mV. These figures are single-bench runs
 with the power stage extracted.
+
+Load rise at fast devices, 125 C and VIN 1.08 V
+-----------------------------------------------
+
+With fast devices at 125 C and VIN at 1.08 V, MPA carries at most about 15 mA after the 0.5 to 20 mA step, so the
+droop path carries the rest, six coarse units of about 3.7 mA. They lift VOUT to 0.85 V and cut MPA off, X rises
+and the release fires before the controller has adopted any of them. The release cleared the droop latches and
+the synchroniser, gated the array and blocked the droop path until the next falling edge, so MPA was left alone
+with the load, VOUT fell again and the cycle repeated every 50 to 100 ns. On step_up the undershoot reached 286
+mV, VOUT then rested near 0.94 V with a release every 100 ns and the code at 2 fine units, and ngspice stopped on
+a too small time step at 4.31 us. A run of the same step in another harness ended with the code shed to 0 while
+latches 1 to 5 stayed on: a latch lets go only once its own code bit is on, and the controller adopted code OR
+droop only up to its first gap. step_down, whose 20 mA start goes through the same step, overshot 194 mV with a
+hold error of 19.7 mV. These runs are step_up and step_down at fast_hot with VIN at 1.08 V, power stage extracted.
+
+The controller now takes the droop units that are on as the first release after a falling edge rises, and the
+next edge holds them in the code together with its own. A shed takes one unit from what the code and those units
+hold, and the count of units held runs to the highest, so a gap is filled. The first version counted releases
+with one toggling flop, which missed two releases within one period: the code took the six units at the first
+edge, but the releases that followed every 20 ns went unseen for five edges before one shed. The releases are
+now counted in a two-bit Gray code. With both changes the step undershoots 96.9 mV, settles in 0.22 us with 0.88
+mV of ripple, and ends with the code at 4/7, MPA at 1.54 mA and no droop latch on; step_down overshoots 59.8 mV.
+
+step_up at tt and fast_hot, where no release follows the droop units, gave the same figures with and without the
+change (46.1 and 59.0 mV). step_down at the four corners overshoots 70.4, 76.8, 72.1 and 77.9 mV and counts 5,
+5, 3 and 5 releases (4, 5, 3 and 4 in the clean-clone run of commit bae35b5). The step at slow_cold now
+undershoots 54.0 mV (77.4 mV in that run, mfb at 8 um) and no longer reaches the droop trip, so MPA carries the
+whole load and the fine loop takes the code to 6/5 one unit an edge by 3.9 us. step_up now ends at 5 us, which
+leaves its ripple window 0.5 us of steady code.

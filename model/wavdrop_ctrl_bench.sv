@@ -172,16 +172,24 @@ module wavdrop_ctrl_bench;
         end
     end
 
-    function automatic int thermometer(input logic [7:0] units);
+    // units held, counted to the highest, since the controller fills a gap
+    function automatic int highest(input logic [7:0] units);
         int count;
         count = 0;
-        while (count < 8 && units[count])
-            count++;
+        for (int k = 0; k < 8; k++)
+            if (units[k])
+                count = k + 1;
         return count;
     endfunction
 
+    // The controller takes the droop units that are on as the first release
+    // after an edge rises, and the edge after it holds them with the code's own.
+    logic [7:0] droop_at_release = '0;
+
     always @(posedge model.release_flag) begin
         releases++;
+        if (!release_rose)
+            droop_at_release = model.droop_on;
         release_rose = 1'b1;
     end
 
@@ -193,8 +201,8 @@ module wavdrop_ctrl_bench;
         logic high, low, up, down, quiet, cleared, seen, shed;
         logic [15:0] fine_expected;
         logic [7:0] coarse_expected;
-        logic [7:0] pending, must_units, may_units;
-        int edge_index, must, may;
+        logic [7:0] pending, must_units, may_units, captured;
+        int edge_index, must, may, held_count;
 
         previous = code;
         high = model.cmp_hi;
@@ -210,6 +218,7 @@ module wavdrop_ctrl_bench;
         // edge before, and the second of two edges that see it sheds. A reset
         // and a test-mode fall clear the code ahead of a shed.
         seen = release_rose || model.release_flag;
+        captured = release_rose ? droop_at_release : '0;
         release_rose = 1'b0;
         shed = seen && release_seen_last && edges_since_clear >= 2 && !(test_mode_seen && !test_mode);
         release_seen_last = seen && rst_n;
@@ -217,6 +226,8 @@ module wavdrop_ctrl_bench;
         edge_index = int'($realtime / PERIOD);
         pending = droop_pending;
         must_units = previous[8:5] == 0 ? 8'd0 : 8'hff >> (8 - previous[8:5]);
+        held_count = highest(must_units | captured);
+        must_units = must_units | captured;
         may_units = must_units;
         for (int k = 0; k < 8; k++)
             if (pending[k]) begin
@@ -225,8 +236,8 @@ module wavdrop_ctrl_bench;
                 if (due_early[k] <= edge_index)
                     may_units[k] = 1'b1;
             end
-        must = thermometer(must_units);
-        may = thermometer(may_units);
+        must = highest(must_units);
+        may = highest(may_units);
         #1;
 
         // outputs known and decoded
@@ -248,10 +259,14 @@ module wavdrop_ctrl_bench;
         // droop adoption
         // The adopting edge takes the droop's units into the coarse code, keeps
         // the fine code and makes no CMP_LO addition.
+        // A shed takes one unit from those that the code and the droop units
+        // at the release hold together.
         if (shed) begin
-            if (code !== shed_step(previous))
-                fail($sformatf("shed from %s gave %s, expected %s", show(previous), show(code),
-                               show(shed_step(previous))));
+            stepped = shed_step(previous);
+            if (!freeze && !force_in && !test_mode && held_count > previous[8:5])
+                stepped = {4'(held_count - 1), previous[4:0]};
+            if (code !== stepped)
+                fail($sformatf("shed from %s gave %s, expected %s", show(previous), show(code), show(stepped)));
             sheds++;
         end else if (quiet && edges_since_clear >= 2 && (^code) !== 1'bx && may > previous[8:5]
                 && (must > previous[8:5] || code[8:5] > previous[8:5])) begin

@@ -29,8 +29,8 @@ module wavdrop_ctrl (
     logic [4:0] fine;
     logic [1:0] reset_sync;
     logic       reset_hold;
-    logic       release_rises;
-    logic       release_rises_seen;
+    logic [1:0] release_rises;
+    logic [1:0] release_rises_seen;
     logic       release_seen;
     logic       release_seen_last;
     logic       shed_now;
@@ -46,6 +46,8 @@ module wavdrop_ctrl (
     logic [4:0] force_fine;
     logic [7:0] droop_meta;
     logic [7:0] droop_sync;
+    logic [7:0] droop_at_release;
+    logic       release_new;
     logic [7:0] held_units;
     logic [3:0] held_count;
     logic       adopt_now;
@@ -72,16 +74,19 @@ module wavdrop_ctrl (
     // full code can be held with VOUT driven from outside.
     wire release_set = release_in && !test_mode;
 
+    // The releases are counted in a two-bit Gray code, so that two or three
+    // short releases within one period are still seen, and an edge that
+    // samples the count while it steps reads either the old or the new count.
     always_ff @(posedge release_set or negedge rst_n) begin
         if (!rst_n)
-            release_rises <= 1'b0;
+            release_rises <= '0;
         else
-            release_rises <= !release_rises;
+            release_rises <= {release_rises[0], !release_rises[1]};
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            release_rises_seen <= 1'b0;
+            release_rises_seen <= '0;
             release_seen_last <= 1'b0;
         end else begin
             release_rises_seen <= release_rises;
@@ -165,15 +170,33 @@ module wavdrop_ctrl (
         end
     end
 
+    // droop units at the release
+    // A release clears ldo_droop's latches five gates after it rises, which is
+    // this capture's hold margin, so the units on at its rising edge are what
+    // the droop path carried. The first edge after the release holds them in
+    // the code, and a shed then takes one unit from them, where clearing them
+    // all would leave MPA alone with a load it may not carry. Only the first
+    // release after an edge is taken, since the droop path stays blocked from
+    // then until the next falling edge and a later release finds no unit on.
+    always_ff @(posedge release_set or negedge rst_n) begin
+        if (!rst_n)
+            droop_at_release <= '0;
+        else if (release_rises == release_rises_seen)
+            droop_at_release <= droop_on;
+    end
+
+    assign release_new = release_rises != release_rises_seen;
+
     // units held by code or droop
-    // Code OR droop is a thermometer, and the count stops at its first gap,
-    // so a unit the synchroniser caught out of order is adopted an edge later.
-    assign held_units = coarse_on | droop_sync;
+    // The count runs to the highest unit held. A latch lets go only once its
+    // own code bit is on, so a gap, where a shed dropped a code unit under a
+    // latched one, is filled and never left to hold the latches above it.
+    assign held_units = coarse_on | droop_sync | (release_new ? droop_at_release : '0);
 
     always_comb begin
         held_count = '0;
         for (int k = 0; k < 8; k++)
-            if (held_count == 4'(k) && held_units[k])
+            if (held_units[k])
                 held_count = 4'(k + 1);
     end
 
@@ -186,7 +209,8 @@ module wavdrop_ctrl (
     assign force_fine = (force_code[4:0] > FINE_MAX) ? FINE_MAX : force_code[4:0];
 
     // code update
-    // A shed takes one coarse unit, and once coarse is 0 it halves the fine
+    // A shed takes one coarse unit from those that the code and the droop
+    // path hold, and once coarse is 0 it halves the fine
     // count, so that a load that fell only a little is never left to MPA
     // alone. Below four fine units it clears them, since MPA carries that
     // much at every corner. A shed acts ahead of FORCE and FREEZE, since a
@@ -202,7 +226,9 @@ module wavdrop_ctrl (
             coarse <= '0;
             fine <= '0;
         end else if (shed_now) begin
-            if (coarse != '0)
+            if (adopt_now && !freeze)
+                coarse <= held_count - 4'd1;
+            else if (coarse != '0)
                 coarse <= coarse - 4'd1;
             else if (fine < FINE_CLEARED)
                 fine <= '0;

@@ -521,16 +521,86 @@ module wavdrop_ctrl_check;
         vout_low = 1'b0;
         mpa_level = IN_ZONE;
 
-        // adoption stops at the first gap
-        load(2, 3);
+        // a gap in code OR droop is filled
+        // A shed can drop a code unit under a latched droop unit, whose latch
+        // lets go only once its own code bit is on.
+        load(0, 3);
         cycles(3);
-        droop_on = 8'b0001_0100;
+        droop_on = 8'b0011_1110;
         cycles(3);
-        check(3, 3, "adoption up to the gap in code OR droop");
-        droop_on = 8'b0001_0000;
-        cycles(3);
-        check(3, 3, "no adoption beyond a gap");
+        check(6, 3, "adoption fills the gap under the latched units");
         droop_on = '0;
+        cycles(2);
+        check(6, 3, "filled code holds");
+
+        // droop units at a release
+        // ldo_droop clears its latches a few gates after the release rises, so
+        // the first edge after it adopts the units that were on then.
+        load(0, 3);
+        cycles(3);
+        droop_on = 8'b0011_1111;
+        #5;
+        start_release(5.0);
+        #1;
+        droop_on = '0;
+        cycle();
+        check(6, 3, "units on at a short release adopted at the next edge");
+        cycles(3);
+        check(6, 3, "no shed after a short release");
+
+        // a release over two edges adopts, then sheds
+        load(1, 3);
+        cycles(3);
+        droop_on = 8'b0000_1110;
+        #5;
+        start_release(103.0);
+        #1;
+        droop_on = '0;
+        cycle();
+        check(4, 3, "units on at a long release adopted at the first edge");
+        cycle();
+        check(3, 3, "the second edge sheds one of them");
+        cycle();
+        check(3, 3, "the units at the release are not adopted again");
+        cycles(33);
+
+        // two short releases between edges
+        // The droop units of the first are taken, and two such periods in a
+        // row shed.
+        load(1, 3);
+        cycles(3);
+        droop_on = 8'b0000_0110;
+        #5;
+        start_release(4.0);
+        #1;
+        droop_on = '0;
+        #15;
+        start_release(4.0);
+        cycle();
+        check(3, 3, "units at the first of two releases adopted");
+        #5;
+        start_release(4.0);
+        #20;
+        start_release(4.0);
+        cycle();
+        check(2, 3, "two releases in each of two periods shed");
+        cycles(34);
+
+        // a shed takes one unit from the droop units at the release
+        load(1, 3);
+        cycles(3);
+        #5;
+        start_release(5.0);
+        cycle();
+        check(1, 3, "a short release with no droop unit changes nothing");
+        droop_on = 8'b0000_1110;
+        #5;
+        start_release(5.0);
+        #1;
+        droop_on = '0;
+        cycle();
+        check(3, 3, "the shed takes one unit from code and droop together");
+        cycles(34);
 
         // adoption during the block after a shed
         load(1, 0);

@@ -194,8 +194,9 @@ X_REF is 0.35 VIN, and ldo_release trips when X rises 0.125 VIN above it, which 
 The controller (rtl/wavdrop_ctrl.sv) acts on the falling clock edge. RST_N clears the code at once. A release, the
 rel_n gate of every driver, turns the array off in transistors for as long as it is asserted, without waiting for
 the controller, and the code stays. An edge sees the release when it is asserted there or has risen since the edge
-before, and an edge that sees it after one that also did sheds one coarse unit, or halves the fine count at coarse
-0 and clears it below four units, ahead of FORCE and FREEZE. A single-event pulse of a few ns thus sheds nothing,
+before, counted in a Gray code so that two or three short releases within one period are seen, and an edge that
+sees it after one that also did sheds one coarse unit from those that the code and the droop path hold, or halves
+the fine count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. A single-event pulse of a few ns thus sheds nothing,
 a load release that holds X high for about 100 ns sheds once, and a release that keeps firing sheds at every edge.
 Otherwise CMP_HI removes a coarse unit (a fine unit at coarse 0), CMP_LO adds a coarse unit while MPA was last
 above I_hi and no block after a shed is running, and the fine loop steps on CMP_I against I_hi (2.75 mA) and I_lo
@@ -208,7 +209,11 @@ trip, so two units land after it, four of 8 to 9 mA in all on a 20 mA step. Each
 code bit and its droop latch, and the latch lets go only when the code bit is on, so the hand-over is make before
 break. The controller takes the latches through a two-flop
 synchroniser on the falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A
-release clears the latches and blocks new ones until the first falling edge after it ends. FREEZE, FORCE and
+release clears the latches and blocks new ones until the first falling edge after it ends. The controller keeps
+the latches that are on as the first release after a falling edge rises, and the next edge holds those units
+with the code's own, so a release during a load rise sheds one unit from them and MPA is never left alone with a
+load it cannot carry. The count of units held runs to the highest, so a latch above a unit that a shed dropped is
+still adopted. FREEZE, FORCE and
 TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can still trip
 it, as signoff/pending records. It draws 2.3 to 8.0 uA.
 
