@@ -975,3 +975,19 @@ change (46.1 and 59.0 mV). step_down at the four corners overshoots 70.4, 76.8, 
 undershoots 54.0 mV (77.4 mV in that run, mfb at 8 um) and no longer reaches the droop trip, so MPA carries the
 whole load and the fine loop takes the code to 6/5 one unit an edge by 3.9 us. step_up now ends at 5 us, which
 leaves its ripple window 0.5 us of steady code.
+
+FVF margin at -40 C and VIN 1.32 V
+----------------------------------
+
+At -40 C with VIN at 1.32 V the FVF keeps 41.2 deg at ss and 44.6 deg at ff with 20 mA and the code frozen at its
+searched value, and 53.2 and 51.0 deg at 0.5 mA (single pm runs, power stage extracted). It crosses at 48.1 and
+47.3 MHz, where the slow_cold corner at 1.08 V crosses at 46.1 MHz with 50.5 deg. M1 runs in weak inversion with
+its bias set by X across the damping resistor, so the gain into X is close to X over n kT/q. X sits at X_REF,
+0.35 VIN, which makes that gain grow with VIN and fall with temperature, about 1.5 times from tt at 1.08 V to
+-40 C at 1.32 V.
+
+A 147 ohm rppd in series with M1's source, which degenerates M1 so that the gain into X is set more by the two
+resistors, raised the margin at ss, -40 C, 1.32 V from 53.2 to 66.2 deg at 0.5 mA but only from 41.2 to 45.0 deg
+at 20 mA (schematic), as the crossover moved from 48.1 to 44.4 MHz only: at 20 mA the loop gain there already
+falls at 40 dB a decade past the pole at MPA's gate. It is not in the design. The rows cold_high_vin_pm_fvf_slow
+and cold_high_vin_pm_fvf_fast stand in signoff/pending.
