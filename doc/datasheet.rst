@@ -109,7 +109,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit bae35b5 (`signoff run signoff/wavdrop.toml`,
+Every figure below comes from the clean-clone CI run of commit 1c5845f (`signoff run signoff/wavdrop.toml`,
 8 cores), whose circuits are those of this release. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
@@ -132,8 +132,8 @@ follow the conditions in the order given.
      - 24 mV
      - extracted
      - 2.7 mV
-     - 2.6 mV
-     - 3.2 mV
+     - 2.5 mV
+     - 3.1 mV
      - 2.8 mV
    * - VOUT error, mean -/+ 3 sigma
      - 0.5 and 20 mA, both VIN, 10 samples, acc
@@ -155,82 +155,82 @@ follow the conditions in the order given.
      - 0.5 to 20 mA in 10 ns, step_up
      - 180 mV
      - extracted
-     - 60 mV
-     - 77 mV
-     - 69 mV
-     - 127 mV
+     - 46 mV
+     - 54 mV
+     - 59 mV
+     - 114 mV
    * - Overshoot
      - 20 to 0.5 mA in 10 ns, step_down
      - 180 mV
      - extracted
-     - 69 mV
+     - 70 mV
      - 77 mV
-     - 71 mV
+     - 72 mV
      - 78 mV
    * - Settling to 8 mV
      - after the step up and down
      - 2 us
      - extracted
-     - 0.17 and 0.27 us
-     - 0.07 and 0.44 us
-     - 0.48 and 0.24 us
-     - 0.09 and 0.44 us
+     - 0.12 and 0.31 us
+     - 0.27 and 0.43 us
+     - 0.24 and 0.24 us
+     - 0.07 and 0.47 us
    * - Ripple
      - 20 mA, settled, step_up
      - 10 mV
      - extracted
      - 0.8 mV
-     - 0.6 mV
+     - 2.1 mV
      - 1.4 mV
      - 0.5 mV
    * - Return step
      - 20 to 0.5 mA and back, under and over, return_step
      - 180 mV
      - extracted
-     - 63 and 71 mV
-     - 109 and 78 mV
-     - 70 and 130 mV
-     - no figure (run stopped)
+     - 49 and 71 mV
+     - 107 and 78 mV
+     - 62 and 72 mV
+     - 112 and 79 mV
    * - Partial load fall
      - 20 to 17 and 10 mA and back, under and over, partial_step
      - 180 mV
      - extracted
-     - no figure (run stopped)
-     - no figure (run stopped)
-     - 43 and 59 mV
-     - 62 and 59 mV
+     - 46 and 55 mV
+     - 61 and 62 mV
+     - 32 and 59 mV
+     - 60 and 59 mV
    * - Load fall carried by MPA
      - 10 to 0.5 mA, code frozen at 0, pass_fall
      - 180 mV
      - extracted
-     - 29 mV
-     - 25 mV
-     - 36 mV
-     - 51 mV
+     - 28 mV
+     - 24 mV
+     - 35 mV
+     - 45 mV
    * - Single-event pulse, 1 pC at the pass gate
      - 0.5 and 20 mA, largest excursion, single_event
      - 180 mV
      - extracted
      - 62 and 62 mV
-     - 56 and 75 mV
+     - 56 and 73 mV
      - 74 and 70 mV
      - 63 and 55 mV
    * - Array off after release
      - step_down
      - 4 ns
      - extracted
-     - 0.38 ns
+     - 0.40 ns
      - 0.62 ns
      - 0.30 ns
-     - 0.58 ns
+     - 0.60 ns
    * - FVF phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
-     - 63 and 53 deg
-     - 58 and 51 deg
+     - 64 and 53 deg
+     - 59 and 50 deg
      - 57 and 62 deg
-     - 71 and 69 deg
+     - 72 and 69 deg
    * - EA phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
@@ -243,33 +243,33 @@ follow the conditions in the order given.
      - 0.5 and 20 mA, startup
      - 5 us
      - extracted
-     - 2.43 and 2.18 us
+     - 2.42 and 2.18 us
      - 3.64 and 2.44 us
-     - 2.23 and 2.40 us
-     - 2.84 and 2.78 us
+     - 2.29 and 2.11 us
+     - 2.84 and 2.83 us
    * - Headroom, M1, buffer and sink
-     - VIN 1.08 V, worst of 0.5 and 20 mA, sat
+     - VIN 1.08 V, worst of 0.5 mA, 20 mA and MPA at the top of its dead zone, sat and sat_top
      - 50 mV
      - extracted
-     - 231 / 123 / 232 mV
-     - 272 / 58 / 263 mV
-     - 182 / 64 / 169 mV
-     - 199 / 88 / 183 mV
+     - 231 / 122 / 225 mV
+     - 272 / 59 / 262 mV
+     - 182 / 60 / 160 mV
+     - 199 / 88 / 180 mV
    * - Headroom, M1, buffer and sink
-     - VIN 1.32 V, sat
+     - VIN 1.32 V, sat and sat_top
      - 50 mV
      - extracted
-     - 143 / 236 / 316 mV
-     - 182 / 208 / 355 mV
-     - 97 / 82 / 256 mV
-     - 110 / 207 / 269 mV
+     - 143 / 230 / 307 mV
+     - 182 / 209 / 345 mV
+     - 97 / 73 / 237 mV
+     - 110 / 202 / 259 mV
    * - Quiescent current
      - 0.5 mA, clocked, iq
      - 300 uA
      - extracted
      - 296 uA
      - (typical only)
-     - 422 uA (stretch, missed)
+     - 424 uA (stretch, missed)
      - (typical only)
    * - Array full code
      - VIN 1.08 V into 0.80 V, array
@@ -324,14 +324,14 @@ follow the conditions in the order given.
      - 30 dB
      - extracted
      - 37.7 dB
-     - 33.5 dB
-     - 39.9 dB
-     - 30.8 dB
+     - 33.6 dB
+     - 40.0 dB
+     - 30.9 dB
    * - Line step, stretch
      - 1.08 to 1.32 V, line
      - 24 mV
      - extracted
-     - 62.6 mV (missed)
+     - 63.8 mV (missed)
      - (typical only)
      - (typical only)
      - (typical only)
@@ -339,17 +339,19 @@ follow the conditions in the order given.
      - step_up, model against extracted, model
      - 25 mV
      - model
-     - 31.6 mV (missed)
+     - 30.3 mV (missed)
      - (typical only)
      - (typical only)
      - (typical only)
 
 The line step and the quiescent current at fast_hot, both stretch rows, are not met, and neither are the model's
-undershoot error, the undershoot goal of 120 mV at slow_hot and the pass device's reach. MPA carries 15.6, 20.4,
-9.8 and 10.5 mA into 0.62 V at VIN 1.08 V with X at the sink's edge, against 24 mA, and the droop path carries the
-load step where MPA cannot. In that run ngspice stopped return_step at slow_hot and partial_step at tt and
-slow_cold on a too small time step, so those cells have no figure. signoff/pending holds each of these with its
-figures and cause, and doc/failures.rst gives the analysis.
+undershoot error and the pass device's reach. MPA carries 16.6, 22.0, 10.3 and 11.0 mA into 0.62 V at VIN 1.08 V
+with X at the sink's edge, against 24 mA, and the droop path carries the load step where MPA cannot. With fast
+devices at 125 C and VIN at 1.08 V, where MPA carries least, the step undershoots 96.9 mV and settles in 0.22 us
+with 0.9 mV of ripple and MPA at 1.54 mA, and the fall overshoots 59.8 mV and settles in 0.51 us (extracted). The
+FVF's margin at -40 C and VIN 1.32 V is 41.2 deg with slow devices and 44.6 deg with fast devices at 20 mA, and
+53.2 and 51.0 deg at 0.5 mA, against 50 deg (extracted). signoff/pending holds each of these with its figures and
+cause, and doc/failures.rst gives the analysis.
 
 .. figure:: psr.png
 
@@ -469,15 +471,15 @@ Typical performance
 
 The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The
 load step, start-up, FVF loop, array and supply rejection plots are from the records of the clean-clone CI run of
-commit bae35b5. The
+commit 1c5845f. The
 light-load plot is from `make limit-cycles` on the model of commit afe7219, before the droop path, and has not
 been made again.
 
 .. figure:: model_step_tt.png
 
-   Load step from 0.5 to 20 mA at tt, extracted transistors and the real-number model. The droop path adds
-   coarse units within tens of nanoseconds, the controller adopts them, and the fine count then rises one unit a
-   clock until MPA is back at its set current.
+   Load step from 0.5 to 20 mA at tt, extracted transistors and the real-number model. The transistors' dip
+   stays above the droop trip, MPA carries the load, and the fine count rises one unit a clock until MPA is back
+   at its set current. The model's deeper dip trips its droop path, whose units the controller adopts.
 
 .. figure:: startup_tt.png
 
@@ -542,11 +544,11 @@ the whole transistor step_up at tt and the model on the same step.
      - Extracted
      - Model
    * - Undershoot
-     - 60.5 mV
-     - 92.1 mV
+     - 46.1 mV
+     - 76.4 mV
    * - Settling to 8 mV
-     - 0.17 us
-     - 0.05 us
+     - 0.12 us
+     - 0.06 us
    * - MPA set current
      - 2.40 mA
      - 2.34 mA
@@ -554,15 +556,16 @@ the whole transistor step_up at tt and the model on the same step.
      - 36 units
      - 36 units
 
-The figures are from the model bench at tt of the clean-clone CI run of commit bae35b5. The undershoot error is
-31.6 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
-carries 11.0 mA 10 ns after the edge where the transistors carry 19.0 mA, so its first dip is deeper. The model's
+The figures are from the model bench at tt of the clean-clone CI run of commit 1c5845f. The undershoot error is
+30.3 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
+carries 12.6 mA 10 ns after the edge where the transistors carry 19.8 mA, so its first dip is deeper. The model's
 error amplifier is a single pole, while the transistors' amplifier, referenced to ground, passes about 0.8 of
 VOUT's step to VG1 through its zero resistor in the first tens of nanoseconds, which no block run measures yet.
 The model holds no ripple from the comparators' kick-back, which is about 0.8 mV in the transistors at tt.
 
 doc/model_check.rst sets the model beside the extracted transistors on step_up and step_down at tt and fast_hot,
-from the records of the same CI run and block runs of model_blocks on that commit. On step_down the model
+from the records of the clean-clone CI run of commit bae35b5 and block runs of model_blocks on that commit, before
+mfb was widened and the controller kept the droop units at a release; it has not been made again. On step_down the model
 overshoots by 246 and 302 mV against the transistors' 69 and 71 mV, because its release trips on MPA's current,
 which falls through the FVF's second pole, and so turns the array off tens of ns after the transistors' release
 does. The block runs at slow_cold and slow_hot stopped in the release block deck on a too small time step.
@@ -576,13 +579,14 @@ records show where the code comes to rest, not a dither that noise could start.
 Single-event pulses into the pass gate (bench/single_event.sp) are double-exponential currents of about 10 ps
 rise and 200 ps fall. The first pulls PG down and turns MPA hard on, and the second, 2.5 us later, pulls it up and
 cuts MPA off. Each run starts from the code that bench/search.sp finds at its load by operating points, loaded by
-FORCE. In the clean-clone CI run of commit bae35b5, 1 pC moves VOUT by at most 73.8 mV at 0.5 mA and 74.7 mV at
+FORCE. In the clean-clone CI run of commit 1c5845f, 1 pC moves VOUT by at most 73.9 mV at 0.5 mA and 72.7 mV at
 20 mA over the four corners, and VOUT is back within 8 mV after at most 0.15 us. The release fires for a few ns
 after the pulse that pulls PG down and no edge sheds. At tt and fast_hot and 20 mA the controller then adds one
 fine unit, and MPA rests lower in the dead zone, so single_event_code stays pending there.
 
 `make single-event` runs 0.1, 0.3 and 1 pC at the four corners and both loads and writes doc/single_event.rst,
-which names each run and its commit (48d3a8e, whose circuits are those of bae35b5). VOUT moves by at most 8.0 mV
+which names each run and its commit (48d3a8e, whose circuits are those of bae35b5, before mfb was widened and the
+controller kept the droop units at a release; not made again since). VOUT moves by at most 8.0 mV
 at 0.1 pC, 20.0 mV at 0.3 pC and 74.7 mV at 1 pC, and is back within 8 mV after at most 0.15 us. At tt and
 fast_hot and 20 mA the code ends one fine unit above its value before the pulses at 0.3 and 1 pC, and those four
 runs fail the code row. Every other run passes.

@@ -136,6 +136,15 @@ module wavdrop_ctrl_check;
         join_none
     endtask
 
+    // droop units on, then a release, which ldo_droop answers by clearing them
+    task automatic release_over_droop(input logic [7:0] units, input real width);
+        droop_on = units;
+        #5;
+        start_release(width);
+        #1;
+        droop_on = '0;
+    endtask
+
     // release a given time after a falling edge, then two more edges
     task automatic release_at(input real phase, input real width);
         @(negedge clk);
@@ -538,11 +547,7 @@ module wavdrop_ctrl_check;
         // the first edge after it adopts the units that were on then.
         load(0, 3);
         cycles(3);
-        droop_on = 8'b0011_1111;
-        #5;
-        start_release(5.0);
-        #1;
-        droop_on = '0;
+        release_over_droop(8'b0011_1111, 5.0);
         cycle();
         check(6, 3, "units on at a short release adopted at the next edge");
         cycles(3);
@@ -551,11 +556,7 @@ module wavdrop_ctrl_check;
         // a release over two edges adopts, then sheds
         load(1, 3);
         cycles(3);
-        droop_on = 8'b0000_1110;
-        #5;
-        start_release(103.0);
-        #1;
-        droop_on = '0;
+        release_over_droop(8'b0000_1110, 103.0);
         cycle();
         check(4, 3, "units on at a long release adopted at the first edge");
         cycle();
@@ -569,11 +570,7 @@ module wavdrop_ctrl_check;
         // row shed.
         load(1, 3);
         cycles(3);
-        droop_on = 8'b0000_0110;
-        #5;
-        start_release(4.0);
-        #1;
-        droop_on = '0;
+        release_over_droop(8'b0000_0110, 4.0);
         #15;
         start_release(4.0);
         cycle();
@@ -593,11 +590,7 @@ module wavdrop_ctrl_check;
         start_release(5.0);
         cycle();
         check(1, 3, "a short release with no droop unit changes nothing");
-        droop_on = 8'b0000_1110;
-        #5;
-        start_release(5.0);
-        #1;
-        droop_on = '0;
+        release_over_droop(8'b0000_1110, 5.0);
         cycle();
         check(3, 3, "the shed takes one unit from code and droop together");
         cycles(34);

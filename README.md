@@ -45,7 +45,7 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit bae35b5 with an empty HOME on 8 cores (`signoff
+The figures below come from the clean-clone `.ci/run` of commit 1c5845f with an empty HOME on 8 cores (`signoff
 run signoff/wavdrop.toml`), whose circuits are those of the last commit. The controller is co-simulated through
 d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make
 extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss,
@@ -55,73 +55,77 @@ signoff/pending with its figures.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| main_vout, settled VOUT error (step_up) | at most 24 mV | 2.7 mV | 2.6 mV | 3.2 mV | 2.8 mV |
+| main_vout, settled VOUT error (step_up) | at most 24 mV | 2.7 mV | 2.5 mV | 3.1 mV | 2.8 mV |
 | main_set_current, MPA after the array took over (step_up) | 1.0 to 3.5 mA | 2.40 mA | 2.28 mA | 2.37 mA | 2.14 mA |
 | vout_accuracy_light, 0.5 mA, mean -/+ 3 sigma of 10 samples, both VIN (acc) | -24 to 24 mV | -4.4 to 5.3 mV | -4.9 to 5.6 mV | -4.0 to 5.1 mV | -4.5 to 5.0 mV |
 | vout_accuracy_heavy, 20 mA, as above (acc) | -24 to 24 mV | -4.4 to 5.3 mV | -4.9 to 5.6 mV | -4.0 to 5.1 mV | -4.5 to 5.0 mV |
-| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 60.5 mV | 77.4 mV | 69.2 mV | 127.1 mV |
-| settle_up (step_up) | at most 2 us | 0.17 us | 0.07 us | 0.48 us | 0.09 us |
-| ripple at 20 mA (step_up) | at most 10 mV | 0.8 mV | 0.6 mV | 1.4 mV | 0.5 mV |
-| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 69.3 mV | 77.3 mV | 70.7 mV | 77.9 mV |
-| settle_down (step_down) | at most 2 us | 0.27 us | 0.44 us | 0.24 us | 0.44 us |
+| undershoot, 0.5 to 20 mA (step_up) | at most 180 mV | 46.1 mV | 54.0 mV | 59.0 mV | 114.3 mV |
+| settle_up (step_up) | at most 2 us | 0.12 us | 0.27 us | 0.24 us | 0.07 us |
+| ripple at 20 mA (step_up) | at most 10 mV | 0.8 mV | 2.1 mV | 1.4 mV | 0.5 mV |
+| overshoot, 20 to 0.5 mA (step_down) | at most 180 mV | 70.4 mV | 76.8 mV | 72.1 mV | 77.9 mV |
+| settle_down (step_down) | at most 2 us | 0.31 us | 0.43 us | 0.24 us | 0.47 us |
 | headroom_m1, VIN 1.08 and 1.32 V (sat) | at least 50 mV | 231 and 143 mV | 272 and 182 mV | 182 and 97 mV | 199 and 110 mV |
-| headroom_buffer (sat) | at least 50 mV | 123 and 236 mV | 58 and 208 mV | 64 and 82 mV | 88 and 207 mV |
-| headroom_sink (sat) | at least 50 mV | 232 and 316 mV | 263 and 355 mV | 169 and 256 mV | 183 and 269 mV |
-| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 62.9 and 53.4 deg | 58.5 and 51.2 deg | 56.7 and 62.4 deg | 71.4 and 69.5 deg |
+| headroom_buffer (sat) | at least 50 mV | 126 and 246 mV | 59 and 209 mV | 74 and 73 mV | 88 and 217 mV |
+| headroom_sink (sat) | at least 50 mV | 232 and 317 mV | 263 and 355 mV | 169 and 256 mV | 184 and 269 mV |
+| headroom_top_m1, code 0, MPA at the top of its dead zone, VIN 1.08 and 1.32 V (sat_top) | at least 50 mV | 311 and 221 mV | 330 and 240 mV | 289 and 203 mV | 284 and 195 mV |
+| headroom_top_buffer (sat_top) | at least 50 mV | 122 and 230 mV | 109 and 260 mV | 60 and 133 mV | 95 and 202 mV |
+| headroom_top_sink (sat_top) | at least 50 mV | 225 and 307 mV | 262 and 345 mV | 160 and 237 mV | 180 and 259 mV |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 63.7 and 52.8 deg | 58.8 and 50.5 deg | 56.9 and 62.1 deg | 71.9 and 68.7 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 74 and 82 deg | 81 and 85 deg | 62 and 75 deg | 71 and 80 deg |
-| startup, 0.5 and 20 mA (startup) | at most 5 us | 2.43 and 2.18 us | 3.64 and 2.44 us | 2.23 and 2.40 us | 2.84 and 2.78 us |
-| iq (iq) | at most 300 uA | 295.6 uA | | 421.7 uA (iq_fast_hot, stretch, missed) | |
+| startup, 0.5 and 20 mA (startup) | at most 5 us | 2.42 and 2.18 us | 3.64 and 2.44 us | 2.29 and 2.11 us | 2.84 and 2.83 us |
+| iq (iq) | at most 300 uA | 296.0 uA | | 423.8 uA (iq_fast_hot, stretch, missed) | |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 561 uA | 495 uA | 680 uA | 438 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.0 % | 4.6 % | 7.5 % | 4.9 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA | 24.1 mA |
-| psr at 100 kHz, stretch (psr) | at least 30 dB | 37.7 dB | 33.5 dB | 39.9 dB | 30.8 dB |
-| line_step, stretch (line) | at most 24 mV | 62.6 mV, missed | | | |
-| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 31.6 mV (model 92.1, transistors 60.5 mV), missed | | | |
+| psr at 100 kHz, stretch (psr) | at least 30 dB | 37.7 dB | 33.6 dB | 40.0 dB | 30.9 dB |
+| line_step, stretch (line) | at most 24 mV | 63.8 mV, missed | | | |
+| model_undershoot, model less extracted transistors on step_up (model) | at most 25 mV | 30.3 mV (model 76.4, transistors 46.1 mV), missed | | | |
 | ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | | | |
 | ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | | | |
 | ctrl_route, routing violations of the controller (ctrl_flow) | 0 | 0 | | | |
-| ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.47 and 0.129 ns | | | |
+| ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.72 and 0.125 ns | | | |
 
 The project's own rows:
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| undershoot_goal (step_up) | at most 120 mV | 60.5 mV | 77.4 mV | 69.2 mV | 127.1 mV, missed |
+| undershoot_goal (step_up) | at most 120 mV | 46.1 mV | 54.0 mV | 59.0 mV | 114.3 mV |
 | mpa_ring_ratio (step_up) | at most 0.2 | 0 | 0 | 0.18 | 0 |
-| release_edges (step_down) | exactly 1 | 4, missed | 5, missed | 3, missed | 4, missed |
-| rise_release_edges (step_up) | 0 | 0 | 0 | 4, missed | 0 |
-| release_off (step_down) | at most 4 ns | 0.38 ns | 0.62 ns | 0.30 ns | 0.58 ns |
+| droop_unheld, droop latches on at the end of step_up that the code does not hold (step_up) | 0 | 0 | 0 | 0 | 0 |
+| release_edges (step_down) | exactly 1 | 5, missed | 5, missed | 3, missed | 5, missed |
+| rise_release_edges (step_up) | 0 | 0 | 0 | 0 | 0 |
+| release_off (step_down) | at most 4 ns | 0.40 ns | 0.62 ns | 0.30 ns | 0.60 ns |
 | release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
 | pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 81 deg | 83 and 84 deg | 74 and 72 deg | 80 and 80 deg |
 | pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 90 deg | 88 and 90 deg | 103 and 94 deg |
-| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 59.4 and 180 deg | 70.9 and 180 deg | -291.1 deg (a turn away from 68.9), missed, and 149.7 deg | 63.6 and 180 deg |
+| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 58.6 and 180 deg | 69.8 and 180 deg | -291.3 deg (a turn away from 68.7), missed, and 136.5 deg | 62.7 and 180 deg |
 | droop_trip (droop) | 735 to 755 mV | 742.7 mV | 741.2 mV | 745.6 mV | 743.2 mV |
 | droop_hysteresis (droop) | 2 to 10 mV | 8.5 mV | 5.4 mV | 12.6 mV, missed | 2.9 mV |
 | droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.7 ns | 7.2 ns | 4.9 ns | 6.4 ns |
 | droop_unit_interval (droop) | 2.5 to 4.5 ns | 2.86 ns | 4.15 ns | 2.27 ns, missed | 3.84 ns |
 | droop_current (droop) | at most 10 uA | 4.0 uA | 2.3 uA | 8.0 uA | 4.5 uA |
 | droop_trips_iq and droop_trips_startup at 0.5 mA (iq, startup) | 0 | 0 and 0 | 0 and 0 | 0 and 1, missed | 0 and 0 |
-| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.9 and -11.5 mV | -10.5 and -9.8 mV | -18.5 and -21.8 mV | -20.9 and -21.4 mV |
-| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -46.2 to 17.0 mV, missed | -33.7 to 11.7 mV, missed | -69.6 to 16.6 mV, missed | -50.5 to 3.9 mV, missed |
-| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 15.6 mA, missed | 20.4 mA, missed | 9.8 mA, missed | 10.5 mA, missed |
+| shift_x_err_nominal, VIN 1.08 and 1.32 V (shift) | -30 to 30 mV | -11.6 and -11.2 mV | -10.4 and -9.7 mV | -18.0 and -21.5 mV | -20.6 and -21.1 mV |
+| shift_x_err, mean -/+ 3 sigma of 10 samples, both VIN (shift) | -30 to 30 mV | -45.8 to 17.2 mV, missed | -33.4 to 11.7 mV, missed | -69.1 to 16.9 mV, missed | -49.9 to 4.1 mV, missed |
+| pg_reach, VIN 1.08 V (reach) | at least 24 mA | 16.6 mA, missed | 22.0 mA, missed | 10.3 mA, missed | 11.0 mA, missed |
 | cmp_decision_time (cmp) | at most 5 ns | 0.58 ns | 0.92 ns | 0.46 ns | 0.95 ns |
 | cmp_preamp_gain (cmp) | at least 5 | 6.8 | 7.1 | 5.4 | 4.8, missed |
-| return_undershoot and return_overshoot (return_step) | at most 180 mV | 63 and 71 mV | 109 and 78 mV | 70 and 130 mV | no figure, run stopped |
-| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | no figure, run stopped | no figure, run stopped | 43 and 59 mV | 62 and 59 mV |
-| pass_fall_overshoot, 10 to 0.5 mA with the code frozen at 0 (pass_fall) | at most 180 mV | 28.9 mV | 24.8 mV | 35.7 mV | 50.7 mV |
-| single_event_excursion, 1 pC, 0.5 and 20 mA (single_event) | at most 180 mV | 61.6 and 62.0 mV | 55.8 and 74.7 mV | 73.8 and 69.9 mV | 62.9 and 54.8 mV |
-| single_event_settle, 0.5 and 20 mA (single_event) | at most 2 us | 0.10 and 0.02 us | 0.15 and 0.03 us | 0.12 and 0.02 us | 0.12 and 0.02 us |
+| return_undershoot and return_overshoot (return_step) | at most 180 mV | 49 and 71 mV | 107 and 78 mV | 62 and 72 mV | 112 and 79 mV |
+| partial_undershoot and partial_overshoot (partial_step) | at most 180 mV | 46 and 55 mV | 61 and 62 mV | 32 and 59 mV | 60 and 59 mV |
+| pass_fall_overshoot, 10 to 0.5 mA with the code frozen at 0 (pass_fall) | at most 180 mV | 28.4 mV | 24.2 mV | 35.0 mV | 44.8 mV |
+| single_event_excursion, 1 pC, 0.5 and 20 mA (single_event) | at most 180 mV | 61.6 and 61.9 mV | 55.9 and 72.7 mV | 73.9 and 69.7 mV | 62.9 and 54.9 mV |
+| single_event_settle, 0.5 and 20 mA (single_event) | at most 2 us | 0.10 and 0.02 us | 0.15 and 0.02 us | 0.12 and 0.02 us | 0.12 and 0.02 us |
 | single_event_code, 0.5 and 20 mA (single_event) | 0 | 0 and 1, missed | 0 and 0 | 0 and 1, missed | 0 and 0 |
 | idle_code (step_up) | 0 | 0 | 0 | 0 | 0 |
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
-| freeze_overshoot (step_down_freeze) | at most 180 mV | 69 mV | 77 mV | 71 mV | 78 mV |
-| freeze_code_clear (step_down_freeze) | 0 | 0 | 0 | 0 | 2, missed |
+| freeze_overshoot (step_down_freeze) | at most 180 mV | 70 mV | 79 mV | 72 mV | 78 mV |
+| freeze_code_clear (step_down_freeze) | 0 | 0 | 0 | 0 | 0 |
+| low_vin rows, fast_hot with VIN at 1.08 V: undershoot, settle_up, ripple, MPA set current, overshoot, settle_down, droop_unheld (step_up, step_down) | 180 mV, 2 us, 10 mV, 1.0 to 3.5 mA, 180 mV, 2 us, 0 | | | 96.9 mV, 0.22 us, 0.9 mV, 1.54 mA, 59.8 mV, 0.51 us, 0 | |
+| cold_high_vin_pm_fvf, -40 C, VIN 1.32 V, 0.5 and 20 mA, slow_cold with VIN 1.32 V and fast_hot at -40 C (pm) | at least 50 deg | | 53.2 and 41.2 deg, missed | 51.0 and 44.6 deg, missed | |
+| cold_high_vin_pm_ea, as above (pm) | at least 50 deg | | 83 and 87 deg | 75 and 83 deg | |
 
-The iq bench also runs at slow_cold and slow_hot for the droop trip count (228.0 and 283.2 uA there, which no
-row judges), and the line bench at tt only. In that run ngspice stopped return_step at slow_hot at 8.14 us and
-partial_step at tt and slow_cold at 3.65 and 7.05 us on a too small time step, with the co-simulated controller
-delay at 2.5 ns, so those rows have no figure there (doc/failures.rst, "A longer controller delay stops step_up at
-fast_hot"). forced_code_exit is 0 at every corner. The comparators' mismatch row (cmp_decisions_mismatch, 12
+The iq bench also runs at slow_cold and slow_hot for the droop trip count (228.4 and 283.7 uA there, which no
+row judges), and the line bench at tt only. forced_code_exit is 0 at every corner. The comparators' mismatch row (cmp_decisions_mismatch, 12
 samples) runs at tt only and makes no wrong decision there.
 
 The datasheet's plots of load step, start-up, FVF loop, array and supply rejection come from the records of the
@@ -134,12 +138,12 @@ again.
 
 doc/model_step_tt.png is the step_up run at tt (power stage extracted) of that run's model bench, with the
 real-number model on the same step, plotted by scripts/plot_datasheet.py. The load rises from 0.5 to 20 mA in 10 ns
-at 1.045 us. MPA takes the whole load at once, and VOUT crosses the droop path's trip 44 ns after the edge and
-falls to 0.740 V. The droop path adds coarse units until VOUT is back above its trip, MPA falls to about 4.4 mA,
-and the controller adopts the units at 1.253 us, so the code jumps to 32 units. The fine count then rises one unit
-a clock until the sensor reads MPA below I_hi, and the code holds still at 36 units from 1.45 us on, with MPA at
-2.4 mA. The model's FVF answers the edge more slowly, so its first dip is deeper (92.1 mV against 60.5 mV), and it
-settles at the same code.
+at 1.045 us. MPA takes the whole load at once, and VOUT falls to 0.754 V 10 ns after the edge, just above the
+droop path's trip, so at tt the droop path does not act and MPA carries the load alone. The fine count then rises
+one unit a clock from 1.15 us, with a carry to the coarse count at fine 16, until the sensor reads MPA below I_hi,
+and the code holds still at 36 units from 2.90 us on, with MPA at 2.4 mA. The model's FVF answers the edge more
+slowly, so its first dip is deeper (76.4 mV against 46.1 mV) and crosses the droop trip, and its droop units and
+their adoption bring it to the same code by 1.95 us.
 
 ## Ports
 
@@ -257,7 +261,7 @@ one, as the schematic has.
 ![wavdrop_power](doc/wavdrop_power_layout.png)
 
 doc/wavdrop_power_layout.png is made from the built GDS by scripts/plot_layout.py (`make layout-plot`). The
-block is 58,376 um2 (236.1 by 247.2 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
+block is 58,910 um2 (237.3 by 248.2 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
 the shift amplifier's capacitor, the resistors outside the FVF, the pull-up and bias row, the follower's sinks,
 the FVF's row with M1, the follower, its pull-down, the sink, the shift resistors and the kick capacitor, then
 the shift sources, the shift sinks and the bias mirrors. The array lies to the right, under the link channel
