@@ -605,7 +605,8 @@ parameters of block runs made in the same invocation (the ctrl bench) through th
 8/16, FREEZE, FORCE and its clamp, TEST_MODE and its exit, releases that shed during FREEZE and FORCE, releases
 forced for 3 to 100 ns at several phases against the falling edge, RST_N, and
 19 load steps whose first droop unit rises 0 to 49.9 ns before a falling edge, and checks the droop path's make
-before break and adoption, and every falling edge against the update rules while no pin or clear acts, and every shed. model/wavdrop_ctrl_reset.sv
+before break and adoption, and every falling edge against the update rules while no pin or clear acts, and every shed,
+counting the droop units that were on as the release rose. model/wavdrop_ctrl_reset.sv
 drives every mix of the control inputs and unknown values on the inputs that a reset overrides, and checks that
 no output of the RTL or of the routed netlist is unknown after reset.
 
