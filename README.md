@@ -200,26 +200,26 @@ rel_n gate of every driver, turns the array off in transistors for as long as it
 the controller, and the code stays. An edge sees the release when it is asserted there or has risen since the edge
 before, counted in a Gray code so that two or three short releases within one period are seen, and an edge that
 sees it after one that also did sheds one coarse unit from those that the code and the droop path hold, or halves
-the fine count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. A single-event pulse of a few ns thus sheds nothing,
-a load release that holds X high for about 100 ns sheds once, and a release that keeps firing sheds at every edge.
-Otherwise CMP_HI removes a coarse unit (a fine unit at coarse 0), CMP_LO adds a coarse unit while MPA was last
-above I_hi and no block after a shed is running, and the fine loop steps on CMP_I against I_hi (2.75 mA) and I_lo
-(1.00 mA), with a carry to fine 7 and a borrow to fine 9. The counts saturate at 0/0 and 8/16.
+the fine count at coarse 0 and clears it below four units, ahead of FORCE and FREEZE. A single-event pulse of a few
+ns thus sheds nothing, a load release that holds X high for about 100 ns sheds once, and a release that keeps
+firing sheds at every edge. Otherwise CMP_HI removes a coarse unit (a fine unit at coarse 0), CMP_LO adds a coarse
+unit while MPA was last above I_hi and no block after a shed is running, and the fine loop steps on CMP_I against
+I_hi (2.75 mA) and I_lo (1.00 mA), with a carry to fine 7 and a borrow to fine 9. The counts saturate at 0/0 and
+8/16.
 
 The droop path (ldo_droop) watches VOUT continuously. Below 0.745 V it turns on the first coarse unit that the code
 does not hold, and one more each 2.3 to 4.2 ns while VOUT stays below. The interval is meant to let at most one
 unit land after VOUT has recovered, but at fast_hot the comparator lets go 4.9 ns after VOUT rises through its
-trip, so two units land after it, four of 8 to 9 mA in all on a 20 mA step. Each unit's drive is the OR of its
-code bit and its droop latch, and the latch lets go only when the code bit is on, so the hand-over is make before
-break. The controller takes the latches through a two-flop
-synchroniser on the falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A
-release clears the latches and blocks new ones until the first falling edge after it ends. The controller keeps
-the latches that are on as the first release after a falling edge rises, and the next edge holds those units
-with the code's own, so a release during a load rise sheds one unit from them and MPA is never left alone with a
-load it cannot carry. The count of units held runs to the highest, so a latch above a unit that a shed dropped is
-still adopted. FREEZE, FORCE and
-TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can still trip
-it, as signoff/pending records. It draws 2.3 to 8.0 uA.
+trip, so two units can land after it. With VIN at 1.08 V there, six units of about 3.7 mA land on a 20 mA step.
+Each unit's drive is the OR of its code bit and its droop latch, and the latch lets go only when the code bit is
+on, so the hand-over is make before break. The controller takes the latches through a two-flop synchroniser on the
+falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A release clears the
+latches and blocks new ones until the first falling edge after it ends. The controller keeps the latches that are
+on as the first release after a falling edge rises, and the next edge holds those units with the code's own, so a
+release during a load rise sheds one unit from them and MPA is never left alone with a load it cannot carry. The
+count of units held runs to the highest, so a latch above a unit that a shed dropped is still adopted. FREEZE,
+FORCE and TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can
+still trip it, as signoff/pending records. It draws 2.3 to 8.0 uA.
 
 doc/design_review.rst holds the reviews of the plan and of its revision, doc/failures.rst the design failures met
 so far, and doc/crossings.rst the crossing runs.
