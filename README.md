@@ -216,10 +216,10 @@ on, so the hand-over is make before break. The controller takes the latches thro
 falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A release clears the
 latches and blocks new ones until the first falling edge after it ends. The controller keeps the latches that are
 on as the first release after a falling edge rises, and the next edge holds those units with the code's own, so a
-release during a load rise sheds one unit from them and MPA is never left alone with a load it cannot carry. The
-count of units held runs to the highest, so a latch above a unit that a shed dropped is still adopted. FREEZE,
-FORCE and TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can
-still trip it, as signoff/pending records. It draws 2.3 to 8.0 uA.
+release during a load rise sheds one unit from them instead of leaving MPA alone with the load. The count of units
+held runs to the highest, so a latch above a unit that a shed dropped is still adopted. FREEZE, FORCE and TEST_MODE
+disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can still trip it, as
+signoff/pending records. It draws 2.3 to 8.0 uA.
 
 doc/design_review.rst holds the reviews of the plan and of its revision, doc/failures.rst the design failures met
 so far, and doc/crossings.rst the crossing runs.
