@@ -961,13 +961,13 @@ latches 1 to 5 stayed on: a latch lets go only once its own code bit is on, and 
 droop only up to its first gap. step_down, whose 20 mA start goes through the same step, overshot 194 mV with a
 hold error of 19.7 mV. These runs are step_up and step_down at fast_hot with VIN at 1.08 V, power stage extracted.
 
-The controller now takes the droop units that are on as the first release after a falling edge rises, and the
-next edge holds them in the code together with its own. A shed takes one unit from what the code and those units
-hold, and the count of units held runs to the highest, so a gap is filled. The first version counted releases
-with one toggling flop, which missed two releases within one period: the code took the six units at the first
-edge, but the releases that followed every 20 ns went unseen for five edges before one shed. The releases are
-now counted in a two-bit Gray code. With both changes the step undershoots 96.9 mV, settles in 0.22 us with 0.88
-mV of ripple, and ends with the code at 4/7, MPA at 1.54 mA and no droop latch on; step_down overshoots 59.8 mV.
+The controller now takes the droop units that are on as the first release after a falling edge rises, and the next
+edge holds them in the code together with its own. A shed takes one unit from what the code and those units hold,
+and the count of units held runs to the highest, so a gap is filled. The first version counted releases with one
+toggling flop, which missed two releases within one period: the code took the six units at the first edge, but the
+releases that followed every 20 ns went unseen at the next four edges, and only the fifth shed. The releases are
+now counted in a two-bit Gray code. With both changes the step undershoots 96.9 mV, settles in 0.22 us with 0.88 mV
+of ripple, and ends with the code at 4/7, MPA at 1.54 mA and no droop latch on; step_down overshoots 59.8 mV.
 
 step_up at tt and fast_hot, where no release follows the droop units, gave the same figures with and without the
 change (46.1 and 59.0 mV). step_down at the four corners overshoots 70.4, 76.8, 72.1 and 77.9 mV and counts 5,
