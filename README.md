@@ -328,13 +328,12 @@ make model-check      # the model beside the extracted transistors on step_up an
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit bae35b5 with an empty HOME took 50 minutes on 8 cores, 49 of them in `signoff
-run` (2924 s, of which the specification took 2619 s and the planted faults 289 s), against an aim of 30 minutes.
-During its first 20 minutes four runs of model_blocks at the lowest priority shared the machine. It ended in
-SIGNOFF OPEN for wavdrop, with 51 of 68 specification items passed and the other 17 in signoff/pending, the faults
-caught 6 of 6, and SIGNOFF PASS for wavdrop_power. The tests passed 215 and 31. The bench runs summed to about 337
-minutes of one core, taken from the run folders' file times while eight runs shared the machine. The longest are
-start-up (eight runs, 49 minutes), iq (four runs, 42), single_event (eight runs, 38), return_step (35),
-partial_step (29) and acc (80 mismatch operating points that each search the 20 mA code, 28). The 20 mA
-transients other than single_event still start from reset rather than from a code loaded by FORCE. doc/failures.rst
-(CI longer than its aim) gives what shortened the run and what was tried.
+A clean-clone `.ci/run` of commit 1c5845f with an empty HOME took 59 minutes on 8 cores, 54 of them in `signoff
+run` (3258 s, of which the specification took 2897 s and the planted faults 348 s), against an aim of 30 minutes.
+It ended in SIGNOFF OPEN for wavdrop, with 71 of 83 specification items passed and the other 12 in
+signoff/pending, the faults caught 6 of 6, and SIGNOFF PASS for wavdrop_power. The tests passed 215 and 36. The
+bench runs summed to about 373 minutes of one core, taken from the run folders' file times while eight runs shared
+the machine. The longest are start-up (eight runs, 42 minutes), iq (four runs, 40), partial_step (38),
+single_event (eight runs, 37), acc (80 mismatch operating points that each search the 20 mA code, 37) and
+return_step (36). The 20 mA transients other than single_event still start from reset rather than from a code
+loaded by FORCE. doc/failures.rst (CI longer than its aim) gives what shortened the run and what was tried.
