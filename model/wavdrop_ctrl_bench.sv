@@ -226,8 +226,8 @@ module wavdrop_ctrl_bench;
         edge_index = int'($realtime / PERIOD);
         pending = droop_pending;
         must_units = previous[8:5] == 0 ? 8'd0 : 8'hff >> (8 - previous[8:5]);
-        held_count = highest(must_units | captured);
         must_units = must_units | captured;
+        held_count = highest(must_units);
         may_units = must_units;
         for (int k = 0; k < 8; k++)
             if (pending[k]) begin

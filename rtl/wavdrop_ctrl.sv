@@ -94,7 +94,8 @@ module wavdrop_ctrl (
         end
     end
 
-    assign release_seen = release_set || release_rises != release_rises_seen;
+    assign release_new = release_rises != release_rises_seen;
+    assign release_seen = release_set || release_new;
 
     // release_seen is asynchronous to the clock. A release that starts within
     // a setup time of an edge, one period after an earlier release, can split
@@ -185,8 +186,6 @@ module wavdrop_ctrl (
             droop_at_release <= droop_on;
     end
 
-    assign release_new = release_rises != release_rises_seen;
-
     // units held by code or droop
     // The count runs to the highest unit held. A latch lets go only once its
     // own code bit is on, so a gap, where a shed dropped a code unit under a
@@ -210,11 +209,11 @@ module wavdrop_ctrl (
 
     // code update
     // A shed takes one coarse unit from those that the code and the droop
-    // path hold, and once coarse is 0 it halves the fine
-    // count, so that a load that fell only a little is never left to MPA
-    // alone. Below four fine units it clears them, since MPA carries that
-    // much at every corner. A shed acts ahead of FORCE and FREEZE, since a
-    // held code that the load no longer takes would keep the release asserted.
+    // path hold, and once coarse is 0 it halves the fine count, so that a load
+    // that fell only a little is never left to MPA alone. Below four fine
+    // units it clears them, since MPA carries that much at every corner. A
+    // shed acts ahead of FORCE and FREEZE, since a held code that the load no
+    // longer takes would keep the release asserted.
     assign clear_now = reset_hold || test_mode_fall;
     assign add_allowed = above_hi_now && block_count == '0 && coarse != COARSE_MAX;
 
