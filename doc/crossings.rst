@@ -1,10 +1,10 @@
 Crossing runs
 =============
 
-The specification's ranges allow corners beyond the three of the limits. The array, reach, sat and step_up benches
-were run once at those crossings, outside CI, by ``make crossings`` (configuration crossings/wavdrop_crossings.toml,
-schematic netlists). They have not been run again with the power stage drawn, which the configuration now
-simulates extracted, so the figures below are schematic. The corners are:
+The specification's ranges allow corners beyond the four of the limits. ``make crossings`` runs the benches there,
+outside CI (configuration crossings/wavdrop_crossings.toml). The Results section is an early run of the array,
+reach, sat and step_up benches on schematic netlists. The Headroom and Load step sections are runs of this circuit
+with the power stage extracted. The corners are:
 
 .. list-table::
    :header-rows: 1
