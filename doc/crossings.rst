@@ -113,10 +113,10 @@ crossing.
 Failures
 --------
 
-At slow_hot MPA carries at most about 16.6 mA after the step, so VOUT falls to 0.36 V until the coarse units
-take over, and the undershoot is 430 mV. The cause is the pass device's reach (11.6 mA with X at the sink's
-edge), which misses 24 mA at slow_hot and fast_passives_slow as it does at tt and fast_hot. Both stand in
-signoff/pending (pg_reach and crossing_step_up_slow_hot).
+In the early run, before the droop path, MPA carried at most about 16.6 mA after the step at slow_hot, so VOUT
+fell to 0.36 V until the coarse units took over, and the undershoot was 430 mV. The cause is the pass device's
+reach, which misses 24 mA at most corners and stands in signoff/pending as pg_reach. slow_hot is now a corner of
+the limits, and the droop path carries the step there (README).
 
 At slow_passives_fast the shift source msh keeps only 38.5 mV beyond saturation at 0.5 mA and VIN 1.08 V (the
 headroom runs below), because the low resistors of that corner and the slow, cold follower put p1 close to VIN.
