@@ -109,7 +109,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 1c5845f (`signoff run signoff/wavdrop.toml`,
+Every figure below comes from the clean-clone CI run of commit 9d50b1b (`signoff run signoff/wavdrop.toml`,
 8 cores), whose circuits are those of this release. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
@@ -471,7 +471,7 @@ Typical performance
 
 The plots are made by scripts/plot_datasheet.py and scripts/plot_step.py (`make datasheet-plots`). The
 load step, start-up, FVF loop, array and supply rejection plots are from the records of the clean-clone CI run of
-commit 1c5845f. The
+commit 9d50b1b. The
 light-load plot is from `make limit-cycles` on the model of commit afe7219, before the droop path, and has not
 been made again.
 
@@ -556,7 +556,7 @@ the whole transistor step_up at tt and the model on the same step.
      - 36 units
      - 36 units
 
-The figures are from the model bench at tt of the clean-clone CI run of commit 1c5845f. The undershoot error is
+The figures are from the model bench at tt of the clean-clone CI run of commit 9d50b1b. The undershoot error is
 30.3 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
 carries 12.6 mA 10 ns after the edge where the transistors carry 19.8 mA, so its first dip is deeper. The model's
 error amplifier is a single pole, while the transistors' amplifier, referenced to ground, passes about 0.8 of
@@ -579,7 +579,7 @@ records show where the code comes to rest, not a dither that noise could start.
 Single-event pulses into the pass gate (bench/single_event.sp) are double-exponential currents of about 10 ps
 rise and 200 ps fall. The first pulls PG down and turns MPA hard on, and the second, 2.5 us later, pulls it up and
 cuts MPA off. Each run starts from the code that bench/search.sp finds at its load by operating points, loaded by
-FORCE. In the clean-clone CI run of commit 1c5845f, 1 pC moves VOUT by at most 73.9 mV at 0.5 mA and 72.7 mV at
+FORCE. In the clean-clone CI run of commit 9d50b1b, 1 pC moves VOUT by at most 73.9 mV at 0.5 mA and 72.7 mV at
 20 mA over the four corners, and VOUT is back within 8 mV after at most 0.15 us. The release fires for a few ns
 after the pulse that pulls PG down and no edge sheds. At tt and fast_hot and 20 mA the controller then adds one
 fine unit, and MPA rests lower in the dead zone, so single_event_code stays pending there.

@@ -278,7 +278,7 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
      - A fourth corner takes CI from 22.5 to over 50 minutes.
      - The iq run ends at 0.8 us, step_up and step_down end once their figures have settled, the co-simulated
        transients integrate at trtol 7 in place of the 1 that XSPICE sets and take at most 1 ns steps, and the
-       single-event runs start from the searched code loaded by FORCE. CI takes 59 minutes with the single-event
+       single-event runs start from the searched code loaded by FORCE. CI takes 57 minutes with the single-event
        runs and the rows at VIN 1.08 and 1.32 V beyond the corners', against an aim of 30. The other 20 mA benches
        still start from reset.
      - The README gives the wall time of the sign-off run and the sum of its bench times.

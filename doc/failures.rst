@@ -676,11 +676,11 @@ added. Its bench runs summed to about 337 minutes of one core. The gaps of retur
 shortened with the release that sheds: in a return_step run at slow_hot of commit cae941b the code still moved
 until 7.95 us after the return at 5.7 us, within the 2.5 us gap. The aim of 30 minutes is not met.
 
-The clean-clone `.ci/run` of commit 1c5845f took 59 minutes, 2897 s of it in the specification and 348 s in the
+The clean-clone `.ci/run` of commit 9d50b1b took 57 minutes, 2896 s of it in the specification and 339 s in the
 planted faults. step_up and step_down run once more each at fast_hot with VIN at 1.08 V, pm four more times at -40
 C with VIN at 1.32 V, sat_top at every corner and both VIN (10 minutes of one core), and step_up ends at 5 us
 instead of 4.5 us. return_step and partial_step now run to their ends at every corner. The bench runs summed to
-about 373 minutes of one core.
+about 375 minutes of one core.
 
 Single-event pulses that clear the code
 ---------------------------------------
