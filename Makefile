@@ -134,18 +134,22 @@ datasheet-plots: python
 	  record build/limit_cycles/records/tt_3000ua.txt --output doc/light_load_tt.png
 
 # crossing runs, once outside CI; four runs at a time, each in its own folder
-# The headroom benches and step_up run at both ends of VIN, the others at the corner's VIN.
-CROSSING_CORNERS := tt_cold tt_hot slow_cold slow_hot fast_cold slow_passives_fast fast_passives_slow
+# The headroom benches, step_up and pm run at both ends of VIN, pm at both ends of the load, the others at the
+# corner's VIN.
+CROSSING_CORNERS := tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := reach array
 CROSSING_VIN_BENCHES := sat sat_top step_up
+CROSSING_LOAD_BENCHES := pm
 
 crossings: build python
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_VIN_BENCHES); do echo $$bench $$corner 1.08,1.32; done; \
-	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner corner; done; done | \
-	xargs -P 4 -n 3 sh -c 'at=$$( [ $$2 = corner ] || echo "--at vdd=$$2" ); \
-	  signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 $$at --out build/crossings/$$0_$$1 \
+	  for bench in $(CROSSING_LOAD_BENCHES); do echo $$bench $$corner 1.08,1.32 0.0005,0.02; done; \
+	  for bench in $(CROSSING_VIN_BENCHES); do echo $$bench $$corner 1.08,1.32 -; done; \
+	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner corner -; done; done | \
+	xargs -P 4 -n 4 sh -c 'at=$$( [ $$2 = corner ] || echo "--at vdd=$$2" ); \
+	  load=$$( [ $$3 = - ] || echo "--at iload=$$3" ); \
+	  signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 $$at $$load --out build/crossings/$$0_$$1 \
 	  > build/crossings/$$0_$$1.txt 2>&1; grep -E "^$$0 " build/crossings/$$0_$$1.txt || tail -n 3 build/crossings/$$0_$$1.txt'
 
 # single-event pulses at the pass gate, each corner, load and charge, SINGLE_EVENT_JOBS runs at a time in a fixed

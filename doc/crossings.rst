@@ -3,8 +3,9 @@ Crossing runs
 
 The specification's ranges allow corners beyond the four of the limits. ``make crossings`` runs the benches there,
 outside CI (configuration crossings/wavdrop_crossings.toml). The Results section is an early run of the array,
-reach, sat and step_up benches on schematic netlists. The Headroom and Load step sections are runs of this circuit
-with the power stage extracted. The corners are:
+reach, sat and step_up benches on schematic netlists. The Headroom, Load step and Loop margins sections are runs
+of this circuit with the power stage extracted. The headroom runs were made before the shift resistor's bypass
+xcb and the error amplifier's 1.5 pF output capacitor, which carry no DC current. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -24,6 +25,11 @@ with the power stage extracted. The corners are:
      - 1.20 V
      - 125 C
      - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
    * - slow_hot
      - ss
      - 1.08 V
@@ -33,6 +39,11 @@ with the power stage extracted. The corners are:
      - ff
      - 1.32 V
      - -40 C
+     - bcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 125 C
      - bcs
    * - slow_passives_fast
      - ss
@@ -291,3 +302,106 @@ droop units during the rise, as at fast_hot and 1.08 V. The ring ratio exceeds t
 most crossings at 1.32 V and at tt_hot at 1.08 V. At tt_hot and 1.08 V it reads a ripple of MPA's current of
 about 40 uA peak to peak with the 100 ns period of the threshold multiplexer's alternation, which does not decay,
 and not a ringing of the loop. The records of the other crossings were not examined for it.
+
+Loop margins
+------------
+
+The pm bench ran at both ends of VIN and at 0.5 and 20 mA at the crossings below, with the power stage extracted,
+by the command that ``make crossings`` runs for it (``signoff sim crossings/wavdrop_crossings.toml pm --corner
+CORNER --at vdd=1.08,1.32 --at iload=0.0005,0.02``). The code is frozen at the searched value, and each loop is
+opened with its loads in place, as in the sign-off rows. slow_cold at 1.32 V and fast_hot at -40 C, which is
+fast_cold at 1.32 V, are also rows of the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - FVF, 0.5 and 20 mA
+     - FVF crossover, 20 mA
+     - Error amplifier, 0.5 and 20 mA
+   * - tt_cold
+     - 1.08 V
+     - 66.0 and 62.4 deg
+     - 47.8 MHz
+     - 72.5 and 79.1 deg
+   * - tt_cold
+     - 1.32 V
+     - 63.5 and 55.8 deg
+     - 50.5 MHz
+     - 74.8 and 80.6 deg
+   * - tt_hot
+     - 1.08 V
+     - 67.3 and 82.7 deg
+     - 26.1 MHz
+     - 61.6 and 74.1 deg
+   * - tt_hot
+     - 1.32 V
+     - 65.1 and 71.2 deg
+     - 29.7 MHz
+     - 63.1 and 73.6 deg
+   * - slow_cold
+     - 1.08 V
+     - 68.1 and 60.5 deg
+     - 48.6 MHz
+     - 76.2 and 80.8 deg
+   * - slow_cold
+     - 1.32 V
+     - 67.1 and 55.5 deg
+     - 50.1 MHz
+     - 78.5 and 82.6 deg
+   * - slow_hot
+     - 1.08 V
+     - 71.2 and 80.7 deg
+     - 26.8 MHz
+     - 66.5 and 76.1 deg
+   * - slow_hot
+     - 1.32 V
+     - 70.0 and 69.9 deg
+     - 30.6 MHz
+     - 68.1 and 76.1 deg
+   * - fast_cold
+     - 1.08 V
+     - 61.6 and 65.6 deg
+     - 45.1 MHz
+     - 67.9 and 76.7 deg
+   * - fast_cold
+     - 1.32 V
+     - 58.2 and 57.5 deg
+     - 49.6 MHz
+     - 70.0 and 77.9 deg
+   * - fast_hot
+     - 1.08 V
+     - 61.1 and 83.9 deg
+     - 25.6 MHz
+     - 55.7 and 71.5 deg
+   * - fast_hot
+     - 1.32 V
+     - 58.5 and 73.0 deg
+     - 28.0 MHz
+     - 56.9 and 70.3 deg
+   * - slow_passives_fast
+     - 1.08 V
+     - 66.4 and 62.7 deg
+     - 52.6 MHz
+     - 69.9 and 76.1 deg
+   * - slow_passives_fast
+     - 1.32 V
+     - 65.6 and 57.3 deg
+     - 55.8 MHz
+     - 71.4 and 77.7 deg
+   * - fast_passives_slow
+     - 1.08 V
+     - 65.5 and 84.4 deg
+     - 23.5 MHz
+     - 64.7 and 77.0 deg
+   * - fast_passives_slow
+     - 1.32 V
+     - 62.2 and 69.0 deg
+     - 29.5 MHz
+     - 66.3 and 76.6 deg
+
+The FVF keeps at least 55.5 deg, at slow_cold, 1.32 V and 20 mA, and the error amplifier at least 55.7 deg, at
+fast_hot, 1.08 V and 0.5 mA. The follower's own loop, opened at p1, keeps at least 81.5 deg. At tt_hot, fast_cold,
+fast_hot and fast_passives_slow with 1.32 V and 0.5 mA the bench prints that margin a turn below, -252 to -268
+deg, since a notch in its loop gain at low frequency turns the unwrapped phase by a whole turn.

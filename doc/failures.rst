@@ -985,15 +985,27 @@ leaves its ripple window 0.5 us of steady code.
 FVF margin at -40 C and VIN 1.32 V
 ----------------------------------
 
-At -40 C with VIN at 1.32 V the FVF keeps 41.2 deg at ss and 44.6 deg at ff with 20 mA and the code frozen at its
-searched value, and 53.2 and 51.0 deg at 0.5 mA (single pm runs, power stage extracted). It crosses at 48.1 and
-47.3 MHz, where the slow_cold corner at 1.08 V crosses at 46.1 MHz with 50.5 deg. M1 runs in weak inversion with
+At -40 C with VIN at 1.32 V the FVF kept 41.2 deg at ss and 44.6 deg at ff with 20 mA and the code frozen at its
+searched value, and 53.2 and 51.0 deg at 0.5 mA (single pm runs, power stage extracted). It crossed at 48.1 and
+47.3 MHz, where the slow_cold corner at 1.08 V crossed at 46.1 MHz with 50.5 deg. M1 runs in weak inversion with
 its bias set by X across the damping resistor, so the gain into X is close to X over n kT/q. X sits at X_REF,
 0.35 VIN, which makes that gain grow with VIN and fall with temperature, about 1.5 times from tt at 1.08 V to
 -40 C at 1.32 V.
 
+The pole that the crossover ran into was the buffer's. The super source follower senses its output only through
+the 60 kohm shift resistor, so PG's output impedance rises with frequency like an inductor, about C_d rsh / gm_mfb
+with C_d the capacitance at mf's drain, and it rings with MPA's gate below the crossover at 20 mA. On the schematic
+at ss, -40 C, 1.32 V the FVF kept 36.1 deg at 20 mA.
+
 A 147 ohm rppd in series with M1's source, which degenerates M1 so that the gain into X is set more by the two
-resistors, raised the margin at ss, -40 C, 1.32 V from 53.2 to 66.2 deg at 0.5 mA but only from 41.2 to 45.0 deg
-at 20 mA (schematic), as the crossover moved from 48.1 to 44.4 MHz only: at 20 mA the loop gain there already
-falls at 40 dB a decade past the pole at MPA's gate. It is not in the design. The rows cold_high_vin_pm_fvf_slow
-and cold_high_vin_pm_fvf_fast stand in signoff/pending.
+resistors, raised the margin there from 53.2 to 66.2 deg at 0.5 mA but only to 45.0 deg at 20 mA (schematic), as
+the crossover moved from 48.1 to 44.4 MHz only. An AC load on PG, 2 or 4 kohm to VIN through 1 pF, damped the
+ringing but left 43 deg at ff, -40 C, 1.32 V and 0.5 mA (schematic). Neither is in the design.
+
+A capacitor across the shift resistor, xcb, lets the follower sense PG directly at high frequency. On the
+schematic at ss, -40 C, 1.32 V and 20 mA it gave 59.9, 66.9, 71.5 and 76.7 deg with 0.1, 0.2, 0.35 and 1 pF, while
+the follower's own loop, opened at p1, fell from 84 deg with 0.1 pF to 29 deg with 1 pF. xcb is 0.15 pF. With it
+alone the extracted stage kept 48.6 deg at ff, -40 C, 1.32 V and 0.5 mA, where the error amplifier's zero resistor
+passes part of VOUT to VG1 near the FVF's crossover. The amplifier's output capacitor xcg therefore went from 1 to
+1.5 pF, which gives 58.2 deg there. 2 pF gave 65.0 deg but left the amplifier's own loop 52.6 deg at fast_hot and
+0.5 mA. The pm bench now also runs at each crossing of VIN and temperature (doc/crossings.rst).
