@@ -322,86 +322,87 @@ fast_cold at 1.32 V, are also rows of the README.
      - Error amplifier, 0.5 and 20 mA
    * - tt_cold
      - 1.08 V
-     - 66.0 and 62.4 deg
-     - 47.8 MHz
+     - 66.1 and 59.9 deg
+     - 47.7 MHz
      - 72.5 and 79.1 deg
    * - tt_cold
      - 1.32 V
-     - 63.5 and 55.8 deg
+     - 63.5 and 52.6 deg
      - 50.5 MHz
      - 74.8 and 80.6 deg
    * - tt_hot
      - 1.08 V
-     - 67.3 and 82.7 deg
-     - 26.1 MHz
-     - 61.6 and 74.1 deg
+     - 68.8 and 80.2 deg
+     - 27.0 MHz
+     - 61.7 and 74.2 deg
    * - tt_hot
      - 1.32 V
-     - 65.1 and 71.2 deg
-     - 29.7 MHz
+     - 66.4 and 68.2 deg
+     - 30.8 MHz
      - 63.1 and 73.6 deg
    * - slow_cold
      - 1.08 V
-     - 68.1 and 60.5 deg
-     - 48.6 MHz
+     - 66.9 and 58.1 deg
+     - 48.5 MHz
      - 76.2 and 80.8 deg
    * - slow_cold
      - 1.32 V
-     - 67.1 and 55.5 deg
-     - 50.1 MHz
+     - 65.6 and 52.2 deg
+     - 50.2 MHz
      - 78.5 and 82.6 deg
    * - slow_hot
      - 1.08 V
-     - 71.2 and 80.7 deg
-     - 26.8 MHz
-     - 66.5 and 76.1 deg
+     - 72.7 and 78.0 deg
+     - 27.7 MHz
+     - 66.6 and 76.2 deg
    * - slow_hot
      - 1.32 V
-     - 70.0 and 69.9 deg
-     - 30.6 MHz
+     - 71.4 and 66.6 deg
+     - 31.7 MHz
      - 68.1 and 76.1 deg
    * - fast_cold
      - 1.08 V
-     - 61.6 and 65.6 deg
-     - 45.1 MHz
+     - 62.4 and 62.9 deg
+     - 45.4 MHz
      - 67.9 and 76.7 deg
    * - fast_cold
      - 1.32 V
-     - 58.2 and 57.5 deg
-     - 49.6 MHz
-     - 70.0 and 77.9 deg
+     - 58.9 and 54.1 deg
+     - 49.9 MHz
+     - 70.1 and 77.9 deg
    * - fast_hot
      - 1.08 V
-     - 61.1 and 83.9 deg
-     - 25.6 MHz
-     - 55.7 and 71.5 deg
+     - 62.2 and 81.7 deg
+     - 26.5 MHz
+     - 55.8 and 71.5 deg
    * - fast_hot
      - 1.32 V
-     - 58.5 and 73.0 deg
-     - 28.0 MHz
+     - 59.5 and 70.5 deg
+     - 29.1 MHz
      - 56.9 and 70.3 deg
    * - slow_passives_fast
      - 1.08 V
-     - 66.4 and 62.7 deg
-     - 52.6 MHz
-     - 69.9 and 76.1 deg
+     - 66.7 and 60.1 deg
+     - 52.8 MHz
+     - 70.0 and 76.1 deg
    * - slow_passives_fast
      - 1.32 V
-     - 65.6 and 57.3 deg
-     - 55.8 MHz
+     - 66.2 and 54.2 deg
+     - 56.1 MHz
      - 71.4 and 77.7 deg
    * - fast_passives_slow
      - 1.08 V
-     - 65.5 and 84.4 deg
-     - 23.5 MHz
+     - 66.5 and 81.7 deg
+     - 24.3 MHz
      - 64.7 and 77.0 deg
    * - fast_passives_slow
      - 1.32 V
-     - 62.2 and 69.0 deg
-     - 29.5 MHz
-     - 66.3 and 76.6 deg
+     - 63.0 and 65.6 deg
+     - 30.3 MHz
+     - 66.2 and 76.6 deg
 
-The FVF keeps at least 55.5 deg, at slow_cold, 1.32 V and 20 mA, and the error amplifier at least 55.7 deg, at
-fast_hot, 1.08 V and 0.5 mA. The follower's own loop, opened at p1, keeps at least 81.5 deg. At tt_hot, fast_cold,
-fast_hot and fast_passives_slow with 1.32 V and 0.5 mA the bench prints that margin a turn below, -252 to -268
-deg, since a notch in its loop gain at low frequency turns the unwrapped phase by a whole turn.
+The FVF keeps at least 52.2 deg, at slow_cold, 1.32 V and 20 mA, and the error amplifier at least 55.8 deg, at
+fast_hot, 1.08 V and 0.5 mA. The follower's own loop, opened at p1, keeps at least 89.8 deg where its gain crosses
+unity. At 20 mA and 1.08 V its gain stays below unity at six of the crossings, where the bench prints 180 deg. At
+tt_hot, fast_cold, fast_hot and fast_passives_slow with 1.32 V and 0.5 mA the bench prints that margin a turn
+below, -251 to -266 deg, since a notch in its loop gain at low frequency turns the unwrapped phase by a whole turn.

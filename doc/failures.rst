@@ -1004,8 +1004,19 @@ ringing but left 43 deg at ff, -40 C, 1.32 V and 0.5 mA (schematic). Neither is 
 
 A capacitor across the shift resistor, xcb, lets the follower sense PG directly at high frequency. On the
 schematic at ss, -40 C, 1.32 V and 20 mA it gave 59.9, 66.9, 71.5 and 76.7 deg with 0.1, 0.2, 0.35 and 1 pF, while
-the follower's own loop, opened at p1, fell from 84 deg with 0.1 pF to 29 deg with 1 pF. xcb is 0.15 pF. With it
-alone the extracted stage kept 48.6 deg at ff, -40 C, 1.32 V and 0.5 mA, where the error amplifier's zero resistor
-passes part of VOUT to VG1 near the FVF's crossover. The amplifier's output capacitor xcg therefore went from 1 to
-1.5 pF, which gives 58.2 deg there. 2 pF gave 65.0 deg but left the amplifier's own loop 52.6 deg at fast_hot and
-0.5 mA. The pm bench now also runs at each crossing of VIN and temperature (doc/crossings.rst).
+the follower's own loop, opened at p1, fell from 84 deg with 0.1 pF to 29 deg with 1 pF. With 0.15 pF alone the
+extracted stage kept 48.6 deg at ff, -40 C, 1.32 V and 0.5 mA, where the error amplifier's zero resistor passes
+part of VOUT to VG1 near the FVF's crossover. The amplifier's output capacitor xcg therefore went from 1 to 1.5 pF,
+which gave 58.2 deg there. 2 pF gave 65.0 deg but left the amplifier's own loop 52.6 deg at fast_hot and 0.5 mA.
+With xcg at 1.5 pF, xcb at 0.1, 0.15 and 0.2 pF keeps at least 52.2, 55.5 and 57.8 deg at 20 mA with ss and ff
+devices at -40 C and 1.32 V (extracted).
+
+step_up at slow_cold set the size. There MPA reaches about 19.9 mA with X at the sink's edge and VOUT near 0.75 V,
+so VOUT sags slowly towards CMP_LO's threshold after the step. In the clean-clone run of commit 9d50b1b and with
+xcb at 0.1 pF, VOUT is 746.6 mV at 1.145 us, CMP_LO's coarse unit comes at the edge at 1.153 us, VOUT peaks at
+840 to 842 mV, and the fine loop settles the code at 3.90 us. With 0.15 and 0.2 pF VOUT sat 0.6 and 1.3 mV higher
+there, no coarse unit came at that edge, VOUT peaked at 862 and 847 mV, and the code settled at 4.45 and 4.35 us,
+which left step_up's 5 us record too short for its ripple window. xcb is 0.1 pF, and the path that the step takes
+at slow_cold still turns on about 1 mV of VOUT at one evaluation. step_up now runs to 6 us, so that its record holds
+the ripple window on either path. The pm bench also runs at each crossing of VIN and temperature
+(doc/crossings.rst).

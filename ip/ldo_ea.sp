@@ -55,8 +55,9 @@ xcc cz out cap_cmim w=33u l=33u
 
 * output capacitor
 * 1.5 pF holds VG1, M1's gate, still at the FVF crossover, which the second stage's output alone does not. With
-* 1 pF the amplifier passed enough of VOUT to VG1 there that the FVF kept 48.6 degrees at ff, -40 C, VIN 1.32 V
-* and 0.5 mA, and 2 pF left this amplifier's own loop 52.6 degrees at ff, 125 C and 0.5 mA.
+* 1 pF, and 0.15 pF across the shift resistor, the amplifier passed enough of VOUT to VG1 there that the FVF
+* kept 48.6 degrees at ff, -40 C, VIN 1.32 V and 0.5 mA. 2 pF left this amplifier's own loop 52.6 degrees at ff,
+* 125 C and 0.5 mA.
 xcg out vss cap_cmim w=32u l=32u
 
 * wire loads

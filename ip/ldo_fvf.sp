@@ -54,10 +54,10 @@ xrd c1 vss vss rppd w=2u l=23.955u b=2 ps=0.3u  $ wide, because a 0.5 um rppd's 
 * bypass of the shift resistor
 * Through rsh alone the follower sensed PG behind 60 kohm, so PG's output impedance rose with frequency and rang
 * with MPA's gate below the FVF's crossover, which left the FVF about 40 degrees at ss, -40 C, VIN 1.32 V and
-* 20 mA.
-* xcb lets p1 see PG directly above a few MHz. It is small because it also closes the follower's own loop at high
-* frequency, and with 1 pF that loop kept about 30 degrees.
-xcb p1_shift pg cap_cmim w=10u l=10u
+* 20 mA. xcb lets p1 see PG directly above a few MHz. It is small because it also closes the follower's own loop
+* at high frequency (about 30 degrees with 1 pF), and because with 0.15 or 0.2 pF step_up at slow_cold got its
+* coarse unit one edge later and fired the release (doc/failures.rst).
+xcb p1_shift pg cap_cmim w=8.2u l=8.2u
 
 * class-AB pull-up on PG
 * A static pull-up let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA
