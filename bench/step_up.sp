@@ -16,10 +16,9 @@ iload vout 0 pwl(0 0.5m {edge} 0.5m {edge+10n} 20m)
 
 .control
 save vout vin i(vpass) rel code0 code1 code2 code3 code4 code5 code6 code7 code8 xcore.xdroop.trip droop_on0 droop_on1 droop_on2 droop_on3 droop_on4 droop_on5 droop_on6 droop_on7 coarse_on0 coarse_on1 coarse_on2 coarse_on3 coarse_on4 coarse_on5 coarse_on6 coarse_on7
-* The run ends at 6 us. Where a release sheds the units that CMP_LO or the droop path added, as it can at
-* slow_cold, the fine loop takes the code up one unit an edge from about 2 and settles it near 4.5 us, and the
-* ripple window needs 0.7 us after that.
-tran 0.5n 6u 0 1n
+* The run ends at 5 us, since where MPA carries the whole step, as at slow_cold, the fine loop takes the code up
+* one unit an edge and settles it near 3.9 us.
+tran 0.5n 5u 0 1n
 .include $ROOT/bench/record.inc
 wrdata step_up.txt vout impa code release
 .include $ROOT/bench/droop_count.inc

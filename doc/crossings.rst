@@ -3,9 +3,8 @@ Crossing runs
 
 The specification's ranges allow corners beyond the four of the limits. ``make crossings`` runs the benches there,
 outside CI (configuration crossings/wavdrop_crossings.toml). The Results section is an early run of the array,
-reach, sat and step_up benches on schematic netlists. The Headroom, Load step and Loop margins sections are runs
-of this circuit with the power stage extracted. The headroom runs were made before the shift resistor's bypass
-xcb and the error amplifier's 1.5 pF output capacitor, which carry no DC current. The corners are:
+reach, sat and step_up benches on schematic netlists. The Headroom and Load step sections are runs of this circuit
+with the power stage extracted. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -306,103 +305,7 @@ and not a ringing of the loop. The records of the other crossings were not exami
 Loop margins
 ------------
 
-The pm bench ran at both ends of VIN and at 0.5 and 20 mA at the crossings below, with the power stage extracted,
-by the command that ``make crossings`` runs for it (``signoff sim crossings/wavdrop_crossings.toml pm --corner
-CORNER --at vdd=1.08,1.32 --at iload=0.0005,0.02``). The code is frozen at the searched value, and each loop is
-opened with its loads in place, as in the sign-off rows. slow_cold at 1.32 V and fast_hot at -40 C, which is
-fast_cold at 1.32 V, are also rows of the README.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - VIN
-     - FVF, 0.5 and 20 mA
-     - FVF crossover, 20 mA
-     - Error amplifier, 0.5 and 20 mA
-   * - tt_cold
-     - 1.08 V
-     - 66.1 and 59.9 deg
-     - 47.7 MHz
-     - 72.5 and 79.1 deg
-   * - tt_cold
-     - 1.32 V
-     - 63.5 and 52.6 deg
-     - 50.5 MHz
-     - 74.8 and 80.6 deg
-   * - tt_hot
-     - 1.08 V
-     - 68.8 and 80.2 deg
-     - 27.0 MHz
-     - 61.7 and 74.2 deg
-   * - tt_hot
-     - 1.32 V
-     - 66.4 and 68.2 deg
-     - 30.8 MHz
-     - 63.1 and 73.6 deg
-   * - slow_cold
-     - 1.08 V
-     - 66.9 and 58.1 deg
-     - 48.5 MHz
-     - 76.2 and 80.8 deg
-   * - slow_cold
-     - 1.32 V
-     - 65.6 and 52.2 deg
-     - 50.2 MHz
-     - 78.5 and 82.6 deg
-   * - slow_hot
-     - 1.08 V
-     - 72.7 and 78.0 deg
-     - 27.7 MHz
-     - 66.6 and 76.2 deg
-   * - slow_hot
-     - 1.32 V
-     - 71.4 and 66.6 deg
-     - 31.7 MHz
-     - 68.1 and 76.1 deg
-   * - fast_cold
-     - 1.08 V
-     - 62.4 and 62.9 deg
-     - 45.4 MHz
-     - 67.9 and 76.7 deg
-   * - fast_cold
-     - 1.32 V
-     - 58.9 and 54.1 deg
-     - 49.9 MHz
-     - 70.1 and 77.9 deg
-   * - fast_hot
-     - 1.08 V
-     - 62.2 and 81.7 deg
-     - 26.5 MHz
-     - 55.8 and 71.5 deg
-   * - fast_hot
-     - 1.32 V
-     - 59.5 and 70.5 deg
-     - 29.1 MHz
-     - 56.9 and 70.3 deg
-   * - slow_passives_fast
-     - 1.08 V
-     - 66.7 and 60.1 deg
-     - 52.8 MHz
-     - 70.0 and 76.1 deg
-   * - slow_passives_fast
-     - 1.32 V
-     - 66.2 and 54.2 deg
-     - 56.1 MHz
-     - 71.4 and 77.7 deg
-   * - fast_passives_slow
-     - 1.08 V
-     - 66.5 and 81.7 deg
-     - 24.3 MHz
-     - 64.7 and 77.0 deg
-   * - fast_passives_slow
-     - 1.32 V
-     - 63.0 and 65.6 deg
-     - 30.3 MHz
-     - 66.2 and 76.6 deg
-
-The FVF keeps at least 52.2 deg, at slow_cold, 1.32 V and 20 mA, and the error amplifier at least 55.8 deg, at
-fast_hot, 1.08 V and 0.5 mA. The follower's own loop, opened at p1, keeps at least 89.8 deg where its gain crosses
-unity. At 20 mA and 1.08 V its gain stays below unity at six of the crossings, where the bench prints 180 deg. At
-tt_hot, fast_cold, fast_hot and fast_passives_slow with 1.32 V and 0.5 mA the bench prints that margin a turn
-below, -251 to -266 deg, since a notch in its loop gain at low frequency turns the unwrapped phase by a whole turn.
+``make crossings`` also runs the pm bench at both ends of VIN and at 0.5 and 20 mA at each crossing (``signoff sim
+crossings/wavdrop_crossings.toml pm --corner CORNER --at vdd=1.08,1.32 --at iload=0.0005,0.02``). It has not been
+run there on this circuit. Its sign-off rows at -40 C and VIN 1.32 V (cold_high_vin_pm_fvf and cold_high_vin_pm_ea)
+are in the README, and the runs of the attempt with a bypass across the shift resistor are in doc/failures.rst.

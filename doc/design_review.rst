@@ -293,8 +293,3 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
        stayed unheld.
      - The controller holds the units on at a release, and fills gaps.
      - low_vin rows, droop_unheld; tests/ctrl.
-   * - 29
-     - serious
-     - At -40 C and VIN 1.32 V the FVF kept 41.2 and 44.6 deg at 20 mA.
-     - A 0.1 pF bypass across the shift resistor, and 1.5 pF at VG1.
-     - cold_high_vin rows; pm at every crossing.

@@ -985,14 +985,14 @@ leaves its ripple window 0.5 us of steady code.
 FVF margin at -40 C and VIN 1.32 V
 ----------------------------------
 
-At -40 C with VIN at 1.32 V the FVF kept 41.2 deg at ss and 44.6 deg at ff with 20 mA and the code frozen at its
-searched value, and 53.2 and 51.0 deg at 0.5 mA (single pm runs, power stage extracted). It crossed at 48.1 and
-47.3 MHz, where the slow_cold corner at 1.08 V crossed at 46.1 MHz with 50.5 deg. M1 runs in weak inversion with
+At -40 C with VIN at 1.32 V the FVF keeps 41.2 deg at ss and 44.6 deg at ff with 20 mA and the code frozen at its
+searched value, and 53.2 and 51.0 deg at 0.5 mA (single pm runs, power stage extracted). It crosses at 48.1 and
+47.3 MHz, where the slow_cold corner at 1.08 V crosses at 46.1 MHz with 50.5 deg. M1 runs in weak inversion with
 its bias set by X across the damping resistor, so the gain into X is close to X over n kT/q. X sits at X_REF,
 0.35 VIN, which makes that gain grow with VIN and fall with temperature, about 1.5 times from tt at 1.08 V to
 -40 C at 1.32 V.
 
-The pole that the crossover ran into was the buffer's. The super source follower senses its output only through
+The pole that the crossover runs into is the buffer's. The super source follower senses its output only through
 the 60 kohm shift resistor, so PG's output impedance rises with frequency like an inductor, about C_d rsh / gm_mfb
 with C_d the capacitance at mf's drain, and it rings with MPA's gate below the crossover at 20 mA. On the schematic
 at ss, -40 C, 1.32 V the FVF kept 36.1 deg at 20 mA.
@@ -1002,21 +1002,30 @@ resistors, raised the margin there from 53.2 to 66.2 deg at 0.5 mA but only to 4
 the crossover moved from 48.1 to 44.4 MHz only. An AC load on PG, 2 or 4 kohm to VIN through 1 pF, damped the
 ringing but left 43 deg at ff, -40 C, 1.32 V and 0.5 mA (schematic). Neither is in the design.
 
-A capacitor across the shift resistor, xcb, lets the follower sense PG directly at high frequency. On the
-schematic at ss, -40 C, 1.32 V and 20 mA it gave 59.9, 66.9, 71.5 and 76.7 deg with 0.1, 0.2, 0.35 and 1 pF, while
-the follower's own loop, opened at p1, fell from 84 deg with 0.1 pF to 29 deg with 1 pF. With 0.15 pF alone the
+A capacitor across the shift resistor lets the follower sense PG directly at high frequency. On the schematic at
+ss, -40 C, 1.32 V and 20 mA it gave 59.9, 66.9, 71.5 and 76.7 deg with 0.1, 0.2, 0.35 and 1 pF, while the
+follower's own loop, opened at p1, fell from 84 deg with 0.1 pF to 29 deg with 1 pF. With 0.15 pF alone the
 extracted stage kept 48.6 deg at ff, -40 C, 1.32 V and 0.5 mA, where the error amplifier's zero resistor passes
-part of VOUT to VG1 near the FVF's crossover. The amplifier's output capacitor xcg therefore went from 1 to 1.5 pF,
-which gave 58.2 deg there. 2 pF gave 65.0 deg but left the amplifier's own loop 52.6 deg at fast_hot and 0.5 mA.
-With xcg at 1.5 pF, xcb at 0.1, 0.15 and 0.2 pF keeps at least 52.2, 55.5 and 57.8 deg at 20 mA with ss and ff
-devices at -40 C and 1.32 V (extracted).
+part of VOUT to VG1 near the FVF's crossover, so the amplifier's 1 pF output capacitor went to 1.5 pF, which gave
+58.2 deg there (2 pF gave 65.0 deg but left the amplifier's own loop 52.6 deg at fast_hot and 0.5 mA). With
+1.5 pF, the bypass at 0.1, 0.15 and 0.2 pF kept at least 52.2, 55.5 and 57.8 deg at 20 mA with ss and ff devices
+at -40 C and 1.32 V. With 0.1 pF, drawn beside the shift resistor, the pm bench at the sixteen crossings of VIN and
+temperature that ``make crossings`` runs gave at least 52.2 deg for the FVF and 55.8 deg for the error amplifier
+(single runs, power stage extracted).
 
-step_up at slow_cold set the size. There MPA reaches about 19.9 mA with X at the sink's edge and VOUT near 0.75 V,
-so VOUT sags slowly towards CMP_LO's threshold after the step. In the clean-clone run of commit 9d50b1b and with
-xcb at 0.1 pF, VOUT is 746.6 mV at 1.145 us, CMP_LO's coarse unit comes at the edge at 1.153 us, VOUT peaks at
-840 to 842 mV, and the fine loop settles the code at 3.90 us. With 0.15 and 0.2 pF VOUT sat 0.6 and 1.3 mV higher
+step_up at slow_cold then depended on the bypass's size. There MPA reaches about 19.9 mA with X at the sink's edge
+and VOUT near 0.75 V, so VOUT sags slowly towards CMP_LO's threshold after the step. In the clean-clone run of
+commit 9d50b1b and with 0.1 pF, VOUT is 746.6 mV at 1.145 us, CMP_LO's coarse unit comes at the edge at 1.153 us,
+VOUT peaks at 840 to 842 mV and the code settles at 3.90 us. With 0.15 and 0.2 pF VOUT sat 0.6 and 1.3 mV higher
 there, no coarse unit came at that edge, VOUT peaked at 862 and 847 mV, and the code settled at 4.45 and 4.35 us,
-which left step_up's 5 us record too short for its ripple window. xcb is 0.1 pF, and the path that the step takes
-at slow_cold still turns on about 1 mV of VOUT at one evaluation. step_up now runs to 6 us, so that its record holds
-the ripple window on either path. The pm bench also runs at each crossing of VIN and temperature
-(doc/crossings.rst).
+too late for step_up's 5 us record to hold its ripple window. Which path the step takes at slow_cold turns on
+about 1 mV of VOUT at one evaluation, in this circuit as well.
+
+The clean-clone run of the 0.1 pF circuit (commit 7abad94, with step_up lengthened to 6 us) did not pass. ngspice
+stopped with a time step too small on step_up and step_down at fast_hot with VIN 1.08 V (1.25 and 0.39 us) and on
+startup at tt and 0.5 mA (1.36 us), and found no operating point for iq at slow_cold. The same run at
+slow_passives_fast with VIN 1.32 V found no operating point for step_up with 0.15 pF, where the run before the
+change had found one. The 6 us record also failed the controller's model bench at tt. The bypass, the 1.5 pF and
+the longer record are therefore not in the design, and the rows cold_high_vin_pm_fvf_slow and
+cold_high_vin_pm_fvf_fast stand in signoff/pending. ``make crossings`` now runs pm at both ends of VIN and load at
+every crossing, fast_hot included, for the next attempt.

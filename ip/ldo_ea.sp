@@ -47,18 +47,16 @@ xml out bp vin vin sg13_lv_pmos w=32u l=4u ng=8 as=7.28p ad=6.08p ps=43.64u pd=3
 
 * miller compensation
 * 1.6 pF puts the crossover at 2 to 3.7 MHz, which holds PSR at 100 kHz near 31 dB at ss, 125 C, where the
-* array's own path dominates. 15.6 kohm puts the zero near 6 MHz and keeps 57 degrees at ff, 125 C
+* array's own path dominates. 15.6 kohm puts the zero near 6 MHz and keeps 62 degrees at ff, 125 C
 * and 0.5 mA. A larger resistor raised the amplifier's gain at the FVF crossover and took the FVF's margin at
 * 0.5 mA below 50 degrees.
 xrz g2 cz vss rppd w=1u l=60u
 xcc cz out cap_cmim w=33u l=33u
 
 * output capacitor
-* 1.5 pF holds VG1, M1's gate, still at the FVF crossover, which the second stage's output alone does not. With
-* 1 pF, and 0.15 pF across the shift resistor, the amplifier passed enough of VOUT to VG1 there that the FVF
-* kept 48.6 degrees at ff, -40 C, VIN 1.32 V and 0.5 mA. 2 pF left this amplifier's own loop 52.6 degrees at ff,
-* 125 C and 0.5 mA.
-xcg out vss cap_cmim w=32u l=32u
+* 1 pF holds VG1, M1's gate, still at the FVF crossover, which the second stage's output alone does not. It
+* took the FVF's margin with the pass gate loaded from 27 to 53 degrees at 20 mA, typical.
+xcg out vss cap_cmim w=26u l=26u
 
 * wire loads
 co1 o1 vss 5f

@@ -51,14 +51,6 @@ xmfb pg d vss vss sg13_lv_nmos w=9u l=0.13u ng=2 as=3.06p ad=1.71p ps=19.36u pd=
 xmctl p1 shc c1 vss sg13_lv_nmos w=48u l=3u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u  $ degenerated, so the replica loop's gain stays small
 xrd c1 vss vss rppd w=2u l=23.955u b=2 ps=0.3u  $ wide, because a 0.5 um rppd's mismatch moved X by 3 mV sigma
 
-* bypass of the shift resistor
-* Through rsh alone the follower sensed PG behind 60 kohm, so PG's output impedance rose with frequency and rang
-* with MPA's gate below the FVF's crossover, which left the FVF about 40 degrees at ss, -40 C, VIN 1.32 V and
-* 20 mA. xcb lets p1 see PG directly above a few MHz. It is small because it also closes the follower's own loop
-* at high frequency (about 30 degrees with 1 pF), and because with 0.15 or 0.2 pF step_up at slow_cold got its
-* coarse unit one edge later and fired the release (doc/failures.rst).
-xcb p1_shift pg cap_cmim w=8.2u l=8.2u
-
 * class-AB pull-up on PG
 * A static pull-up let PG rise at only 20 mV/ns, and the FVF limit-cycled at 50 MHz with MPA swinging 2 to 50 mA
 * after a load step. ccp couples d's fall onto mpu's gate, so mpu pulls PG up hard while mf is cut off. At DC,

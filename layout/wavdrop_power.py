@@ -448,7 +448,6 @@ def analog(d):
     row.tap()
     row.resistor("rppd", 1, 10.055, 1, "x", "vss")
     row.resistor("rppd", 0.5, 28.215, 3, "pg", "p1_shift")
-    row.capacitor(8.2, "p1_shift", "pg")
     row.resistor("rppd", 0.5, 28.425, 1, "vin", "pg")
     row.resistor("rppd", 0.5, 28.215, 3, "r1", "sh_p1")
     row.resistor("rppd", 0.5, 28.215, 3, "pg_copy", "r1")

@@ -16,7 +16,7 @@ STEP_DECK = ROOT / "bench" / "step_up.sp"
 
 # the load of bench/step_up.sp
 STEP_EDGE = 1.045e-6
-STEP_END = 6e-6
+STEP_END = 5e-6
 STEP_LOAD = [(0.0, 0.5e-3), (STEP_EDGE, 0.5e-3), (STEP_EDGE + 10e-9, 20e-3)]
 VOUT_TARGET = 0.8
 

@@ -14,9 +14,9 @@ extracted, and every bench simulates that extracted netlist. The other blocks ar
 controller is co-simulated through d_cosim, and has been placed and routed by the kit's stock OpenROAD flow. A
 real-number SystemVerilog model of the whole regulator takes its parameters from block runs at the same corner.
 Every row of the specification runs at tt, slow_cold, fast_hot and slow_hot, with mismatch where a row asks for
-it. The FVF's phase margin, measured with MPA's gate in place, is met at every corner and at each crossing of VIN and
-temperature with typical, slow and fast devices (doc/crossings.rst). The rows not yet met stand in signoff/pending
-with their figures.
+it. The FVF's phase margin, measured with MPA's gate in place, was missed at 20 mA at every corner in the last
+sign-off run, and is met at every corner since the error amplifier was referenced to ground (commit bfa77e1). The
+rows not yet met stand in signoff/pending with their figures.
 
 doc/datasheet.rst is the datasheet.
 
@@ -173,11 +173,11 @@ matter. The power stage carries none, since its wiring comes from the extraction
 
 | Block | Contents |
 |---|---|
-| ldo_fvf | MPA (2000 um), replica MPr (one 4 um finger, N = 500), common-gate M1, sink and 5.6 kohm damping at X, super source follower driving PG with a 60 kohm shift set by ldo_shift and bypassed by 0.1 pF, its long follower sinks on their own bias nlong, capacitor-coupled class-AB pull-up fed through a 1/62 copy of MPA, adaptive load mpd on PG |
+| ldo_fvf | MPA (2000 um), replica MPr (one 4 um finger, N = 500), common-gate M1, sink and 5.6 kohm damping at X, super source follower driving PG with a 60 kohm shift set by ldo_shift, its long follower sinks on their own bias nlong, capacitor-coupled class-AB pull-up fed through a 1/62 copy of MPA, adaptive load mpd on PG |
 | ldo_shift | two-finger slice of MPA held at 0.8 V by a degenerated amplifier, half-scale copy of the buffer with its input at X_REF; its output shc sets the shift sinks of the copy and of the main buffer |
 | ldo_array | 16 fine units and 8 coarse units of ten fine-unit instances, NAND drivers of the controller's bit and rel_n |
 | ldo_isense | loop holding the replica drain at VOUT through a PMOS follower, replica current into 63.6 kohm at S |
-| ldo_ea | NMOS input pair of 16 um2 a device folded through PMOS cascodes onto an NMOS mirror, NMOS second stage with its Miller capacitor to its gate and 1.5 pF on its output VG1, so that VG1 is referenced to VSS; held by hold |
+| ldo_ea | NMOS input pair of 16 um2 a device folded through PMOS cascodes onto an NMOS mirror, NMOS second stage with its Miller capacitor to its gate and 1 pF on its output VG1, so that VG1 is referenced to VSS; held by hold |
 | ldo_clamp | short PMOS from VG1 to VSS with its gate at X, which stops VG1 one Vsg above X while X is railed |
 | ldo_divider | rppd string from VOUT with the window, feedback and threshold taps, capacitors that hold the feedback tap in the string's ratio, rhigh string from VIN for X_REF (0.35 VIN) and the release threshold (0.475 VIN), RC filter on VREF, threshold multiplexer |
 | ldo_cmp | NMOS-input (ldo_cmp_n) and PMOS-input (ldo_cmp_p) StrongARM comparators with a static preamplifier and a latch |
@@ -231,9 +231,9 @@ Python that has the klayout module). It places the kit's PCells one at a time an
 it puts them. There is no router. The analog devices stand in rows, each row with a channel above it that holds
 one Metal2 track a net. Every device terminal rises on a Metal3 stub to its net's track, and a spine of Metal3
 lines left of the rows joins each net's tracks. The nets of the FVF's fast nodes lie nearest the rows. M1, the
-follower, its pull-down, the sink, the damping and shift resistors, the shift resistor's bypass and the kick
-capacitor share one row, with the follower's sinks just below it and its shift sources just above, so that X
-carries 35 fF of wiring, the follower's drain d 95 fF and its source p1 90 fF.
+follower, its pull-down, the sink, the damping and shift resistors and the kick capacitor share one row, with the
+follower's sinks just below it and its shift sources just above, so that X carries 35 fF of wiring, the
+follower's drain d 96 fF and its source p1 97 fF.
 
 | Part | Drawing |
 |---|---|
@@ -263,8 +263,8 @@ one, as the schematic has.
 doc/wavdrop_power_layout.png is made from the built GDS by scripts/plot_layout.py (`make layout-plot`). The
 block is 58,910 um2 (237.3 by 248.2 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
 the shift amplifier's capacitor, the resistors outside the FVF, the pull-up and bias row, the follower's sinks,
-the FVF's row with M1, the follower, its pull-down, the sink, the shift resistors with the bypass and the kick
-capacitor, then the shift sources, the shift sinks and the bias mirrors. The array lies to the right, under the link channel
+the FVF's row with M1, the follower, its pull-down, the sink, the shift resistors and the kick capacitor, then
+the shift sources, the shift sinks and the bias mirrors. The array lies to the right, under the link channel
 that carries pg, VOUT and VSS across, and the pass device above it.
 
 ## Verification
