@@ -1023,9 +1023,9 @@ about 1 mV of VOUT at one evaluation, in this circuit as well.
 
 The clean-clone run of the 0.1 pF circuit (commit 7abad94, with step_up lengthened to 6 us) did not pass. ngspice
 stopped with a time step too small on step_up and step_down at fast_hot with VIN 1.08 V (1.25 and 0.39 us) and on
-startup at tt and 0.5 mA (1.36 us), and found no operating point for iq at slow_cold. The same run at
-slow_passives_fast with VIN 1.32 V found no operating point for step_up with 0.15 pF, where the run before the
-change had found one. The 6 us record also failed the controller's model bench at tt. The bypass, the 1.5 pF and
+startup at tt and 0.5 mA (1.36 us), and found no operating point for iq at slow_cold. A crossing run of
+step_up at slow_passives_fast with VIN 1.32 V and 0.15 pF had found no operating point either, where the crossing
+run before the change had found one. The 6 us record also failed the controller's model bench at tt. The bypass, the 1.5 pF and
 the longer record are therefore not in the design, and the rows cold_high_vin_pm_fvf_slow and
 cold_high_vin_pm_fvf_fast stand in signoff/pending. ``make crossings`` now runs pm at both ends of VIN and load at
 every crossing, fast_hot included, for the next attempt.
