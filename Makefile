@@ -135,21 +135,22 @@ datasheet-plots: python
 
 # crossing runs, once outside CI; four runs at a time, each in its own folder
 # The headroom benches, step_up and pm run at both ends of VIN, pm at both ends of the load, the others at the
-# corner's VIN.
+# corner's VIN. step_up lands its load at the clock phase where the low_vin rows undershoot most.
 CROSSING_CORNERS := tt_cold tt_hot slow_cold slow_hot fast_cold fast_hot slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := reach array
-CROSSING_VIN_BENCHES := sat sat_top step_up
-CROSSING_LOAD_BENCHES := pm
+CROSSING_VIN_BENCHES := sat sat_top
+CROSSING_STEP_EDGE := 1.0745e-6
 
 crossings: build python
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_LOAD_BENCHES); do echo $$bench $$corner 1.08,1.32 0.0005,0.02; done; \
+	  echo pm $$corner 1.08,1.32 iload=0.0005,0.02; \
+	  echo step_up $$corner 1.08,1.32 edge=$(CROSSING_STEP_EDGE); \
 	  for bench in $(CROSSING_VIN_BENCHES); do echo $$bench $$corner 1.08,1.32 -; done; \
 	  for bench in $(CROSSING_BENCHES); do echo $$bench $$corner corner -; done; done | \
 	xargs -P 4 -n 4 sh -c 'at=$$( [ $$2 = corner ] || echo "--at vdd=$$2" ); \
-	  load=$$( [ $$3 = - ] || echo "--at iload=$$3" ); \
-	  signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 $$at $$load --out build/crossings/$$0_$$1 \
+	  more=$$( [ $$3 = - ] || echo "--at $$3" ); \
+	  signoff sim crossings/wavdrop_crossings.toml $$0 --corner $$1 $$at $$more --out build/crossings/$$0_$$1 \
 	  > build/crossings/$$0_$$1.txt 2>&1; grep -E "^$$0 " build/crossings/$$0_$$1.txt || tail -n 3 build/crossings/$$0_$$1.txt'
 
 # single-event pulses at the pass gate, each corner, load and charge, SINGLE_EVENT_JOBS runs at a time in a fixed

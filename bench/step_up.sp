@@ -10,7 +10,7 @@ vin vin 0 {vdd}
 * The edge sits at the worst clock phase of a sweep at tt made with an earlier droop path: edges from 2.000 to
 * 2.045 us in 5 ns steps undershot by 110.8 to 111.5 mV, and by 127.8 mV at 2.045 us, where that path fired twice.
 * The edge now falls 20 clock periods earlier at the same phase, as VOUT has settled at 0.5 mA by 1 us.
-* The post command's --edge carries the same time.
+* The post command's --edge carries the same time, or the edge that a row sets.
 .param edge=1.045u
 iload vout 0 pwl(0 0.5m {edge} 0.5m {edge+10n} 20m)
 

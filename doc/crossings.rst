@@ -181,11 +181,11 @@ least at the top of the dead zone, 62 mV at fast_passives_slow and 77 mV at tt_h
 Load step
 ---------
 
-step_up ran at both ends of VIN at the crossings below, with the power stage extracted, mfb at 9 um and the
-controller that keeps the droop units at a release, by the command that ``make crossings`` runs for it
-(``signoff sim crossings/wavdrop_crossings.toml step_up --corner CORNER --at vdd=1.08,1.32``). The sign-off
-corners and fast_hot at VIN 1.08 V are rows of the README. slow_cold and slow_hot at 1.08 V repeat them and are
-left out here.
+step_up ran at both ends of VIN at the crossings below, with its load edge 24.5 ns after a falling clock edge,
+where the low_vin rows undershoot most, the power stage extracted, and the controller that drives the units kept
+at a release on the array. The command is the one that ``make crossings`` runs for it (``signoff sim
+crossings/wavdrop_crossings.toml step_up --corner CORNER --at vdd=1.08,1.32 --at edge=1.0745e-6``). fast_hot at
+VIN 1.08 V is a row of the README.
 
 .. list-table::
    :header-rows: 1
@@ -209,70 +209,94 @@ left out here.
    * - tt_cold
      - 1.32 V
      - 34.0 mV
-     - 0.08 us
+     - 0.09 us
      - 0.96 mV
      - 2.44 mA
      - 0
      - 0.34
    * - tt_hot
      - 1.08 V
-     - 107.2 mV
+     - 107.6 mV
      - 0.08 us
      - 0.65 mV
      - 1.65 mA
      - 0
-     - 0.72
+     - 17.97
    * - tt_hot
      - 1.32 V
-     - 58.4 mV
-     - 0.28 us
+     - 58.5 mV
+     - 0.30 us
      - 0.97 mV
      - 2.31 mA
      - 0
      - 0
    * - slow_cold
+     - 1.08 V
+     - 55.5 mV
+     - 0.31 us
+     - 2.13 mV
+     - 2.28 mA
+     - 0
+     - 0
+   * - slow_cold
      - 1.32 V
-     - 32.0 mV
+     - 31.9 mV
      - 0.10 us
      - 0.75 mV
      - 2.08 mA
      - 0
      - 0.36
    * - slow_hot
+     - 1.08 V
+     - 114.6 mV
+     - 0.07 us
+     - 0.46 mV
+     - 2.14 mA
+     - 0
+     - 0
+   * - slow_hot
      - 1.32 V
-     - 56.3 mV
-     - 0.22 us
+     - 56.5 mV
+     - 0.25 us
      - 0.68 mV
      - 2.18 mA
      - 0
      - 0.25
    * - fast_cold
      - 1.08 V
-     - 69.7 mV
-     - 0.09 us
+     - 69.5 mV
+     - 0.08 us
      - 1.00 mV
      - 2.83 mA
      - 0
      - 0
    * - fast_cold
      - 1.32 V
-     - 34.6 mV
+     - 34.5 mV
      - 0.07 us
      - 1.33 mV
      - 2.62 mA
      - 0
      - 0.32
+   * - fast_hot
+     - 1.32 V
+     - 59.0 mV
+     - 0.25 us
+     - 1.39 mV
+     - 2.37 mA
+     - 0
+     - 0.18
    * - slow_passives_fast
      - 1.08 V
-     - 37.8 mV
-     - 0.11 us
-     - 1.83 mV
-     - 2.83 mA
+     - not printed
+     - not printed
+     - not printed
+     - not printed
      - 0
-     - 0
+     - not printed
    * - slow_passives_fast
      - 1.32 V
-     - 30.7 mV
+     - 30.8 mV
      - 0.07 us
      - 1.11 mV
      - 2.71 mA
@@ -280,27 +304,36 @@ left out here.
      - 0.32
    * - fast_passives_slow
      - 1.08 V
-     - 112.0 mV
-     - 0.13 us
-     - 0.47 mV
-     - 1.14 mA
-     - 3
-     - 0
+     - 112.5 mV
+     - 0.23 us
+     - 0.56 mV
+     - 1.93 mA
+     - 5
+     - 0.06
    * - fast_passives_slow
      - 1.32 V
-     - 63.7 mV
-     - 0.02 us
+     - 63.6 mV
+     - 0.03 us
      - 0.77 mV
      - 1.55 mA
      - 0
-     - 0.32
+     - 0.35
 
-Every crossing meets the step rows (180 mV, 2 us, 10 mV, 1.0 to 3.5 mA), settles within 3.3 mV of 0.80 V, and
-ends with no droop latch on that the code does not hold. At fast_passives_slow and 1.08 V three releases follow the
-droop units during the rise, as at fast_hot and 1.08 V. The ring ratio exceeds the 0.2 of the project's row at
-most crossings at 1.32 V and at tt_hot at 1.08 V. At tt_hot and 1.08 V it reads a ripple of MPA's current of
-about 40 uA peak to peak with the 100 ns period of the threshold multiplexer's alternation, which does not decay,
-and not a ringing of the loop. The records of the other crossings were not examined for it.
+Every crossing but slow_passives_fast at 1.08 V meets the step rows (180 mV, 2 us, 10 mV, 1.0 to 3.5 mA), settles
+within 3.3 mV of 0.80 V, and ends with no droop latch on that the code does not hold. At fast_passives_slow and
+1.08 V five releases follow the droop units during the rise, as at fast_hot and 1.08 V.
+
+At slow_passives_fast and 1.08 V the step reaches neither the droop trip nor a coarse unit from CMP_LO, so MPA
+carries the whole load, about 20.5 mA, and the fine loop takes the code up one unit an edge to 6/3 at 4.30 us.
+step_up's 5 us record then leaves its ripple window shorter than 0.5 us, and its post printed no figures. The record
+shows 37.8 mV of undershoot and VOUT within 8 mV of its level from 0.12 us after the edge. The earlier run of this
+crossing, with the load 5 ns before a falling edge and a controller that drove the kept units only from the next
+edge, printed 37.8 mV, 0.11 us and 1.83 mV of ripple. signoff/pending holds it.
+
+The ring ratio exceeds the 0.2 of the project's row at most crossings at 1.32 V and at tt_hot at 1.08 V. At tt_hot
+and 1.08 V it reads a ripple of MPA's current of about 45 uA peak to peak with the 100 ns period of the threshold
+multiplexer's alternation, which does not decay, and not a ringing of the loop. The records of the other crossings
+were not examined for it.
 
 Loop margins
 ------------

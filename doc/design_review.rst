@@ -293,3 +293,9 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
        stayed unheld.
      - The controller holds the units on at a release, and fills gaps.
      - low_vin rows, droop_unheld; tests/ctrl.
+   * - 29
+     - serious
+     - A release just after a falling edge left MPA alone with the step until the next edge, and VOUT fell
+       279.5 mV.
+     - The units kept at a release drive the array until that edge.
+     - low_vin rows at three phases; tests/ctrl.

@@ -1029,3 +1029,23 @@ run before the change had found one. The 6 us record also failed the controller'
 the longer record are therefore not in the design, and the rows cold_high_vin_pm_fvf_slow and
 cold_high_vin_pm_fvf_fast stand in signoff/pending. ``make crossings`` now runs pm at both ends of VIN and load at
 every crossing, fast_hot included, for the next attempt.
+
+Release just after a falling edge during a load rise
+----------------------------------------------------
+
+The controller kept the droop units that were on as the first release after a falling edge rose, but the array
+carried them again only from the next falling edge, where the code took them. The release had cleared the
+latches, so until that edge MPA carried the load alone. step_up lands its load 5 ns before a falling edge, and with
+fast devices at 125 C and VIN at 1.08 V its release rose 41 ns after the next edge, 9 ns before the one that took
+the units. With the load edge 4.5 ns after a falling edge, six droop units lifted VOUT to 0.847 V and the release
+rose 0.7 ns after the next edge. MPA alone, at about 16 mA, then let VOUT fall to 0.521 V, 279.5 mV below its
+level before the step, and the edge that took the units sent VOUT to 0.925 V (step_up at fast_hot, VIN 1.08 V,
+power stage extracted).
+
+The controller's coarse outputs now carry the units kept at a release from the moment it rises, so the array
+keeps them until the edge that holds them in the code. The release still gates the whole array while it is high.
+VOUT then moves between about 0.78 and 0.84 V with a release every 20 ns until that edge, and the edge after it
+sheds one unit. Over eleven load edges spread across one clock period in 5 ns steps, the step undershoots 96.9 to
+97.4 mV, settles in 0.13 to 0.25 us with at most 0.96 mV of ripple, and leaves MPA at 1.54 or 2.71 mA with no droop
+latch unheld (single step_up runs at fast_hot, VIN 1.08 V, power stage extracted). step_down at the same corner
+overshoots 69.5 mV, against 59.8 mV before.

@@ -183,7 +183,8 @@ module wavdrop_ctrl_bench;
     endfunction
 
     // The controller takes the droop units that are on as the first release
-    // after an edge rises, and the edge after it holds them with the code's own.
+    // after an edge rises, keeps them on the array, and the edge after it holds
+    // them with the code's own.
     logic [7:0] droop_at_release = '0;
 
     always @(posedge model.release_flag) begin
@@ -241,10 +242,11 @@ module wavdrop_ctrl_bench;
         #1;
 
         // outputs known and decoded
+        // A release since the edge puts the units it found on the array too.
         for (int k = 0; k < 16; k++)
             fine_expected[k] = code[4:0] > k;
         for (int k = 0; k < 8; k++)
-            coarse_expected[k] = code[8:5] > k;
+            coarse_expected[k] = code[8:5] > k || (release_rose && droop_at_release[k]);
         if ((^{code, model.fine_on, model.coarse_on, model.thr_hi_sel}) === 1'bx)
             fail($sformatf("unknown controller output, code=%b fine_on=%b coarse_on=%b thr_hi_sel=%b",
                            code, model.fine_on, model.coarse_on, model.thr_hi_sel));

@@ -47,6 +47,7 @@ module wavdrop_ctrl (
     logic [7:0] droop_meta;
     logic [7:0] droop_sync;
     logic [7:0] droop_at_release;
+    logic [7:0] kept_units;
     logic       release_new;
     logic [7:0] held_units;
     logic [3:0] held_count;
@@ -174,11 +175,12 @@ module wavdrop_ctrl (
     // droop units at the release
     // A release clears ldo_droop's latches five gates after it rises, which is
     // this capture's hold margin, so the units on at its rising edge are what
-    // the droop path carried. The first edge after the release holds them in
-    // the code, and a shed then takes one unit from them, where clearing them
-    // all would leave MPA alone with a load it may not carry. Only the first
-    // release after an edge is taken, since the droop path stays blocked from
-    // then until the next falling edge and a later release finds no unit on.
+    // the droop path carried. They stay on the array, and the first edge
+    // after the release holds them in the code. A shed then takes one unit
+    // from them, where clearing them all would leave MPA alone with a load it
+    // may not carry. Only the first release after an edge is taken, since the
+    // droop path stays blocked from then until the next falling edge and a
+    // later release finds no unit on.
     always_ff @(posedge release_set or negedge rst_n) begin
         if (!rst_n)
             droop_at_release <= '0;
@@ -187,10 +189,11 @@ module wavdrop_ctrl (
     end
 
     // units held by code or droop
-    // The count runs to the highest unit held. A latch lets go only once its
-    // own code bit is on, so a gap, where a shed dropped a code unit under a
-    // latched one, is filled and never left to hold the latches above it.
-    assign held_units = coarse_on | droop_sync | (release_new ? droop_at_release : '0);
+    // coarse_on carries the units kept at a release. The count runs to the
+    // highest unit held. A latch lets go only once its own code bit is on, so
+    // a gap, where a shed dropped a code unit under a latched one, is filled
+    // and never left to hold the latches above it.
+    assign held_units = coarse_on | droop_sync;
 
     always_comb begin
         held_count = '0;
@@ -266,11 +269,17 @@ module wavdrop_ctrl (
     end
 
     // thermometer decode
+    // The units kept at a release drive the array until the edge that holds
+    // them, so that MPA does not carry the load alone for up to a period. At
+    // that edge they hand over to the code, and a unit that both drive can
+    // drop for the skew between the two flops' paths.
+    assign kept_units = release_new ? droop_at_release : '0;
+
     always_comb begin
         for (int k = 0; k < 16; k++)
             fine_on[k] = fine > k;
         for (int k = 0; k < 8; k++)
-            coarse_on[k] = coarse > k;
+            coarse_on[k] = coarse > k || kept_units[k];
     end
 
     assign code = {coarse, fine};

@@ -23,7 +23,8 @@ set_load 0.05 [get_ports {code[*]}]
 # The comparators decide within a few ns of the rising edge and the registers take their results on the
 # falling edge. The test pins follow a tester's rising edge too. rst_n is asynchronous, but its end passes a
 # two-register synchroniser, and release_in is read at the falling edge through a flag that it sets, so the same
-# bound keeps both paths short.
+# bound keeps both paths short. release_in also clocks the flops that keep the droop units at a release, and their
+# few gates on to coarse_on are not timed.
 set_input_delay -clock clk -max 5.0 $inputs
 set_input_delay -clock clk -min 0.5 $inputs
 

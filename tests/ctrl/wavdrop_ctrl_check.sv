@@ -84,6 +84,13 @@ module wavdrop_ctrl_check;
         end
     endtask
 
+    task automatic check_array(input logic [7:0] units, input string label);
+        if (coarse_on !== units) begin
+            failures++;
+            $display("FAIL %s: coarse_on=%b, expected %b", label, coarse_on, units);
+        end
+    endtask
+
     task automatic check_thr(input logic value, input string label);
         if (thr_hi_sel !== value) begin
             failures++;
@@ -548,6 +555,8 @@ module wavdrop_ctrl_check;
         load(0, 3);
         cycles(3);
         release_over_droop(8'b0011_1111, 5.0);
+        #10;
+        check_array(8'b0011_1111, "units on at a short release drive the array before the next edge");
         cycle();
         check(6, 3, "units on at a short release adopted at the next edge");
         cycles(3);

@@ -214,9 +214,10 @@ trip, so two units can land after it. With VIN at 1.08 V there, six units of abo
 Each unit's drive is the OR of its code bit and its droop latch, and the latch lets go only when the code bit is
 on, so the hand-over is make before break. The controller takes the latches through a two-flop synchroniser on the
 falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A release clears the
-latches and blocks new ones until the first falling edge after it ends. The controller keeps the latches that are
-on as the first release after a falling edge rises, and the next edge holds those units with the code's own, so a
-release during a load rise sheds one unit from them instead of leaving MPA alone with the load. The count of units
+latches and blocks new ones until the first falling edge after it ends. The controller keeps the units whose
+latches are on as the first release after a falling edge rises and drives them on the array at once, and the next
+edge holds them with the code's own, so a release during a load rise sheds one unit from them instead of leaving
+MPA alone with the load. The count of units
 held runs to the highest, so a latch above a unit that a shed dropped is still adopted. FREEZE, FORCE and TEST_MODE
 disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can still trip it, as
 signoff/pending records. It draws 2.3 to 8.0 uA.
