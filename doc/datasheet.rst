@@ -109,7 +109,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 9d50b1b (`signoff run signoff/wavdrop.toml`,
+Every figure below comes from the clean-clone CI run of commit 83affff (`signoff run signoff/wavdrop.toml`,
 8 cores), whose circuits are those of this release. Extracted means that the power stage is simulated as extracted from
 its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
 means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
@@ -347,8 +347,9 @@ follow the conditions in the order given.
 The line step and the quiescent current at fast_hot, both stretch rows, are not met, and neither are the model's
 undershoot error and the pass device's reach. MPA carries 16.6, 22.0, 10.3 and 11.0 mA into 0.62 V at VIN 1.08 V
 with X at the sink's edge, against 24 mA, and the droop path carries the load step where MPA cannot. With fast
-devices at 125 C and VIN at 1.08 V, where MPA carries least, the step undershoots 96.9 mV and settles in 0.22 us
-with 0.9 mV of ripple and MPA at 1.54 mA, and the fall overshoots 59.8 mV and settles in 0.51 us (extracted). The
+devices at 125 C and VIN at 1.08 V, where MPA carries least, the step undershoots at most 97.4 mV and settles
+within 0.25 us with at most 0.96 mV of ripple and MPA at 1.54 to 2.71 mA, over load edges 4.5, 9.5 and 24.5 ns after
+a falling clock edge, and the fall overshoots 69.5 mV and settles in 0.33 us (extracted). The
 FVF's margin at -40 C and VIN 1.32 V is 41.2 deg with slow devices and 44.6 deg with fast devices at 20 mA, and
 53.2 and 51.0 deg at 0.5 mA, against 50 deg (extracted). signoff/pending holds each of these with its figures and
 cause, and doc/failures.rst gives the analysis.
@@ -456,11 +457,11 @@ parasitics, are below.
    * - Routing violations
      - 0
    * - Worst setup slack, slow corner
-     - 17.80 ns
+     - 17.31 ns
    * - Worst hold slack, fast corner
-     - 0.128 ns
+     - 0.134 ns
    * - Clock-to-output delay, slow corner
-     - 2.00 ns (2.0 ns in the co-simulation)
+     - 2.21 ns (2.5 ns in the co-simulation)
    * - Self-checking bench around the model (ctrl)
      - 0 failures
    * - Reset test, RTL and routed netlist (ctrl_reset)
@@ -556,7 +557,7 @@ the whole transistor step_up at tt and the model on the same step.
      - 36 units
      - 36 units
 
-The figures are from the model bench at tt of the clean-clone CI run of commit 9d50b1b. The undershoot error is
+The figures are from the model bench at tt of the clean-clone CI run of commit 83affff. The undershoot error is
 30.3 mV against the limit of 25 mV, which is not met. The model's FVF is a linear loop from its block run and
 carries 12.6 mA 10 ns after the edge where the transistors carry 19.8 mA, so its first dip is deeper. The model's
 error amplifier is a single pole, while the transistors' amplifier, referenced to ground, passes about 0.8 of
@@ -579,7 +580,7 @@ records show where the code comes to rest, not a dither that noise could start.
 Single-event pulses into the pass gate (bench/single_event.sp) are double-exponential currents of about 10 ps
 rise and 200 ps fall. The first pulls PG down and turns MPA hard on, and the second, 2.5 us later, pulls it up and
 cuts MPA off. Each run starts from the code that bench/search.sp finds at its load by operating points, loaded by
-FORCE. In the clean-clone CI run of commit 9d50b1b, 1 pC moves VOUT by at most 73.9 mV at 0.5 mA and 72.7 mV at
+FORCE. In the clean-clone CI run of commit 83affff, 1 pC moves VOUT by at most 73.9 mV at 0.5 mA and 72.7 mV at
 20 mA over the four corners, and VOUT is back within 8 mV after at most 0.15 us. The release fires for a few ns
 after the pulse that pulls PG down and no edge sheds. At tt and fast_hot and 20 mA the controller then adds one
 fine unit, and MPA rests lower in the dead zone, so single_event_code stays pending there.

@@ -1048,4 +1048,6 @@ VOUT then moves between about 0.78 and 0.84 V with a release every 20 ns until t
 sheds one unit. Over eleven load edges spread across one clock period in 5 ns steps, the step undershoots 96.9 to
 97.4 mV, settles in 0.13 to 0.25 us with at most 0.96 mV of ripple, and leaves MPA at 1.54 or 2.71 mA with no droop
 latch unheld (single step_up runs at fast_hot, VIN 1.08 V, power stage extracted). step_down at the same corner
-overshoots 69.5 mV, against 59.8 mV before.
+overshoots 69.5 mV, against 59.8 mV before. The clean-clone run of commit 83affff gives the same figures for the
+low_vin rows at 4.5, 9.5 and 24.5 ns, and every other figure of the sign-off corners as before, except the routed
+controller's slack and iq at fast_hot, 424.0 uA against 424.3.

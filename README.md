@@ -45,7 +45,7 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 9d50b1b with an empty HOME on 8 cores (`signoff
+The figures below come from the clean-clone `.ci/run` of commit 83affff with an empty HOME on 8 cores (`signoff
 run signoff/wavdrop.toml`), whose circuits are those of the last commit. The controller is co-simulated through
 d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make
 extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss,
@@ -73,7 +73,7 @@ signoff/pending with its figures.
 | pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 63.7 and 52.8 deg | 58.8 and 50.5 deg | 56.9 and 62.1 deg | 71.9 and 68.7 deg |
 | pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 74 and 82 deg | 81 and 85 deg | 62 and 75 deg | 71 and 80 deg |
 | startup, 0.5 and 20 mA (startup) | at most 5 us | 2.42 and 2.18 us | 3.64 and 2.44 us | 2.29 and 2.11 us | 2.84 and 2.83 us |
-| iq (iq) | at most 300 uA | 296.1 uA | | 424.3 uA (iq_fast_hot, stretch, missed) | |
+| iq (iq) | at most 300 uA | 296.1 uA | | 424.0 uA (iq_fast_hot, stretch, missed) | |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 561 uA | 495 uA | 680 uA | 438 uA |
 | array_unit_match, worst of 5 samples, VIN 1.20 V (array) | at most 25 % | 6.0 % | 4.6 % | 7.5 % | 4.9 % |
 | array_full_code, VIN 1.08 V (array) | at least 20 mA | 30.8 mA | 26.4 mA | 38.2 mA | 24.1 mA |
@@ -83,7 +83,7 @@ signoff/pending with its figures.
 | ctrl_bench, failed checks of the controller's bench around the model (ctrl) | 0 | 0 | | | |
 | ctrl_reset, unknown output bits after reset, RTL and routed netlist (ctrl_reset) | 0 | 0 | | | |
 | ctrl_route, routing violations of the controller (ctrl_flow) | 0 | 0 | | | |
-| ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.68 and 0.138 ns | | | |
+| ctrl_setup and ctrl_hold, worst slack at the flow's slow and fast corners, 5 % derate (ctrl_flow) | at least 0 ns | 17.31 and 0.134 ns | | | |
 
 The project's own rows:
 
@@ -120,7 +120,7 @@ The project's own rows:
 | forced_code_current, VIN 1.08 V (forced_code) | at least 20 mA | 30.8 mA | 26.4 mA | 38.1 mA | 24.0 mA |
 | freeze_overshoot (step_down_freeze) | at most 180 mV | 70 mV | 79 mV | 72 mV | 78 mV |
 | freeze_code_clear (step_down_freeze) | 0 | 0 | 0 | 0 | 0 |
-| low_vin rows, fast_hot with VIN at 1.08 V: undershoot, settle_up, ripple, MPA set current, overshoot, settle_down, droop_unheld (step_up, step_down) | 180 mV, 2 us, 10 mV, 1.0 to 3.5 mA, 180 mV, 2 us, 0 | | | 96.9 mV, 0.22 us, 0.9 mV, 1.54 mA, 59.8 mV, 0.51 us, 0 | |
+| low_vin rows, fast_hot with VIN at 1.08 V, step_up's load 4.5, 9.5 and 24.5 ns after a falling clock edge: undershoot, settle_up, ripple, MPA set current, overshoot, settle_down, droop_unheld (step_up, step_down) | 180 mV, 2 us, 10 mV, 1.0 to 3.5 mA, 180 mV, 2 us, 0 | | | 97.4 mV, 0.25 us, 1.0 mV, 1.54 to 2.71 mA, 69.5 mV, 0.33 us, 0 | |
 | cold_high_vin_pm_fvf, -40 C, VIN 1.32 V, 0.5 and 20 mA, slow_cold with VIN 1.32 V and fast_hot at -40 C (pm) | at least 50 deg | | 53.2 and 41.2 deg, missed | 51.0 and 44.6 deg, missed | |
 | cold_high_vin_pm_ea, as above (pm) | at least 50 deg | | 83 and 87 deg | 75 and 83 deg | |
 
@@ -329,12 +329,12 @@ make model-check      # the model beside the extracted transistors on step_up an
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit 9d50b1b with an empty HOME took 57 minutes on 8 cores, 54 of them in `signoff
-run` (3251 s, of which the specification took 2896 s and the planted faults 339 s), against an aim of 30 minutes.
+A clean-clone `.ci/run` of commit 83affff with an empty HOME took 81 minutes on 8 cores, 77 of them in `signoff
+run` (4624 s, of which the specification took 4153 s and the planted faults 452 s), against an aim of 30 minutes.
 It ended in SIGNOFF OPEN for wavdrop, with 71 of 83 specification items passed and the other 12 in
-signoff/pending, the faults caught 6 of 6, and SIGNOFF PASS for wavdrop_power. The tests passed 215 and 36. The
-bench runs summed to about 375 minutes of one core, taken from the run folders' file times while eight runs shared
-the machine. The longest are start-up (eight runs, 42 minutes), iq (four runs, 41), partial_step (38),
-single_event (eight runs, 38), acc (80 mismatch operating points that each search the 20 mA code, 36) and
-return_step (35). The 20 mA transients other than single_event still start from reset rather than from a code
+signoff/pending, the faults caught 6 of 6, and SIGNOFF PASS for wavdrop_power. The tests passed 215 and 37. The
+bench runs summed to about 540 minutes of one core, taken from the run folders' file times while eight runs shared
+the machine. The longest are single_event (eight runs, 59 minutes), partial_step (58), iq (four runs, 56),
+start-up (eight runs, 53), return_step (51) and acc (80 mismatch operating points that each search the 20 mA code,
+46). The 20 mA transients other than single_event still start from reset rather than from a code
 loaded by FORCE. doc/failures.rst (CI longer than its aim) gives what shortened the run and what was tried.
