@@ -365,12 +365,12 @@ The controller (rtl/wavdrop_ctrl.sv) acts on the falling edge of CLK. The compar
 and their latches hold the results through the falling edge, so the array and the selected current threshold
 settle for half a period before the next evaluation. The code is a coarse count of 0 to 8 and a fine count of 0
 to 16. Each coarse unit carries ten fine units, so the array current is that of (10 x coarse + fine) fine units.
-The droop path's unit latches reach the controller through a two-flop synchroniser on the falling edge. A
-release clears the synchroniser, and the controller keeps the latches that were on as the first release after
-an edge rose. It drives those units on the array from then, and the next edge counts them as held. When the highest unit held by the code, the synchronised
-latches or the latches kept at a release lies above the coarse count, the edge adopts it as the coarse count,
-keeps the fine count and makes no CMP_LO addition. FREEZE, FORCE and TEST_MODE take precedence, and a shed takes
-one unit from the units so held.
+The droop path's unit latches reach the controller through a two-flop synchroniser on the falling edge. A release
+clears the synchroniser, and the controller keeps the latches that were on as the first release after an edge rose.
+It drives those units on the array from then, and the next edge counts them as held. When the highest unit held by
+the code, the synchronised latches or the latches kept at a release lies above the coarse count, the edge adopts it
+as the coarse count, keeps the fine count and makes no CMP_LO addition. FREEZE, FORCE and TEST_MODE take precedence,
+and a shed takes one unit from the units so held.
 
 .. list-table:: Code register, read on CODE[8:0] and loaded from FORCE_CODE[8:0]
    :header-rows: 1

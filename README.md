@@ -208,19 +208,18 @@ I_hi (2.75 mA) and I_lo (1.00 mA), with a carry to fine 7 and a borrow to fine 9
 8/16.
 
 The droop path (ldo_droop) watches VOUT continuously. Below 0.745 V it turns on the first coarse unit that the code
-does not hold, and one more each 2.3 to 4.2 ns while VOUT stays below. The interval is meant to let at most one
-unit land after VOUT has recovered, but at fast_hot the comparator lets go 4.9 ns after VOUT rises through its
-trip, so two units can land after it. With VIN at 1.08 V there, six units of about 3.7 mA land on a 20 mA step.
-Each unit's drive is the OR of its code bit and its droop latch, and the latch lets go only when the code bit is
-on, so the hand-over is make before break. The controller takes the latches through a two-flop synchroniser on the
-falling edge and adopts them into the coarse count, with no CMP_LO addition in that cycle. A release clears the
-latches and blocks new ones until the first falling edge after it ends. The controller keeps the units whose
-latches are on as the first release after a falling edge rises and drives them on the array at once, and the next
-edge holds them with the code's own, so a release during a load rise sheds one unit from them instead of leaving
-MPA alone with the load. The count of units
-held runs to the highest, so a latch above a unit that a shed dropped is still adopted. FREEZE, FORCE and TEST_MODE
-disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can still trip it, as
-signoff/pending records. It draws 2.3 to 8.0 uA.
+does not hold, and one more each 2.3 to 4.2 ns while VOUT stays below. The interval is meant to let at most one unit
+land after VOUT has recovered, but at fast_hot the comparator lets go 4.9 ns after VOUT rises through its trip, so
+two units can land after it. With VIN at 1.08 V there, six units of about 3.7 mA land on a 20 mA step. Each unit's
+drive is the OR of its code bit and its droop latch, and the latch lets go only when the code bit is on, so the
+hand-over is make before break. The controller takes the latches through a two-flop synchroniser on the falling edge
+and adopts them into the coarse count, with no CMP_LO addition in that cycle. A release clears the latches and
+blocks new ones until the first falling edge after it ends. The controller keeps the units whose latches are on as
+the first release after a falling edge rises and drives them on the array at once, and the next edge holds them with
+the code's own, so a release during a load rise sheds one unit from them instead of leaving MPA alone with the load.
+The count of units held runs to the highest, so a latch above a unit that a shed dropped is still adopted. FREEZE,
+FORCE and TEST_MODE disarm the path, and it arms again at a falling edge with VOUT above the trip. Start-up can
+still trip it, as signoff/pending records. It draws 2.3 to 8.0 uA.
 
 doc/design_review.rst holds the reviews of the plan and of its revision, doc/failures.rst the design failures met
 so far, and doc/crossings.rst the crossing runs.
@@ -279,7 +278,7 @@ built yet.
 The benches are plain ngspice decks in bench/. The whole-circuit transient benches run the controller through
 d_cosim (step_up, step_down, return_step, partial_step, step_down_freeze, pass_fall, forced_code, startup, line
 and single_event), with the routed controller's slow-corner clock-to-output delay rounded up to the next 0.5 ns,
-which the flow writes into build/ctrl/cosim_delay.inc (2.289 ns, so 2.5 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
+which the flow writes into build/ctrl/cosim_delay.inc (2.213 ns, so 2.5 ns). The quiescent-current bench runs the routed controller as kit-cell transistors (iq), from the flow's
 netlist through Yosys's SPICE writer, with the controller's supply rising in the first 50 ns under reset. The DC and AC benches (acc, sat, pm, psr, shift) hold the code at the
 driver inputs and search the 20 mA code as the controller settles (bench/search.inc). reach drives the power
 stage alone with X held at the sink's edge. The figures that a .meas cannot make come from measure/step.py,
@@ -329,12 +328,12 @@ make model-check      # the model beside the extracted transistors on step_up an
 `.ci/run` builds, runs the tests, prints signoff/pending and runs `signoff run` on each configuration in
 signoff/. It needs nothing from HOME.
 
-A clean-clone `.ci/run` of commit 83affff with an empty HOME took 81 minutes on 8 cores, 77 of them in `signoff
-run` (4624 s, of which the specification took 4153 s and the planted faults 452 s), against an aim of 30 minutes.
-It ended in SIGNOFF OPEN for wavdrop, with 71 of 83 specification items passed and the other 12 in
-signoff/pending, the faults caught 6 of 6, and SIGNOFF PASS for wavdrop_power. The tests passed 215 and 37. The
-bench runs summed to about 540 minutes of one core, taken from the run folders' file times while eight runs shared
-the machine. The longest are single_event (eight runs, 59 minutes), partial_step (58), iq (four runs, 56),
-start-up (eight runs, 53), return_step (51) and acc (80 mismatch operating points that each search the 20 mA code,
-46). The 20 mA transients other than single_event still start from reset rather than from a code
-loaded by FORCE. doc/failures.rst (CI longer than its aim) gives what shortened the run and what was tried.
+A clean-clone `.ci/run` of commit 83affff with an empty HOME took 81 minutes on 8 cores, 77 of them in `signoff run`
+(4624 s, of which the specification took 4153 s and the planted faults 452 s), against an aim of 30 minutes. It
+ended in SIGNOFF OPEN for wavdrop, with 71 of 83 specification items passed and the other 12 in signoff/pending, the
+faults caught 6 of 6, and SIGNOFF PASS for wavdrop_power. The tests passed 215 and 37. The bench runs summed to
+about 540 minutes of one core, taken from the run folders' file times while eight runs shared the machine. The
+longest are single_event (eight runs, 59 minutes), partial_step (58), iq (four runs, 56), start-up (eight runs, 53),
+return_step (51) and acc (80 mismatch operating points that each search the 20 mA code, 46). The 20 mA transients
+other than single_event still start from reset rather than from a code loaded by FORCE. doc/failures.rst (CI longer
+than its aim) gives what shortened the run and what was tried.
