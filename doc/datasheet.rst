@@ -597,7 +597,7 @@ Verification
 
 The electrical characteristics name the runs that made them.
 The benches are plain ngspice decks in bench/, and the transient benches co-simulate the
-controller through d_cosim with the routed controller's slow-corner clock-to-output delay, 2.289 ns, rounded up to
+controller through d_cosim with the routed controller's slow-corner clock-to-output delay, 2.213 ns, rounded up to
 2.5 ns. The iq bench
 simulates the routed controller as kit-cell transistors.
 
