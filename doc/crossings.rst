@@ -292,7 +292,7 @@ VIN 1.08 V is a row of the README.
      - not printed
      - not printed
      - not printed
-     - 0
+     - not printed
      - not printed
    * - slow_passives_fast
      - 1.32 V
