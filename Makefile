@@ -72,7 +72,7 @@ test: test-measure test-ctrl
 
 test-measure: python
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_plot.py tests/test_merge_fingers.py tests/test_spice_deck.py \
-	  tests/test_model.py tests/test_loop_gain.py tests/test_single_event_table.py
+	  tests/test_model.py tests/test_loop_gain.py tests/test_pm_bench.py tests/test_single_event_table.py
 
 test-ctrl: build python
 	$(PYTHON) -m pytest -q tests/test_ctrl.py

@@ -227,17 +227,17 @@ follow the conditions in the order given.
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
-     - 64 and 53 deg
-     - 59 and 50 deg
-     - 57 and 62 deg
-     - 72 and 69 deg
+     - 66 and 53 deg
+     - 59 and 51 deg
+     - 59 and 62 deg
+     - 73 and 69 deg
    * - EA phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
-     - 74 and 82 deg
-     - 81 and 85 deg
-     - 62 and 75 deg
+     - 73 and 81 deg
+     - 80 and 85 deg
+     - 61 and 75 deg
      - 71 and 80 deg
    * - Start-up to 2 %
      - 0.5 and 20 mA, startup
@@ -350,8 +350,8 @@ with X at the sink's edge, against 24 mA, and the droop path carries the load st
 devices at 125 C and VIN at 1.08 V, where MPA carries least, the step undershoots at most 97.4 mV and settles
 within 0.25 us with at most 0.96 mV of ripple and MPA at 1.54 to 2.71 mA, over load edges 4.5, 9.5 and 24.5 ns after
 a falling clock edge, and the fall overshoots 69.5 mV and settles in 0.33 us (extracted). The
-FVF's margin at -40 C and VIN 1.32 V is 41.2 deg with slow devices and 44.6 deg with fast devices at 20 mA, and
-53.2 and 51.0 deg at 0.5 mA, against 50 deg (extracted). signoff/pending holds each of these with its figures and
+FVF's margin at -40 C and VIN 1.32 V is 41.6 deg with slow devices and 44.1 deg with fast devices at 20 mA, and
+52.8 and 54.5 deg at 0.5 mA, against 50 deg (extracted). signoff/pending holds each of these with its figures and
 cause, and doc/failures.rst gives the analysis.
 
 .. figure:: psr.png

@@ -299,3 +299,9 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
        279.5 mV.
      - The units kept at a release drive the array until that edge.
      - low_vin rows at three phases; tests/ctrl.
+   * - 30
+     - moderate
+     - The pm bench left the core's release, clamp, comparators and droop path off the FVF's nodes, and the FVF kept
+       49.7 deg at slow_cold, 20 mA.
+     - pm_core is wavdrop_core opened; mpd is 21 um wide.
+     - pm at every corner; tests/test_pm_bench.py.

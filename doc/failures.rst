@@ -1030,6 +1030,39 @@ the longer record are therefore not in the design, and the rows cold_high_vin_pm
 cold_high_vin_pm_fvf_fast stand in signoff/pending. ``make crossings`` now runs pm at both ends of VIN and load at
 every crossing, fast_hot included, for the next attempt.
 
+The pm bench's core then left out the blocks that wavdrop_core places on the FVF's nodes, the release detector's
+pair and the clamp on X and VG1, the comparators and the droop path on VOUT's taps, and the clock buffer. With
+them in place the FVF kept 49.7 deg at slow_cold and 20 mA, where the bench had printed 50.5 deg, and 39.9 deg at
+ss, -40 C and VIN 1.32 V. pm.sp now builds pm_core from wavdrop_core's own blocks, with the five loop openings as
+the only difference, which tests/test_pm_bench.py checks.
+
+mpd at 21 um in place of 20 um gives back the margin at slow_cold, 51.3 deg at 20 mA, and raises it to 41.6 and
+44.1 deg at -40 C and VIN 1.32 V with ss and ff devices. The follower keeps 57.5 mV at the top of its dead zone at
+fast_hot and VIN 1.08 V, where it kept 59.8 mV. step_up undershoots 47.2, 66.5, 59.8 and 119.0 mV at tt,
+slow_cold, fast_hot and slow_hot, against 46.1, 54.0, 59.0 and 114.3 mV before. At slow_cold MPA reaches about
+19.5 mA after the step, VOUT sags below the droop trip at 1.09 us, and the droop path carries the rest until the
+code takes its units at the next edge. No release fires, and VOUT settles in 0.09 us. At slow_hot, where the
+droop path carries the step, the undershoot is 1.0 mV inside the project's goal of 120 mV. At tt with VIN at 1.32 V
+the FVF keeps 47.4 deg at 20 mA, a case that no row holds. These are pm, sat_top and step_up runs with the power
+stage extracted.
+
+Two more attempts at -40 C and VIN 1.32 V were made with the whole core on the FVF's nodes. An RC from X to M1's
+gate, 250 fF in series with 80 kohm, lowers M1's gain into X near the crossover. Drawn beside the damping resistor
+and extracted, it gave at least 51.9 deg for the FVF and 54.2 deg for the error amplifier at both loads at the
+four corners and at -40 C with VIN at 1.32 V. The FVF then answered the load step more slowly. step_up at
+fast_hot undershot 69.1 mV where it had undershot 59.0 mV, VOUT fell below the droop trip, the droop path added
+three coarse units, VOUT rose to 0.86 V and the release fired four times on the load rise, against none
+(rise_release_edges). The capacitor alone, at 100 fF, took the margin at 0.5 mA to 47.4 deg at fast_hot and
+43.3 deg at ff, -40 C, 1.32 V.
+
+The bypass across the shift resistor, 100 fF without the error amplifier's 1.5 pF, gave 51.6 deg at ff, -40 C,
+1.32 V and 0.5 mA and 53.3 deg at ss, -40 C, 1.32 V and 20 mA, and left the error amplifier's margins as they
+were. step_up at fast_hot then undershot 60.7 mV and fired no release, but MPA's ring ratio after the last code
+change rose from 0.177 to 0.217, against 0.2 (mpa_ring_ratio). These runs held the bypass as an ideal capacitor
+in the core's netlist. Neither measure is in the design. Each one that raised the margin at -40 C and 1.32 V also
+deepened the first dip at fast_hot, which a transient of the FVF alone at code 0 gives as 58.4 mV without a change,
+60.3 mV with the bypass and 69.5 mV with the RC.
+
 Release just after a falling edge during a load rise
 ----------------------------------------------------
 

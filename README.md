@@ -14,9 +14,9 @@ extracted, and every bench simulates that extracted netlist. The other blocks ar
 controller is co-simulated through d_cosim, and has been placed and routed by the kit's stock OpenROAD flow. A
 real-number SystemVerilog model of the whole regulator takes its parameters from block runs at the same corner.
 Every row of the specification runs at tt, slow_cold, fast_hot and slow_hot, with mismatch where a row asks for
-it. The FVF's phase margin, measured with MPA's gate in place, was missed at 20 mA at every corner in the last
-sign-off run, and is met at every corner since the error amplifier was referenced to ground (commit bfa77e1). The
-rows not yet met stand in signoff/pending with their figures.
+it. The FVF's phase margin is measured with MPA's gate in place and every block of the core on the FVF's nodes.
+It is met at the four corners and missed at -40 C with VIN at 1.32 V. The rows not yet met stand in
+signoff/pending with their figures.
 
 doc/datasheet.rst is the datasheet.
 
@@ -27,7 +27,7 @@ doc/datasheet.rst is the datasheet.
       │                  │                           │                            │
    ldo_bias          ldo_array                  MPA  │  MPr (1:500)            ldo_cmp x3
    beta multiplier   16 fine + 8 coarse x 10     ▲   │   │                     StrongARM + latch
-   with start-up     units, NAND drivers         PG ◄┼── mpd (1:125)          CMP_I  (PMOS input) ◄── thr
+   with start-up     units, NAND drivers         PG ◄┼── mpd (1:95)           CMP_I  (PMOS input) ◄── thr
                          │ ▲ rel_n               │   │  ldo_isense ── S ───► CMP_LO (NMOS input) ◄── tap_lo, VREF
                          │ │                     │   │                       CMP_HI (NMOS input) ◄── tap_hi, VREF
  VOUT ◄──────────────────┴─┼─────────────────────┴───┘                                │
@@ -261,7 +261,7 @@ one, as the schematic has.
 ![wavdrop_power](doc/wavdrop_power_layout.png)
 
 doc/wavdrop_power_layout.png is made from the built GDS by scripts/plot_layout.py (`make layout-plot`). The
-block is 58,910 um2 (237.3 by 248.2 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
+block is 58,957 um2 (237.3 by 248.4 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
 the shift amplifier's capacitor, the resistors outside the FVF, the pull-up and bias row, the follower's sinks,
 the FVF's row with M1, the follower, its pull-down, the sink, the shift resistors and the kick capacitor, then
 the shift sources, the shift sinks and the bias mirrors. The array lies to the right, under the link channel
@@ -287,8 +287,10 @@ which has its own tests.
 The pm bench opens each loop by double injection (bench/loop_gain.inc): a series voltage source and a shunt
 current source at a node inside the loop, two AC runs, and every device and wire left on both sides. The FVF is
 opened at MPA's gate, the error amplifier at VG1, the sensor at the replica's drain, the shift replica at shc and
-the buffer's super source follower at its source p1. tests/test_loop_gain.py runs a two-pole loop of known margin
-through the same decks.
+the buffer's super source follower at its source p1. The bench's core, pm_core, is wavdrop_core with those five
+pairs of nodes apart, so that the release detector, the clamp, the comparators, the clock buffer and the droop
+path load the FVF's nodes as they do in the macro, and tests/test_pm_bench.py holds the two netlists equal but for
+the openings. tests/test_loop_gain.py runs a two-pole loop of known margin through the same decks.
 
 Five command benches complete the rows. single_event (measure/single_event.py run) searches the code at its load
 by operating points in bench/search.sp, since d_cosim runs its Icarus simulation only once in an ngspice process,
