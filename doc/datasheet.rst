@@ -227,10 +227,10 @@ follow the conditions in the order given.
      - 0.5 and 20 mA, pm
      - 50 deg
      - extracted
-     - 66 and 53 deg
-     - 59 and 51 deg
-     - 59 and 62 deg
-     - 73 and 69 deg
+     - 66 and 51 deg
+     - 58 and 49.7 deg
+     - 59 and 61 deg
+     - 74 and 68 deg
    * - EA phase margin
      - 0.5 and 20 mA, pm
      - 50 deg
@@ -349,10 +349,10 @@ undershoot error and the pass device's reach. MPA carries 16.6, 22.0, 10.3 and 1
 with X at the sink's edge, against 24 mA, and the droop path carries the load step where MPA cannot. With fast
 devices at 125 C and VIN at 1.08 V, where MPA carries least, the step undershoots at most 97.4 mV and settles
 within 0.25 us with at most 0.96 mV of ripple and MPA at 1.54 to 2.71 mA, over load edges 4.5, 9.5 and 24.5 ns after
-a falling clock edge, and the fall overshoots 69.5 mV and settles in 0.33 us (extracted). The
-FVF's margin at -40 C and VIN 1.32 V is 41.6 deg with slow devices and 44.1 deg with fast devices at 20 mA, and
-52.8 and 54.5 deg at 0.5 mA, against 50 deg (extracted). signoff/pending holds each of these with its figures and
-cause, and doc/failures.rst gives the analysis.
+a falling clock edge, and the fall overshoots 69.5 mV and settles in 0.33 us (extracted). The FVF's margin is
+49.7 deg at slow_cold and 20 mA, and at -40 C and VIN 1.32 V it is 39.9 deg with slow devices and 42.6 deg with
+fast devices at 20 mA and 51.2 and 54.5 deg at 0.5 mA, against 50 deg (extracted). signoff/pending holds each of
+these with its figures and cause, and doc/failures.rst gives the analysis.
 
 .. figure:: psr.png
 

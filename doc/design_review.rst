@@ -303,5 +303,5 @@ and those of findings 18 and 19 from the single-bench runs in doc/failures.rst.
      - moderate
      - The pm bench left the core's release, clamp, comparators and droop path off the FVF's nodes, and the FVF kept
        49.7 deg at slow_cold, 20 mA.
-     - pm_core is wavdrop_core opened; mpd is 21 um wide.
+     - pm_core is wavdrop_core opened. Four mends failed (doc/failures.rst), and pm_fvf is pending.
      - pm at every corner; tests/test_pm_bench.py.

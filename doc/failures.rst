@@ -1036,15 +1036,26 @@ them in place the FVF kept 49.7 deg at slow_cold and 20 mA, where the bench had 
 ss, -40 C and VIN 1.32 V. pm.sp now builds pm_core from wavdrop_core's own blocks, with the five loop openings as
 the only difference, which tests/test_pm_bench.py checks.
 
-mpd at 21 um in place of 20 um gives back the margin at slow_cold, 51.3 deg at 20 mA, and raises it to 41.6 and
-44.1 deg at -40 C and VIN 1.32 V with ss and ff devices. The follower keeps 57.5 mV at the top of its dead zone at
-fast_hot and VIN 1.08 V, where it kept 59.8 mV. step_up undershoots 47.2, 66.5, 59.8 and 119.0 mV at tt,
-slow_cold, fast_hot and slow_hot, against 46.1, 54.0, 59.0 and 114.3 mV before. At slow_cold MPA reaches about
-19.5 mA after the step, VOUT sags below the droop trip at 1.09 us, and the droop path carries the rest until the
-code takes its units at the next edge. No release fires, and VOUT settles in 0.09 us. At slow_hot, where the
-droop path carries the step, the undershoot is 1.0 mV inside the project's goal of 120 mV. At tt with VIN at 1.32 V
-the FVF keeps 47.4 deg at 20 mA, a case that no row holds. These are pm, sat_top and step_up runs with the power
-stage extracted.
+Four mends for the margin at slow_cold were run, and none is in the design. pm_fvf stands in signoff/pending.
+The figures below are pm, step_up, step_down, release and model runs with the power stage extracted.
+
+1. mpd at 21 um in place of 20 um gave 51.3 deg at slow_cold and 20 mA, and the follower kept 57.5 mV at the top
+   of its dead zone. But mpd takes some of MPA's drive at the heavy end of the FVF's load line, whose droop at
+   20 mA rose from 48.7 to 51.8 mV in the model's block run at tt. The real-number model then undershot 81.5 mV
+   on step_up at tt against the transistors' 47.2 mV, an error of 34.3 mV where it had been 30.3 mV, so that
+   listed miss grew by more than a tenth. step_up at slow_cold undershot 66.5 mV, as MPA reached only about
+   19.5 mA and VOUT sagged below the droop trip, and at slow_hot 119.0 mV against the project's goal of 120 mV.
+2. Most of the blocks' load on X is the release pair's gate. At 0.18 um long in place of 0.5 um the pair gave
+   50.6 deg, and at 0.25 um 50.3 deg, but the shorter pair has more gain. The release's hysteresis at fast_hot
+   fell from 34.1 to 24.4 and 26.6 mV, and step_down at fast_hot counted five and six releases where it had
+   counted three (release_edges, a listed miss). With the hysteresis mirror at 1 um in place of 0.8 um the
+   0.18 um pair kept 29.0 mV and still counted six.
+3. The release pair at 0.35 um with the clamp at 1 um long, whose gate to source capacitance couples X onto VG1
+   and damps the loop, gave 50.3 deg and three releases at fast_hot, but seven at tt, where step_down had
+   counted five.
+4. The clamp alone at 2 um long gave 50.7 deg and kept three releases at fast_hot. But its Vsg at 10 uA rose
+   from 0.51 to 0.65 V over the corners to 0.75 to 0.90 V, so that VG1 could wind about 0.25 V further while X
+   rails, which is what the clamp is there to stop. It was not carried further.
 
 Two more attempts at -40 C and VIN 1.32 V were made with the whole core on the FVF's nodes. An RC from X to M1's
 gate, 250 fF in series with 80 kohm, lowers M1's gain into X near the crossover. Drawn beside the damping resistor

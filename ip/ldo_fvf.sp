@@ -67,9 +67,9 @@ xmpu pg gpu pu vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u p
 xmstatic pg gbias vin vin sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u  $ static 5 uA that mlim would starve at light load, where d then left the follower's sink 37 mV at ff, 125 C, 1.32 V
 
 * adaptive load on PG
-* mpd carries about 1/95 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
+* mpd carries 1/100 of MPA's current, so PG's conductance grows with MPA's gm. With MPA at 20 mA and code 0 the
 * FVF crossed at 200 MHz with 5 degrees and limit-cycled after a load step; the load keeps the crossover near
 * 70 MHz there, damps the ringing that the comparators' kicks excited with MPA near 3 mA, and costs nothing at
 * 0.5 mA.
-xmpd pg pg vin vin sg13_lv_pmos w=21u l=0.13u ng=5 as=4.452p ad=4.62p ps=27.32u pd=27.4u  $ 21 um, for the FVF's margin at ss, -40 C with the drawn stage's wiring and the core's blocks on X; 24 um took the follower's headroom at ff, 125 C
+xmpd pg pg vin vin sg13_lv_pmos w=20u l=0.13u ng=5 as=4.24p ad=4.4p ps=26.12u pd=26.2u  $ 20 um and not 16, for the FVF's margin at ss, -40 C with the drawn stage's wiring; 24 um took the follower's headroom at ff, 125 C
 .ends

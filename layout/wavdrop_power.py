@@ -411,7 +411,7 @@ def analog(d):
     row.mos(32, 0.13, 8, "vin", "pg", "gbias")
     row.mos(32, 0.13, 8, "pu", "pg", "gpu")
     row.mos(32, 0.13, 8, "vin", "pu", "pg")
-    row.mos(21, 0.13, 5, "vin", "pg", "pg")
+    row.mos(20, 0.13, 5, "vin", "pg", "pg")
     row.mos(8, 0.13, 2, "vin", "gbias", "gbias")
     row.tap()
     row.mos(8, 0.13, 2, "vin", "ds", "pg_copy")

@@ -15,8 +15,8 @@ controller is co-simulated through d_cosim, and has been placed and routed by th
 real-number SystemVerilog model of the whole regulator takes its parameters from block runs at the same corner.
 Every row of the specification runs at tt, slow_cold, fast_hot and slow_hot, with mismatch where a row asks for
 it. The FVF's phase margin is measured with MPA's gate in place and every block of the core on the FVF's nodes.
-It is met at the four corners and missed at -40 C with VIN at 1.32 V. The rows not yet met stand in
-signoff/pending with their figures.
+It is missed by 0.3 deg at slow_cold and 20 mA and by about 10 deg at -40 C with VIN at 1.32 V. The rows not yet
+met stand in signoff/pending with their figures.
 
 doc/datasheet.rst is the datasheet.
 
@@ -27,7 +27,7 @@ doc/datasheet.rst is the datasheet.
       │                  │                           │                            │
    ldo_bias          ldo_array                  MPA  │  MPr (1:500)            ldo_cmp x3
    beta multiplier   16 fine + 8 coarse x 10     ▲   │   │                     StrongARM + latch
-   with start-up     units, NAND drivers         PG ◄┼── mpd (1:95)           CMP_I  (PMOS input) ◄── thr
+   with start-up     units, NAND drivers         PG ◄┼── mpd (1:100)          CMP_I  (PMOS input) ◄── thr
                          │ ▲ rel_n               │   │  ldo_isense ── S ───► CMP_LO (NMOS input) ◄── tap_lo, VREF
                          │ │                     │   │                       CMP_HI (NMOS input) ◄── tap_hi, VREF
  VOUT ◄──────────────────┴─┼─────────────────────┴───┘                                │
@@ -261,7 +261,7 @@ one, as the schematic has.
 ![wavdrop_power](doc/wavdrop_power_layout.png)
 
 doc/wavdrop_power_layout.png is made from the built GDS by scripts/plot_layout.py (`make layout-plot`). The
-block is 58,957 um2 (237.3 by 248.4 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
+block is 58,910 um2 (237.3 by 248.2 um, signoff's figure wavdrop_power.area_um2). From the bottom left up lie
 the shift amplifier's capacitor, the resistors outside the FVF, the pull-up and bias row, the follower's sinks,
 the FVF's row with M1, the follower, its pull-down, the sink, the shift resistors and the kick capacitor, then
 the shift sources, the shift sinks and the bias mirrors. The array lies to the right, under the link channel
