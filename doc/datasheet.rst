@@ -109,12 +109,13 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the clean-clone CI run of commit 83affff (`signoff run signoff/wavdrop.toml`,
-8 cores), whose circuits are those of this release. Extracted means that the power stage is simulated as extracted from
-its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
-means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V
-and 125 C, slow_hot at ss, 1.08 V and 125 C, unless the conditions set VIN. Where a cell has two values, they
-follow the conditions in the order given.
+Every figure below comes from the clean-clone CI run of commit 83affff (`signoff run signoff/wavdrop.toml`, 8
+cores), whose circuits are those of this release, and the phase margins from that of commit 8f4e761, whose pm bench
+holds every block of the core on the FVF's nodes. Extracted means that the power stage is simulated as extracted
+from its layout and the other blocks as their schematics. Schematic means that the bench holds no drawn block. Model
+means the real-number model. tt is at 1.20 V and 27 C, slow_cold at ss, 1.08 V and -40 C, fast_hot at ff, 1.32 V and
+125 C, slow_hot at ss, 1.08 V and 125 C, unless the conditions set VIN. Where a cell has two values, they follow the
+conditions in the order given.
 
 .. list-table::
    :header-rows: 1

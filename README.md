@@ -45,13 +45,14 @@ doc/datasheet.rst is the datasheet.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 83affff with an empty HOME on 8 cores (`signoff
-run signoff/wavdrop.toml`), whose circuits are those of the last commit. The controller is co-simulated through
-d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make
+The figures below come from the clean-clone `.ci/run` of commit 83affff with an empty HOME on 8 cores (`signoff run
+signoff/wavdrop.toml`), whose circuits are those of the last commit. The pm rows come from the clean-clone run of
+commit 8f4e761, whose pm bench holds every block of the core on the FVF's nodes. The controller is co-simulated
+through d_cosim. Every figure is extracted for the power stage (wavdrop_power as drawn, its fingers joined by `make
 extract`) and schematic for the other blocks, which are not drawn yet. tt is at 1.20 V and 27 C, slow_cold at ss,
-1.08 V, -40 C, fast_hot at ff, 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a
-row has two values they are the row's two conditions in the order given. Every row not met stands in
-signoff/pending with its figures.
+1.08 V, -40 C, fast_hot at ff, 1.32 V, 125 C and slow_hot at ss, 1.08 V, 125 C, unless the row sets VIN. Where a row
+has two values they are the row's two conditions in the order given. Every row not met stands in signoff/pending
+with its figures.
 
 | Row (bench) | Limit | tt | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
@@ -70,8 +71,8 @@ signoff/pending with its figures.
 | headroom_top_m1, code 0, MPA at the top of its dead zone, VIN 1.08 and 1.32 V (sat_top) | at least 50 mV | 311 and 221 mV | 330 and 240 mV | 289 and 203 mV | 284 and 195 mV |
 | headroom_top_buffer (sat_top) | at least 50 mV | 122 and 230 mV | 109 and 260 mV | 60 and 133 mV | 95 and 202 mV |
 | headroom_top_sink (sat_top) | at least 50 mV | 225 and 307 mV | 262 and 345 mV | 160 and 237 mV | 180 and 259 mV |
-| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 63.7 and 52.8 deg | 58.8 and 50.5 deg | 56.9 and 62.1 deg | 71.9 and 68.7 deg |
-| pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 74 and 82 deg | 81 and 85 deg | 62 and 75 deg | 71 and 80 deg |
+| pm_fvf, 0.5 and 20 mA (pm) | at least 50 deg | 65.8 and 51.1 deg | 58.2 and 49.7 deg, missed | 59.4 and 61.1 deg | 73.6 and 67.6 deg |
+| pm_ea, 0.5 and 20 mA (pm) | at least 50 deg | 73 and 81 deg | 80 and 85 deg | 61 and 75 deg | 71 and 80 deg |
 | startup, 0.5 and 20 mA (startup) | at most 5 us | 2.42 and 2.18 us | 3.64 and 2.44 us | 2.29 and 2.11 us | 2.84 and 2.83 us |
 | iq (iq) | at most 300 uA | 296.1 uA | | 424.0 uA (iq_fast_hot, stretch, missed) | |
 | array_monotonic, smallest step of 5 samples, VIN 1.20 V (array) | at least 0 | 561 uA | 495 uA | 680 uA | 438 uA |
@@ -96,9 +97,9 @@ The project's own rows:
 | rise_release_edges (step_up) | 0 | 0 | 0 | 0 | 0 |
 | release_off (step_down) | at most 4 ns | 0.40 ns | 0.62 ns | 0.30 ns | 0.60 ns |
 | release_hysteresis (release) | 10 to 40 mV | 24.0 mV | 14.7 mV | 34.1 mV | 31.1 mV |
-| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 81 and 81 deg | 83 and 84 deg | 74 and 72 deg | 80 and 80 deg |
-| pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 90 deg | 88 and 90 deg | 103 and 94 deg |
-| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 58.6 and 180 deg | 69.8 and 180 deg | -291.3 deg (a turn away from 68.7), missed, and 136.5 deg | 62.7 and 180 deg |
+| pm_shift, replica loop, 0.5 and 20 mA (pm) | at least 50 deg | 79 and 79 deg | 83 and 83 deg | 72 and 69 deg | 78 and 79 deg |
+| pm_sensor, 0.5 and 20 mA (pm) | at least 50 deg | 89 and 90 deg | 90 and 90 deg | 88 and 90 deg | 102 and 94 deg |
+| pm_buffer, the follower's own loop, 0.5 and 20 mA (pm) | at least 50 deg | 57.6 and 180 deg | 68.2 and 180 deg | -291.2 deg (a turn away from 68.8), missed, and 134.5 deg | 62.0 and 180 deg |
 | droop_trip (droop) | 735 to 755 mV | 742.7 mV | 741.2 mV | 745.6 mV | 743.2 mV |
 | droop_hysteresis (droop) | 2 to 10 mV | 8.5 mV | 5.4 mV | 12.6 mV, missed | 2.9 mV |
 | droop_delay, 10 mV/ns (droop) | at most 8 ns | 5.7 ns | 7.2 ns | 4.9 ns | 6.4 ns |
@@ -121,8 +122,8 @@ The project's own rows:
 | freeze_overshoot (step_down_freeze) | at most 180 mV | 70 mV | 79 mV | 72 mV | 78 mV |
 | freeze_code_clear (step_down_freeze) | 0 | 0 | 0 | 0 | 0 |
 | low_vin rows, fast_hot with VIN at 1.08 V, step_up's load 4.5, 9.5 and 24.5 ns after a falling clock edge: undershoot, settle_up, ripple, MPA set current, overshoot, settle_down, droop_unheld (step_up, step_down) | 180 mV, 2 us, 10 mV, 1.0 to 3.5 mA, 180 mV, 2 us, 0 | | | 97.4 mV, 0.25 us, 1.0 mV, 1.54 to 2.71 mA, 69.5 mV, 0.33 us, 0 | |
-| cold_high_vin_pm_fvf, -40 C, VIN 1.32 V, 0.5 and 20 mA, slow_cold with VIN 1.32 V and fast_hot at -40 C (pm) | at least 50 deg | | 53.2 and 41.2 deg, missed | 51.0 and 44.6 deg, missed | |
-| cold_high_vin_pm_ea, as above (pm) | at least 50 deg | | 83 and 87 deg | 75 and 83 deg | |
+| cold_high_vin_pm_fvf, -40 C, VIN 1.32 V, 0.5 and 20 mA, slow_cold with VIN 1.32 V and fast_hot at -40 C (pm) | at least 50 deg | | 51.2 and 39.9 deg, missed | 54.5 and 42.6 deg, missed | |
+| cold_high_vin_pm_ea, as above (pm) | at least 50 deg | | 83 and 87 deg | 74 and 83 deg | |
 
 The iq bench also runs at slow_cold and slow_hot for the droop trip count (228.4 and 283.7 uA there, which no
 row judges), and the line bench at tt only. forced_code_exit is 0 at every corner. The comparators' mismatch row (cmp_decisions_mismatch, 12
