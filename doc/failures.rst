@@ -1037,7 +1037,8 @@ ss, -40 C and VIN 1.32 V. pm.sp now builds pm_core from wavdrop_core's own block
 the only difference, which tests/test_pm_bench.py checks.
 
 Four mends for the margin at slow_cold were run, and none is in the design. pm_fvf stands in signoff/pending.
-The figures below are pm, step_up, step_down, release and model runs with the power stage extracted.
+The figures below are pm, step_up, step_down, release and model runs with the power stage extracted, and the
+clamp's Vsg comes from a DC sweep of the device alone.
 
 1. mpd at 21 um in place of 20 um gave 51.3 deg at slow_cold and 20 mA, and the follower kept 57.5 mV at the top
    of its dead zone. But mpd takes some of MPA's drive at the heavy end of the FVF's load line, whose droop at
