@@ -12,7 +12,7 @@ STEP_RECORD := build/signoff/wavdrop.sim.step_up/spec/step_up/tt/step_up.txt
 POWER_GDS := build/gds/wavdrop_power.gds
 POWER_SCHEMATIC := ip/wavdrop_power.sp ip/ldo_fvf.sp ip/ldo_shift.sp ip/ldo_array.sp
 
-.PHONY: build layout layout-plot extract python step test test-ctrl test-measure ctrl-flow ctrl-reset ctrl-bench signoff limit-cycles model-check datasheet-plots crossings single-event clean
+.PHONY: build layout layout-check layout-plot extract python step test test-ctrl test-measure ctrl-flow ctrl-reset ctrl-bench signoff limit-cycles model-check datasheet-plots crossings single-event clean
 
 build: build/wavdrop_ctrl_cosim.vvp ctrl-flow build/ctrl/wavdrop_ctrl_routed.sp build/ctrl/sg13g2_stdcell.sp extract
 
@@ -43,6 +43,10 @@ layout: $(POWER_GDS)
 $(POWER_GDS): layout/wavdrop_power.py
 	folder=$$(mktemp -d) && TMPDIR=$$folder $(PYTHON_EXE) layout/wavdrop_power.py; status=$$?; rm -rf $$folder; exit $$status
 
+# The kit's deck misses rules e and f of the metals where both lines are wide, so this check stands in for them.
+layout-check: $(POWER_GDS)
+	$(PYTHON) scripts/wide_metal_space.py $< wavdrop_power
+
 layout-plot: $(POWER_GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py $< doc/wavdrop_power_layout.png
 
@@ -68,11 +72,12 @@ step: build python
 	signoff sim signoff/wavdrop.toml step_up --corner tt
 	$(PYTHON) scripts/plot_step.py $(STEP_RECORD) doc/step_up_tt.png --title "step_up at tt, 1.20 V, 27 C, power stage extracted"
 
-test: test-measure test-ctrl
+test: test-measure test-ctrl layout-check
 
 test-measure: python
 	$(PYTHON) -m pytest -q tests/test_measure.py tests/test_plot.py tests/test_merge_fingers.py tests/test_spice_deck.py \
-	  tests/test_model.py tests/test_loop_gain.py tests/test_pm_bench.py tests/test_single_event_table.py
+	  tests/test_model.py tests/test_loop_gain.py tests/test_pm_bench.py tests/test_single_event_table.py \
+	  tests/test_wide_metal_space.py
 
 test-ctrl: build python
 	$(PYTHON) -m pytest -q tests/test_ctrl.py

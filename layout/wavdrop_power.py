@@ -514,7 +514,9 @@ COARSE_LINE = 17.0
 NTAP_LEFT = 22.2
 UNIT = 24.2
 SLOT = 1.6
-VARRAY_STRAP = (45.8, 58.8)
+# The two straps are wider than 10 um, so they keep 0.6 um apart (M3.f). The kit's deck does not report a
+# space between two such wide lines, which scripts/wide_metal_space.py checks.
+VARRAY_STRAP = (45.7, 58.7)
 VOUT_STRAP = (59.3, 72.3)
 
 # rows bottom to top (um)

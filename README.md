@@ -241,7 +241,7 @@ follower's drain d 96 fF and its source p1 97 fF.
 | MPA and MPr | ten rows of 50 fingers of 4 um, each row a dummy, 25 fingers, a lone finger, 24 or 25 fingers and a dummy, all in one orientation; the lone finger of the bottom row is MPr |
 | array | ten rows of ten units with a dummy unit at each end; slot c of row r holds gate (c + r) mod 10, so that each coarse unit's ten instances fall in every row and column; a ten-track gate channel under each row |
 | buffer and shift replica | the main follower sinks interleaved with their half-scale copies, part for part; the shift sources' main parts in two rows and the copy's in the row above; the shift amplifier's pair side by side; the shift resistors and pull-up resistors of the buffer and its copy side by side in the FVF's row |
-| supplies | VPASS and VOUT over the pass device and VARRAY and VOUT over the array, 13 to 14 um of Metal3 each for 25 mA at the kit's 2 mA/um (technology LEF), with Via2 arrays at 0.4 mA a cut; the two VOUT straps are one |
+| supplies | VPASS and VOUT over the pass device and VARRAY and VOUT over the array, 13 to 14 um of Metal3 each for 25 mA at the kit's 2 mA/um (technology LEF), with Via2 arrays at 0.4 mA a cut; the two VOUT straps are one, and the VARRAY and VOUT straps stand 0.6 um apart (M3.f) |
 | wells and ties | an NWell for each body net (VIN, VPASS, VARRAY, VOUT and each follower's source), ties within 20 um of every active |
 
 Every port is labelled on metal in the top cell. pg and pg_pass, shc and shc_copy, and p1 and p1_shift (the
@@ -251,7 +251,10 @@ device's gate line for that join.
 
 signoff/wavdrop_power.toml (kind analog) holds the drawn block alone: DRC in the kit's KLayout deck, LVS by Magic
 and netgen, capacitance extraction, and the bench power, whose full_code_ma is the array current at full code
-into VOUT held at 0.80 V, VIN 1.08 V. Magic writes each finger as a device of its own, 1153 transistors where the
+into VOUT held at 0.80 V, VIN 1.08 V. The kit's deck checks rules e and f of Metal1 to Metal5 (the wider space
+beside a wide line) against the metal's own wide part with a shielded space check, so it does not report a space
+between two wide lines. scripts/wide_metal_space.py checks those spaces on the built GDS, with each side's width
+taken alone, in `make test` (`make layout-check`), and signoff/pending holds the deck's gap as a tool row. Magic writes each finger as a device of its own, 1153 transistors where the
 schematic has 240, which would make the transient benches three to four times slower. `make extract` therefore
 takes signoff's extraction and joins each transistor's fingers again with scripts/merge_fingers.py, as the
 schematic writes them, and signoff/wavdrop.toml names that netlist as the cell's extraction. signoff checks that
