@@ -23,7 +23,7 @@ def rules(table):
 
 
 def facing(edge, other, space, run):
-    """Whether edge faces other closer than space over a parallel run longer than run (um, in database units)."""
+    """Whether edge faces other closer than space over a parallel run longer than run (both in database units)."""
     pairs = db.Edges(edge).separation_check(db.Edges(other), space, False, db.Metrics.Euclidian, None, run + 1, None)
     return not pairs.is_empty()
 
@@ -31,12 +31,11 @@ def facing(edge, other, space, run):
 def violations(layout, cell, rule):
     """Edge pairs closer than the rule's space where at least one side is the edge of a line wider than its width.
     The space check is shielded as usual, and the width is tested on each side alone, so two wide lines count too."""
-    name, (number, datatype), space, width, run = rule
+    _, (number, datatype), space, width, run = rule
     unit = layout.dbu
     space, width, run = round(space / unit), round(width / unit), round(run / unit)
     metal = db.Region(cell.begin_shapes_rec(layout.layer(number, datatype))).merged()
-    wide = metal.sized(-width // 2).sized(width // 2)
-    wide_edges = wide.edges()
+    wide_edges = metal.sized(-width // 2).sized(width // 2).edges()
     found = []
     for pair in metal.space_check(space, False, db.Metrics.Euclidian, None, run + 1, None).each():
         for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):

@@ -43,60 +43,34 @@ def only(found, rule, count):
     assert sum(found.values()) == count
 
 
-# two wide lines side by side
+# known cases: boxes, the rule that must fire and its count
+DRAWN_CASES = {
+    "wide straps at 0.5 um": ([("Metal3", 0, 0, 13, 94), ("Metal3", 13.5, 0, 26.5, 94)], "Metal3.f", 1),
+    "wide straps at the rule": ([("Metal3", 0, 0, 13, 94), ("Metal3", 13.6, 0, 26.6, 94)], "Metal3.f", 0),
+    "narrow line beside a wide strap": ([("Metal3", 0, 0, 13, 94), ("Metal3", 13.5, 10, 13.8, 40)], "Metal3.f", 1),
+    "wide straps over a short run": ([("Metal3", 0, 0, 13, 20), ("Metal3", 13.5, 11, 26.5, 40)], "Metal3.f", 0),
+    "notch within one shape": ([("Metal3", 0, 0, 13, 30), ("Metal3", 0, 30, 30, 31), ("Metal3", 13.4, 0, 30, 30)],
+                               "Metal3.f", 1),
+    "rule e on half-micron lines": ([("Metal2", 0, 0, 0.5, 2), ("Metal2", 0.72, 0, 1.22, 2)], "Metal2.e", 1),
+    # 0.35 um is wide for Metal1's rule e and narrow for Metal2's
+    "rule e width of each metal": ([("Metal1", 0, 0, 0.35, 2), ("Metal1", 0.56, 0, 0.91, 2), ("Metal2", 0, 0, 0.35, 2),
+                                    ("Metal2", 0.56, 0, 0.91, 2)], "Metal1.e", 1),
+    "narrow lines at the minimum space": ([("Metal2", 0, 0, 0.3, 20), ("Metal2", 0.51, 0, 0.81, 20)], "Metal2.e", 0),
+}
 
-def test_two_wide_straps_half_a_micron_apart(tmp_path):
-    done = check(draw(tmp_path / "straps.gds", [("Metal3", 0, 0, 13, 94), ("Metal3", 13.5, 0, 26.5, 94)]))
-    assert done.returncode == 1
-    only(counts(done), "Metal3.f", 1)
+
+@pytest.mark.parametrize("case", DRAWN_CASES)
+def test_drawn_case(tmp_path, case):
+    boxes, rule, count = DRAWN_CASES[case]
+    done = check(draw(tmp_path / "case.gds", boxes))
+    assert done.returncode == (1 if count else 0), done.stdout
+    only(counts(done), rule, count)
+    assert f"wide metal space: {count} violations" in done.stdout
+
+
+def test_place_of_a_violation(tmp_path):
+    done = check(draw(tmp_path / "straps.gds", DRAWN_CASES["wide straps at 0.5 um"][0]))
     assert "0.500 um at (13.25, 47.00)" in done.stdout
-    assert "wide metal space: 1 violations" in done.stdout
-
-
-def test_two_wide_straps_at_the_rule(tmp_path):
-    done = check(draw(tmp_path / "straps.gds", [("Metal3", 0, 0, 13, 94), ("Metal3", 13.6, 0, 26.6, 94)]))
-    assert done.returncode == 0, done.stdout
-    only(counts(done), "Metal3.f", 0)
-
-
-def test_narrow_line_beside_a_wide_strap(tmp_path):
-    done = check(draw(tmp_path / "line.gds", [("Metal3", 0, 0, 13, 94), ("Metal3", 13.5, 10, 13.8, 40)]))
-    assert done.returncode == 1
-    only(counts(done), "Metal3.f", 1)
-
-
-def test_wide_straps_with_a_short_run(tmp_path):
-    done = check(draw(tmp_path / "short.gds", [("Metal3", 0, 0, 13, 20), ("Metal3", 13.5, 11, 26.5, 40)]))
-    assert done.returncode == 0, done.stdout
-    only(counts(done), "Metal3.f", 0)
-
-
-def test_wide_strap_notch_within_one_shape(tmp_path):
-    boxes = [("Metal3", 0, 0, 13, 30), ("Metal3", 0, 30, 30, 31), ("Metal3", 13.4, 0, 30, 30)]
-    done = check(draw(tmp_path / "notch.gds", boxes))
-    assert done.returncode == 1
-    only(counts(done), "Metal3.f", 1)
-
-
-# the narrower rule e, whose width differs between Metal1 and the upper metals
-
-def test_rule_e_on_two_half_micron_lines(tmp_path):
-    done = check(draw(tmp_path / "e.gds", [("Metal2", 0, 0, 0.5, 2), ("Metal2", 0.72, 0, 1.22, 2)]))
-    assert done.returncode == 1
-    only(counts(done), "Metal2.e", 1)
-
-
-def test_rule_e_width_of_metal1_and_metal2(tmp_path):
-    boxes = [("Metal1", 0, 0, 0.35, 2), ("Metal1", 0.56, 0, 0.91, 2), ("Metal2", 0, 0, 0.35, 2), ("Metal2", 0.56, 0, 0.91, 2)]
-    done = check(draw(tmp_path / "widths.gds", boxes))
-    assert done.returncode == 1
-    only(counts(done), "Metal1.e", 1)
-
-
-def test_narrow_lines_at_the_minimum_space(tmp_path):
-    done = check(draw(tmp_path / "narrow.gds", [("Metal2", 0, 0, 0.3, 20), ("Metal2", 0.51, 0, 0.81, 20)]))
-    assert done.returncode == 0, done.stdout
-    only(counts(done), "Metal2.e", 0)
 
 
 # the drawn power stage

@@ -250,17 +250,17 @@ bench can open the FVF, shift and follower loops there. pg ends beside the pass
 device's gate line for that join.
 
 signoff/wavdrop_power.toml (kind analog) holds the drawn block alone: DRC in the kit's KLayout deck, LVS by Magic
-and netgen, capacitance extraction, and the bench power, whose full_code_ma is the array current at full code
-into VOUT held at 0.80 V, VIN 1.08 V. The kit's deck checks rules e and f of Metal1 to Metal5 (the wider space
-beside a wide line) against the metal's own wide part with a shielded space check, so it does not report a space
-between two wide lines. scripts/wide_metal_space.py checks those spaces on the built GDS, with each side's width
-taken alone, in `make test` (`make layout-check`), and signoff/pending holds the deck's gap as a tool row. Magic writes each finger as a device of its own, 1153 transistors where the
-schematic has 240, which would make the transient benches three to four times slower. `make extract` therefore
-takes signoff's extraction and joins each transistor's fingers again with scripts/merge_fingers.py, as the
-schematic writes them, and signoff/wavdrop.toml names that netlist as the cell's extraction. signoff checks that
-it matches the schematic and holds Magic's capacitance. The kit's models divide the gate fringe capacitance by
-ng, so the joined netlist has about 0.2 fF less gate capacitance per um of PMOS width than the finger-by-finger
-one, as the schematic has.
+and netgen, capacitance extraction, and the bench power, whose full_code_ma is the array current at full code into
+VOUT held at 0.80 V, VIN 1.08 V. The kit's deck checks rules e and f of Metal1 to Metal5 (the wider space beside a
+wide line) against the metal's own wide part with a shielded space check, so it does not report a space between two
+wide lines. scripts/wide_metal_space.py checks those spaces on the built GDS, with each side's width taken alone,
+in `make test` (`make layout-check`), and signoff/pending holds the deck's gap as a tool row. Magic writes each
+finger as a device of its own, 1153 transistors where the schematic has 240, which would make the transient benches
+three to four times slower. `make extract` therefore takes signoff's extraction and joins each transistor's fingers
+again with scripts/merge_fingers.py, as the schematic writes them, and signoff/wavdrop.toml names that netlist as
+the cell's extraction. signoff checks that it matches the schematic and holds Magic's capacitance. The kit's models
+divide the gate fringe capacitance by ng, so the joined netlist has about 0.2 fF less gate capacitance per um of
+PMOS width than the finger-by-finger one, as the schematic has.
 
 ![wavdrop_power](doc/wavdrop_power_layout.png)
 
